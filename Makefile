@@ -1,0 +1,39 @@
+# euclay: layout primitives for IHP SG13G2 and the IF channel filter built from them.
+#
+#   make build      every view below: gds, netlists
+#   make gds        build/tcl/*.tcl -> Magic -> build/gds/*.gds (primitives at three sets, gm_cell)
+#   make netlists   xschem/*.sch -> build/netlist/*.spice; primitives' schematics from their generators
+#   make test       pytest: generators, refusals, schematic sizes, bench parsing, window study code
+#   make signoff    build, then `signoff run` on every configuration in signoff/
+#   make study      the tuning-window study on extracted gm_cell variants (docs/gm_cell.md)
+#   make datasheet  docs/gm_cell.md's tables from the last gm_cell sign-off run
+
+export PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+CONFIGS := signoff/primitives.toml signoff/gm_cell.toml
+
+.PHONY: all build gds netlists test signoff study datasheet clean
+
+all: build
+
+include mk/xschem.mk
+
+build: gds netlists
+
+gds:
+	$(PYTHON) -m euclay.build
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+study: build
+	$(PYTHON) -m study.window
+
+datasheet:
+	$(PYTHON) -m euclay.datasheet build/signoff/gm_cell/report.json docs/gm_cell_table.md
+
+clean:
+	rm -rf build

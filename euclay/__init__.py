@@ -1,0 +1,1 @@
+"""euclay: layout primitives for IHP SG13G2 1.2 V CMOS and the blocks built from them."""

@@ -1,0 +1,56 @@
+"""The cells that `make gds` builds: every primitive at three parameter sets, and the blocks.
+
+Each entry is a function of no arguments that returns a Primitive. The primitive sets span the
+range the blocks use: minimum gate length and widths, the gm_cell's own sizes, long and wide.
+"""
+
+from .prims.guard_ring import guard_ring
+from .prims.inverter_array import inverter_array
+from .primitive import Primitive
+from . import tech
+
+
+def ringed(name, ring_kind, ring_width_um, inside, margin_um=1.0, net=None, strap=None):
+    """A guard ring around another primitive: the ring's test cell (an analog LVS needs a device).
+    strap names a Metal1 port of the inside that a Metal1 strap joins to the ring's left side."""
+    x0, y0, x1, y1 = inside.bbox
+    m = tech.um_to_nm(margin_um, "margin_um")
+    iw, ih = (x1 - x0) + 2 * m, (y1 - y0) + 2 * m
+    ring = guard_ring(name + "_ring", ring_kind, iw / 1000, ih / 1000, ring_width_um, net=net)
+    dx, dy = m - x0, m - y0
+    shapes = [(layer, (a + dx, b + dy, c + dx, d + dy)) for layer, (a, b, c, d) in inside.shapes] + ring.shapes
+    labels = [(t, layer, (a + dx, b + dy, c + dx, d + dy)) for t, layer, (a, b, c, d) in inside.labels]
+    if strap:
+        (sx0, sy0, sx1, sy1), = [b for t, layer, b in labels if t == strap and layer == tech.M1]
+        shapes.append((tech.M1, (0, sy0, sx0 + 200, sy1)))
+    ports = list(inside.ports)
+    for text, layer, b in ring.labels:
+        if text not in ports:
+            labels.append((text, layer, b))
+            ports.append(text)
+    spice = inside.spice.replace(f".subckt {inside.name} ", f".subckt {name} ").replace(f".ends {inside.name}", f".ends {name}")
+    if ports != inside.ports:
+        spice = spice.replace(f".subckt {name} {' '.join(inside.ports)}", f".subckt {name} {' '.join(ports)}")
+    manifest = dict(ring.manifest)
+    manifest.update({"inside": inside.manifest, "outer": tuple(v + 0 for v in ring.manifest["outer"])})
+    return Primitive(name, "guard_ring", ring.params | {"inside": inside.name}, shapes, labels, spice, ports, manifest)
+
+
+PRIMITIVES = {
+    "inverter_array_a": lambda: inverter_array("inverter_array_a", 0.13, 0.30, 0.60, [2]),
+    "inverter_array_b": lambda: inverter_array("inverter_array_b", 0.20, 0.50, 1.20, [2, 4, 6]),
+    "inverter_array_c": lambda: inverter_array("inverter_array_c", 0.30, 1.00, 2.50, [8, 4]),
+    "guard_ring_a": lambda: ringed("guard_ring_a", "ptap", 0.30, inverter_array("gr_a_core", 0.13, 0.30, 0.60, [2])),
+    "guard_ring_b": lambda: ringed("guard_ring_b", "ntap", 0.50, inverter_array("gr_b_core", 0.20, 0.50, 1.00, [2]), net="vt",
+                                 margin_um=1.5, strap="vt"),
+    "guard_ring_c": lambda: ringed("guard_ring_c", "ptap", 1.00, inverter_array("gr_c_core", 0.20, 0.50, 1.00, [4, 2]), margin_um=2.0),
+}
+
+
+def blocks():
+    from .blocks.gm_cell import gm_cell
+    return {"gm_cell": gm_cell}
+
+
+def all_cells():
+    return PRIMITIVES | blocks()

@@ -1,0 +1,1 @@
+"""One module per primitive; each function takes parameters and returns a Primitive."""

@@ -1,0 +1,54 @@
+"""Guard ring: a closed ring of tap diffusion (ptap on the substrate or ntap in an n-well), contacted
+along its whole length and covered by Metal1.
+
+The ring is drawn as four sides that overlap at the corners, so it is closed by construction;
+the contact strips run the full length of each side.
+"""
+
+from .. import tech
+from ..primitive import Primitive, RuleError
+from ..spice import subckt
+
+R = tech.rule
+
+
+def ring_boxes(x0, y0, x1, y1, w):
+    """Four sides of a ring whose outer edge is (x0, y0, x1, y1) and width w."""
+    return [(x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)]
+
+
+def guard_ring(name, kind, inner_w_um, inner_h_um, width_um=0.30, net=None):
+    """A ring around an inner opening of inner_w x inner_h um; origin at the opening's lower left."""
+    if kind not in ("ptap", "ntap"):
+        raise RuleError(f"kind = {kind!r}: a guard ring is 'ptap' or 'ntap'")
+    iw = tech.um_to_nm(inner_w_um, "inner_w_um")
+    ih = tech.um_to_nm(inner_h_um, "inner_h_um")
+    w = tech.um_to_nm(width_um, "width_um")
+    wmin = R("cont") + 2 * R("cont_act_enc")
+    if w < wmin:
+        raise RuleError(f"width_um = {width_um} is under {wmin / 1000} um: a contacted tap needs Cnt.a + 2 Cnt.c")
+    # an n-well ring's hole must stay open (NW.b 0.62 um notch) after NW.e enclosure on both sides
+    omin = 2000
+    for what, v in (("inner_w_um", iw), ("inner_h_um", ih)):
+        if v < omin:
+            raise RuleError(f"{what} = {v / 1000} um is under {omin / 1000} um (the n-well hole of an ntap ring closes under NW.b)")
+    net = net or ("vss" if kind == "ptap" else "vdd")
+    diff, cont = (tech.PTAP, tech.PTAPC) if kind == "ptap" else (tech.NTAP, tech.NTAPC)
+    x0, y0, x1, y1 = -w, -w, iw + w, ih + w
+    shapes = []
+    for b in ring_boxes(x0, y0, x1, y1, w):
+        shapes.append((diff, b))
+        shapes.append((tech.M1, b))
+    ce = R("cont_act_enc")
+    for b in ring_boxes(x0 + ce, y0 + ce, x1 - ce, y1 - ce, w - 2 * ce):
+        shapes.append((cont, b))
+    if kind == "ntap":
+        e = R("nw_enc_ntap")
+        for b in ring_boxes(x0 - e, y0 - e, x1 + e, y1 + e, w + 2 * e):
+            shapes.append((tech.NWELL, b))
+    labels = [(net, tech.M1, (x0, y0, x1, y0 + w))]
+    spice = subckt(name, [net], [], f"{name}: {kind} guard ring, written by euclay.prims.guard_ring")
+    manifest = {"kind": "guard_ring", "ring": kind, "closed": True, "rows": 0, "dummies_per_row": [],
+                "outer": (x0, y0, x1, y1), "inner": (0, 0, iw, ih), "width": w}
+    return Primitive(name, "guard_ring", {"kind": kind, "inner_w_um": inner_w_um, "inner_h_um": inner_h_um,
+                                          "width_um": width_um}, shapes, labels, spice, [net], manifest)

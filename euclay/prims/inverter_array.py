@@ -1,0 +1,169 @@
+"""Inverter array: a row of CMOS inverters on shared diffusion, a dummy gate at each end of each row.
+
+Geometry (y up): a ptap strip (vss) at the bottom, the vsl rail (NMOS sources), the NMOS row,
+the middle channel (gate bars and contacts, drain straps, the Metal2 pins), the PMOS row in the
+n-well, the vt rail over an n-well tie strip. Every inverter has an even number of fingers so
+that both of its outer columns are sources and neighbours share them; its gate is contacted
+above its left source column, its drains are joined on Metal2 in the middle channel.
+Dummy gates: NMOS ones tied to vsl, PMOS ones to vt; the diffusion beyond each is contacted to
+the same rail, so every dummy is a shorted device.
+"""
+
+from .. import tech
+from ..primitive import Primitive, RuleError
+from ..spice import mos, subckt
+
+R = tech.rule
+CO, CG, CE = R("cont"), R("cont_gate_s"), R("cont_act_enc")
+COL = 2 * CG + CO                     # source/drain column between two gates: 380
+PAD = CO + 2 * R("cont_poly_enc")     # poly pad under a poly contact: 300
+COL_GATE = PAD + R("poly_s")          # a source column that also holds the next gate's pad: 480
+OUTER = CG + CO + CE                  # diffusion beyond a dummy gate, contacted: 340
+STRIPE = CO + 2 * 50                  # Metal1 over a contact column, 50 nm each side: 260
+MID = 700                             # NMOS-to-PMOS channel: n-well rules need 620; 700 keeps Metal1 ends 220 apart
+M2PIN_W = 200                         # Metal2 pin width: a Via1 (Magic's 200 nm via region) wide
+M2PIN_H = 800                         # Metal2 pin height, so a one-drain pin has area >= M2.d (0.144 um2)
+
+
+def inverter_array(name, l_um, wn_um, wp_um, fingers, pin_names=None):
+    """fingers: one even finger count per inverter. Ports: in1..inN out1..outN vt vsl vss."""
+    L = tech.um_to_nm(l_um, "l_um")
+    wn = tech.um_to_nm(wn_um, "wn_um")
+    wp = tech.um_to_nm(wp_um, "wp_um")
+    if L < R("gate_l_min"):
+        raise RuleError(f"l_um = {l_um} is under {R('gate_l_min') / 1000} um (SG13G2 Layout Rules {tech.RULES['gate_l_min'][1]})")
+    wmin = CO + 2 * CE
+    for what, w in (("wn_um", wn), ("wp_um", wp)):
+        if w < wmin:
+            raise RuleError(f"{what} = {w / 1000} um is under {wmin / 1000} um: a contacted finger needs Cnt.a + 2 Cnt.c")
+    if not fingers:
+        raise RuleError("fingers is empty: an inverter array needs at least one inverter")
+    for k, nf in enumerate(fingers, start=1):
+        if not isinstance(nf, int) or nf < 2 or nf % 2:
+            raise RuleError(f"fingers[{k}] = {nf}: each inverter needs an even finger count >= 2 (sources on both sides)")
+
+    shapes, labels = [], []
+
+    def add(layer, x0, y0, x1, y1):
+        shapes.append((layer, (x0, y0, x1, y1)))
+
+    # y levels
+    yn0, yn1 = 0, wn
+    yp0 = yn1 + MID
+    yp1 = yp0 + wp
+    ymid = yn1 + MID // 2 
+    # columns along x: (kind, x0, width); gates: (x0, owner) owner = index or 'dummy'
+    cols, gates = [], []
+    x = 0
+    cols.append(("outer", x, OUTER)); x += OUTER
+    gates.append((x, "dummy")); x += L
+    for k, nf in enumerate(fingers):
+        cols.append(("S", x, COL_GATE, k)); x += COL_GATE
+        for f in range(nf):
+            gates.append((x, k)); x += L
+            kind = "D" if f % 2 == 0 else "S"
+            if f == nf - 1:
+                break
+            cols.append((kind, x, COL, k)); x += COL
+    cols.append(("S", x, COL, len(fingers) - 1)); x += COL
+    gates.append((x, "dummy")); x += L
+    cols.append(("outer", x, OUTER)); x += OUTER
+    xr = x
+
+    # diffusion rows
+    add(tech.NDIFF, 0, yn0, xr, yn1)
+    add(tech.PDIFF, 0, yp0, xr, yp1)
+    # columns: contacts and Metal1
+    rail_n = (yn0 - 620, yn0 - 220)       # vsl rail
+    rail_p = (yp1 + 220, yp1 + 880)       # vt rail (over the n-well tie)
+    drains = {k: [] for k in range(len(fingers))}
+    pads = {}
+    for col in cols:
+        kind, x0, w = col[0], col[1], col[2]
+        cx = x0 + w // 2
+        if kind == "S" and w == COL_GATE:
+            pads[col[3]] = x0 + R("poly_s") + PAD // 2   # the gate pad, 180 from the previous gate
+        if kind == "outer":   # the contact sits at Cnt.f from the dummy gate, Cnt.c inside the diffusion's end
+            cx = x0 + CE + CO // 2 if x0 == 0 else x0 + w - CE - CO // 2
+        c0, c1 = cx - CO // 2, cx + CO // 2
+        add(tech.NDIFFC, c0, yn0 + CE, c1, yn1 - CE)
+        add(tech.PDIFFC, c0, yp0 + CE, c1, yp1 - CE)
+        s0, s1 = cx - STRIPE // 2, cx + STRIPE // 2
+        if kind == "D":
+            add(tech.M1, s0, yn0 + CE - 50, s1, yp1 - CE + 50)
+            drains[col[3]].append(cx)
+        else:
+            add(tech.M1, s0, rail_n[1] - 10, s1, yn1 - CE + 50)
+            add(tech.M1, s0, yp0 + CE - 50, s1, rail_p[0] + 10)
+    # gates
+    pad_lo = (yn0 - 520, yn0 - 220)
+    pad_hi = (yp1 + 220, yp1 + 520)
+    dummies = 0
+    for gx, owner in gates:
+        if owner == "dummy":
+            pw = max(PAD, L)
+            px0 = gx + L // 2 - pw // 2
+            add(tech.POLY, gx, pad_lo[1], gx + L, yn1 + R("poly_ext"))
+            add(tech.POLY, px0, pad_lo[0], px0 + pw, pad_lo[1])
+            add(tech.POLYC, gx + L // 2 - CO // 2, pad_lo[0] + 70, gx + L // 2 + CO // 2, pad_lo[1] - 70)
+            add(tech.POLY, gx, yp0 - R("poly_ext"), gx + L, pad_hi[0])
+            add(tech.POLY, px0, pad_hi[0], px0 + pw, pad_hi[1])
+            add(tech.POLYC, gx + L // 2 - CO // 2, pad_hi[0] + 70, gx + L // 2 + CO // 2, pad_hi[1] - 70)
+            dummies += 1
+        else:
+            add(tech.POLY, gx, yn0 - R("poly_ext"), gx + L, yp1 + R("poly_ext"))
+    # gate bars, poly contacts, Metal1/Via1/Metal2 pins
+    bar = (yn1 + 200, yn1 + 500)
+    for k in range(len(fingers)):
+        own = [gx for gx, owner in gates if owner == k]
+        cx = pads[k]
+        add(tech.POLY, cx - PAD // 2, bar[0], max(own) + L, bar[1])
+        add(tech.POLYC, cx - CO // 2, bar[0] + 70, cx + CO // 2, bar[1] - 70)
+        add(tech.M1, cx - 150, bar[0], cx + 150, bar[1])
+        add(tech.VIA1, cx - 100, ymid - 100, cx + 100, ymid + 100)
+        add(tech.M2, cx - M2PIN_W // 2, ymid - M2PIN_H // 2, cx + M2PIN_W // 2, ymid + M2PIN_H // 2)
+        for dx in drains[k]:
+            add(tech.VIA1, dx - 100, ymid - 100, dx + 100, ymid + 100)
+        d0, d1 = min(drains[k]) - M2PIN_W // 2, max(drains[k]) + M2PIN_W // 2
+        add(tech.M2, d0, ymid - M2PIN_H // 2, d1, ymid + M2PIN_H // 2)
+    # rails, n-well tie, substrate tie
+    add(tech.M1, -200, rail_n[0], xr + 200, rail_n[1])
+    add(tech.M1, -200, rail_p[0], xr + 200, rail_p[1])
+    add(tech.NTAP, -70, yp1 + 600, xr + 70, yp1 + 900)
+    add(tech.NTAPC, -70 + CE, yp1 + 600 + CE, xr + 70 - CE, yp1 + 900 - CE)
+    nw = (-R("nw_enc_pact"), yp0 - R("nw_enc_pact"), xr + R("nw_enc_pact"), yp1 + 900 + R("nw_enc_ntap"))
+    add(tech.NWELL, *nw)
+    ptap = (yn0 - 1200, yn0 - 900)
+    add(tech.PTAP, -70, ptap[0], xr + 70, ptap[1])
+    add(tech.PTAPC, -70 + CE, ptap[0] + CE, xr + 70 - CE, ptap[1] - CE)
+    add(tech.M1, -200, ptap[0] + 20, xr + 200, ptap[1] - 20)
+
+    n = len(fingers)
+    names = pin_names or {}
+    ins = [f"in{k + 1}" for k in range(n)]
+    outs = [f"out{k + 1}" for k in range(n)]
+    for k in range(n):
+        cx = pads[k]
+        labels.append((ins[k], tech.M2, (cx - M2PIN_W // 2, ymid - M2PIN_H // 2, cx + M2PIN_W // 2, ymid + M2PIN_H // 2)))
+    for k in range(n):
+        d0, d1 = min(drains[k]) - M2PIN_W // 2, max(drains[k]) + M2PIN_W // 2
+        labels.append((outs[k], tech.M2, (d0, ymid - M2PIN_H // 2, d1, ymid + M2PIN_H // 2)))
+    labels.append(("vt", tech.M1, (-200, rail_p[0], xr + 200, rail_p[1])))
+    labels.append(("vsl", tech.M1, (-200, rail_n[0], xr + 200, rail_n[1])))
+    labels.append(("vss", tech.M1, (-200, ptap[0] + 20, xr + 200, ptap[1] - 20)))
+    ports = ins + outs + ["vt", "vsl", "vss"]
+
+    lines = []
+    for k, nf in enumerate(fingers, start=1):
+        lines.append(mos(f"MN{k}", "n", f"out{k}", f"in{k}", "vsl", "vss", nf * wn, L, nf))
+        lines.append(mos(f"MP{k}", "p", f"out{k}", f"in{k}", "vt", "vt", nf * wp, L, nf))
+    spice = subckt(name, ports, lines, f"{name}: inverter array, written by euclay.prims.inverter_array")
+    manifest = {"kind": "inverter_array", "rows": 2, "dummies_per_row": [2, 2], "ring": None,
+                "dummy_gates": dummies * 2, "tap_strips": ["ptap:vss", "ntap:vt"],
+                "pins": {"middle_y": ymid, "in_x": [pads[k] for k in range(n)],
+                         "out_x": [(min(drains[k]) + max(drains[k])) // 2 for k in range(n)],
+                         "out_span": [(min(drains[k]) - M2PIN_W // 2, max(drains[k]) + M2PIN_W // 2) for k in range(n)],
+                         "pin_h": M2PIN_H},
+                "extent": (0, ptap[0], xr, nw[3])}
+    return Primitive(name, "inverter_array", {"l_um": l_um, "wn_um": wn_um, "wp_um": wp_um, "fingers": list(fingers)},
+                     shapes, labels, spice, ports, manifest)

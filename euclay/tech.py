@@ -1,0 +1,78 @@
+"""SG13G2 rules used by the generators, in nm on the 5 nm grid.
+
+Each value names its rule in *SG13G2 Layout Rules* (section and rule name, as the kit's
+KLayout deck and its main_rules table list them). Values the generators choose above a rule
+say so.
+"""
+
+GRID = 5  # nm: *SG13G2 Layout Rules* §3.1 (off-grid), Magic's internal unit for ihp-sg13g2
+
+RULES = {
+    # name: (value nm, citation)
+    "act_w": (150, "§5.5 Act.a min. Activ width"),
+    "act_s": (210, "§5.5 Act.b min. Activ space"),
+    "act_ext_gate": (230, "§5.5/5.8 Activ extension beyond GatPoly (Magic: Act.c overhang of FET)"),
+    "gate_l_min": (130, "§5.8 Gat.a1/Gat.a2 min. GatPoly width for 1.2 V FETs"),
+    "poly_s": (180, "§5.8 Gat.b min. GatPoly space"),
+    "poly_ext": (180, "§5.8 Gat.c min. GatPoly extension over Activ"),
+    "poly_act_s": (70, "§5.8 Gat.d min. GatPoly space to Activ"),
+    "cont": (160, "§5.14 Cnt.a Cont width (min. and max.)"),
+    "cont_s": (180, "§5.14 Cnt.b min. Cont space"),
+    "cont_act_enc": (70, "§5.14 Cnt.c min. Activ enclosure of Cont"),
+    "cont_poly_enc": (70, "§5.14 Cnt.d min. GatPoly enclosure of Cont"),
+    "pcont_act_s": (140, "§5.14 Cnt.e min. Cont on GatPoly space to Activ"),
+    "cont_gate_s": (110, "§5.14 Cnt.f min. Cont on Activ space to GatPoly"),
+    "m1_w": (160, "§5.16 M1.a min. Metal1 width"),
+    "m1_s": (180, "§5.16 M1.b min. Metal1 space"),
+    "m1_s_wide": (220, "§5.16 M1.e Metal1 space next to a line wider than 0.3 um"),
+    "m1_area": (90000, "§5.16 M1.d min. Metal1 area (nm2)"),
+    "m1_endcap": (50, "§5.16 M1.c1 min. Metal1 endcap over Cont"),
+    "mx_w": (200, "§5.17 M2.a-M4.a min. Metal2-4 width"),
+    "mx_s": (210, "§5.17 M2.b-M4.b min. Metal2-4 space"),
+    "mx_s_wide": (240, "§5.17 M2.e-M4.e Metaln space next to a line wider than 0.39 um"),
+    "mx_area": (144000, "§5.17 M2.d-M4.d min. Metaln area (nm2)"),
+    "via": (190, "§5.19/5.20 V1.a-V3.a Via width (min. and max.)"),
+    "via_s": (220, "§5.19/5.20 V1.b-V3.b min. Via space"),
+    "via_magic": (200, "Magic draws a via as its cut plus 5 nm of metal each side (V1.a + 2 V1.c)"),
+    "nw_w": (620, "§5.1 NW.a min. NWell width"),
+    "nw_enc_pact": (310, "§5.1 NW.c min. NWell enclosure of P+Activ"),
+    "nw_s_nact": (310, "§5.1 NW.d min. NWell space to N+Activ"),
+    "nw_enc_ntap": (240, "§5.1 NW.e min. NWell enclosure of NWell tie"),
+    "fet_tap_s": (300, "§5.10 pSD.i/pSD.j FET space to a tap of the other implant"),
+    "latchup_tie": (20000, "§7.2 LU.b max. space from N+Activ in PWell to a pSD-PWell tie"),
+}
+
+
+class RuleError(ValueError):
+    """A parameter that is off the grid or under a layout rule."""
+
+
+def rule(name):
+    return RULES[name][0]
+
+
+def on_grid(nm):
+    return nm % GRID == 0
+
+
+def um_to_nm(value_um, what):
+    """A parameter in um as nm on the grid, or a ValueError naming the parameter."""
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise RuleError(f"{what} = {value_um!r} is not a number of um")
+    nm = value_um * 1000.0
+    rounded = round(nm)
+    if abs(nm - rounded) > 1e-6 or rounded % GRID:
+        raise RuleError(f"{what} = {value_um} um is off the {GRID} nm grid")
+    return rounded
+
+
+# Magic layer type names (ihp-sg13g2.tech, section types)
+NDIFF, PDIFF, POLY = "ndiff", "pdiff", "poly"
+NDIFFC, PDIFFC, POLYC = "ndiffc", "pdiffc", "polycont"
+PTAP, PTAPC = "psubdiff", "psubdiffcont"
+NTAP, NTAPC = "nsubdiff", "nsubdiffcont"
+NWELL = "nwell"
+M1, M2, M3, M4 = "metal1", "metal2", "metal3", "metal4"
+VIA1, VIA2, VIA3 = "via1", "via2", "via3"
+METALS = [M1, M2, M3, M4]
+VIAS = {(M1, M2): VIA1, (M2, M3): VIA2, (M3, M4): VIA3}

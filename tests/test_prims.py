@@ -1,0 +1,109 @@
+"""The primitive generators: refusals of off-grid and under-rule parameters, manifests, grid."""
+
+import pytest
+
+from euclay import tech
+from euclay.cells import PRIMITIVES, ringed
+from euclay.primitive import RuleError
+from euclay.prims.guard_ring import guard_ring
+from euclay.prims.inverter_array import inverter_array
+
+GOOD = dict(l_um=0.20, wn_um=0.50, wp_um=1.00, fingers=[2, 4])
+
+
+def array(**change):
+    args = GOOD | change
+    return inverter_array("t", args["l_um"], args["wn_um"], args["wp_um"], args["fingers"])
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"l_um": 0.2023}, "off the 5 nm grid"),
+    ({"l_um": 0.125}, "under 0.13"),
+    ({"wn_um": 0.5001}, "off the 5 nm grid"),
+    ({"wn_um": 0.295}, "wn_um = 0.295 um is under 0.3"),
+    ({"wp_um": 0.295}, "wp_um = 0.295 um is under 0.3"),
+    ({"wp_um": 1.0004}, "off the 5 nm grid"),
+    ({"fingers": [3]}, "even finger count"),
+    ({"fingers": [2, 0]}, "even finger count"),
+    ({"fingers": []}, "is empty"),
+    ({"fingers": [2.0]}, "even finger count"),
+])
+def test_inverter_array_refuses(change, words):
+    with pytest.raises(RuleError, match=words):
+        array(**change)
+
+
+def test_inverter_array_limits_pass():
+    """Just at each limit the generator draws."""
+    array(l_um=0.13, wn_um=0.30, wp_um=0.30, fingers=[2])
+
+
+@pytest.mark.parametrize("args, words", [
+    (("xtap", 5, 5), "'ptap' or 'ntap'"),
+    (("ptap", 5.0001, 5), "off the 5 nm grid"),
+    (("ptap", 5, 1.995), "inner_h_um = 1.995 um is under 2.0"),
+    (("ntap", 1.995, 5), "inner_w_um = 1.995 um is under 2.0"),
+])
+def test_guard_ring_refuses(args, words):
+    with pytest.raises(RuleError, match=words):
+        guard_ring("t", *args)
+
+
+def test_guard_ring_refuses_thin_ring():
+    with pytest.raises(RuleError, match="width_um = 0.295 is under 0.3"):
+        guard_ring("t", "ptap", 5, 5, width_um=0.295)
+
+
+def test_guard_ring_just_at_limits():
+    guard_ring("t", "ntap", 2.0, 2.0, width_um=0.30)
+
+
+def test_guard_ring_is_closed():
+    """Four sides whose union has no gap: every corner square is covered twice."""
+    ring = guard_ring("t", "ptap", 4, 3, width_um=0.4)
+    x0, y0, x1, y1 = ring.manifest["outer"]
+    sides = [b for layer, b in ring.shapes if layer == tech.PTAP]
+    assert len(sides) == 4
+    for cx, cy in ((x0 + 1, y0 + 1), (x1 - 1, y0 + 1), (x0 + 1, y1 - 1), (x1 - 1, y1 - 1)):
+        assert sum(b[0] <= cx <= b[2] and b[1] <= cy <= b[3] for b in sides) == 2
+    conts = [b for layer, b in ring.shapes if layer == tech.PTAPC]
+    assert len(conts) == 4
+
+
+def test_inverter_array_manifest_dummies_and_ports():
+    prim = array(fingers=[2, 4, 6])
+    assert prim.manifest["dummies_per_row"] == [2, 2]
+    assert prim.manifest["dummy_gates"] == 4
+    assert prim.ports == ["in1", "in2", "in3", "out1", "out2", "out3", "vt", "vsl", "vss"]
+    assert [lab[0] for lab in prim.labels] == prim.ports
+    assert "ng=6" in prim.spice and "w=3u" in prim.spice
+
+
+def test_dummy_gates_at_both_ends_of_each_row():
+    """Poly over ndiff (and pdiff) nearest each end belongs to a dummy whose pad is outside the row."""
+    prim = array(fingers=[2, 2])
+    polys = sorted(b for layer, b in prim.shapes if layer == tech.POLY and b[2] - b[0] == 200)
+    ndiff = [b for layer, b in prim.shapes if layer == tech.NDIFF][0]
+    over = [b for b in polys if b[1] < ndiff[3] and b[3] > ndiff[1]]
+    # the two outermost gates over the N row stop at the row's own pad side (not shared with PMOS)
+    assert over[0][3] < prim.manifest["pins"]["middle_y"] and over[-1][3] < prim.manifest["pins"]["middle_y"]
+
+
+@pytest.mark.parametrize("name", sorted(PRIMITIVES))
+def test_every_primitive_on_grid(name):
+    prim = PRIMITIVES[name]()
+    for layer, box in prim.shapes:
+        assert all(v % tech.GRID == 0 for v in box), (layer, box)
+        assert box[2] > box[0] and box[3] > box[1]
+
+
+def test_three_sets_each():
+    kinds = {}
+    for name in PRIMITIVES:
+        kinds.setdefault(PRIMITIVES[name]().kind, []).append(name)
+    assert {kind: len(names) for kind, names in kinds.items()} == {"inverter_array": 3, "guard_ring": 3}
+
+
+def test_ringed_strap_needs_a_metal1_port():
+    with pytest.raises(ValueError):
+        ringed("t", "ntap", 0.5, array(), strap="in1")   # in1 is a Metal2 pin
