@@ -33,7 +33,7 @@ study: build
 	$(PYTHON) -m study.window
 
 datasheet:
-	$(PYTHON) -m euclay.datasheet build/signoff/gm_cell/report.json docs/gm_cell_table.md
+	$(PYTHON) -m euclay.datasheet build/signoff/gm_cell/spec/values.csv docs/gm_cell_table.md --run "the sign-off run 'signoff run signoff/gm_cell.toml' (build/signoff/gm_cell/spec/values.csv)"
 
 clean:
 	rm -rf build

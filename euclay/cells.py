@@ -39,7 +39,7 @@ def ringed(name, ring_kind, ring_width_um, inside, margin_um=1.0, net=None, stra
 PRIMITIVES = {
     "inverter_array_a": lambda: inverter_array("inverter_array_a", 0.13, 0.30, 0.60, [2]),
     "inverter_array_b": lambda: inverter_array("inverter_array_b", 0.20, 0.50, 1.20, [2, 4, 6]),
-    "inverter_array_c": lambda: inverter_array("inverter_array_c", 0.30, 1.00, 2.50, [8, 4]),
+    "inverter_array_c": lambda: inverter_array("inverter_array_c", 0.30, [1.00, 0.60], [2.50, 1.50], [8, 4]),
     "guard_ring_a": lambda: ringed("guard_ring_a", "ptap", 0.30, inverter_array("gr_a_core", 0.13, 0.30, 0.60, [2])),
     "guard_ring_b": lambda: ringed("guard_ring_b", "ntap", 0.50, inverter_array("gr_b_core", 0.20, 0.50, 1.00, [2]), net="vt",
                                  margin_um=1.5, strap="vt"),

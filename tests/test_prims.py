@@ -107,3 +107,29 @@ def test_three_sets_each():
 def test_ringed_strap_needs_a_metal1_port():
     with pytest.raises(ValueError):
         ringed("t", "ntap", 0.5, array(), strap="in1")   # in1 is a Metal2 pin
+
+
+def test_gm_cell_layout_netlist_equals_xschem_sizes():
+    """The layout generator's own subcircuit (used by the window study's variants) has the
+    devices, sizes and nets that the xschem schematic's checker demands of design/gm_cell.toml."""
+    import sys
+    sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parents[1] / "xschem"))
+    from check_sizes import compare
+    from euclay.blocks.gm_cell import gm_cell_spice, sizes
+    size = sizes()
+    assert compare(gm_cell_spice(size), size) == []
+    half = gm_cell_spice(dict(size, wp_um=size["wp_um"] / 2))
+    assert compare(half, size)
+
+
+def test_gm_cell_sizes_refuse_missing_and_garbled(tmp_path):
+    from euclay.blocks.gm_cell import sizes
+    with pytest.raises(RuleError, match="missing"):
+        sizes(tmp_path / "none.toml")
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[gm_cell]\nl_um = 0.2\nwn_um = \n")
+    with pytest.raises(RuleError, match="no readable"):
+        sizes(bad)
+    bad.write_text("[gm_cell]\nl_um = 0.2\n")
+    with pytest.raises(RuleError, match="lacks nf_signal, wn_um"):
+        sizes(bad)

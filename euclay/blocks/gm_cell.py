@@ -21,7 +21,11 @@ from ..prims.guard_ring import guard_ring
 from ..prims.inverter_array import inverter_array
 
 SIZES = pathlib.Path(__file__).resolve().parents[2] / "design" / "gm_cell.toml"
-KEYS = ("l_um", "wn_um", "wp_um", "nf_signal", "nf_self", "nf_cross")
+KEYS = ("l_um", "nf_signal", "wn_um", "wp_um", "nf_self", "wn_self_um", "wp_self_um",
+        "nf_cross", "wn_cross_um", "wp_cross_um")
+# inverter kind -> (fingers key, NMOS finger width key, PMOS finger width key)
+KINDS = {"signal": ("nf_signal", "wn_um", "wp_um"), "self": ("nf_self", "wn_self_um", "wp_self_um"),
+         "cross": ("nf_cross", "wn_cross_um", "wp_cross_um")}
 PORTS = ["inp", "inn", "outp", "outn", "vt", "vsl", "vss"]
 # (inverter, input net, output net) in array order
 ORDER = [(3, "outp", "outp"), (1, "inp", "outn"), (4, "outp", "outn"),
@@ -43,10 +47,31 @@ def sizes(path=SIZES):
     return {key: table[key] for key in KEYS}
 
 
+INVERTERS = {1: ("inp", "outn", "signal"), 2: ("inn", "outp", "signal"), 3: ("outp", "outp", "self"),
+             6: ("outn", "outn", "self"), 4: ("outp", "outn", "cross"), 5: ("outn", "outp", "cross")}
+
+
+def gm_cell_spice(size, name="gm_cell"):
+    """The cell's subcircuit from its sizes: the study's schematic for variants that have no xschem view
+    (the signed-off cell's schematic is xschem/gm_cell.sch; a test holds the two equal)."""
+    from ..spice import mos, subckt
+    L = tech.um_to_nm(size["l_um"], "l_um")
+    lines = []
+    for k in sorted(INVERTERS):
+        net_in, net_out, kind = INVERTERS[k]
+        nf_key, wn_key, wp_key = KINDS[kind]
+        nf = size[nf_key]
+        wn, wp = tech.um_to_nm(size[wn_key], wn_key), tech.um_to_nm(size[wp_key], wp_key)
+        lines.append(mos(f"MP{k}", "p", net_out, net_in, "vt", "vt", nf * wp, L, nf))
+        lines.append(mos(f"MN{k}", "n", net_out, net_in, "vsl", "vss", nf * wn, L, nf))
+    return subckt(name, PORTS, lines, f"{name}: written by euclay.blocks.gm_cell.gm_cell_spice")
+
+
 def gm_cell(name="gm_cell", size=None, ring_margin_um=1.0):
     s = size or sizes()
-    nf = {1: s["nf_signal"], 2: s["nf_signal"], 3: s["nf_self"], 6: s["nf_self"], 4: s["nf_cross"], 5: s["nf_cross"]}
-    arr = inverter_array(name + "_arr", s["l_um"], s["wn_um"], s["wp_um"], [nf[k] for k, _, _ in ORDER])
+    kinds = [KINDS[INVERTERS[k][2]] for k, _, _ in ORDER]
+    arr = inverter_array(name + "_arr", s["l_um"], [s[wn] for _, wn, _ in kinds], [s[wp] for _, _, wp in kinds],
+                         [s[nf] for nf, _, _ in kinds])
     pins = arr.manifest["pins"]
     ymid = pins["middle_y"]
     shapes = list(arr.shapes)
@@ -84,4 +109,4 @@ def gm_cell(name="gm_cell", size=None, ring_margin_um=1.0):
     manifest = {"kind": "gm_cell", "ring": "ptap", "rows": 2, "dummies_per_row": [2, 2],
                 "array": arr.manifest, "ring_outer": tuple(v + o for v, o in zip(ring.manifest["outer"], (dx, dy, dx, dy))),
                 "order": [k for k, _, _ in ORDER]}
-    return Primitive(name, "gm_cell", dict(s), shapes, labels, "", PORTS, manifest)
+    return Primitive(name, "gm_cell", dict(s), shapes, labels, gm_cell_spice(s, name), PORTS, manifest)

@@ -2,7 +2,10 @@
 
 Geometry (y up): a ptap strip (vss) at the bottom, the vsl rail (NMOS sources), the NMOS row,
 the middle channel (gate bars and contacts, drain straps, the Metal2 pins), the PMOS row in the
-n-well, the vt rail over an n-well tie strip. Every inverter has an even number of fingers so
+n-well, the vt rail over an n-well tie strip. Each inverter may have its own finger widths: the
+NMOS diffusions share their top edge and the PMOS diffusions their bottom edge (the middle
+channel), and the diffusion steps in the middle of the source column that two inverters share,
+so that width can be trimmed in 5 nm steps where finger counts are too coarse. Every inverter has an even number of fingers so
 that both of its outer columns are sources and neighbours share them; its gate is contacted
 above its left source column, its drains are joined on Metal2 in the middle channel.
 Dummy gates: NMOS ones tied to vsl, PMOS ones to vt; the diffusion beyond each is contacted to
@@ -25,97 +28,105 @@ M2PIN_W = 200                         # Metal2 pin width: a Via1 (Magic's 200 nm
 M2PIN_H = 800                         # Metal2 pin height, so a one-drain pin has area >= M2.d (0.144 um2)
 
 
+def _widths(value, n, what):
+    values = list(value) if isinstance(value, (list, tuple)) else [value] * n
+    if len(values) != n:
+        raise RuleError(f"{what} has {len(values)} widths for {n} inverters")
+    return [tech.um_to_nm(v, what) for v in values]
+
+
 def inverter_array(name, l_um, wn_um, wp_um, fingers, pin_names=None):
-    """fingers: one even finger count per inverter. Ports: in1..inN out1..outN vt vsl vss."""
-    L = tech.um_to_nm(l_um, "l_um")
-    wn = tech.um_to_nm(wn_um, "wn_um")
-    wp = tech.um_to_nm(wp_um, "wp_um")
-    if L < R("gate_l_min"):
-        raise RuleError(f"l_um = {l_um} is under {R('gate_l_min') / 1000} um (SG13G2 Layout Rules {tech.RULES['gate_l_min'][1]})")
-    wmin = CO + 2 * CE
-    for what, w in (("wn_um", wn), ("wp_um", wp)):
-        if w < wmin:
-            raise RuleError(f"{what} = {w / 1000} um is under {wmin / 1000} um: a contacted finger needs Cnt.a + 2 Cnt.c")
+    """fingers: one even finger count per inverter; wn_um, wp_um: one finger width for all, or one
+    per inverter. Ports: in1..inN out1..outN vt vsl vss."""
     if not fingers:
         raise RuleError("fingers is empty: an inverter array needs at least one inverter")
     for k, nf in enumerate(fingers, start=1):
-        if not isinstance(nf, int) or nf < 2 or nf % 2:
+        if not isinstance(nf, int) or isinstance(nf, bool) or nf < 2 or nf % 2:
             raise RuleError(f"fingers[{k}] = {nf}: each inverter needs an even finger count >= 2 (sources on both sides)")
+    n = len(fingers)
+    L = tech.um_to_nm(l_um, "l_um")
+    wns = _widths(wn_um, n, "wn_um")
+    wps = _widths(wp_um, n, "wp_um")
+    if L < R("gate_l_min"):
+        raise RuleError(f"l_um = {l_um} is under {R('gate_l_min') / 1000} um (SG13G2 Layout Rules {tech.RULES['gate_l_min'][1]})")
+    wmin = CO + 2 * CE
+    for what, ws in (("wn_um", wns), ("wp_um", wps)):
+        for w in ws:
+            if w < wmin:
+                raise RuleError(f"{what} = {w / 1000} um is under {wmin / 1000} um: a contacted finger needs Cnt.a + 2 Cnt.c")
 
     shapes, labels = [], []
 
     def add(layer, x0, y0, x1, y1):
         shapes.append((layer, (x0, y0, x1, y1)))
 
-    # y levels
-    yn0, yn1 = 0, wn
-    yp0 = yn1 + MID
-    yp1 = yp0 + wp
-    ymid = yn1 + MID // 2 
-    # columns along x: (kind, x0, width); gates: (x0, owner) owner = index or 'dummy'
+    # y levels: NMOS diffusions hang below 0, PMOS diffusions stand on MID
+    WN, WP = max(wns), max(wps)
+    ymid = MID // 2
+    # columns along x: (kind, x0, width, owners); gates: (x0, owner) owner = index or 'dummy'
     cols, gates = [], []
     x = 0
-    cols.append(("outer", x, OUTER)); x += OUTER
-    gates.append((x, "dummy")); x += L
+    cols.append(("outer", x, OUTER, (0,))); x += OUTER
+    gates.append((x, "dummy", 0)); x += L
     for k, nf in enumerate(fingers):
-        cols.append(("S", x, COL_GATE, k)); x += COL_GATE
+        cols.append(("S", x, COL_GATE, (k - 1, k) if k else (k,))); x += COL_GATE
         for f in range(nf):
-            gates.append((x, k)); x += L
-            kind = "D" if f % 2 == 0 else "S"
+            gates.append((x, k, k)); x += L
             if f == nf - 1:
                 break
-            cols.append((kind, x, COL, k)); x += COL
-    cols.append(("S", x, COL, len(fingers) - 1)); x += COL
-    gates.append((x, "dummy")); x += L
-    cols.append(("outer", x, OUTER)); x += OUTER
+            cols.append(("D" if f % 2 == 0 else "S", x, COL, (k,))); x += COL
+    cols.append(("S", x, COL, (n - 1,))); x += COL
+    gates.append((x, "dummy", n - 1)); x += L
+    cols.append(("outer", x, OUTER, (n - 1,))); x += OUTER
     xr = x
 
-    # diffusion rows
-    add(tech.NDIFF, 0, yn0, xr, yn1)
-    add(tech.PDIFF, 0, yp0, xr, yp1)
-    # columns: contacts and Metal1
-    rail_n = (yn0 - 620, yn0 - 220)       # vsl rail
-    rail_p = (yp1 + 220, yp1 + 880)       # vt rail (over the n-well tie)
-    drains = {k: [] for k in range(len(fingers))}
+    # diffusion: each inverter from the middle of its left shared column to the middle of its right one
+    bounds = [0] + [c[1] + c[2] // 2 for c in cols if c[0] == "S" and len(c[3]) == 2] + [xr]
+    for k in range(n):
+        add(tech.NDIFF, bounds[k], -wns[k], bounds[k + 1], 0)
+        add(tech.PDIFF, bounds[k], MID, bounds[k + 1], MID + wps[k])
+    rail_n = (-WN - 620, -WN - 220)       # vsl rail
+    rail_p = (MID + WP + 220, MID + WP + 880)   # vt rail (over the n-well tie)
+    drains = {k: [] for k in range(n)}
     pads = {}
-    for col in cols:
-        kind, x0, w = col[0], col[1], col[2]
+    for kind, x0, w, owners in cols:
         cx = x0 + w // 2
         if kind == "S" and w == COL_GATE:
-            pads[col[3]] = x0 + R("poly_s") + PAD // 2   # the gate pad, 180 from the previous gate
+            pads[owners[-1]] = x0 + R("poly_s") + PAD // 2   # the gate pad, 180 from the previous gate
         if kind == "outer":   # the contact sits at Cnt.f from the dummy gate, Cnt.c inside the diffusion's end
             cx = x0 + CE + CO // 2 if x0 == 0 else x0 + w - CE - CO // 2
+        wn_c, wp_c = min(wns[k] for k in owners), min(wps[k] for k in owners)
         c0, c1 = cx - CO // 2, cx + CO // 2
-        add(tech.NDIFFC, c0, yn0 + CE, c1, yn1 - CE)
-        add(tech.PDIFFC, c0, yp0 + CE, c1, yp1 - CE)
+        add(tech.NDIFFC, c0, -wn_c + CE, c1, -CE)
+        add(tech.PDIFFC, c0, MID + CE, c1, MID + wp_c - CE)
         s0, s1 = cx - STRIPE // 2, cx + STRIPE // 2
         if kind == "D":
-            add(tech.M1, s0, yn0 + CE - 50, s1, yp1 - CE + 50)
-            drains[col[3]].append(cx)
+            add(tech.M1, s0, -wn_c + CE - 50, s1, MID + wp_c - CE + 50)
+            drains[owners[0]].append(cx)
         else:
-            add(tech.M1, s0, rail_n[1] - 10, s1, yn1 - CE + 50)
-            add(tech.M1, s0, yp0 + CE - 50, s1, rail_p[0] + 10)
+            add(tech.M1, s0, rail_n[1] - 10, s1, -CE + 50)
+            add(tech.M1, s0, MID + CE - 50, s1, rail_p[0] + 10)
     # gates
-    pad_lo = (yn0 - 520, yn0 - 220)
-    pad_hi = (yp1 + 220, yp1 + 520)
+    pad_lo = (-WN - 520, -WN - 220)
+    pad_hi = (MID + WP + 220, MID + WP + 520)
     dummies = 0
-    for gx, owner in gates:
+    for gx, owner, k in gates:
         if owner == "dummy":
             pw = max(PAD, L)
             px0 = gx + L // 2 - pw // 2
-            add(tech.POLY, gx, pad_lo[1], gx + L, yn1 + R("poly_ext"))
+            add(tech.POLY, gx, pad_lo[1], gx + L, R("poly_ext"))
             add(tech.POLY, px0, pad_lo[0], px0 + pw, pad_lo[1])
             add(tech.POLYC, gx + L // 2 - CO // 2, pad_lo[0] + 70, gx + L // 2 + CO // 2, pad_lo[1] - 70)
-            add(tech.POLY, gx, yp0 - R("poly_ext"), gx + L, pad_hi[0])
+            add(tech.POLY, gx, MID - R("poly_ext"), gx + L, pad_hi[0])
             add(tech.POLY, px0, pad_hi[0], px0 + pw, pad_hi[1])
             add(tech.POLYC, gx + L // 2 - CO // 2, pad_hi[0] + 70, gx + L // 2 + CO // 2, pad_hi[1] - 70)
             dummies += 1
         else:
-            add(tech.POLY, gx, yn0 - R("poly_ext"), gx + L, yp1 + R("poly_ext"))
+            add(tech.POLY, gx, -wns[k] - R("poly_ext"), gx + L, MID + wps[k] + R("poly_ext"))
     # gate bars, poly contacts, Metal1/Via1/Metal2 pins
-    bar = (yn1 + 200, yn1 + 500)
-    for k in range(len(fingers)):
-        own = [gx for gx, owner in gates if owner == k]
+    bar = (200, 500)
+    for k in range(n):
+        own = [gx for gx, owner, _ in gates if owner == k]
         cx = pads[k]
         add(tech.POLY, cx - PAD // 2, bar[0], max(own) + L, bar[1])
         add(tech.POLYC, cx - CO // 2, bar[0] + 70, cx + CO // 2, bar[1] - 70)
@@ -129,17 +140,16 @@ def inverter_array(name, l_um, wn_um, wp_um, fingers, pin_names=None):
     # rails, n-well tie, substrate tie
     add(tech.M1, -200, rail_n[0], xr + 200, rail_n[1])
     add(tech.M1, -200, rail_p[0], xr + 200, rail_p[1])
-    add(tech.NTAP, -70, yp1 + 600, xr + 70, yp1 + 900)
-    add(tech.NTAPC, -70 + CE, yp1 + 600 + CE, xr + 70 - CE, yp1 + 900 - CE)
-    nw = (-R("nw_enc_pact"), yp0 - R("nw_enc_pact"), xr + R("nw_enc_pact"), yp1 + 900 + R("nw_enc_ntap"))
+    ntap = (MID + WP + 600, MID + WP + 900)
+    add(tech.NTAP, -70, ntap[0], xr + 70, ntap[1])
+    add(tech.NTAPC, -70 + CE, ntap[0] + CE, xr + 70 - CE, ntap[1] - CE)
+    nw = (-R("nw_enc_pact"), MID - R("nw_enc_pact"), xr + R("nw_enc_pact"), ntap[1] + R("nw_enc_ntap"))
     add(tech.NWELL, *nw)
-    ptap = (yn0 - 1200, yn0 - 900)
+    ptap = (-WN - 1200, -WN - 900)
     add(tech.PTAP, -70, ptap[0], xr + 70, ptap[1])
     add(tech.PTAPC, -70 + CE, ptap[0] + CE, xr + 70 - CE, ptap[1] - CE)
     add(tech.M1, -200, ptap[0] + 20, xr + 200, ptap[1] - 20)
 
-    n = len(fingers)
-    names = pin_names or {}
     ins = [f"in{k + 1}" for k in range(n)]
     outs = [f"out{k + 1}" for k in range(n)]
     for k in range(n):
@@ -154,9 +164,9 @@ def inverter_array(name, l_um, wn_um, wp_um, fingers, pin_names=None):
     ports = ins + outs + ["vt", "vsl", "vss"]
 
     lines = []
-    for k, nf in enumerate(fingers, start=1):
-        lines.append(mos(f"MN{k}", "n", f"out{k}", f"in{k}", "vsl", "vss", nf * wn, L, nf))
-        lines.append(mos(f"MP{k}", "p", f"out{k}", f"in{k}", "vt", "vt", nf * wp, L, nf))
+    for k, nf in enumerate(fingers):
+        lines.append(mos(f"MN{k + 1}", "n", f"out{k + 1}", f"in{k + 1}", "vsl", "vss", nf * wns[k], L, nf))
+        lines.append(mos(f"MP{k + 1}", "p", f"out{k + 1}", f"in{k + 1}", "vt", "vt", nf * wps[k], L, nf))
     spice = subckt(name, ports, lines, f"{name}: inverter array, written by euclay.prims.inverter_array")
     manifest = {"kind": "inverter_array", "rows": 2, "dummies_per_row": [2, 2], "ring": None,
                 "dummy_gates": dummies * 2, "tap_strips": ["ptap:vss", "ntap:vt"],

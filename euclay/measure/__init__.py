@@ -1,0 +1,1 @@
+"""Measurements shared by benches' post scripts, studies and datasheets."""

@@ -1,0 +1,39 @@
+"""The tuning window of architecture §2.1 and Table 5.
+
+The tuning loop is clamped to vtune 1.0-1.3 V. With the MIM pairing of Table 1 (ss with the
+high-capacitance corner, 1.1x; ff with the low one, 0.9x), fc ~ Gm/C is lowest at ss with
+vtune = 1.3 V and highest at ff with vtune = 1.0 V. The bare ratio
+
+    r = min over ss temperatures of Gm(ss, 1.3 V) / max over ff temperatures of Gm(ff, 1.0 V)
+
+must reach 1.1/0.9 * 0.9/1.1 = 1.0 for fc within +-10 % at both clamps when centred (architecture
+§2.1); what lies above 1.0 is the margin that Table 5 spends (it budgets 10 % of fc at each
+end: 4 % residual, 2 % tracking, 2 % extraction, 1 % footer, 1 % g_res and mismatch).
+"""
+
+from .values import FigureError, lookup
+
+CAP = {"ss": 1.1, "ff": 0.9, "tt": 1.0}
+TEMPS = (-40.0, 27.0, 125.0)
+NEEDED = (0.9 / 1.1) * (CAP["ss"] / CAP["ff"])   # = 1.0: fc at +-10 % with the pairing
+
+
+def window(values, row="gm", temps=TEMPS, low=1.0, high=1.3):
+    """(ratio, worst_high, worst_low, where_high, where_low) from {(row, corner, params): Gm}."""
+    highs = [(lookup(values, row, "ss", temp=t, vtune=high), t) for t in temps]
+    lows = [(lookup(values, row, "ff", temp=t, vtune=low), t) for t in temps]
+    for value, t in highs + lows:
+        if value <= 0:
+            raise FigureError(f"{row} = {value} at {t} C is not a positive transconductance")
+    g_high, t_high = min(highs)
+    g_low, t_low = max(lows)
+    return g_high / g_low, g_high, g_low, t_high, t_low
+
+
+def centred_fc_error(ratio):
+    """fc error at each clamp end when the window of bare ratio r is centred geometrically:
+    fc_max/fc_min = (1.1/0.9)/r; each end sits sqrt of that away from the centre."""
+    if ratio <= 0:
+        raise FigureError(f"window ratio {ratio} is not positive")
+    spread = (CAP["ss"] / CAP["ff"]) / ratio
+    return max(0.0, spread ** 0.5 - 1)

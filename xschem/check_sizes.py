@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Hold the gm_cell netlist (from xschem/gm_cell.sch) equal to design/gm_cell.toml.
+
+    python3 xschem/check_sizes.py build/netlist/gm_cell.spice [--toml design/gm_cell.toml]
+
+compare(text, sizes) returns a list of mismatches (empty = equal): every XMN*/XMP* line's
+w (= nf x the finger width of its inverter's kind: wn_um/wp_um, wn_self_um/wp_self_um or
+wn_cross_um/wp_cross_um), l, ng (within 1e-9 relative), m, model and d/g/s/b nets, the .subckt
+port order, no .param/.lib/.include, plain numeric sizes, .ends last.  check_symbol(sym_text) checks the
+symbol's pin order.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gen_gm_cell import CELL, DEFAULT_TOML, PORTS, SizeError, devices, load_sizes  # noqa: E402
+
+RTOL = 1e-9
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)$", re.I)
+
+
+def spice_number(tok):
+    """'4u' -> 4e-06, '4e-06' -> 4e-06, '0.2u' -> 2e-07; None if not a plain number."""
+    m = _NUM.match(tok.strip())
+    if not m:
+        return None
+    v = float(m.group(1))
+    if m.group(2):
+        v *= _SUFFIX[m.group(2).lower()]
+    return v
+
+
+def logical_lines(text):
+    """SPICE lines with '+' continuations joined; comments and blanks dropped."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def parse_devices(text):
+    """{name: {'nets': [...], 'model': str, 'params': {key: raw value}}} for every X line."""
+    devs = {}
+    for line in logical_lines(text):
+        if not line[0] in "xX":
+            continue
+        toks = line.split()
+        pos = [t for t in toks[1:] if "=" not in t]
+        params = dict(t.split("=", 1) for t in toks[1:] if "=" in t)
+        devs[toks[0]] = {"nets": pos[:-1], "model": pos[-1] if pos else "",
+                         "params": {k.lower(): v for k, v in params.items()}}
+    return devs
+
+
+def _close(a, b):
+    return abs(a - b) <= RTOL * max(abs(a), abs(b))
+
+
+def compare(text, sizes):
+    """Mismatches between a gm_cell netlist text and the sizes/connectivity of the toml."""
+    errs = []
+    lines = logical_lines(text)
+    low = [ln.lower() for ln in lines]
+    for ln in low:
+        if ln.startswith((".param", ".lib", ".include", ".inc ")):
+            errs.append(f"netlist holds a '{ln.split()[0]}' line: {ln}")
+    heads = [ln.split() for ln in low if ln.startswith(".subckt")]
+    if len(heads) != 1:
+        errs.append(f"want exactly one .subckt, found {len(heads)}")
+    else:
+        head = heads[0]
+        want = [CELL] + [p for p, _ in PORTS]
+        if head[1:] != want:
+            errs.append(f".subckt line {' '.join(head[1:])!r}: want {' '.join(want)!r}")
+    if not low or not low[-1].startswith(".ends"):
+        errs.append(f"netlist does not end with .ends (last line: {lines[-1] if lines else 'none'!r})")
+
+    got = parse_devices(text)
+    want = {d["name"]: d for d in devices(sizes)}
+    for name in sorted(set(got) - set(want)):
+        errs.append(f"{name}: in the netlist, not in the cell")
+    for name, d in want.items():
+        if name not in got:
+            errs.append(f"{name}: missing from the netlist")
+            continue
+        g = got[name]
+        nets = dict(zip("dgsb", g["nets"]))
+        if len(g["nets"]) != 4:
+            errs.append(f"{name}: {len(g['nets'])} nets {g['nets']}, want 4 (d g s b)")
+        for pin in "dgsb":
+            if nets.get(pin) != d[pin]:
+                errs.append(f"{name}: {pin} on {nets.get(pin)!r}, want {d[pin]!r}")
+        if g["model"] != d["model"]:
+            errs.append(f"{name}: model {g['model']!r}, want {d['model']!r}")
+        why = {"w": f"{d['nf_key']} x {d['w_key']}", "l": "l_um", "ng": d["nf_key"], "m": "1"}
+        for key, exp in (("w", d["w_um"] * 1e-6), ("l", d["l_um"] * 1e-6), ("ng", d["ng"]), ("m", d["m"])):
+            raw = g["params"].get(key)
+            if raw is None:
+                errs.append(f"{name}: no {key}=")
+                continue
+            v = spice_number(raw)
+            if v is None:
+                errs.append(f"{name}: {key}={raw} is not a plain number")
+            elif not _close(v, exp):
+                errs.append(f"{name}: {key}={raw} ({v:g}), toml gives {exp:g} ({why[key]})")
+    return errs
+
+
+def check_symbol(sym_text):
+    """Mismatches between the .sym pin order (B 5 boxes) and the .subckt port order."""
+    pins = re.findall(r"^B 5 [^{]*\{[^}]*\bname=(\S+)", sym_text, re.M)
+    want = [p for p, _ in PORTS]
+    return [] if pins == want else [f"gm_cell.sym pins {pins}, want {want}"]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("netlist")
+    ap.add_argument("--toml", default=str(DEFAULT_TOML))
+    ap.add_argument("--sym", default=str(Path(__file__).resolve().parent / f"{CELL}.sym"))
+    a = ap.parse_args(argv)
+    try:
+        sizes = load_sizes(a.toml)
+    except (SizeError, OSError) as e:
+        print(f"check_sizes: error: {e}", file=sys.stderr)
+        return 2
+    errs = compare(Path(a.netlist).read_text(), sizes)
+    errs += check_symbol(Path(a.sym).read_text())
+    for e in errs:
+        print(f"check_sizes: {e}", file=sys.stderr)
+    print(f"check_sizes: {a.netlist} vs {a.toml}: {'OK' if not errs else f'{len(errs)} mismatches'}")
+    return 1 if errs else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
