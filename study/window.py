@@ -83,6 +83,18 @@ def variants(base):
             yield f"L{round(L * 1000)}_r{ratio:g}", L, ratio, size
 
 
+def finger_variants(base, counts=(2, 4, 8)):
+    """At the design's L and P/N ratio: the same total widths split into 2, 4 or 8 fingers a kind."""
+    for nf in counts:
+        size = dict(base)
+        for kind in ("signal", "self", "cross"):
+            nf_key, wn, wp = {"signal": ("nf_signal", "wn_um", "wp_um"), "self": ("nf_self", "wn_self_um", "wp_self_um"),
+                              "cross": ("nf_cross", "wn_cross_um", "wp_cross_um")}[kind]
+            scale = base[nf_key] / nf
+            size[nf_key], size[wn], size[wp] = nf, on_grid_um(base[wn] * scale), on_grid_um(base[wp] * scale)
+        yield f"nf{nf}", nf, size
+
+
 def run_variant(tag, size, corners=None):
     folder = ROOT / "build" / "study" / tag
     folder.mkdir(parents=True, exist_ok=True)
@@ -139,6 +151,17 @@ def main(argv=None):
         lines.append(f"| {r['l_um']:.2f} | {r['wp_over_wn']:g} | {r['gm_ss_1v3']:.4g} at {r['t_ss']:g} C | "
                      f"{r['gm_ff_1v0']:.4g} at {r['t_ff']:g} C | {r['ratio']:.3f} | {r['margin_pct']:+.1f} % | "
                      f"{r['centred_err_pct']:.1f} % | {r['gres_min']:+.3f} to {r['gres_max']:+.3f} | `{r['values']}` |")
+    lines += ["", "Same total widths at the design's L and P/N ratio, split into more and narrower fingers "
+              "(the window falls with finger width):", "",
+              "| fingers a kind | signal finger wn/wp (um) | bare ratio | margin over 1.0 | centred fc error at the clamps | g_res/Gm range | run |",
+              "|---|---|---|---|---|---|---|"]
+    for tag, nf, size in finger_variants(base):
+        if args.only and tag not in args.only:
+            continue
+        r = run_variant("fingers_" + tag, size)
+        lines.append(f"| {nf} | {size['wn_um']:g}/{size['wp_um']:g} | {r['ratio']:.3f} | {r['margin_pct']:+.1f} % | "
+                     f"{r['centred_err_pct']:.1f} % | {r['gres_min']:+.3f} to {r['gres_max']:+.3f} | `{r['values']}` |")
+        print(f"{tag}: ratio {r['ratio']:.3f}", flush=True)
     out = ROOT / "study" / "window_results.md"
     if not args.only:
         out.write_text("\n".join(lines) + "\n")

@@ -1,5 +1,11 @@
 # Gm cell study (architecture §2.1, §2.2; design review R1, R2, R6, R7)
 
+> This study came first, at schematic level, with one finger width for every inverter. Its
+> chosen sizing (Ns 8, Na 7, Nb 8 at 0.465/0.93 um) is not the signed-off one: the layout's
+> inverter array later took a finger width per inverter kind, and the window study on the
+> extracted cell (docs/gm_cell.md) chose two wide fingers a kind. Its findings on the window's
+> dependence on finger width led there.
+
 Schematic-level study of Nauta's six-inverter transconductor and its bench
 `benches/gm_cell/gm.sp`. Every figure below was printed by that bench (ngspice-45, IHP SG13G2
 models, one `ngspice -b` per run, at most 4 at once) on a stand-in `gm_cell` written from the
@@ -18,7 +24,10 @@ parasitics.
 | `study/sign_check.sp` | DC check of eq. 1's sign (+10 mV vid, outputs held) |
 | `study/work/verify_L0.20_r2.0_ns8/*/` | deck and log of each of the 27 runs of the chosen sizing |
 
-(`study/window.py`, `review_cases.py`, `window_results.md` are a teammate's, not this study's.)
+(`study/window.py`, `review_cases.py` and `window_results.md` belong to the window study on extracted
+variants and to the second review; they are described in docs/gm_cell.md and docs/design-review.md.
+The raw results `results/char.json`, `sizes.json` and `verify.json` are written by the commands
+above and are not committed; their tables are.)
 
 ## Part A: the bench `benches/gm_cell/gm.sp`
 
@@ -188,7 +197,8 @@ fu at the clamps: ss 1.3 V ≥ 193.3 MHz (−3.4 %), ff 1.0 V ≤ 219.5 MHz (+9.
   acm ≈ 1.6; centring g_res with Na+Nb ≥ 1.4·Ns makes them about 0.9 of a signal inverter here.
 - §2.2: vtune/2 lies 10–34 mV above the trip point at 1.15 V (8–40 mV over 27 points) for
   wp/wn 2, not 28–42 mV; at wp/wn 3 the trip is within ±13 mV of vtune/2.
-- signoff/gm_cell.toml (teammate's): fu ≤ 208 MHz at 1.0 V and ≥ 192 MHz at 1.3 V cannot
-  both hold with window 1.075 (ff 125 °C gives 219.5 MHz); gres ±0.03 at all 27 points fails
-  at 3 points. design/gm_cell.toml's provisional (8, 4, 6) gives g_res/Gm ≈ −0.16 (over-cancelled):
-  (8, 7, 8) centres it.
+- signoff/gm_cell.toml: fu ≤ 208 MHz at 1.0 V and ≥ 192 MHz at 1.3 V cannot both hold with
+  window 1.075 (ff 125 °C gives 219.5 MHz); gres ±0.03 at all 27 points fails at 3 points. The
+  provisional sizes of that time, (8, 4, 6), gave g_res/Gm ≈ −0.16 (over-cancelled): (8, 7, 8)
+  centres it. (The signed-off cell answers the first point with two 1.85 µm fingers a kind:
+  docs/gm_cell.md.)
