@@ -1,5 +1,6 @@
 # euclay: layout primitives for IHP SG13G2 and the IF channel filter built from them.
 #
+#   make deps       the Python packages the project imports (pip)
 #   make build      every view below: gds, netlists
 #   make gds        build/tcl/*.tcl -> Magic -> build/gds/*.gds (primitives at three sets, gm_cell)
 #   make netlists   xschem/*.sch -> build/netlist/*.spice; primitives' schematics from their generators
@@ -12,18 +13,25 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/gm_cell.toml
 
-.PHONY: all build gds netlists test signoff study datasheet clean
+.PHONY: all deps build gds netlists test signoff study datasheet clean
 
 all: build
 
 include mk/xschem.mk
 
-build: gds netlists
+# Python packages the project imports (numpy, scipy, klayout; pytest for the tests)
+deps: build/.deps
+build/.deps: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check "numpy>=1.24" "scipy>=1.10" "klayout>=0.28" "pytest>=7"
+	touch $@
+
+build: deps gds netlists
 
 gds:
 	$(PYTHON) -m euclay.build
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

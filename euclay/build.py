@@ -5,6 +5,7 @@ schematic netlists go to build/netlist/NAME.spice (written by the generator, apa
 """
 
 import argparse
+import json
 import os
 import pathlib
 import subprocess
@@ -23,10 +24,7 @@ def magic(tcl_path, log_path):
     with open(log_path, "w") as log:
         done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(tcl_path)],
                               stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=600)
-    text = pathlib.Path(log_path).read_text(errors="replace")
-    if done.returncode != 0 or "Error" in text.split("Generating output")[0] and "rror" in text:
-        pass
-    return done.returncode, text
+    return done.returncode, pathlib.Path(log_path).read_text(errors="replace")
 
 
 def build(names, out):
@@ -49,7 +47,6 @@ def build(names, out):
             continue
         if name in PRIMITIVES:
             (out / "netlist" / f"{name}.spice").write_text(prim.spice)
-        import json
         (out / "manifest" / f"{name}.json").write_text(json.dumps(prim.manifest, indent=1, default=list))
         print(f"{name}: {gds}")
     if failed:

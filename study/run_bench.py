@@ -69,16 +69,15 @@ def compose(deck_text, corner, temp, vtune, cell_text, params=None):
     return title + "\n" + "\n".join(head) + "\n" + rest
 
 
-FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURES = ["trip_mv", "idd_ua", "gm_ms", "gres_rel", "acm", "gq_ms", "fu_mhz", "cside_pf"]
 
 
 def parse(log):
-    out = {}
-    for line in log.splitlines():
-        m = FIG.match(line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
+    """Every figure the bench prints; a missing, repeated or garbled one raises FigureError."""
+    import sys
+    sys.path.insert(0, str(ROOT))
+    from euclay.measure.values import bench_figures
+    return bench_figures(log, FIGURES)
 
 
 def run(workdir, corner, temp, vtune, cell_text, deck=DECK, params=None, timeout=120):

@@ -133,3 +133,29 @@ def test_gm_cell_sizes_refuse_missing_and_garbled(tmp_path):
     bad.write_text("[gm_cell]\nl_um = 0.2\n")
     with pytest.raises(RuleError, match="lacks nf_signal, wn_um"):
         sizes(bad)
+
+
+@pytest.mark.parametrize("kwargs, words", [
+    ({"inner_h_um": 5.0001}, "inner_h_um = 5.0001 um is off the 5 nm grid"),
+    ({"width_um": 0.3002}, "width_um = 0.3002 um is off the 5 nm grid"),
+    ({"inner_w_um": "5"}, "is not a number"),
+])
+def test_guard_ring_refuses_more(kwargs, words):
+    args = {"kind": "ptap", "inner_w_um": 5, "inner_h_um": 5, "width_um": 0.3} | kwargs
+    with pytest.raises(RuleError, match=words):
+        guard_ring("t", **args)
+
+
+def test_inverter_array_refuses_width_list_of_wrong_length():
+    with pytest.raises(RuleError, match="wn_um has 1 widths for 2 inverters"):
+        array(wn_um=[0.5])
+
+
+def test_inverter_array_refuses_under_rule_width_in_a_list():
+    with pytest.raises(RuleError, match="wp_um = 0.29 um is under 0.3"):
+        array(wp_um=[1.0, 0.29])
+
+
+def test_ringed_refuses_off_grid_margin():
+    with pytest.raises(RuleError, match="margin_um"):
+        ringed("t", "ptap", 0.3, array(), margin_um=1.0001)

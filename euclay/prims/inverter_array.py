@@ -35,7 +35,7 @@ def _widths(value, n, what):
     return [tech.um_to_nm(v, what) for v in values]
 
 
-def inverter_array(name, l_um, wn_um, wp_um, fingers, pin_names=None):
+def inverter_array(name, l_um, wn_um, wp_um, fingers):
     """fingers: one even finger count per inverter; wn_um, wp_um: one finger width for all, or one
     per inverter. Ports: in1..inN out1..outN vt vsl vss."""
     if not fingers:

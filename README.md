@@ -7,8 +7,8 @@ delivered as a hard block (see the shared *euclay — architecture of the IF cha
 
 ## Two commands on a fresh machine
 
-    make signoff     # the main job: build every view, then `signoff run` on each configuration
-    make test        # the tests
+    make signoff     # the main job: install the Python packages, build every view, then `signoff run` on each configuration
+    make test        # the tests (installs the Python packages first, as `make deps`)
 
 `bash .ci/run` does what CI does: installs what the project uses (apt and pip), runs `make test`,
 then `signoff run` on each configuration, prints each stage's wall time and the open items.
@@ -39,5 +39,15 @@ then `signoff run` on each configuration, prints each stage's wall time and the 
 | `study/` | the cell study (schematic level), the tuning-window study on extracted variants, the review cases |
 | `docs/` | `gm_cell.md` (datasheet-style figures and the window result), `design-review.md` |
 
-`make gds`, `make netlists`, `make build`, `make study` and `make datasheet` name each view;
-nothing under `build/` is committed.
+`make deps`, `make gds`, `make netlists`, `make build`, `make study` and `make datasheet` name
+each step; nothing under `build/` is committed.
+
+## Where the work stands
+
+- Primitives: `inverter_array` and `guard_ring`, each at three parameter sets, pass drc, lvs and
+  pex (`signoff run signoff/primitives.toml`). The constant-gm bias cell and the other
+  primitives are open items.
+- `gm_cell`: drc, lvs and pex pass; every row of its own targets is met on the extracted cell
+  at the 27 points but g_res/Gm, which misses ±0.03 at 4 points (open item with its worst
+  figure); the tuning-window study and the figures are in docs/gm_cell.md.
+- The filter `lpf4` is not built yet: every one of its rows stands in `signoff/pending`.
