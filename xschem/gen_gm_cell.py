@@ -29,31 +29,21 @@ DEFAULT_TOML = REPO / "design" / "gm_cell.toml"
 DEFAULT_OUT = REPO / "xschem"
 CELL = "gm_cell"
 XSCHEM_HEAD = "xschem version=3.4.7 file_version=1.2"
-GRID_UM = 0.005                      # SG13G2 manufacturing grid
-MIN_L_UM = 0.13                      # Gat.a1/Gat.a2: min. GatPoly width of a 1.2 V FET
-MIN_W_UM = 0.30                      # contacted finger: Cnt.a + 2 Cnt.c = 0.16 + 2*0.07 um
+sys.path.insert(0, str(REPO))
+from euclay import tech                                   # noqa: E402  (the rules, once)
+from euclay.blocks.gm_cell import INVERTERS, KINDS        # noqa: E402  (the topology, once)
+
+GRID_UM = tech.GRID / 1000                                # SG13G2 manufacturing grid
+MIN_L_UM = tech.rule("gate_l_min") / 1000                 # Gat.a1/Gat.a2: min. GatPoly width of a 1.2 V FET
+MIN_W_UM = (tech.rule("cont") + 2 * tech.rule("cont_act_enc")) / 1000   # contacted finger: Cnt.a + 2 Cnt.c
 MIN_NF = 2                           # finger counts even and >= 2 (shared source diffusion)
 
 # port order of the .subckt; (name, xschem port symbol)
 PORTS = [("inp", "ipin"), ("inn", "ipin"), ("outp", "opin"), ("outn", "opin"),
          ("vt", "iopin"), ("vsl", "iopin"), ("vss", "iopin")]
 
-# inverter kind: (finger-count key, NMOS finger width key, PMOS finger width key)
-KINDS = {
-    "signal": ("nf_signal", "wn_um", "wp_um"),
-    "self": ("nf_self", "wn_self_um", "wp_self_um"),
-    "cross": ("nf_cross", "wn_cross_um", "wp_cross_um"),
-}
-
-# inverter k: (input net, output net, kind)
-INVERTERS = {
-    1: ("inp", "outn", "signal"),
-    2: ("inn", "outp", "signal"),
-    3: ("outp", "outp", "self"),
-    4: ("outp", "outn", "cross"),
-    5: ("outn", "outp", "cross"),
-    6: ("outn", "outn", "self"),
-}
+# KINDS: inverter kind -> (finger-count key, NMOS finger width key, PMOS finger width key);
+# INVERTERS: inverter k -> (input net, output net, kind); both from euclay.blocks.gm_cell.
 
 # key: (type, meaning), in the toml's order
 KEYS = {
@@ -118,7 +108,7 @@ def devices(sizes):
     """The twelve devices as dicts: name, model, d, g, s, b, w_um (total = nf x finger width of
     the inverter's kind), l_um, ng, m, and inv, kind, nf_key, w_key (the toml keys behind w)."""
     out = []
-    for k, (nin, nout, kind) in INVERTERS.items():
+    for k, (nin, nout, kind) in sorted(INVERTERS.items()):
         nkey, wn_key, wp_key = KINDS[kind]
         nf = sizes[nkey]
         out.append(dict(name=f"XMN{k}", model="sg13_lv_nmos", d=nout, g=nin, s="vsl", b="vss",
@@ -178,7 +168,7 @@ def schematic(sizes, toml_rel="design/gm_cell.toml"):
         lines.append(_comp(f"{kind}.sym", x, y, rot, 0, f"name=p{i + 1} lab={name}"))
 
     pitch = 300
-    for k, (nin, nout, kind) in INVERTERS.items():
+    for k, (nin, nout, kind) in sorted(INVERTERS.items()):
         nkey, wn_key, wp_key = KINDS[kind]
         x0 = (k - 1) * pitch
         mn, mp = devs[f"XMN{k}"], devs[f"XMP{k}"]
