@@ -9,7 +9,7 @@ is marked covered only where that test or run exists in this repository now.
 
 | id | finding | status | covered by |
 |---|---|---|---|
-| R1 | Gm cell sign; damping wiring | covered for the cell | `signoff/gm_cell.toml` rows `gm` (Gm > 0 with the sign of eq. 1) and `gq` (the cell wired as the damping resistor of architecture §2.2 has positive conductance) at 27 points; the bench `benches/gm_cell/gm.sp` was also run on a copy of the cell with INV1/INV2 inputs swapped, where both figures turn negative (`study/results/broken.json`). The filter's Gq cells: issue 3 |
+| R1 | Gm cell sign; damping wiring | covered for the cell | `signoff/gm_cell.toml` rows `gm` (Gm > 0 with the sign of eq. 1) and `gq` (the cell wired as the damping resistor of architecture §2.2 has positive conductance) at 27 points; the planted fault `swapped_signal_inputs` of `signoff/gm_cell.toml` (INV1/INV2 inputs exchanged in schematic and layout alike, so LVS still matches) is caught by the row `gm` at all 27 points; at schematic level the bench gave negative gm and gq at all 27 points on such a copy (`study/results/broken.json`). The filter's Gq cells: issue 3 |
 | R2 | common-mode positive feedback; input CM off the trip point | cell part covered | row `acm` (the lone cell's CM gain, target ≤ 0.7) and the stretch row `trip` (trip point minus vtune/2) at 27 points. The section loop-gain bound in sizing and the `vcm` pin: issue 3 (sizing, filter schematic) |
 | R3 | footer shorted through the substrate | covered for the cell and the array | separate `vsl` and `vss` ports in the inverter array and the gm_cell: LVS of `gm_cell` and of `inverter_array_a/b/c` passes with NMOS sources on `vsl` and bulks, the substrate strip and the ptap ring on `vss` (`signoff run signoff/gm_cell.toml`, `signoff/primitives.toml`). The footer itself: issue 3 |
 | R4 | planted capacitor and PMOS faults at the right sites | not built yet | issue 3 (faults `halved_integrator_cap`, `halved_signal_pmos`; pending `lpf4:faults:*`) |
@@ -18,7 +18,7 @@ is marked covered only where that test or run exists in this repository now.
 | R7 | tuning window closed; clamp and lock point | measured | `study/window.py` (make study) on extracted variants at five gate lengths and two P/N ratios, results in `study/window_results.md` and docs/gm_cell.md; rows `fu_at_1v0` and `fu_at_1v3` hold the chosen cell's clamp ends to ±4 % (Table 5's first entry). The loop emulation with clamp and `vtune_lock_v`: issue 3 |
 | R8 | start-up rule passes wrong end states | not built yet | issue 3 (start-up measurement code and its tests with inverted pd, railed and flat-zero waveforms) |
 | R9 | geometry check trusted the generator's manifest | not built yet | the geometry check (architecture §3.3) is not written; pending `euclay:check:geometry`. The generators already write manifests (build/manifest/*.json) |
-| R10 | CI time | measured for this issue's part | `.ci/run` prints each stage's wall time; the primitives and gm_cell configurations run every corner and temperature of their files |
+| R10 | CI time | measured for this issue's part | `.ci/run` prints each stage's wall time; the primitives and gm_cell configurations run every corner and temperature of their files (on a clean clone with an empty HOME, on 8 cores: install 5 s, build 3 s, tests 2 s, primitives 10 s, gm_cell with its fault 14 s) |
 | R11 | footer drop against leakage and window | not built yet | issue 3 (footer, `pd` bench, ipd printed) |
 | R12 | order of work | followed | this is issue 1 of architecture §5 |
 
