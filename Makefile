@@ -38,7 +38,7 @@ signoff: build
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
 study: build
-	$(PYTHON) -m study.window
+	$(PYTHON) study/window.py
 
 datasheet:
 	$(PYTHON) -m euclay.datasheet build/signoff/gm_cell/spec/values.csv docs/gm_cell_table.md --run "the sign-off run 'signoff run signoff/gm_cell.toml' (build/signoff/gm_cell/spec/values.csv)"

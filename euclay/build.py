@@ -27,6 +27,18 @@ def magic(tcl_path, log_path):
     return done.returncode, pathlib.Path(log_path).read_text(errors="replace")
 
 
+def draw(prim, gds, tcl, log):
+    """Magic draws prim from its Tcl and writes gds; returns Magic's exit code (0 and a GDS, or a failure)."""
+    gds = pathlib.Path(gds).resolve()
+    pathlib.Path(log).parent.mkdir(parents=True, exist_ok=True)
+    tcl = pathlib.Path(tcl)
+    tcl.write_text(f"cd {pathlib.Path(log).parent.resolve()}\n" + prim.tcl + f"gds write {gds}\nquit -noprompt\n")
+    if gds.exists():
+        gds.unlink()
+    code, _ = magic(tcl, log)
+    return code if code or gds.exists() else -1
+
+
 def build(names, out):
     out = pathlib.Path(out)
     for sub in ("tcl", "gds", "netlist", "mag", "manifest"):
@@ -36,12 +48,8 @@ def build(names, out):
     for name in names:
         prim = cells[name]()
         gds = (out / "gds" / f"{name}.gds").resolve()
-        tcl = out / "tcl" / f"{name}.tcl"
-        tcl.write_text(f"cd {(out / 'mag').resolve()}\n" + prim.tcl + f"gds write {gds}\nquit -noprompt\n")
-        if gds.exists():
-            gds.unlink()
-        code, text = magic(tcl, out / "mag" / f"{name}.log")
-        if code != 0 or not gds.exists():
+        code = draw(prim, gds, out / "tcl" / f"{name}.tcl", out / "mag" / f"{name}.log")
+        if code:
             failed.append(name)
             print(f"{name}: Magic failed (exit {code}); see {out / 'mag' / (name + '.log')}", file=sys.stderr)
             continue

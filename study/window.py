@@ -4,7 +4,8 @@
 For every gate length and PMOS/NMOS finger-width ratio below, the gm_cell generator draws the
 cell (finger counts and NMOS width of design/gm_cell.toml), Magic and netgen extract it through
 `signoff sim` on a generated configuration, and the bench benches/gm_cell/gm.sp runs at every
-corner of Table 1, at -40, 27 and 125 C, at vtune 1.0 and 1.3 V. The bare window ratio
+corner of Table 1 (as signoff/gm_cell.toml states them), at -40, 27 and 125 C, at vtune 1.0,
+1.15 and 1.3 V (Gm at the clamps, g_res/Gm at all three). The bare window ratio
 Gm(ss, 1.3 V) / Gm(ff, 1.0 V), worst temperature each, is set against the 1.0 that a loop clamped
 to 1.0-1.3 V needs with the MIM pairing (euclay.measure.window).
 
@@ -19,13 +20,14 @@ import pathlib
 import subprocess
 import sys
 import time
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from euclay import tech                                      # noqa: E402
-from euclay.blocks.gm_cell import gm_cell, sizes             # noqa: E402
-from euclay.build import magic                               # noqa: E402
+from euclay.blocks.gm_cell import KINDS, gm_cell, sizes      # noqa: E402
+from euclay.build import draw                                # noqa: E402
 from euclay.measure.values import read_values                # noqa: E402
 from euclay.measure.window import NEEDED, centred_fc_error, window   # noqa: E402
 
@@ -65,8 +67,13 @@ max = 1
 reason = "vdd is the logic supply; the cell has none: vtune feeds it"
 at = {{temp = [-40, 27, 125], vtune = [1.0, 1.15, 1.3]}}
 """
-CORNERS = "".join(f'\n[[corner]]\nname = "{c}"\nprocess = "{c}"\nvdd = {v}\ntemp = 27\nres = "{r}"\ncap = "{r}"\n'
-                  for c, v, r in (("tt", 1.2, "typ"), ("ss", 1.08, "wcs"), ("ff", 1.32, "bcs")))
+
+
+def corners_toml():
+    """The [[corner]] tables of signoff/gm_cell.toml (Table 1), written out again for a variant."""
+    corners = tomllib.loads((ROOT / "signoff" / "gm_cell.toml").read_text())["corner"]
+    return "".join("\n[[corner]]\n" + "".join(f"{key} = {value!r}\n".replace("'", '"') for key, value in corner.items())
+                   for corner in corners)
 
 
 def on_grid_um(value_um):
@@ -78,7 +85,7 @@ def variants(base):
     for L in LENGTHS:
         for ratio in RATIOS:
             size = dict(base, l_um=L)
-            for wn, wp in (("wn_um", "wp_um"), ("wn_self_um", "wp_self_um"), ("wn_cross_um", "wp_cross_um")):
+            for _, wn, wp in KINDS.values():
                 size[wp] = on_grid_um(base[wn] * ratio)
             yield f"L{round(L * 1000)}_r{ratio:g}", L, ratio, size
 
@@ -87,9 +94,7 @@ def finger_variants(base, counts=(2, 4, 8)):
     """At the design's L and P/N ratio: the same total widths split into 2, 4 or 8 fingers a kind."""
     for nf in counts:
         size = dict(base)
-        for kind in ("signal", "self", "cross"):
-            nf_key, wn, wp = {"signal": ("nf_signal", "wn_um", "wp_um"), "self": ("nf_self", "wn_self_um", "wp_self_um"),
-                              "cross": ("nf_cross", "wn_cross_um", "wp_cross_um")}[kind]
+        for nf_key, wn, wp in KINDS.values():
             scale = base[nf_key] / nf
             size[nf_key], size[wn], size[wp] = nf, on_grid_um(base[wn] * scale), on_grid_um(base[wp] * scale)
         yield f"nf{nf}", nf, size
@@ -99,17 +104,11 @@ def run_variant(tag, size, corners=None):
     folder = ROOT / "build" / "study" / tag
     folder.mkdir(parents=True, exist_ok=True)
     prim = gm_cell("gm_cell", size)
-    gds = folder / "gm_cell.gds"
-    if gds.exists():
-        gds.unlink()
-    tcl = folder / "gm_cell.tcl"
-    tcl.write_text(f"cd {folder}\n" + prim.tcl + f"gds write {gds}\nquit -noprompt\n")
-    code, _ = magic(tcl, folder / "magic.log")
-    if code or not gds.exists():
+    if draw(prim, folder / "gm_cell.gds", folder / "gm_cell.tcl", folder / "magic.log"):
         raise SystemExit(f"{tag}: Magic failed; see {folder / 'magic.log'}")
     (folder / "gm_cell.spice").write_text(prim.spice)
     config = folder / "window.toml"
-    config.write_text(CONFIG.format(tag=tag, corners=CORNERS))
+    config.write_text(CONFIG.format(tag=tag, corners=corners_toml()))
     log = folder / "signoff_sim.log"
     with open(log, "w") as out:
         done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "gm"] + (["--corner", corners] if corners else []), cwd=ROOT,

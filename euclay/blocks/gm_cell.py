@@ -19,6 +19,7 @@ from .. import tech
 from ..primitive import Primitive, RuleError
 from ..prims.guard_ring import guard_ring
 from ..prims.inverter_array import inverter_array
+from ..spice import mos, subckt
 
 SIZES = pathlib.Path(__file__).resolve().parents[2] / "design" / "gm_cell.toml"
 KEYS = ("l_um", "nf_signal", "wn_um", "wp_um", "nf_self", "wn_self_um", "wp_self_um",
@@ -27,9 +28,11 @@ KEYS = ("l_um", "nf_signal", "wn_um", "wp_um", "nf_self", "wn_self_um", "wp_self
 KINDS = {"signal": ("nf_signal", "wn_um", "wp_um"), "self": ("nf_self", "wn_self_um", "wp_self_um"),
          "cross": ("nf_cross", "wn_cross_um", "wp_cross_um")}
 PORTS = ["inp", "inn", "outp", "outn", "vt", "vsl", "vss"]
-# (inverter, input net, output net) in array order
-ORDER = [(3, "outp", "outp"), (1, "inp", "outn"), (4, "outp", "outn"),
-         (5, "outn", "outp"), (2, "inn", "outp"), (6, "outn", "outn")]
+# inverter k -> (input net, output net, kind): the cell's topology, read by the layout here,
+# by gm_cell_spice and by the schematic generator (xschem/gen_gm_cell.py)
+INVERTERS = {1: ("inp", "outn", "signal"), 2: ("inn", "outp", "signal"), 3: ("outp", "outp", "self"),
+             6: ("outn", "outn", "self"), 4: ("outp", "outn", "cross"), 5: ("outn", "outp", "cross")}
+ORDER = [3, 1, 4, 5, 2, 6]   # inverters along the array: mirror-symmetric with p and n exchanged
 BUSES = ["outp", "outn", "inp", "inn"]   # bottom to top
 BUS_H, BUS_PITCH, STRIPE = 400, 700, 300
 
@@ -47,14 +50,9 @@ def sizes(path=SIZES):
     return {key: table[key] for key in KEYS}
 
 
-INVERTERS = {1: ("inp", "outn", "signal"), 2: ("inn", "outp", "signal"), 3: ("outp", "outp", "self"),
-             6: ("outn", "outn", "self"), 4: ("outp", "outn", "cross"), 5: ("outn", "outp", "cross")}
-
-
 def gm_cell_spice(size, name="gm_cell"):
     """The cell's subcircuit from its sizes: the study's schematic for variants that have no xschem view
     (the signed-off cell's schematic is xschem/gm_cell.sch; a test holds the two equal)."""
-    from ..spice import mos, subckt
     L = tech.um_to_nm(size["l_um"], "l_um")
     lines = []
     for k in sorted(INVERTERS):
@@ -69,7 +67,7 @@ def gm_cell_spice(size, name="gm_cell"):
 
 def gm_cell(name="gm_cell", size=None, ring_margin_um=1.0):
     s = size or sizes()
-    kinds = [KINDS[INVERTERS[k][2]] for k, _, _ in ORDER]
+    kinds = [KINDS[INVERTERS[k][2]] for k in ORDER]
     arr = inverter_array(name + "_arr", s["l_um"], [s[wn] for _, wn, _ in kinds], [s[wp] for _, _, wp in kinds],
                          [s[nf] for nf, _, _ in kinds])
     pins = arr.manifest["pins"]
@@ -78,7 +76,8 @@ def gm_cell(name="gm_cell", size=None, ring_margin_um=1.0):
     labels = [(t, layer, b) for t, layer, b in arr.labels if t in ("vt", "vsl")]
     # stripes: (x, net) for every pin
     stripes = []
-    for slot, (_, net_in, net_out) in enumerate(ORDER):
+    for slot, k in enumerate(ORDER):
+        net_in, net_out, _ = INVERTERS[k]
         stripes.append((pins["in_x"][slot], net_in))
         stripes.append((pins["out_x"][slot], net_out))
     bus_y = {net: ymid + 600 + i * BUS_PITCH for i, net in enumerate(BUSES)}
@@ -108,5 +107,5 @@ def gm_cell(name="gm_cell", size=None, ring_margin_um=1.0):
     labels.sort(key=lambda lab: order[lab[0]])
     manifest = {"kind": "gm_cell", "ring": "ptap", "rows": 2, "dummies_per_row": [2, 2],
                 "array": arr.manifest, "ring_outer": tuple(v + o for v, o in zip(ring.manifest["outer"], (dx, dy, dx, dy))),
-                "order": [k for k, _, _ in ORDER]}
+                "order": list(ORDER)}
     return Primitive(name, "gm_cell", dict(s), shapes, labels, gm_cell_spice(s, name), PORTS, manifest)

@@ -5,8 +5,9 @@ the middle channel (gate bars and contacts, drain straps, the Metal2 pins), the 
 n-well, the vt rail over an n-well tie strip. Each inverter may have its own finger widths: the
 NMOS diffusions share their top edge and the PMOS diffusions their bottom edge (the middle
 channel), and the diffusion steps in the middle of the source column that two inverters share,
-so that width can be trimmed in 5 nm steps where finger counts are too coarse. Every inverter has an even number of fingers so
-that both of its outer columns are sources and neighbours share them; its gate is contacted
+so that width can be trimmed in 5 nm steps where finger counts are too coarse. Every inverter
+has an even number of fingers so that both of its outer columns are sources and neighbours
+share them; its gate is contacted
 above its left source column, its drains are joined on Metal2 in the middle channel.
 Dummy gates: NMOS ones tied to vsl, PMOS ones to vt; the diffusion beyond each is contacted to
 the same rail, so every dummy is a shorted device.
