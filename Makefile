@@ -4,16 +4,20 @@
 #   make build      every view below: gds, netlists
 #   make gds        build/tcl/*.tcl -> Magic -> build/gds/*.gds (primitives at three sets, gm_cell)
 #   make netlists   xschem/*.sch -> build/netlist/*.spice; primitives' schematics from their generators
-#   make test       pytest: generators, refusals, schematic sizes, bench parsing, window study code
+#   make test       pytest: generators, refusals, schematic sizes, bench parsing, sizing, measurement code
+#   make check      the project's own checks on the built views: the fc cross-check (architecture §2.3, eq. 4)
 #   make signoff    build, then `signoff run` on every configuration in signoff/
+#   make sizing     one pass of the lpf4 sizing: characterise design/lpf4_sizes.toml (euclay.char), then
+#                   size again from design/lpf4_design.toml (euclay.sizing); rerun `make schematic` after it
 #   make study      the tuning-window study on extracted gm_cell variants (docs/gm_cell.md)
+#   make study-cancel  the cancellation-length study of the filter (docs/lpf4.md)
 #   make datasheet  docs/gm_cell.md's tables from the last gm_cell sign-off run
 
 export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
-CONFIGS := signoff/primitives.toml signoff/gm_cell.toml
+CONFIGS := signoff/primitives.toml signoff/gm_cell.toml signoff/lpf4.toml
 
-.PHONY: all deps build gds netlists test signoff study datasheet clean
+.PHONY: all deps build gds netlists test check signoff sizing study study-cancel datasheet clean
 
 all: build
 
@@ -34,8 +38,18 @@ gds:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+check: deps netlists
+	$(PYTHON) -m euclay.measure.fc_check --run --netlist build/netlist/lpf4.spice
+
 signoff: build
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+sizing: deps
+	$(PYTHON) -m euclay.char --sizes design/lpf4_sizes.toml --out design/lpf4_char.toml --work build/char
+	$(PYTHON) -m euclay.sizing --design design/lpf4_design.toml --char design/lpf4_char.toml --out design/lpf4_sizes.toml
+
+study-cancel: deps
+	$(PYTHON) study/cancel_study.py
 
 study: build
 	$(PYTHON) study/window.py

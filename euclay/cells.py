@@ -1,7 +1,9 @@
-"""The cells that `make gds` builds: every primitive at three parameter sets, and the blocks.
+"""The cells that `make gds` builds: every primitive at three parameter sets (the inverter array
+at a fourth with mixed gate lengths), and the blocks.
 
 Each entry is a function of no arguments that returns a Primitive. The primitive sets span the
-range the blocks use: minimum gate length and widths, the gm_cell's own sizes, long and wide.
+range the blocks use: minimum gate length and widths, the gm_cell's own sizes, long and wide,
+and one gate length per inverter (the gm_cell's cancellation inverters may have their own).
 """
 
 from .prims.guard_ring import guard_ring
@@ -40,6 +42,8 @@ PRIMITIVES = {
     "inverter_array_a": lambda: inverter_array("inverter_array_a", 0.13, 0.30, 0.60, [2]),
     "inverter_array_b": lambda: inverter_array("inverter_array_b", 0.20, 0.50, 1.20, [2, 4, 6]),
     "inverter_array_c": lambda: inverter_array("inverter_array_c", 0.30, [1.00, 0.60], [2.50, 1.50], [8, 4]),
+    "inverter_array_d": lambda: inverter_array("inverter_array_d", [0.13, 0.20, 0.13], [0.50, 0.80, 0.50],
+                                               [1.00, 1.60, 1.00], [2, 4, 2]),
     "guard_ring_a": lambda: ringed("guard_ring_a", "ptap", 0.30, inverter_array("gr_a_core", 0.13, 0.30, 0.60, [2])),
     "guard_ring_b": lambda: ringed("guard_ring_b", "ntap", 0.50, inverter_array("gr_b_core", 0.20, 0.50, 1.00, [2]), net="vt",
                                  margin_um=1.5, strap="vt"),

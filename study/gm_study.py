@@ -2,7 +2,12 @@
 """Schematic-level study of the Nauta Gm cell (architecture 2.1) with benches/gm_cell/gm.sp.
 
 Every figure comes from the bench deck itself, run by study/run_bench.py on a stand-in gm_cell
-(one ngspice -b per run, one thread, at most 4 at once). Stages:
+(one ngspice -b per run, one thread, at most 4 at once). The stand-in is the cell's own
+subcircuit (euclay.blocks.gm_cell.gm_cell_spice), and the inverters of each kind are counted
+from its topology (INVERTERS): a size the generators refuse is refused here. That includes the
+signal-only cell of the char stage (Na = Nb = 0: every inverter has at least 2 fingers), odd
+finger counts, and fingers under 0.30 um: the stages below were run, and their tables made,
+with the earlier stand-in that allowed them (study/README.md, part B). Stages:
 
   char    per (L, wp/wn): wn for Gm = GM_TARGET at tt/27 C/1.15 V with NS_REF signal fingers,
           then a signal-only cell (Na = Nb = 0) at the 27 points: per-finger gm, go
@@ -22,7 +27,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import run_bench as rb  # noqa: E402
+import run_bench as rb  # noqa: E402  (puts the project's root on sys.path)
+from euclay import tech  # noqa: E402
+from euclay.blocks.gm_cell import INVERTERS, MIN_W  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 RES = HERE / "results"
@@ -31,11 +38,18 @@ LS = (0.13, 0.20, 0.30)
 RATIOS = (2.0, 3.0, 4.0)
 GM_TARGET = 1.2566  # mS: 2*pi*200 MHz*1.0 pF
 NS_LIST = (3, 4, 5, 6, 7, 8, 10, 12, 14, 16, 20, 24)
-GRID = 0.005
-WN_MIN = 0.15
+GRID = tech.GRID / 1000          # um: SG13G2 Layout Rules §3.1
+WN_MIN = MIN_W / 1000            # um: a contacted finger, Cnt.a + 2 Cnt.c (the generators' limit)
 POINTS = [(c, t, v) for c in ("tt", "ss", "ff") for t in rb.TEMPS for v in rb.VTUNES]
 NOMINAL = ("tt", 27, 1.15)
 JOBS = 4
+
+
+def fingers_total(ns, na, nb):
+    """Fingers of the whole cell (NMOS or PMOS) with ns, na, nb fingers per signal, self-loaded and
+    cross-coupled inverter, counted over the cell's inverters (euclay.blocks.gm_cell.INVERTERS)."""
+    per = {"signal": ns, "self": na, "cross": nb}
+    return sum(per[kind] for _, _, kind in INVERTERS.values())
 
 
 def snap(x):
@@ -82,7 +96,7 @@ def char():
             for f in rows:  # per finger
                 f["gm_f"] = f["gm_ms"] / ns
                 f["a"] = 1.0 / f["gres_rel"]
-                f["idd_f"] = f["idd_ua"] / (2 * ns)
+                f["idd_f"] = f["idd_ua"] / fingers_total(ns, 0, 0)
             out["%s_ns%d" % (tag(L, r), ns)] = dict(L=L, ratio=r, wn=wn, wp=wp, ns=ns, rows=rows)
             print(tag(L, r), "Ns", ns, "wn", wn, "window", round(window(rows), 3), flush=True)
             if wn <= WN_MIN:  # narrower fingers are not allowed: larger Ns would miss the target
@@ -169,7 +183,7 @@ def size():
         rows, ns = d["rows"], d["ns"]
         nom = [i for i, f in enumerate(rows) if (f["corner"], f["temp"], f["vtune"]) == NOMINAL][0]
         key, na, nb, p = choose(rows, ns)
-        nf = 2 * (ns + na + nb)
+        nf = fingers_total(ns, na, nb)
         pr = {id(f): x[0] for f, x in zip(rows, p)}
         lk = lock_points(rows, lambda f: pr[id(f)])
         out[t] = dict(L=d["L"], ratio=d["ratio"], ns=ns, na=na, nb=nb, wn=d["wn"], wp=d["wp"],

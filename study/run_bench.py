@@ -2,20 +2,28 @@
 """Runner for benches/gm_cell/gm.sp outside signoff.
 
 Writes a copy of the deck with what signoff would supply (models of the corner, .temp, the
-vtune/vdd parameters) and a stand-in gm_cell written from architecture 2.1, runs ngspice -b
-(one thread) and returns the printed 'name = value' figures.
+vtune/vdd parameters) and a stand-in gm_cell, runs ngspice -b (one thread) and returns the
+printed 'name = value' figures. The stand-in is the cell's own subcircuit
+(euclay.blocks.gm_cell.gm_cell_spice, from its one device list): a size the generators refuse
+(an odd finger count or one under 2, a finger under 0.30 um, a length under 0.13 um, off grid)
+is refused here too.
 
     python3 study/run_bench.py --corner tt --temp 27 --vtune 1.15 \
-        --L 0.2 --wn 0.5 --wp 1.0 --ns 20 --na 14 --nb 16 [--broken]
+        --L 0.2 [--L_self 0.135] [--L_cross 0.13] --wn 0.5 --wp 1.0 --ns 20 --na 14 --nb 16 [--broken]
 """
 import argparse
+import dataclasses
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from euclay.blocks.gm_cell import PORTS, devices, gm_cell_spice   # noqa: E402  (the cell, once)
+from euclay.spice import subckt                                    # noqa: E402
 DECK = ROOT / "benches" / "gm_cell" / "gm.sp"
 SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
@@ -29,23 +37,30 @@ TEMPS = (-40, 27, 125)
 VTUNES = (1.0, 1.15, 1.3)
 
 
-def standin(L, wn, wp, ns, na, nb, broken=False):
-    """gm_cell from the template of architecture 2.1 (um units). broken: INV1/INV2 inputs swapped."""
-    i1, i2 = ("inn", "inp") if broken else ("inp", "inn")
-    invs = [  # (name, input, output, fingers)
-        ("1", i1, "outn", ns), ("2", i2, "outp", ns),
-        ("3", "outp", "outp", na), ("6", "outn", "outn", na),
-        ("4", "outp", "outn", nb), ("5", "outn", "outp", nb),
-    ]
-    lines = ["* stand-in gm_cell (architecture 2.1)%s" % (": BROKEN, INV1/INV2 inputs swapped" if broken else ""),
-             ".subckt gm_cell inp inn outp outn vt vsl vss"]
-    for k, a, y, n in invs:
-        if n == 0:  # an inverter left out (signal-only characterisation cell)
-            continue
-        lines.append("XMN%s %s %s vsl vss sg13_lv_nmos w=%.4gu l=%.4gu ng=%d" % (k, y, a, n * wn, L, n))
-        lines.append("XMP%s %s %s vt vt sg13_lv_pmos w=%.4gu l=%.4gu ng=%d" % (k, y, a, n * wp, L, n))
-    lines.append(".ends gm_cell")
-    return "\n".join(lines) + "\n"
+def standin_size(L, wn, wp, ns, na, nb, l_self=None, l_cross=None):
+    """The gm_cell size dict of the old study's interface (um; ns, na, nb: fingers of the signal,
+    self-loaded and cross-coupled inverters, one finger width a device kind for all); l_self and
+    l_cross, where given, the gate lengths of INV3/INV6 and INV4/INV5 (else L)."""
+    size = {"l_um": L, "nf_signal": ns, "wn_um": wn, "wp_um": wp, "nf_self": na, "wn_self_um": wn,
+            "wp_self_um": wp, "nf_cross": nb, "wn_cross_um": wn, "wp_cross_um": wp}
+    if l_self is not None:
+        size["l_self_um"] = l_self
+    if l_cross is not None:
+        size["l_cross_um"] = l_cross
+    return size
+
+
+def standin(L, wn, wp, ns, na, nb, broken=False, l_self=None, l_cross=None):
+    """gm_cell of these sizes (um), written from euclay.blocks.gm_cell's device list; a size the
+    generators refuse raises euclay.blocks.gm_cell.SizeError. broken: INV1/INV2 inputs swapped
+    (the planted fault of design review R1)."""
+    size = standin_size(L, wn, wp, ns, na, nb, l_self, l_cross)
+    if not broken:
+        return gm_cell_spice(size, "gm_cell")
+    swap = {"inp": "inn", "inn": "inp"}
+    lines = [(dataclasses.replace(d, g=swap[d.g]) if d.role == "signal" else d).spice()
+             for d in devices(size, "stand-in size")]
+    return subckt("gm_cell", PORTS, lines, "stand-in gm_cell: BROKEN, INV1/INV2 inputs swapped")
 
 
 def compose(deck_text, corner, temp, vtune, cell_text, params=None):
@@ -74,8 +89,6 @@ FIGURES = ["trip_mv", "idd_ua", "gm_ms", "gres_rel", "acm", "gq_ms", "fu_mhz", "
 
 def parse(log):
     """Every figure the bench prints; a missing, repeated or garbled one raises FigureError."""
-    import sys
-    sys.path.insert(0, str(ROOT))
     from euclay.measure.values import bench_figures
     return bench_figures(log, FIGURES)
 
@@ -102,6 +115,8 @@ def main():
     ap.add_argument("--temp", type=float, default=27)
     ap.add_argument("--vtune", type=float, default=1.15)
     ap.add_argument("--L", type=float, default=0.2)
+    ap.add_argument("--L_self", type=float, default=None, help="gate length of INV3, INV6 (default: --L)")
+    ap.add_argument("--L_cross", type=float, default=None, help="gate length of INV4, INV5 (default: --L)")
     ap.add_argument("--wn", type=float, default=0.5)
     ap.add_argument("--wp", type=float, default=1.0)
     ap.add_argument("--ns", type=int, default=20)
@@ -111,7 +126,10 @@ def main():
     ap.add_argument("--broken", action="store_true")
     ap.add_argument("--work", default=str(ROOT / "study" / "work" / "single"))
     a = ap.parse_args()
-    cell = standin(a.L, a.wn, a.wp, a.ns, a.na, a.nb, a.broken)
+    try:
+        cell = standin(a.L, a.wn, a.wp, a.ns, a.na, a.nb, a.broken, a.L_self, a.L_cross)
+    except ValueError as error:
+        raise SystemExit(f"run_bench: {error}")
     figs = run(a.work, a.corner, a.temp, a.vtune, cell, params={"c_side": a.c_side})
     for k, v in figs.items():
         print("%s = %g" % (k, v))

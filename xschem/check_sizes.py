@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Hold the gm_cell netlist (from xschem/gm_cell.sch) equal to design/gm_cell.toml.
+"""Hold the gm_cell netlist (from xschem/gm_cell.sch) equal to its sizes, design/lpf4_sizes.toml [cells.gm].
 
-    python3 xschem/check_sizes.py build/netlist/gm_cell.spice [--toml design/gm_cell.toml]
+    python3 xschem/check_sizes.py build/netlist/gm_cell.spice [--toml design/lpf4_sizes.toml] [--table cells.gm --cell C]
 
-compare(text, sizes) returns a list of mismatches (empty = equal): every XMN*/XMP* line's
-w (= nf x the finger width of its inverter's kind: wn_um/wp_um, wn_self_um/wp_self_um or
-wn_cross_um/wp_cross_um), l, ng (within 1e-9 relative), m, model and d/g/s/b nets, the .subckt
-port order, no .param/.lib/.include, plain numeric sizes, .ends last.  check_symbol(sym_text) checks the
-symbol's pin order.
+compare(text, sizes) returns a list of mismatches (empty = equal) against the cell's one device
+list, euclay.blocks.gm_cell.devices(sizes): every XMN*/XMP* line's w (= nf x the finger width of
+its inverter's kind: wn_um/wp_um, wn_self_um/wp_self_um or wn_cross_um/wp_cross_um), l (l_um for
+INV1/INV2, l_self_um for INV3/INV6, l_cross_um for INV4/INV5, else l_um), ng (within 1e-9 relative), m, model and d/g/s/b
+nets, the .subckt port order, no .param/.lib/.include, plain numeric sizes, .ends last.
+check_symbol(sym_text) checks the symbol's pin order.  The sizes are read by
+euclay.blocks.gm_cell.load_sizes, which refuses a missing, unknown or bad key.
 """
 
 import argparse
@@ -16,7 +18,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen_gm_cell import CELL, DEFAULT_TOML, PORTS, SizeError, devices, load_sizes  # noqa: E402
+from gen_gm_cell import CELL, DEFAULT_TABLE, DEFAULT_TOML, PORTS  # noqa: E402
+from euclay.blocks.gm_cell import SizeError, devices, load_sizes  # noqa: E402  (the one loader and device list)
 
 RTOL = 1e-9
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
@@ -67,8 +70,9 @@ def _close(a, b):
     return abs(a - b) <= RTOL * max(abs(a), abs(b))
 
 
-def compare(text, sizes):
-    """Mismatches between a gm_cell netlist text and the sizes/connectivity of the toml."""
+def compare(text, sizes, cell=CELL):
+    """Mismatches between a netlist text of the cell (subcircuit name cell) and the sizes/connectivity
+    of its sizes table. A size that devices() refuses raises SizeError."""
     errs = []
     lines = logical_lines(text)
     low = [ln.lower() for ln in lines]
@@ -80,14 +84,14 @@ def compare(text, sizes):
         errs.append(f"want exactly one .subckt, found {len(heads)}")
     else:
         head = heads[0]
-        want = [CELL] + [p for p, _ in PORTS]
+        want = [cell.lower()] + [p for p, _ in PORTS]
         if head[1:] != want:
             errs.append(f".subckt line {' '.join(head[1:])!r}: want {' '.join(want)!r}")
     if not low or not low[-1].startswith(".ends"):
         errs.append(f"netlist does not end with .ends (last line: {lines[-1] if lines else 'none'!r})")
 
     got = parse_devices(text)
-    want = {d["name"]: d for d in devices(sizes)}
+    want = {"X" + d.name: d for d in devices(sizes)}
     for name in sorted(set(got) - set(want)):
         errs.append(f"{name}: in the netlist, not in the cell")
     for name, d in want.items():
@@ -99,12 +103,12 @@ def compare(text, sizes):
         if len(g["nets"]) != 4:
             errs.append(f"{name}: {len(g['nets'])} nets {g['nets']}, want 4 (d g s b)")
         for pin in "dgsb":
-            if nets.get(pin) != d[pin]:
-                errs.append(f"{name}: {pin} on {nets.get(pin)!r}, want {d[pin]!r}")
-        if g["model"] != d["model"]:
-            errs.append(f"{name}: model {g['model']!r}, want {d['model']!r}")
-        why = {"w": f"{d['nf_key']} x {d['w_key']}", "l": "l_um", "ng": d["nf_key"], "m": "1"}
-        for key, exp in (("w", d["w_um"] * 1e-6), ("l", d["l_um"] * 1e-6), ("ng", d["ng"]), ("m", d["m"])):
+            if nets.get(pin) != getattr(d, pin):
+                errs.append(f"{name}: {pin} on {nets.get(pin)!r}, want {getattr(d, pin)!r}")
+        if g["model"] != d.model:
+            errs.append(f"{name}: model {g['model']!r}, want {d.model!r}")
+        why = {"w": f"{d.nf_key} x {d.w_key}", "l": d.l_key, "ng": d.nf_key, "m": "1"}
+        for key, exp in (("w", d.w_nm * 1e-9), ("l", d.l_nm * 1e-9), ("ng", d.nf), ("m", 1)):
             raw = g["params"].get(key)
             if raw is None:
                 errs.append(f"{name}: no {key}=")
@@ -113,7 +117,7 @@ def compare(text, sizes):
             if v is None:
                 errs.append(f"{name}: {key}={raw} is not a plain number")
             elif not _close(v, exp):
-                errs.append(f"{name}: {key}={raw} ({v:g}), toml gives {exp:g} ({why[key]})")
+                errs.append(f"{name}: {key}={raw} ({v:g}), the sizes give {exp:g} ({why[key]})")
     return errs
 
 
@@ -128,15 +132,18 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("netlist")
     ap.add_argument("--toml", default=str(DEFAULT_TOML))
+    ap.add_argument("--table", default=DEFAULT_TABLE, help="the sizes table in the toml, a dotted path (default cells.gm)")
+    ap.add_argument("--cell", default=CELL, help="the subcircuit name in the netlist (default gm_cell)")
     ap.add_argument("--sym", default=str(Path(__file__).resolve().parent / f"{CELL}.sym"))
     a = ap.parse_args(argv)
     try:
-        sizes = load_sizes(a.toml)
+        sizes = load_sizes(a.toml, a.table)
+        text, sym = Path(a.netlist).read_text(), Path(a.sym).read_text()
+        errs = compare(text, sizes, a.cell)
     except (SizeError, OSError) as e:
         print(f"check_sizes: error: {e}", file=sys.stderr)
         return 2
-    errs = compare(Path(a.netlist).read_text(), sizes)
-    errs += check_symbol(Path(a.sym).read_text())
+    errs += check_symbol(sym)
     for e in errs:
         print(f"check_sizes: {e}", file=sys.stderr)
     print(f"check_sizes: {a.netlist} vs {a.toml}: {'OK' if not errs else f'{len(errs)} mismatches'}")

@@ -1,123 +1,43 @@
 #!/usr/bin/env python3
 """Write the xschem view of the Nauta Gm cell from its sizes.
 
-    python3 xschem/gen_gm_cell.py            # design/gm_cell.toml -> xschem/gm_cell.sch, gm_cell.sym
+    python3 xschem/gen_gm_cell.py     # design/lpf4_sizes.toml [cells.gm] -> xschem/gm_cell.sch, gm_cell.sym
+    python3 xschem/gen_gm_cell.py --toml F --table cells.gq1 --cell gm_cell_gq1 --out-dir D
 
-The sizes live in design/gm_cell.toml only; xschem/gm_cell.sch and gm_cell.sym are this
-script's output (committed).  `make -f mk/xschem.mk schematic` runs it.
+The unit cell's sizes live in one place, the [cells.gm] table of design/lpf4_sizes.toml (written by
+`python3 -m euclay.sizing`; design review R19); xschem/gm_cell.sch and gm_cell.sym are this
+script's output (committed).  `make -f mk/xschem.mk schematic` runs it.  write_views(size, cell,
+out_dir) writes CELL.sch and CELL.sym for any size dict: xschem/gen_lpf4.py writes the filter's
+other cells (gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm) through it.
 
-Cell (ports inp inn outp outn vt vsl vss), six inverters, inverter k = XMNk/XMPk; each kind has
-its own finger count and NMOS/PMOS finger widths ([gm_cell] keys):
-  signal  INV1 inp->outn, INV2 inn->outp     nf_signal, wn_um, wp_um
-  self    INV3 outp->outp, INV6 outn->outn   nf_self, wn_self_um, wp_self_um
-  cross   INV4 outp->outn, INV5 outn->outp   nf_cross, wn_cross_um, wp_cross_um
-  NMOS d=out g=in s=vsl b=vss; PMOS d=out g=in s=vt b=vt; w = nf * finger width of its kind,
-  l = l_um, ng = nf, m = 1.
-Refused, with a one-line error naming the key: an odd finger count or one below 2 (the layout
-shares source diffusion between inverters), a width off the 5 nm grid or below 0.30 um (a
-contacted finger: Cnt.a + 2 Cnt.c = 0.16 + 2*0.07 um), l_um off the grid or below 0.13 um.
+The sizes are read and checked by euclay.blocks.gm_cell.load_sizes, and the devices come from
+euclay.blocks.gm_cell.devices (the cell's one device list, design review R19): six inverters,
+inverter k = XMNk/XMPk, NMOS d=out g=in s=vsl b=vss, PMOS d=out g=in s=vt b=vt, w = nf x finger
+width of the inverter's kind, l = l_um for INV1/INV2, l_self_um for INV3/INV6, l_cross_um for INV4/INV5 (else l_um),
+ng = nf, m = 1.  A size the loader refuses (missing or unknown key, wrong type, odd finger count
+or one below 2, width or length off the 5 nm grid or under its rule) stops the script with a
+one-line error naming the file and the key, and nothing is written.
 """
 
 import argparse
-import math
+import re
 import sys
-import tomllib
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
-DEFAULT_TOML = REPO / "design" / "gm_cell.toml"
+DEFAULT_TOML = REPO / "design" / "lpf4_sizes.toml"
+DEFAULT_TABLE = "cells.gm"      # the filter's unit cell
+GENERATOR = "xschem/gen_gm_cell.py"
 DEFAULT_OUT = REPO / "xschem"
 CELL = "gm_cell"
 XSCHEM_HEAD = "xschem version=3.4.7 file_version=1.2"
 sys.path.insert(0, str(REPO))
-from euclay import tech                                   # noqa: E402  (the rules, once)
-from euclay.blocks.gm_cell import INVERTERS, KINDS        # noqa: E402  (the topology, once)
-
-GRID_UM = tech.GRID / 1000                                # SG13G2 manufacturing grid
-MIN_L_UM = tech.rule("gate_l_min") / 1000                 # Gat.a1/Gat.a2: min. GatPoly width of a 1.2 V FET
-MIN_W_UM = (tech.rule("cont") + 2 * tech.rule("cont_act_enc")) / 1000   # contacted finger: Cnt.a + 2 Cnt.c
-MIN_NF = 2                           # finger counts even and >= 2 (shared source diffusion)
+from euclay.blocks.gm_cell import (INVERTERS, KINDS, SizeError, check_sizes, devices,   # noqa: E402,F401
+                                   l_key, load_sizes)
 
 # port order of the .subckt; (name, xschem port symbol)
 PORTS = [("inp", "ipin"), ("inn", "ipin"), ("outp", "opin"), ("outn", "opin"),
          ("vt", "iopin"), ("vsl", "iopin"), ("vss", "iopin")]
-
-# KINDS: inverter kind -> (finger-count key, NMOS finger width key, PMOS finger width key);
-# INVERTERS: inverter k -> (input net, output net, kind); both from euclay.blocks.gm_cell.
-
-# key: (type, meaning), in the toml's order
-KEYS = {
-    "l_um": (float, "gate length of every device, um"),
-    "nf_signal": (int, "fingers of INV1, INV2"),
-    "wn_um": (float, "NMOS finger width of INV1, INV2, um"),
-    "wp_um": (float, "PMOS finger width of INV1, INV2, um"),
-    "nf_self": (int, "fingers of INV3, INV6"),
-    "wn_self_um": (float, "NMOS finger width of INV3, INV6, um"),
-    "wp_self_um": (float, "PMOS finger width of INV3, INV6, um"),
-    "nf_cross": (int, "fingers of INV4, INV5"),
-    "wn_cross_um": (float, "NMOS finger width of INV4, INV5, um"),
-    "wp_cross_um": (float, "PMOS finger width of INV4, INV5, um"),
-}
-
-
-class SizeError(ValueError):
-    """design/gm_cell.toml is missing a key or holds a value the cell cannot use."""
-
-
-def load_sizes(path=DEFAULT_TOML):
-    """Read and check the [gm_cell] table; returns {key: value} for the keys in KEYS."""
-    path = Path(path)
-    try:
-        with open(path, "rb") as f:
-            doc = tomllib.load(f)
-    except tomllib.TOMLDecodeError as e:
-        raise SizeError(f"{path}: not valid TOML: {e}") from None
-    table = doc.get(CELL)
-    if not isinstance(table, dict):
-        raise SizeError(f"{path}: no [{CELL}] table")
-    missing = [k for k in KEYS if k not in table]
-    if missing:
-        raise SizeError(f"{path}: [{CELL}] lacks " +
-                        ", ".join(f"'{k}' ({KEYS[k][1]})" for k in missing))
-    sizes = {}
-    for key, (kind, meaning) in KEYS.items():
-        v = table[key]
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or (kind is int and not isinstance(v, int)):
-            raise SizeError(f"{path}: [{CELL}] {key} = {v!r}: want {'an integer' if kind is int else 'a number'} ({meaning})")
-        if not math.isfinite(v) or v <= 0:
-            raise SizeError(f"{path}: [{CELL}] {key} = {v!r}: must be > 0 ({meaning})")
-        sizes[key] = kind(v)
-    for nf_key, wn_key, wp_key in KINDS.values():
-        v = sizes[nf_key]
-        if v < MIN_NF or v % 2:
-            raise SizeError(f"{path}: [{CELL}] {nf_key} = {v}: want an even count >= {MIN_NF} "
-                            f"(the layout shares source diffusion between inverters)")
-    limits = [("l_um", MIN_L_UM, "min. gate length, Gat.a1/Gat.a2")]
-    limits += [(key, MIN_W_UM, "contacted finger, Cnt.a + 2 Cnt.c = 0.16 + 2*0.07 um")
-               for _, wn_key, wp_key in KINDS.values() for key in (wn_key, wp_key)]
-    for key, lo, why in limits:
-        v = sizes[key]
-        if abs(v / GRID_UM - round(v / GRID_UM)) > 1e-6:
-            raise SizeError(f"{path}: [{CELL}] {key} = {v}: not on the {GRID_UM} um grid")
-        if v < lo - 1e-9:
-            raise SizeError(f"{path}: [{CELL}] {key} = {v}: below {lo} um ({why})")
-    return sizes
-
-
-def devices(sizes):
-    """The twelve devices as dicts: name, model, d, g, s, b, w_um (total = nf x finger width of
-    the inverter's kind), l_um, ng, m, and inv, kind, nf_key, w_key (the toml keys behind w)."""
-    out = []
-    for k, (nin, nout, kind) in sorted(INVERTERS.items()):
-        nkey, wn_key, wp_key = KINDS[kind]
-        nf = sizes[nkey]
-        out.append(dict(name=f"XMN{k}", model="sg13_lv_nmos", d=nout, g=nin, s="vsl", b="vss",
-                        w_um=nf * sizes[wn_key], l_um=sizes["l_um"], ng=nf, m=1,
-                        inv=k, kind=kind, nf_key=nkey, w_key=wn_key))
-        out.append(dict(name=f"XMP{k}", model="sg13_lv_pmos", d=nout, g=nin, s="vt", b="vt",
-                        w_um=nf * sizes[wp_key], l_um=sizes["l_um"], ng=nf, m=1,
-                        inv=k, kind=kind, nf_key=nkey, w_key=wp_key))
-    return out
 
 
 def fmt_um(x):
@@ -140,12 +60,15 @@ def _lab(x, y, rot, lab, n):
     return _comp("lab_pin.sym", x, y, rot, 0, f"name=l{n} sig_type=std_logic lab={lab}")
 
 
-def schematic(sizes, toml_rel="design/gm_cell.toml"):
-    devs = {d["name"]: d for d in devices(sizes)}
+def schematic(sizes, source="design/lpf4_sizes.toml [cells.gm]", generator=GENERATOR):
+    """The .sch text of the cell at these sizes; source names the sizes table, generator the script
+    that writes the file (both are said in the file)."""
+    sizes = check_sizes(sizes, source)
+    devs = {d.name: d for d in devices(sizes)}
     head = [
         "v {" + XSCHEM_HEAD,
-        f"* GENERATED by xschem/gen_gm_cell.py from {toml_rel}: do not edit by hand.",
-        "* Edit the toml, then run: make -f mk/xschem.mk schematic",
+        f"* GENERATED from {source} by {generator}: do not edit by hand.",
+        "* The sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic",
         "}",
         "G {}",
         "K {}",
@@ -171,7 +94,8 @@ def schematic(sizes, toml_rel="design/gm_cell.toml"):
     for k, (nin, nout, kind) in sorted(INVERTERS.items()):
         nkey, wn_key, wp_key = KINDS[kind]
         x0 = (k - 1) * pitch
-        mn, mp = devs[f"XMN{k}"], devs[f"XMP{k}"]
+        mn, mp = devs[f"MN{k}"], devs[f"MP{k}"]
+        lk = l_key(kind, sizes)
         # PMOS at (x0, -60): S (x0+20,-90) G (x0-20,-60) D (x0+20,-30) B (x0+20,-60)
         # NMOS at (x0,  60): D (x0+20, 30) G (x0-20, 60) S (x0+20, 90) B (x0+20, 60)
         xd, xg = x0 + 20, x0 - 20
@@ -190,30 +114,42 @@ def schematic(sizes, toml_rel="design/gm_cell.toml"):
         lab(xd + 50, 120, 2, "vsl")
         lab(xd + 50, 60, 2, "vss")
         for dev, y in ((mp, -60), (mn, 60)):
-            sym = f"sg13g2_pr/{dev['model']}.sym"
-            attrs = (f"name={dev['name']}\nl={fmt_um(dev['l_um'])}\nw={fmt_um(dev['w_um'])}\n"
-                     f"ng={dev['ng']}\nm=1\nmodel={dev['model']}\nspiceprefix=\"\"\n")
+            sym = f"sg13g2_pr/{dev.model}.sym"
+            attrs = (f"name=X{dev.name}\nl={fmt_um(dev.l_nm / 1000)}\nw={fmt_um(dev.w_nm / 1000)}\n"
+                     f"ng={dev.nf}\nm=1\nmodel={dev.model}\nspiceprefix=\"\"\n")
             lines.append(_comp(sym, x0, y, 0, 0, attrs))
         lines.append(f"T {{INV{k} ({kind}): {nin} -> {nout}\n{nkey} = {sizes[nkey]}\n"
-                     f"{wn_key} = {sizes[wn_key]}, {wp_key} = {sizes[wp_key]}}} "
+                     f"{wn_key} = {sizes[wn_key]}, {wp_key} = {sizes[wp_key]}\n{lk} = {sizes[lk]}}} "
                      f"{x0 - 90} -250 0 0 0.25 0.25 {{}}")
 
-    note = (f"Nauta Gm cell, sizes from {toml_rel}: l = {sizes['l_um']} um for every device; "
+    l_self, l_cross = sizes.get("l_self_um", sizes["l_um"]), sizes.get("l_cross_um", sizes["l_um"])
+    note = (f"Nauta Gm cell, sizes from {source}: l = {sizes['l_um']} um for INV1, INV2 (signal), "
+            f"{l_self} um for INV3, INV6 (self-loaded), {l_cross} um for INV4, INV5 (cross-coupled); "
             f"each kind (signal, self, cross) has its own nf and NMOS/PMOS finger w; "
             f"w shown = nf x finger w of the kind, ng = nf")
     lines.append(f"T {{{note}}} -440 -320 0 0 0.4 0.4 {{}}")
-    lines.append(f"T {{GENERATED by xschem/gen_gm_cell.py: edit {toml_rel}, not this file}} -440 200 0 0 0.3 0.3 {{layer=7}}")
+    lines.append(f"T {{GENERATED from {source} by {generator}: do not edit this file}} -440 200 0 0 0.3 0.3 {{layer=7}}")
     return "\n".join(head + lines) + "\n"
 
 
-def symbol(toml_rel="design/gm_cell.toml"):
-    # pin: (dir, side, position along the side)
-    pins = {"inp": ("in", "left", -20), "inn": ("in", "left", 20),
+# the symbol's pins: (dir, side, position along the side); box -60..60, pins 20 outside it
+SYM_PINS = {"inp": ("in", "left", -20), "inn": ("in", "left", 20),
             "outp": ("out", "right", -20), "outn": ("out", "right", 20),
             "vt": ("inout", "top", 0), "vsl": ("inout", "bottom", -20), "vss": ("inout", "bottom", 20)}
+SYM_HALF = 80   # the pins' ends are this far from the symbol's origin
+
+
+def sym_pin_xy(name):
+    """(x, y) of the symbol pin name, relative to the origin of an unrotated instance."""
+    _, side, t = SYM_PINS[name]
+    return {"left": (-SYM_HALF, t), "right": (SYM_HALF, t), "top": (t, -SYM_HALF), "bottom": (t, SYM_HALF)}[side]
+
+
+def symbol(source="design/lpf4_sizes.toml [cells.gm]", generator=GENERATOR):
+    pins = SYM_PINS
     out = [
         "v {" + XSCHEM_HEAD,
-        f"* GENERATED by xschem/gen_gm_cell.py (sizes: {toml_rel}): do not edit by hand.",
+        f"* GENERATED from {source} by {generator}: do not edit by hand.",
         "}",
         "G {}",
         "K {type=subcircuit",
@@ -249,25 +185,42 @@ def symbol(toml_rel="design/gm_cell.toml"):
     return "\n".join(out) + "\n"
 
 
+def write_views(size, cell, out_dir, source="a size dict", generator=GENERATOR):
+    """CELL.sch and CELL.sym in out_dir for the gm_cell of this size dict (checked first: nothing is
+    written for a size the loader refuses). source names where the sizes came from (a file and its
+    table), generator the script that writes them; both are said in the views' text. Returns the
+    two paths."""
+    if not isinstance(cell, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cell):
+        raise SizeError(f"cell name {cell!r}: want a SPICE subcircuit name (letters, digits, _)")
+    sch = schematic(check_sizes(size, f"{source}: [{cell}]"), source, generator)
+    sym = symbol(source, generator)
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    paths = out / f"{cell}.sch", out / f"{cell}.sym"
+    paths[0].write_text(sch)
+    paths[1].write_text(sym)
+    return paths
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--toml", default=str(DEFAULT_TOML), help="sizes (default design/gm_cell.toml)")
-    ap.add_argument("--out-dir", default=str(DEFAULT_OUT), help="where gm_cell.sch/.sym go (default xschem/)")
+    ap.add_argument("--toml", default=str(DEFAULT_TOML), help="sizes (default design/lpf4_sizes.toml)")
+    ap.add_argument("--table", default=DEFAULT_TABLE,
+                    help="the sizes table in the toml, a dotted path (default cells.gm)")
+    ap.add_argument("--cell", default=CELL, help="the cell (subcircuit) name, CELL.sch/.sym (default gm_cell)")
+    ap.add_argument("--out-dir", default=str(DEFAULT_OUT), help="where CELL.sch/.sym go (default xschem/)")
     a = ap.parse_args(argv)
-    try:
-        sizes = load_sizes(a.toml)
-    except (SizeError, OSError) as e:
-        print(f"gen_gm_cell: error: {e}", file=sys.stderr)
-        return 2
     try:
         rel = Path(a.toml).resolve().relative_to(REPO).as_posix()
     except ValueError:
         rel = Path(a.toml).name
-    out = Path(a.out_dir)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"{CELL}.sch").write_text(schematic(sizes, rel))
-    (out / f"{CELL}.sym").write_text(symbol(rel))
-    print(f"gen_gm_cell: wrote {out / (CELL + '.sch')} and {CELL}.sym from {a.toml}")
+    try:
+        sizes = load_sizes(a.toml, a.table)
+        sch, sym = write_views(sizes, a.cell, a.out_dir, f"{rel} [{a.table}]")
+    except (SizeError, OSError) as e:
+        print(f"gen_gm_cell: error: {e}", file=sys.stderr)
+        return 2
+    print(f"gen_gm_cell: wrote {sch} and {sym.name} from {a.toml} [{a.table}]")
     return 0
 
 

@@ -17,9 +17,10 @@ gm_cell bench: trip point, Gm, g_res/Gm, CM gain, damping-wiring conductance, un
 *   xq    damping wiring (2.2): inp->n, inn->p, outp->p, outn->n, p/n driven +-0.5 V -> Gq
 *   xcs   cap_cmim of drawn value c_side, 1 V AC           -> c_side as the models give it
 
-.param c_side=1.036p
-* c_side: the integrator capacitance per side that centres the window of the chosen cell
-* (docs/gm_cell.md, "Centring": geometric mean of fu at ff 1.0 V and ss 1.3 V at 200 MHz)
+.param c_side=1.21313p
+* c_side: the filter's integrator capacitance per side, c_side_f of [filter] in design/lpf4_sizes.toml
+* (euclay.sizing centres it on the filter's fc at the clamp ends, design review R14; a test holds the
+* two equal). fu = Gm/(2 pi c_side) is the cell's proxy for the window (docs/gm_cell.md, "Targets").
 .param cs_side={sqrt(c_side/1.5e-3)}
 
 Vvt  vt  0 {vtune}

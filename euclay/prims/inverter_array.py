@@ -5,8 +5,10 @@ the middle channel (gate bars and contacts, drain straps, the Metal2 pins), the 
 n-well, the vt rail over an n-well tie strip. Each inverter may have its own finger widths: the
 NMOS diffusions share their top edge and the PMOS diffusions their bottom edge (the middle
 channel), and the diffusion steps in the middle of the source column that two inverters share,
-so that width can be trimmed in 5 nm steps where finger counts are too coarse. Every inverter
-has an even number of fingers so that both of its outer columns are sources and neighbours
+so that width can be trimmed in 5 nm steps where finger counts are too coarse. Each inverter
+may have its own gate length too: every gate of inverter k has its length, and each dummy gate
+the length of the inverter next to it (columns keep their widths, so Cnt.f and Gat.b hold
+whatever the lengths). Every inverter has an even number of fingers so that both of its outer columns are sources and neighbours
 share them; its gate is contacted
 above its left source column, its drains are joined on Metal2 in the middle channel.
 Dummy gates: NMOS ones tied to vsl, PMOS ones to vt; the diffusion beyond each is contacted to
@@ -29,32 +31,43 @@ M2PIN_W = 200                         # Metal2 pin width: a Via1 (Magic's 200 nm
 M2PIN_H = 800                         # Metal2 pin height, so a one-drain pin has area >= M2.d (0.144 um2)
 
 
-def _widths(value, n, what):
-    values = list(value) if isinstance(value, (list, tuple)) else [value] * n
-    if len(values) != n:
-        raise RuleError(f"{what} has {len(values)} widths for {n} inverters")
-    return [tech.um_to_nm(v, what) for v in values]
+def _per_inverter(value, n, what, noun="widths"):
+    """One value for all n inverters, or a list of n: in nm on the grid; a list's items are named what[k]."""
+    if isinstance(value, (list, tuple)):
+        if len(value) != n:
+            raise RuleError(f"{what} has {len(value)} {noun} for {n} inverters")
+        return [tech.um_to_nm(v, f"{what}[{k}]") for k, v in enumerate(value, start=1)]
+    return [tech.um_to_nm(value, what)] * n
+
+
+def _snap_down(nm):
+    """nm rounded down to the grid (offsets that centre a contact or pad on an odd-multiple length)."""
+    return (nm // tech.GRID) * tech.GRID
 
 
 def inverter_array(name, l_um, wn_um, wp_um, fingers):
-    """fingers: one even finger count per inverter; wn_um, wp_um: one finger width for all, or one
-    per inverter. Ports: in1..inN out1..outN vt vsl vss."""
+    """fingers: one even finger count per inverter; l_um (gate length), wn_um, wp_um (finger
+    widths): one value for all, or one per inverter. Ports: in1..inN out1..outN vt vsl vss."""
     if not fingers:
         raise RuleError("fingers is empty: an inverter array needs at least one inverter")
     for k, nf in enumerate(fingers, start=1):
         if not isinstance(nf, int) or isinstance(nf, bool) or nf < 2 or nf % 2:
             raise RuleError(f"fingers[{k}] = {nf}: each inverter needs an even finger count >= 2 (sources on both sides)")
     n = len(fingers)
-    L = tech.um_to_nm(l_um, "l_um")
-    wns = _widths(wn_um, n, "wn_um")
-    wps = _widths(wp_um, n, "wp_um")
-    if L < R("gate_l_min"):
-        raise RuleError(f"l_um = {l_um} is under {R('gate_l_min') / 1000} um (SG13G2 Layout Rules {tech.RULES['gate_l_min'][1]})")
+    Ls = _per_inverter(l_um, n, "l_um", "lengths")
+    wns = _per_inverter(wn_um, n, "wn_um")
+    wps = _per_inverter(wp_um, n, "wp_um")
+    listed = lambda what, value, k: f"{what}[{k}]" if isinstance(value, (list, tuple)) else what
+    for k, L in enumerate(Ls, start=1):
+        if L < R("gate_l_min"):
+            raise RuleError(f"{listed('l_um', l_um, k)} = {L / 1000} um is under {R('gate_l_min') / 1000} um "
+                            f"(SG13G2 Layout Rules {tech.RULES['gate_l_min'][1]})")
     wmin = CO + 2 * CE
-    for what, ws in (("wn_um", wns), ("wp_um", wps)):
-        for w in ws:
+    for what, value, ws in (("wn_um", wn_um, wns), ("wp_um", wp_um, wps)):
+        for k, w in enumerate(ws, start=1):
             if w < wmin:
-                raise RuleError(f"{what} = {w / 1000} um is under {wmin / 1000} um: a contacted finger needs Cnt.a + 2 Cnt.c")
+                raise RuleError(f"{listed(what, value, k)} = {w / 1000} um is under {wmin / 1000} um: "
+                                "a contacted finger needs Cnt.a + 2 Cnt.c")
 
     shapes, labels = [], []
 
@@ -64,20 +77,21 @@ def inverter_array(name, l_um, wn_um, wp_um, fingers):
     # y levels: NMOS diffusions hang below 0, PMOS diffusions stand on MID
     WN, WP = max(wns), max(wps)
     ymid = MID // 2
-    # columns along x: (kind, x0, width, owners); gates: (x0, owner) owner = index or 'dummy'
+    # columns along x: (kind, x0, width, owners); gates: (x0, owner, k, length) owner = index or
+    # 'dummy', k the inverter whose length the gate has (a dummy's neighbour)
     cols, gates = [], []
     x = 0
     cols.append(("outer", x, OUTER, (0,))); x += OUTER
-    gates.append((x, "dummy", 0)); x += L
+    gates.append((x, "dummy", 0, Ls[0])); x += Ls[0]
     for k, nf in enumerate(fingers):
         cols.append(("S", x, COL_GATE, (k - 1, k) if k else (k,))); x += COL_GATE
         for f in range(nf):
-            gates.append((x, k, k)); x += L
+            gates.append((x, k, k, Ls[k])); x += Ls[k]
             if f == nf - 1:
                 break
             cols.append(("D" if f % 2 == 0 else "S", x, COL, (k,))); x += COL
     cols.append(("S", x, COL, (n - 1,))); x += COL
-    gates.append((x, "dummy", n - 1)); x += L
+    gates.append((x, "dummy", n - 1, Ls[n - 1])); x += Ls[n - 1]
     cols.append(("outer", x, OUTER, (n - 1,))); x += OUTER
     xr = x
 
@@ -111,25 +125,28 @@ def inverter_array(name, l_um, wn_um, wp_um, fingers):
     pad_lo = (-WN - 520, -WN - 220)
     pad_hi = (MID + WP + 220, MID + WP + 520)
     dummies = 0
-    for gx, owner, k in gates:
+    for gx, owner, k, L in gates:
         if owner == "dummy":
+            # pad and contact centred on the gate, offsets rounded down to the grid together, so that
+            # the pad encloses the contact by Cnt.d on both sides whatever the length
             pw = max(PAD, L)
-            px0 = gx + L // 2 - pw // 2
+            px0 = gx + _snap_down((L - pw) // 2)
+            cx0 = gx + _snap_down((L - CO) // 2)
             add(tech.POLY, gx, pad_lo[1], gx + L, R("poly_ext"))
             add(tech.POLY, px0, pad_lo[0], px0 + pw, pad_lo[1])
-            add(tech.POLYC, gx + L // 2 - CO // 2, pad_lo[0] + 70, gx + L // 2 + CO // 2, pad_lo[1] - 70)
+            add(tech.POLYC, cx0, pad_lo[0] + 70, cx0 + CO, pad_lo[1] - 70)
             add(tech.POLY, gx, MID - R("poly_ext"), gx + L, pad_hi[0])
             add(tech.POLY, px0, pad_hi[0], px0 + pw, pad_hi[1])
-            add(tech.POLYC, gx + L // 2 - CO // 2, pad_hi[0] + 70, gx + L // 2 + CO // 2, pad_hi[1] - 70)
+            add(tech.POLYC, cx0, pad_hi[0] + 70, cx0 + CO, pad_hi[1] - 70)
             dummies += 1
         else:
             add(tech.POLY, gx, -wns[k] - R("poly_ext"), gx + L, MID + wps[k] + R("poly_ext"))
     # gate bars, poly contacts, Metal1/Via1/Metal2 pins
     bar = (200, 500)
     for k in range(n):
-        own = [gx for gx, owner, _ in gates if owner == k]
+        own = [gx for gx, owner, _, _ in gates if owner == k]
         cx = pads[k]
-        add(tech.POLY, cx - PAD // 2, bar[0], max(own) + L, bar[1])
+        add(tech.POLY, cx - PAD // 2, bar[0], max(own) + Ls[k], bar[1])
         add(tech.POLYC, cx - CO // 2, bar[0] + 70, cx + CO // 2, bar[1] - 70)
         add(tech.M1, cx - 150, bar[0], cx + 150, bar[1])
         add(tech.VIA1, cx - 100, ymid - 100, cx + 100, ymid + 100)
@@ -166,11 +183,13 @@ def inverter_array(name, l_um, wn_um, wp_um, fingers):
 
     lines = []
     for k, nf in enumerate(fingers):
-        lines.append(mos(f"MN{k + 1}", "n", f"out{k + 1}", f"in{k + 1}", "vsl", "vss", nf * wns[k], L, nf))
-        lines.append(mos(f"MP{k + 1}", "p", f"out{k + 1}", f"in{k + 1}", "vt", "vt", nf * wps[k], L, nf))
+        lines.append(mos(f"MN{k + 1}", "n", f"out{k + 1}", f"in{k + 1}", "vsl", "vss", nf * wns[k], Ls[k], nf))
+        lines.append(mos(f"MP{k + 1}", "p", f"out{k + 1}", f"in{k + 1}", "vt", "vt", nf * wps[k], Ls[k], nf))
     spice = subckt(name, ports, lines, f"{name}: inverter array, written by euclay.prims.inverter_array")
     manifest = {"kind": "inverter_array", "rows": 2, "dummies_per_row": [2, 2], "ring": None,
                 "dummy_gates": dummies * 2, "tap_strips": ["ptap:vss", "ntap:vt"],
+                "gate_l_nm": list(Ls), "dummy_l_nm": [Ls[0], Ls[n - 1]],
+                "fingers": list(fingers), "wn_nm": list(wns), "wp_nm": list(wps),
                 "pins": {"middle_y": ymid, "in_x": [pads[k] for k in range(n)],
                          "out_x": [(min(drains[k]) + max(drains[k])) // 2 for k in range(n)],
                          "out_span": [(min(drains[k]) - M2PIN_W // 2, max(drains[k]) + M2PIN_W // 2) for k in range(n)],

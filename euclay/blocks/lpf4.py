@@ -1,0 +1,221 @@
+"""lpf4: the fully differential fourth-order Butterworth Gm-C low-pass (architecture §2.2-2.5).
+
+One device list for the block: INSTANCES names every instance with its cell and nets, read by
+the SPICE subcircuit writer here (the study's and the tests' view) and by the xschem writer
+(xschem/gen_lpf4.py), whose netlist a test holds equal to this one.
+
+    section 1 (low Q, Q1 = 0.5412), then section 2 (high Q, Q2 = 1.3066); per section
+      C1 dV1/dt = Gm1 Vin - Gm3 V2 - Gq V1,   C2 dV2/dt = Gm2 V1                       (eq. 3)
+    Gm3 is the unit cell with its inputs swapped (the minus sign); Gq is a cell wired as a
+    resistor: inp to the node's n side, inn to its p side, outp to p, outn to n (architecture §2.2).
+    Each integrator node carries two equal cap_cmim in anti-parallel (eq. 2: c_mim = c_side/4 of
+    the node's drawn share).
+    The tuning replica: one unit cell integrating onto its own node (rep_outp/rep_outn) with a
+    small damping cell in the Gq wiring (about 0.1 Gm) and the same two-MIM integrator (§2.4).
+    vcm: a copy of the cell's six inverters at a reduced width with every signal pin on one
+    net, so that it sits at the cell's own trip point (§2.2).
+    Power-down (§2.5): every cell's NMOS sources on the local ground vsl; a footer of two stacked
+    NMOS (L = 0.13 um) from vsl to vss, gated by pdb, the output of an inverter on vdd driven by
+    pd (pd = 1: off); two PMOS from outp and outn to vtune, gated by pdb, hold the outputs at
+    the rail while off.
+
+Ports: inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune vdd pd vss.
+"""
+
+import dataclasses
+
+from .. import tech
+from ..primitive import RuleError
+from ..spice import fmt_um, subckt
+from .gm_cell import gm_cell_spice
+
+PORTS = ["inp", "inn", "outp", "outn", "rep_inp", "rep_inn", "rep_outp", "rep_outn",
+         "vcm", "vtune", "vdd", "pd", "vss"]
+CELL_PORTS = ["inp", "inn", "outp", "outn", "vt", "vsl", "vss"]
+# the cell variants the filter instantiates, each a gm_cell of its own sizes: sizes table key -> subcircuit name
+CELLS = {"gm": "gm_cell", "gq1": "gm_cell_gq1", "gq2": "gm_cell_gq2", "damp": "gm_cell_damp", "vcm": "gm_cell_vcm"}
+# integrator nodes: name -> (p net, n net); s1a/s2a are V1 of each section, s1b/s2b its V2
+NODES = {"s1a": ("s1a_p", "s1a_n"), "s1b": ("s1b_p", "s1b_n"), "s2a": ("s2a_p", "s2a_n"),
+         "s2b": ("outp", "outn"), "rep": ("rep_outp", "rep_outn")}
+
+
+@dataclasses.dataclass(frozen=True)
+class Inst:
+    name: str       # instance name without the X
+    cell: str       # key of CELLS, "mim" (cap_cmim of a node), or "nmos"/"pmos" (a kit device)
+    nets: tuple     # in the port order of the cell (cap_cmim: top plate, bottom plate)
+    node: str = ""  # for a MIM: the node whose c_mim it takes
+    dev: str = ""   # for a kit device: key of its sizes in the [device] table
+
+
+def _gm(name, cell, inp, inn, outp, outn):
+    return Inst(name, cell, (inp, inn, outp, outn, "vtune", "vsl", "vss"))
+
+
+def _mims(node):
+    p, n = NODES[node]
+    return [Inst(f"c{node}a", "mim", (p, n), node=node), Inst(f"c{node}b", "mim", (n, p), node=node)]
+
+
+# unit cells in parallel that make Gm2 of each section, with C2 as many times c_side: the V2 node
+# scaled in impedance. Eq. 3 keeps w0, Q and the DC gain Gm1/Gm3; the DC gain's error from the V2
+# node's g_res (its share (Gq/Gm) g_res/Gm) then rests on M2 cells, so its mismatch falls
+# (docs/lpf4.md, "Mismatch": the 1 kHz gain's sigma at tt 27 C fell from 0.32 to 0.26 dB).
+M2 = {1: 2, 2: 2}
+NODE_MULT = {"s1b": M2[1], "s2b": M2[2]}
+
+
+def _section(k, gq, vin, v1, v2, m2):
+    """One biquad: Gm1 vin -> V1, Gm3 -V2 -> V1, Gq on V1, Gm2 V1 -> V2 (architecture §2.2); Gm2 is
+    m2 unit cells in parallel."""
+    (ip, inn), (ap, an), (bp, bn) = vin, NODES[v1], NODES[v2]
+    return [
+        _gm(f"s{k}g1", "gm", ip, inn, ap, an),
+        _gm(f"s{k}g3", "gm", bn, bp, ap, an),
+        _gm(f"s{k}q", gq, an, ap, ap, an),
+    ] + [_gm(f"s{k}g2" + "abcd"[j] * (m2 > 1), "gm", ap, an, bp, bn) for j in range(m2)] + _mims(v1) + _mims(v2)
+
+
+def instances(m2=M2):
+    """The block's instances; m2 (unit cells of each section's Gm2) other than M2 only for studies."""
+    return (
+        _section(1, "gq1", ("inp", "inn"), "s1a", "s1b", m2[1])
+        + _section(2, "gq2", NODES["s1b"], "s2a", "s2b", m2[2])
+        + [_gm("rg", "gm", "rep_inp", "rep_inn", "rep_outp", "rep_outn"),
+           _gm("rd", "damp", "rep_outn", "rep_outp", "rep_outp", "rep_outn")]
+        + _mims("rep")
+        + [_gm("vc", "vcm", "vcm", "vcm", "vcm", "vcm"),
+           # power-down: footer stack, pd buffer on vdd, output hold switches
+           Inst("mf1", "nmos", ("vsl", "pdb", "vf", "vss"), dev="footer"),
+           Inst("mf2", "nmos", ("vf", "pdb", "vss", "vss"), dev="footer"),
+           Inst("mbn", "nmos", ("pdb", "pd", "vss", "vss"), dev="buf_n"),
+           Inst("mbp", "pmos", ("pdb", "pd", "vdd", "vdd"), dev="buf_p"),
+           Inst("mhp", "pmos", ("outp", "pdb", "vtune", "vtune"), dev="hold"),
+           Inst("mhn", "pmos", ("outn", "pdb", "vtune", "vtune"), dev="hold")]
+    )
+
+
+INSTANCES = instances()
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+def mim_side_um(c_f, cap_area=1.5e-15, cap_perim=40e-18):
+    """Side of a square cap_cmim of capacitance c_f (F) by the kit's model, C = CJ*w*l + CJSW*2*(w+l)
+    (SG13G2 Process Specification §2.12: 1.5 fF/um2), on the 5 nm grid."""
+    if not c_f > 0:
+        raise RuleError(f"c_mim = {c_f} F is not a positive capacitance")
+    # CJ s^2 + 4 CJSW s - c = 0, s in um
+    a, b = cap_area, 4 * cap_perim
+    s = (-b + (b * b + 4 * a * c_f) ** 0.5) / (2 * a)
+    nm = round(s * 1000 / tech.GRID) * tech.GRID
+    return nm / 1000
+
+
+def mim_c(side_um, cap_area=1.5e-15, cap_perim=40e-18):
+    return cap_area * side_um * side_um + cap_perim * 4 * side_um
+
+
+def lpf4_spice(sizes, name="lpf4", insts=None):
+    """The block's subcircuit and its cells' subcircuits from a sizes table:
+    sizes["cells"][key] (gm_cell size dicts), sizes["node"][node]["mim_um"] (side of each of the
+    node's two square MIMs), sizes["device"][key] = {"w_um", "l_um", "ng"}."""
+    text = []
+    for key, cell in CELLS.items():
+        text.append(gm_cell_spice(sizes["cells"][key], cell))
+    lines = []
+    for inst in INSTANCES if insts is None else insts:
+        if inst.cell in CELLS:
+            lines.append(f"X{inst.name} {' '.join(inst.nets)} {CELLS[inst.cell]}")
+        elif inst.cell == "mim":
+            side = sizes["node"][inst.node]["mim_um"]
+            lines.append(f"X{inst.name} {' '.join(inst.nets)} cap_cmim w={side:g}u l={side:g}u m=1")
+        else:
+            dev = sizes["device"][inst.dev]
+            w, l = tech.um_to_nm(dev["w_um"], f"{inst.dev}.w_um"), tech.um_to_nm(dev["l_um"], f"{inst.dev}.l_um")
+            lines.append(f"X{inst.name} {' '.join(inst.nets)} {MODELS[inst.cell]} w={fmt_um(w)} l={fmt_um(l)} ng={dev['ng']} m=1")
+    text.append(subckt(name, PORTS, lines, f"{name}: written by euclay.blocks.lpf4.lpf4_spice"))
+    return "\n".join(text)
+
+
+# --- the one sizes loader of the block (design review R19) ------------------------------------------
+
+SIZES = __import__("pathlib").Path(__file__).resolve().parents[2] / "design" / "lpf4_sizes.toml"
+FILTER_KEYS = ("fc_hz", "q1", "q2", "gq1_over_gm", "gq2_over_gm", "c_side_f", "gm_s", "centre_factor",
+               "noise_predicted_uvrms", "width_scale", "gq1_scale", "gq2_scale", "damp_scale", "vcm_scale",
+               "cm_loop_s1", "cm_loop_s2", "cm_loop_worst", "footer_r_max_ohm", "footer_drop_mv")
+NODE_KEYS = ("c_par_f", "c_side_f", "c_side_drawn_f", "c_float_f", "c_mim_f", "mim_um", "mim_drawn_f", "p", "pins")
+DEVICES = {"footer", "buf_n", "buf_p", "hold"}
+
+
+class SizesError(RuleError):
+    """design/lpf4_sizes.toml is missing, garbled, incomplete, or holds an unknown key or a value off the rules."""
+
+
+def _finite(value, where):
+    import math
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizesError(f"{where} = {value!r} is not a finite number")
+    return float(value)
+
+
+def load_sizes(path=SIZES):
+    """The sizes table, checked: every table and key present, none unknown, numbers finite, each cell
+    through gm_cell's own check, each MIM side and device size on the grid and above the rules."""
+    try:
+        return _load_sizes(path)
+    except SizesError:
+        raise
+    except RuleError as error:   # gm_cell's SizeError, tech's grid check: one kind of error for the caller
+        raise SizesError(str(error)) from None
+
+
+def _load_sizes(path):
+    import pathlib
+    import tomllib
+    from .gm_cell import check_sizes
+    path = pathlib.Path(path)
+    try:
+        doc = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizesError(f"{path}: no such file (python3 -m euclay.sizing writes it)") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizesError(f"{path}: unreadable: {' '.join(str(error).split())}") from None
+    if set(doc) != {"filter", "cells", "node", "device"}:
+        raise SizesError(f"{path}: tables {sorted(doc)}; want filter, cells, node, device")
+    out = {"filter": {}, "cells": {}, "node": {}, "device": {}}
+    f = doc["filter"]
+    if set(f) != set(FILTER_KEYS):
+        raise SizesError(f"{path}: [filter] keys differ: missing {sorted(set(FILTER_KEYS) - set(f))}, "
+                         f"unknown {sorted(set(f) - set(FILTER_KEYS))}")
+    out["filter"] = {key: _finite(f[key], f"{path}: [filter] {key}") for key in FILTER_KEYS}
+    if set(doc["cells"]) != set(CELLS):
+        raise SizesError(f"{path}: [cells] holds {sorted(doc['cells'])}; want {sorted(CELLS)}")
+    for key in CELLS:
+        out["cells"][key] = check_sizes(doc["cells"][key], f"{path}: [cells.{key}]")
+    if set(doc["node"]) != set(NODES):
+        raise SizesError(f"{path}: [node] holds {sorted(doc['node'])}; want {sorted(NODES)}")
+    for node, table in doc["node"].items():
+        if set(table) != set(NODE_KEYS):
+            raise SizesError(f"{path}: [node.{node}] keys differ: missing {sorted(set(NODE_KEYS) - set(table))}, "
+                             f"unknown {sorted(set(table) - set(NODE_KEYS))}")
+        entry = {key: _finite(table[key], f"{path}: [node.{node}] {key}") for key in NODE_KEYS if key != "pins"}
+        entry["pins"] = str(table["pins"])
+        tech.um_to_nm(entry["mim_um"], f"{path}: [node.{node}] mim_um")
+        if entry["c_side_drawn_f"] <= 0 or not 0 <= entry["p"] < 1:
+            raise SizesError(f"{path}: [node.{node}]: c_side_drawn {entry['c_side_drawn_f']} F, p {entry['p']}: not a drawable node")
+        out["node"][node] = entry
+    if set(doc["device"]) != DEVICES:
+        raise SizesError(f"{path}: [device] holds {sorted(doc['device'])}; want {sorted(DEVICES)}")
+    for name, table in doc["device"].items():
+        if set(table) != {"w_um", "l_um", "ng"}:
+            raise SizesError(f"{path}: [device.{name}] keys {sorted(table)}; want w_um, l_um, ng")
+        ng = table["ng"]
+        if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+            raise SizesError(f"{path}: [device.{name}] ng = {ng!r} is not a finger count")
+        w = tech.um_to_nm(_finite(table["w_um"], f"{path}: [device.{name}] w_um"), f"[device.{name}] w_um")
+        l = tech.um_to_nm(_finite(table["l_um"], f"{path}: [device.{name}] l_um"), f"[device.{name}] l_um")
+        if l < tech.rule("gate_l_min") or w < ng * (tech.rule("cont") + 2 * tech.rule("cont_act_enc")):
+            raise SizesError(f"{path}: [device.{name}] w {w} nm, l {l} nm, {ng} fingers: under the rules")
+        out["device"][name] = {"w_um": float(table["w_um"]), "l_um": float(table["l_um"]), "ng": ng}
+    return out

@@ -1,0 +1,103 @@
+"""Run a bench deck outside signoff, composed as signoff composes it: the corner's models (Table 1 of
+the architecture), .temp, {vdd}, the cells' netlist, the deck with its own .include files read in,
+parameters last (the last .param wins). Used by the characterisation for sizing (euclay.char) and
+by the studies, which try sizes that have no schematic view yet. One thread a run; a list of runs
+goes to a pool of workers, each in its own folder.
+
+A run fails (FigureError) on an ngspice error line, a failed measure, a non-zero exit or a time-out;
+its figures are every 'name = value' line that ngspice printed.
+"""
+
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+
+from .measure.values import FigureError, number
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech/ngspice/models"
+# Table 1 of the architecture, as signoff/lpf4.limits.toml writes it: corner -> (process, res, cap, vdd)
+CORNERS = {"tt": ("tt", "typ", "typ", 1.2), "ss": ("ss", "wcs", "wcs", 1.08), "ff": ("ff", "bcs", "bcs", 1.32)}
+TEMPS = (-40, 27, 125)
+POINTS = [(c, t) for c in CORNERS for t in TEMPS]
+
+
+def deck_lines(path, seen=(), force_vtune=None):
+    """The deck with its own .include files read in (signoff does the same), less title and comments.
+    force_vtune: the tuning loop's include is replaced by a fixed vtune (a study of the clamp ends)."""
+    out = []
+    for line in pathlib.Path(path).read_text().split("\n"):
+        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if m and m[1] == "tune.inc" and force_vtune is not None:
+            out += [f"alter vvt dc = {force_vtune}", f"let vtune_v = {force_vtune}", "print vtune_v"]
+        elif m and (pathlib.Path(path).parent / m[1]).exists():
+            out += deck_lines(pathlib.Path(path).parent / m[1], seen + (path,))
+        elif line.strip() and not line.lstrip().startswith("*") and line.strip().lower() != ".end":
+            out.append(line)
+    return out
+
+
+def compose(bench, corner, temp, cells_text, params=None, mismatch=False, force_vtune=None):
+    """The deck's text. mismatch: a seed (1 or more) of the kit's mismatch models, as signoff draws a
+    sample; None or False for the plain models."""
+    process, res, cap, vdd = CORNERS[corner]
+    end = "_mismatch" if mismatch else ""
+    path = ROOT / bench if "/" in bench else ROOT / "benches" / "lpf4" / f"{bench}.sp"
+    lines = deck_lines(path, force_vtune=force_vtune)[1:]
+    head = [f"* {bench} at {corner} {temp} C: composed by euclay.ngspice",
+            f".lib {MODELS}/cornerMOSlv.lib mos_{process}{end}",
+            f".lib {MODELS}/cornerCAP.lib cap_{cap}{end}",
+            f".lib {MODELS}/cornerRES.lib res_{res}{end}",
+            f".temp {temp}", ".include cells.spice"] + [f".option seed={int(mismatch)}"] * bool(mismatch)
+    tail = [f".param vdd={vdd}"] + [f".param {k}={v}" for k, v in (params or {}).items()]
+    return "\n".join(head + lines + tail + [".end"]) + "\n"
+
+
+def run(folder, bench, corner, temp, cells_text, params=None, timeout=900, force_vtune=None, mismatch=False):
+    """{name: value} of every 'name = value' line; fails on an ngspice error or a failed measure."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells_text)
+    (folder / ".spiceinit").write_text((PDK / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(compose(bench, corner, temp, cells_text, params, mismatch, force_vtune))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK.parent), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1",
+               SIGNOFF_DIR=str(folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise FigureError(f"{folder}: ngspice ran past {timeout} s") from None
+    except FileNotFoundError:
+        raise FigureError("ngspice is not on PATH") from None
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    bad = [l for l in (done.stdout + done.stderr).split("\n")
+           if re.match(r"\s*(Error|error:|Fatal)", l) and "r3_cmc" not in l or "failed" in l.lower() and "meas" in l.lower()]
+    if bad or done.returncode:
+        raise FigureError(f"{folder}: ngspice: {bad[:2] or done.returncode}")
+    values = {}
+    for line in done.stdout.split("\n"):
+        m = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if m:
+            try:
+                values[m[1]] = number(m[2], m[1])
+            except FigureError:
+                pass
+    return values
+
+
+def run_many(jobs, workers=None):
+    """jobs: list of (key, kwargs for run); returns {key: values, or the FigureError that voids it}.
+    The caller decides; an exception is never a figure."""
+    workers = workers or max(1, (os.cpu_count() or 2) - 1)
+    out = {}
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {pool.submit(run, **kw): key for key, kw in jobs}
+        for fut in concurrent.futures.as_completed(futures):
+            try:
+                out[futures[fut]] = fut.result()
+            except (FigureError, OSError, ValueError) as error:
+                out[futures[fut]] = error
+    return out

@@ -1,0 +1,350 @@
+"""Sizing of lpf4 (architecture §2.3, eqs. 2-4): design/lpf4_design.toml and the measured
+characterisation design/lpf4_char.toml -> design/lpf4_sizes.toml.
+
+    python3 -m euclay.sizing [--design D] [--char C] [--out O]
+
+The characterisation (python3 -m euclay.char) measures a reference: the sizes table of the last
+pass. Every quantity here is that reference scaled linearly in width, so one pass of char and
+sizing is a Newton step; the table converges in two or three passes (docs/lpf4.md).
+
+1. c_side from the noise row (R16): the filter's integrated output noise goes as
+   1/sqrt(node capacitance), every node being sized to c_side, so
+       c_side = c_side_ref * (noise_worst_ref / noise_target)^2,
+   noise_worst_ref the worst of the nine points of the reference, noise_target <= the row's limit.
+2. The window centred on the filter's fc at the two clamp ends (R14): the reference's fc at
+   vtune 1.0 V at ff (the greatest over temperature) and at 1.3 V at ss (the least) sit
+   geometrically about fc when Gm/c_side is scaled by s = fc / sqrt(fc_ff * fc_ss), so the unit
+   cell's width scale is k = k_ref * (c_side / c_side_ref) * s. Gm = 2 pi fc c_side is the
+   transconductance at the middle of the window.
+3. Gq from the two Qs (eq. 3): Gq1/Gm = 1/Q1 = 2 cos(pi/8) = 1.848, Gq2/Gm = 2 cos(3 pi/8) =
+   0.765, each cell's width scale set from its measured conductance in the damping wiring; the
+   replica's damping cell likewise to damping_ratio * Gm (§2.4).
+4. c_par of each node: the pins on it (cell inputs, outputs, damping-wired cells) at the
+   operating point, scaled from the reference, plus the nominal load and the wiring estimate;
+   c_side_drawn = c_side - c_par, c_float = c_side_drawn/2, c_mim = c_side_drawn/4 (eq. 2),
+   p = c_par/c_side (eq. 4's reference is 1 - p).
+5. The common-mode loop gain of each section (§2.2): two inversions around V1 -> Gm2 -> V2 ->
+   Gm3 -> V1, T = (Gm_cm/G_cm(V2)) (Gm_cm/G_cm(V1)), held to cm_loop_max at the nominal point and,
+   as the characterisation measured it, at the worst of the nine points.
+6. The footer (§2.5, Table 5): its drop at the upper clamp may cost footer_drop_pct of fc, so
+   R <= (drop/100) / (d ln fc / d vtune) / I, with the reference's slope and current at ss at 1.3 V;
+   its width from the reference's measured resistance.
+Any bound missed, any width under the rule, any missing or unknown input stops it (SizingError).
+"""
+
+import argparse
+import datetime
+import math
+import pathlib
+import sys
+import tomllib
+
+from . import tech
+from .blocks import gm_cell as gmc
+from .blocks.lpf4 import NODE_MULT, NODES, mim_c, mim_side_um
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "lpf4_design.toml"
+CHAR = ROOT / "design" / "lpf4_char.toml"
+OUT = ROOT / "design" / "lpf4_sizes.toml"
+WIDTH_KEYS = ("wn_um", "wp_um", "wn_self_um", "wp_self_um", "wn_cross_um", "wp_cross_um")
+CELL_KEYS = ("l_um", "l_self_um", "l_cross_um", "nf_signal", "nf_self", "nf_cross") + WIDTH_KEYS
+
+
+class SizingError(ValueError):
+    """An input that is missing or garbled, or a bound that the sizes cannot hold."""
+
+
+def q_values(order):
+    """Butterworth section Qs, low Q first: 1/(2 cos((2k-1) pi / (2 n)))."""
+    if order != 4:
+        raise SizingError(f"order = {order}: lpf4 is fourth order (two biquads)")
+    return [1 / (2 * math.cos((2 * k - 1) * math.pi / (2 * order))) for k in (1, 2)]
+
+
+# --- reading, strictly ---------------------------------------------------------------------------
+
+def _load(path, what):
+    path = pathlib.Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such file ({what})") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: unreadable ({what}): {' '.join(str(error).split())}") from None
+
+
+def _number(table, key, where, positive=True):
+    if key not in table:
+        raise SizingError(f"{where}: lacks {key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where}: {key} = {value!r} is not a finite number")
+    if positive and value <= 0:
+        raise SizingError(f"{where}: {key} = {value} is not positive")
+    return float(value)
+
+
+def _table(doc, name, keys, where, optional=()):
+    table = doc.get(name)
+    if not isinstance(table, dict):
+        raise SizingError(f"{where}: no [{name}] table")
+    unknown = [key for key in table if key not in keys and key not in optional]
+    if unknown:
+        raise SizingError(f"{where}: [{name}] has unknown key {', '.join(unknown)}")
+    return table
+
+
+SPEC_KEYS = ("fc_hz", "order", "noise_max_uvrms", "noise_target_uvrms", "cm_loop_max", "damping_ratio", "vcm_scale",
+             "load_out_ff", "load_rep_ff", "wire_ff", "footer_drop_pct")
+CHAR_CELL = ("vtune_nom_v", "cin_ff", "cout_ff", "cq1_ff", "cq2_ff", "cqd_ff", "gm_ms", "gres_ms", "gq1_ms", "gq2_ms",
+             "gqd_ms", "gcm_ms", "gmcm_ms", "gq1cm_ms", "gq2cm_ms")
+CHAR_FILTER = ("noise_worst_uvrms", "fc_ff_1v0_mhz", "fc_ss_1v3_mhz", "fc_slope_ss_1v3_per_v", "idd_ss_1v3_ma",
+               "footer_r_ohm", "cm_loop_worst")
+CHAR_REF = ("width_scale", "gq1_scale", "gq2_scale", "damp_scale", "c_side_f", "footer_w_um")
+DEVICE_KEYS = ("w_um", "l_um", "ng")
+
+
+def read_design(path=DESIGN):
+    doc = _load(path, "the design inputs")
+    where = str(path)
+    unknown = [key for key in doc if key not in ("spec", "cell", "damp", "device")]
+    if unknown:
+        raise SizingError(f"{where}: unknown table {', '.join(unknown)}")
+    spec = _table(doc, "spec", SPEC_KEYS, where)
+    out = {"spec": {}}
+    for key in SPEC_KEYS:
+        if key in ("load_out_ff", "load_rep_ff"):
+            pair = spec.get(key)
+            if not (isinstance(pair, list) and len(pair) == 2):
+                raise SizingError(f"{where}: [spec] {key} = {pair!r} is not [least, greatest]")
+            lo = _number({"v": pair[0]}, "v", f"{where}: [spec] {key}", positive=False)
+            hi = _number({"v": pair[1]}, "v", f"{where}: [spec] {key}", positive=False)
+            if lo < 0 or hi < lo:
+                raise SizingError(f"{where}: [spec] {key} = {pair}: not 0 <= least <= greatest")
+            out["spec"][key] = (lo, hi)
+        elif key == "order":
+            value = spec.get(key)
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise SizingError(f"{where}: [spec] order = {value!r} is not an integer")
+            out["spec"][key] = value
+        else:
+            out["spec"][key] = _number(spec, key, f"{where}: [spec]", positive=key != "wire_ff")
+    if out["spec"]["wire_ff"] < 0:
+        raise SizingError(f"{where}: [spec] wire_ff is negative")
+    if out["spec"]["noise_target_uvrms"] > out["spec"]["noise_max_uvrms"]:
+        raise SizingError(f"{where}: the noise target {out['spec']['noise_target_uvrms']} uVrms is over the row's "
+                          f"limit {out['spec']['noise_max_uvrms']} uVrms: the noise budget leaves no margin")
+    for name in ("cell", "damp"):
+        table = _table(doc, name, CELL_KEYS, where)
+        out[name] = gmc.check_sizes(dict(table), f"{where}: [{name}]")
+    devices = doc.get("device")
+    if not isinstance(devices, dict) or set(devices) != {"buf_n", "buf_p", "hold", "footer"}:
+        raise SizingError(f"{where}: [device] needs exactly buf_n, buf_p, hold and footer")
+    out["device"] = {}
+    for name, table in devices.items():
+        keys = ("l_um", "finger_um") if name == "footer" else DEVICE_KEYS
+        table = _table(devices, name, keys, f"{where}: [device]")
+        entry = {}
+        for key in keys:
+            if key == "ng":
+                value = table.get(key)
+                if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                    raise SizingError(f"{where}: [device.{name}] ng = {value!r} is not a finger count")
+                entry[key] = value
+            else:
+                entry[key] = _number(table, key, f"{where}: [device.{name}]")
+                _on_rule(entry[key], key, f"[device.{name}]")
+        out["device"][name] = entry
+    return out
+
+
+def _on_rule(value_um, key, where):
+    nm = tech.um_to_nm(value_um, f"{where} {key}")
+    floor = tech.rule("gate_l_min") if key.startswith("l") else gmc.MIN_W
+    if nm < floor:
+        raise SizingError(f"{where} {key} = {value_um} um is under {floor / 1000} um (SG13G2 Layout Rules)")
+
+
+def read_char(path=CHAR):
+    doc = _load(path, "the characterisation (python3 -m euclay.char)")
+    where = str(path)
+    unknown = [key for key in doc if key not in ("reference", "cell", "filter")]
+    if unknown:
+        raise SizingError(f"{where}: unknown table {', '.join(unknown)}")
+    out = {}
+    for name, keys in (("reference", CHAR_REF), ("cell", CHAR_CELL), ("filter", CHAR_FILTER)):
+        table = _table(doc, name, keys, where, optional=("where", "run"))
+        out[name] = {key: _number(table, key, f"{where}: [{name}]", positive=key not in ("gres_ms", "gmcm_ms"))
+                     for key in keys}
+        if "where" in table:
+            out["where"] = str(table["where"])
+    if out["cell"]["gmcm_ms"] >= 0:
+        raise SizingError(f"{where}: [cell] gmcm_ms = {out['cell']['gmcm_ms']}: an inverter's CM transconductance "
+                          "is negative (it inverts); a positive value is a wrong sign")
+    return out
+
+
+# --- the sizing -------------------------------------------------------------------------------------
+
+def scale_cell(style, k, where):
+    """The style's widths times k on the 5 nm grid; lengths and fingers kept; checked against the rules."""
+    if not (k > 0 and math.isfinite(k)):
+        raise SizingError(f"{where}: width scale {k} is not a positive number")
+    size = dict(style)
+    for key in WIDTH_KEYS:
+        size[key] = round(style[key] * k * 1000 / tech.GRID) * tech.GRID / 1000
+    try:
+        return gmc.check_sizes(size, where)
+    except tech.RuleError as error:
+        raise SizingError(str(error)) from None
+
+
+def node_pins(nodes=NODES):
+    """For each integrator node, the cell pins on it: a list of (what, cell key), what in
+    'in' (a cell's input pair), 'out' (its output pair), 'q' (a cell in the damping wiring)."""
+    from .blocks.lpf4 import INSTANCES
+    pins = {node: [] for node in nodes}
+    net_node = {net: node for node, pair in nodes.items() for net in pair}
+    for inst in INSTANCES:
+        if inst.cell in ("mim", "nmos", "pmos") or inst.cell == "vcm":
+            continue
+        inp, inn, outp, outn = inst.nets[:4]
+        if {inp, inn} == {outp, outn}:
+            pins[net_node[outp]].append(("q", inst.cell))
+            continue
+        if outp in net_node:
+            pins[net_node[outp]].append(("out", inst.cell))
+        if inp in net_node:
+            pins[net_node[inp]].append(("in", inst.cell))
+    return pins
+
+
+def size(design, char):
+    spec, ref, cc, cf = design["spec"], char["reference"], char["cell"], char["filter"]
+    fc = spec["fc_hz"]
+    q1, q2 = q_values(spec["order"])
+    out = {"filter": {}, "cells": {}, "node": {}, "device": {}}
+    # 1. c_side from the noise row
+    c_side = ref["c_side_f"] * (cf["noise_worst_uvrms"] / spec["noise_target_uvrms"]) ** 2
+    # 2. the window centred on the filter's fc at the clamp ends
+    s = fc / math.sqrt(cf["fc_ff_1v0_mhz"] * 1e6 * cf["fc_ss_1v3_mhz"] * 1e6)
+    grow = c_side / ref["c_side_f"]
+    k = ref["width_scale"] * grow * s
+    gm = 2 * math.pi * fc * c_side
+    # 3. Gq cells and the damping cell from the measured conductances (linear in width)
+    g = {"gm": cc["gm_ms"] * grow * s}
+    k1 = ref["gq1_scale"] * (g["gm"] / q1) / (cc["gq1_ms"])
+    k2 = ref["gq2_scale"] * (g["gm"] / q2) / (cc["gq2_ms"])
+    kd = ref["damp_scale"] * (spec["damping_ratio"] * g["gm"]) / cc["gqd_ms"]
+    kv = spec["vcm_scale"] * k
+    scales = {"gm": k, "gq1": k1, "gq2": k2, "damp": kd, "vcm": kv}
+    for key, kk in scales.items():
+        style = design["damp"] if key == "damp" else design["cell"]
+        out["cells"][key] = scale_cell(style, kk, f"cell {key} at width scale {kk:.4f}")
+    # 4. c_par of each node, from the reference's pin capacitances scaled by width
+    r = {"gm": k / ref["width_scale"], "gq1": k1 / ref["gq1_scale"], "gq2": k2 / ref["gq2_scale"],
+         "damp": kd / ref["damp_scale"]}
+    pin_c = {("in", "gm"): cc["cin_ff"] * r["gm"], ("out", "gm"): cc["cout_ff"] * r["gm"],
+             ("q", "gq1"): cc["cq1_ff"] * r["gq1"], ("q", "gq2"): cc["cq2_ff"] * r["gq2"],
+             ("q", "damp"): cc["cqd_ff"] * r["damp"]}
+    loads = {"s2b": sum(spec["load_out_ff"]) / 2, "rep": sum(spec["load_rep_ff"]) / 2}
+    for node, pins in node_pins().items():
+        try:
+            devices_ff = sum(pin_c[pin] for pin in pins)
+        except KeyError as error:
+            raise SizingError(f"node {node}: no characterised capacitance for the pin {error.args[0]}") from None
+        c_par = (devices_ff + loads.get(node, 0.0) + spec["wire_ff"]) * 1e-15
+        c_node = c_side * NODE_MULT.get(node, 1)
+        drawn = c_node - c_par
+        if drawn <= 0:
+            raise SizingError(f"node {node}: c_par {c_par * 1e15:.1f} fF is not less than c_side {c_node * 1e15:.1f} fF")
+        c_mim = drawn / 4
+        side = mim_side_um(c_mim)
+        out["node"][node] = {"c_par_f": c_par, "c_side_f": c_node, "c_side_drawn_f": drawn, "c_float_f": drawn / 2,
+                             "c_mim_f": c_mim, "mim_um": side, "mim_drawn_f": mim_c(side), "p": c_par / c_node,
+                             "pins": ", ".join(f"{what} {cell}" for what, cell in pins)}
+    # 5. the common-mode loop gain of each section
+    gmcm = -cc["gmcm_ms"] * r["gm"]
+    gcm = cc["gcm_ms"] * r["gm"]
+    gqcm = {"gq1": cc["gq1cm_ms"] * r["gq1"], "gq2": cc["gq2cm_ms"] * r["gq2"]}
+    loops = {}
+    for sec, gq in ((1, "gq1"), (2, "gq2")):
+        g_v1 = 2 * gcm + gqcm[gq]          # V1 holds the outputs of Gm1, Gm3 and the damping cell
+        g_v2 = gcm                         # V2 holds the output of Gm2 only
+        loops[sec] = (gmcm / g_v2) * (gmcm / g_v1)
+    worst = max(loops, key=loops.get)
+    if loops[worst] > spec["cm_loop_max"]:
+        raise SizingError(f"section {worst}: common-mode loop gain {loops[worst]:.3f} is over {spec['cm_loop_max']} "
+                          "(architecture §2.2): more cancellation conductance is needed")
+    # the same bound at the nine points, as the reference measured it there (a ratio: width scaling keeps it)
+    if cf["cm_loop_worst"] > spec["cm_loop_max"]:
+        raise SizingError(f"common-mode loop gain {cf['cm_loop_worst']:.3f} at the worst of the nine points is over "
+                          f"{spec['cm_loop_max']} (architecture §2.2; {char.get('where', 'the characterisation')})")
+    # 6. the footer from Table 5's drop entry
+    drop_v = spec["footer_drop_pct"] / 100 / cf["fc_slope_ss_1v3_per_v"]
+    idd = cf["idd_ss_1v3_ma"] * 1e-3 * (k / ref["width_scale"])
+    r_max = drop_v / idd
+    w_per = ref["footer_w_um"] * cf["footer_r_ohm"] / r_max
+    fing = design["device"]["footer"]["finger_um"]
+    ng = max(1, math.ceil(w_per / fing))
+    out["device"] = {name: dict(entry) for name, entry in design["device"].items() if name != "footer"}
+    out["device"]["footer"] = {"w_um": round(ng * fing, 3), "l_um": design["device"]["footer"]["l_um"], "ng": ng}
+    out["filter"] = {"fc_hz": fc, "q1": q1, "q2": q2, "gq1_over_gm": 1 / q1, "gq2_over_gm": 1 / q2,
+                     "c_side_f": c_side, "gm_s": gm, "centre_factor": s, "noise_predicted_uvrms": spec["noise_target_uvrms"],
+                     "width_scale": k, "gq1_scale": k1, "gq2_scale": k2, "damp_scale": kd, "vcm_scale": kv,
+                     "cm_loop_s1": loops[1], "cm_loop_s2": loops[2], "cm_loop_worst": cf["cm_loop_worst"],
+                     "footer_r_max_ohm": r_max, "footer_drop_mv": drop_v * 1e3}
+    return out
+
+
+# --- writing ------------------------------------------------------------------------------------------
+
+def _value(v):
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, int):
+        return str(v)
+    if isinstance(v, float):
+        return repr(float(f"{v:.6g}"))
+    return '"' + str(v).replace('"', "'") + '"'
+
+
+def write(sizes, design_path, char_path, out_path=OUT):
+    lines = [f"# lpf4 sizes: generated by `python3 -m euclay.sizing` on {datetime.date.today()} from",
+             f"# {pathlib.Path(design_path).name} and {pathlib.Path(char_path).name}; do not edit by hand.",
+             "# Read by the lpf4 schematic writer (xschem/gen_lpf4.py), the SPICE writer and the layout.",
+             "# Capacitances in F; c_side = c_side_drawn + c_par; c_mim = c_side_drawn/4 (eq. 2); p = c_par/c_side (eq. 4).", ""]
+    lines.append("[filter]")
+    lines += [f"{key} = {_value(v)}" for key, v in sizes["filter"].items()]
+    for key, cell in sizes["cells"].items():
+        lines += ["", f"[cells.{key}]"] + [f"{k} = {_value(v)}" for k, v in cell.items()]
+    for node, table in sizes["node"].items():
+        lines += ["", f"[node.{node}]"] + [f"{k} = {_value(v)}" for k, v in table.items()]
+    for name, table in sizes["device"].items():
+        lines += ["", f"[device.{name}]"] + [f"{k} = {_value(v)}" for k, v in table.items()]
+    pathlib.Path(out_path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--design", default=str(DESIGN))
+    parser.add_argument("--char", default=str(CHAR))
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    try:
+        sizes = size(read_design(args.design), read_char(args.char))
+    except (SizingError, tech.RuleError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    write(sizes, args.design, args.char, args.out)
+    f = sizes["filter"]
+    print(f"c_side {f['c_side_f'] * 1e15:.1f} fF, Gm {f['gm_s'] * 1e3:.4f} mS, width scale {f['width_scale']:.4f}, "
+          f"CM loop gain {f['cm_loop_s1']:.3f} / {f['cm_loop_s2']:.3f}, footer {sizes['device']['footer']['w_um']} um")
+    for node, t in sizes["node"].items():
+        print(f"  {node}: c_par {t['c_par_f'] * 1e15:.1f} fF, c_mim {t['c_mim_f'] * 1e15:.1f} fF ({t['mim_um']} um), p {t['p']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

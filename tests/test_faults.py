@@ -1,0 +1,56 @@
+"""The planted faults of lpf4 (architecture §1): each patch says in its first lines that it is a
+deliberate test bug, applies cleanly to the committed tree, and is what its generator writes from
+the committed files now (so a sizes change without new patches fails here)."""
+
+import importlib.util
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+PATCHES = ["halved_integrator_cap", "halved_signal_pmos", "swapped_signal_inputs"]
+
+
+def generator():
+    spec = importlib.util.spec_from_file_location("make_fault_patches", FAULTS / "make_fault_patches.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("name", PATCHES)
+def test_first_lines_say_deliberate(name):
+    head = "".join((FAULTS / f"{name}.patch").read_text().split("\n")[:10])
+    assert "deliberate test bug" in head.lower()
+
+
+@pytest.mark.parametrize("name", PATCHES)
+def test_patch_applies_to_the_tree(tmp_path, name):
+    text = (FAULTS / f"{name}.patch").read_text()
+    touched = sorted({line[6:] for line in text.split("\n") if line.startswith("--- a/")})
+    for rel in touched:
+        (tmp_path / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / rel, tmp_path / rel)
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "--dry-run", "-i", str(FAULTS / f"{name}.patch")],
+                          cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0 and "offset" not in done.stdout and "fuzz" not in done.stdout, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("name", ["halved_integrator_cap", "halved_signal_pmos"])
+def test_patch_is_the_generators(name):
+    made = getattr(generator(), name)()
+    assert made == (FAULTS / f"{name}.patch").read_text(), f"run python3 tests/faults/make_fault_patches.py ({name})"
+
+
+def test_halved_cap_halves_the_node_capacitance():
+    """The patched MIM side gives half the drawn capacitance of node s1b, within 0.1 %."""
+    from euclay.blocks.lpf4 import load_sizes, mim_c
+    import re
+    text = (FAULTS / "halved_integrator_cap.patch").read_text()
+    old = float(re.search(r"(?m)^-mim_um = (\S+)$", text)[1])
+    new = float(re.search(r"(?m)^\+mim_um = (\S+)$", text)[1])
+    assert old == load_sizes()["node"]["s1b"]["mim_um"]
+    assert mim_c(new) / mim_c(old) == pytest.approx(0.5, rel=1e-3)

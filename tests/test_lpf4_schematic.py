@@ -1,0 +1,331 @@
+"""xschem/lpf4.sch (netlisted by xschem through mk/xschem.mk, hierarchically) == the block's one
+device list, euclay.blocks.lpf4.lpf4_spice(load_sizes()), device by device.
+
+The netlist is written from the committed .sch by `make -f mk/xschem.mk netlists`; the .sch,
+.sym and the variant cells' views are regenerated into tmp_path and held equal to the committed
+files (a sizes edit without `make schematic` fails here). A sizes table with one MIM changed,
+a netlist with an instance, a cell or its .ends missing, an ideal element, a missing or garbled
+input: each must fail. The netlist must run in ngspice with the lead's ac bench and give the
+figures of lpf4_spice. Nothing is skipped: without xschem, the kit or ngspice these tests fail.
+"""
+
+import copy
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO / "xschem"))
+
+import check_lpf4  # noqa: E402
+import gen_lpf4  # noqa: E402
+from euclay.blocks import lpf4  # noqa: E402
+
+# the block's ports in the order the benches instantiate it (xdut inp inn ... vss lpf4), written
+# out here so that the test does not trust the generator's list
+PORTS = ["inp", "inn", "outp", "outn", "rep_inp", "rep_inn", "rep_outp", "rep_outn",
+         "vcm", "vtune", "vdd", "pd", "vss"]
+CELLS = ["gm_cell", "gm_cell_gq1", "gm_cell_gq2", "gm_cell_damp", "gm_cell_vcm"]
+GENERATED = ["lpf4.sch", "lpf4.sym"] + [f"{c}.{e}" for c in CELLS[1:] for e in ("sch", "sym")]
+
+
+def make_netlists(tmp_path_factory, *overrides, ok=True):
+    """make netlists into a fresh folder, with HOME an empty folder (no ~/.xschem)."""
+    assert shutil.which("xschem"), "xschem is not installed"
+    assert shutil.which("make"), "make is not installed"
+    out = tmp_path_factory.mktemp("netlist")
+    home = tmp_path_factory.mktemp("home")
+    env = dict(os.environ, HOME=str(home))
+    r = subprocess.run(["make", "-f", "mk/xschem.mk", "netlists", f"XSCHEM_NETLIST_DIR={out}", *overrides],
+                       cwd=REPO, env=env, capture_output=True, text=True, timeout=300)
+    if ok:
+        assert r.returncode == 0, f"make netlists failed:\n{r.stdout}\n{r.stderr}"
+    return out, r
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    out, _ = make_netlists(tmp_path_factory)
+    path = out / "lpf4.spice"
+    assert path.is_file(), f"no netlist at {path}"
+    return path.read_text()
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return lpf4.load_sizes()
+
+
+def element_lines(text):
+    return [ln for ln in check_lpf4.logical_lines(text) if not ln.startswith(".")]
+
+
+# ---------------------------------------------------------------- the netlist against the device list
+
+def test_netlist_equals_lpf4_spice(netlist, sizes):
+    assert check_lpf4.compare(netlist, sizes) == []
+
+
+def test_netlist_form(netlist):
+    """.subckt lpf4 with the 13 ports in the benches' order, each cell's subcircuit once, .ends last."""
+    lines = check_lpf4.logical_lines(netlist)
+    heads = [ln.split() for ln in lines if ln.lower().startswith(".subckt")]
+    assert heads[0] == [".subckt", "lpf4"] + PORTS
+    assert sorted(h[1] for h in heads[1:]) == sorted(CELLS)
+    assert lines[-1].split()[0].lower() == ".ends"
+    assert sum(ln.lower().startswith(".ends") for ln in lines) == len(heads)
+    assert check_lpf4.form(netlist) == []
+
+
+def test_every_instance_once(netlist):
+    """One X line per INSTANCES entry in the top subcircuit (X + its name), nothing more."""
+    subs, errs = check_lpf4.subckts(netlist)
+    assert errs == []
+    assert sorted(subs["lpf4"]["devices"]) == sorted(f"x{i.name}".lower() for i in lpf4.INSTANCES)
+    for cell in CELLS:
+        assert sorted(subs[cell]["devices"]) == sorted(f"x{t}{k}" for t in "mn mp".split() for k in range(1, 7))
+
+
+def test_devices_by_hand(netlist, sizes):
+    """A few devices read straight off the sizes, not through lpf4_spice: a MIM of each node (w = l =
+    mim_um, top plate first), the footer and a hold switch (w, l, ng), cell instances' nets."""
+    subs, _ = check_lpf4.subckts(netlist)
+    top = subs["lpf4"]["devices"]
+    num = check_lpf4.spice_number
+    for node, (p, n) in lpf4.NODES.items():
+        side = sizes["node"][node]["mim_um"] * 1e-6
+        a, b = top[f"xc{node}a"], top[f"xc{node}b"]
+        assert (a["nets"], b["nets"]) == ([p, n], [n, p]), (node, a, b)
+        for d in (a, b):
+            assert d["model"] == "cap_cmim"
+            assert num(d["params"]["w"]) == pytest.approx(side, rel=1e-9)
+            assert num(d["params"]["l"]) == pytest.approx(side, rel=1e-9)
+            assert num(d["params"]["m"]) == 1
+    for name, dev, model in (("xmf1", "footer", "sg13_lv_nmos"), ("xmhp", "hold", "sg13_lv_pmos")):
+        d, s = top[name], sizes["device"][dev]
+        assert d["model"] == model
+        assert num(d["params"]["w"]) == pytest.approx(s["w_um"] * 1e-6, rel=1e-9)
+        assert num(d["params"]["l"]) == pytest.approx(s["l_um"] * 1e-6, rel=1e-9)
+        assert int(d["params"]["ng"]) == s["ng"]
+    assert top["xs1g1"]["nets"] == ["inp", "inn", "s1a_p", "s1a_n", "vtune", "vsl", "vss"]
+    assert top["xs1g1"]["model"] == "gm_cell"
+    assert top["xs1g3"]["nets"][:4] == ["s1b_n", "s1b_p", "s1a_p", "s1a_n"]      # Gm3: inputs swapped
+    assert top["xs1q"]["nets"][:4] == ["s1a_n", "s1a_p", "s1a_p", "s1a_n"]       # Gq: wired as a resistor
+    assert top["xs1q"]["model"] == "gm_cell_gq1" and top["xs2q"]["model"] == "gm_cell_gq2"
+    assert top["xrd"]["model"] == "gm_cell_damp" and top["xvc"]["model"] == "gm_cell_vcm"
+
+
+@pytest.mark.parametrize("node, delta", [("s1a", 0.005), ("s2b", -0.005), ("rep", 1.0)])
+def test_one_mim_changed_fails_naming_the_node(netlist, sizes, node, delta):
+    """The committed schematic against sizes with one node's MIM side changed (one grid step up or
+    down, or more): exactly that node's two MIMs are named, with the node."""
+    other = copy.deepcopy(sizes)
+    other["node"][node]["mim_um"] = round(other["node"][node]["mim_um"] + delta, 3)
+    errs = check_lpf4.compare(netlist, other)
+    assert errs, "a changed MIM went unseen"
+    assert {e.split(":")[0] for e in errs} == {f"lpf4/xc{node}a", f"lpf4/xc{node}b"}, errs
+    assert all(f"node {node}" in e and "mim_um" in e for e in errs), errs
+
+
+def test_other_changes_fail(netlist, sizes):
+    """A device size and a cell's finger width changed in the sizes: each named by its source."""
+    other = copy.deepcopy(sizes)
+    other["device"]["hold"]["w_um"] = 2.0
+    errs = check_lpf4.compare(netlist, other)
+    assert {e.split(":")[0] for e in errs} == {"lpf4/xmhp", "lpf4/xmhn"}, errs
+    assert all("[device.hold]" in e for e in errs), errs
+    other = copy.deepcopy(sizes)
+    other["cells"]["gq2"]["wp_cross_um"] = round(other["cells"]["gq2"]["wp_cross_um"] + 0.005, 3)
+    errs = check_lpf4.compare(netlist, other)
+    assert {e.split(":")[0] for e in errs} == {"gm_cell_gq2/xmp4", "gm_cell_gq2/xmp5"}, errs
+    assert all("[cells.gq2]" in e for e in errs), errs
+
+
+def drop_line(text, first_token):
+    lines = text.splitlines()
+    keep = [ln for ln in lines if not (ln.split() and ln.split()[0] == first_token)]
+    assert len(keep) == len(lines) - 1, first_token
+    return "\n".join(keep) + "\n"
+
+
+@pytest.mark.parametrize("name", ["Xs2g3", "Xcs1ab", "Xmf2", "Xvc"])
+def test_missing_instance_fails(netlist, sizes, name):
+    errs = check_lpf4.compare(drop_line(netlist, name), sizes)
+    assert any(e.startswith(f"lpf4/{name.lower()}: missing") for e in errs), errs
+
+
+def test_missing_cell_or_ends_fails(netlist, sizes):
+    """Without the vcm cell's subcircuit, or cut before its .ends: the form check fails."""
+    start = netlist.index(".subckt gm_cell_vcm ")
+    end = netlist.index(".ends", start) + len(".ends")
+    no_cell = netlist[:start] + netlist[end:]
+    assert any("gm_cell_vcm is missing" in e for e in check_lpf4.form(no_cell)), check_lpf4.form(no_cell)
+    assert check_lpf4.compare(no_cell, sizes)
+    cut = netlist[:end - len(".ends")]
+    errs = check_lpf4.form(cut)
+    assert any("not closed" in e for e in errs) and any("last line" in e for e in errs), errs
+
+
+def test_wrong_port_order_fails(netlist):
+    swapped = netlist.replace(".subckt lpf4 inp inn ", ".subckt lpf4 inn inp ", 1)
+    assert swapped != netlist
+    assert any(".subckt lpf4 ports" in e for e in check_lpf4.form(swapped))
+
+
+def test_no_ideal_element(netlist):
+    """Kit devices and the cells only: every element line is an X line whose model is a kit device
+    or a subcircuit of the netlist."""
+    assert check_lpf4.ideal_elements(netlist) == []
+    models = {ln.split()[0][0].upper() for ln in element_lines(netlist)}
+    assert models == {"X"}
+    used = {[t for t in ln.split()[1:] if "=" not in t][-1] for ln in element_lines(netlist)}
+    assert used == {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", *CELLS}
+
+
+@pytest.mark.parametrize("line", ["R1 outp outn 1k", "C1 s1a_p s1a_n 300f", "Eamp a 0 b 0 10", "Gm1 a 0 b 0 1m",
+                                  "V1 vcm 0 0.55", "I1 vdd vsl 1m", "L1 outp outn 1n",
+                                  "Xr outp outn rppd w=1u l=1u"])
+def test_ideal_element_fails(netlist, line):
+    """An ideal element (or a device the block may not hold) put into the top subcircuit is named."""
+    head = next(ln for ln in netlist.splitlines() if ln.startswith(".subckt lpf4 "))
+    bad = netlist.replace(head, head + "\n" + line, 1)
+    errs = check_lpf4.form(bad)
+    assert any(e.startswith(line.split()[0].lower() + ":") for e in errs), errs
+
+
+# ---------------------------------------------------------------- the views are generated, and say so
+
+def test_committed_views_are_generated_from_the_sizes(tmp_path):
+    """gen_lpf4.py writes the committed lpf4.sch/.sym and the variant cells' views from the sizes,
+    byte for byte (no hand edit, no stale copy), and each says it is generated and by what."""
+    assert gen_lpf4.main(["--out-dir", str(tmp_path)]) == 0
+    assert sorted(p.name for p in tmp_path.iterdir()) == sorted(GENERATED)
+    for name in GENERATED:
+        assert (tmp_path / name).read_text() == (REPO / "xschem" / name).read_text(), \
+            f"xschem/{name} is stale: run make -f mk/xschem.mk schematic"
+    sch = (REPO / "xschem" / "lpf4.sch").read_text()
+    assert "GENERATED from design/lpf4_sizes.toml by xschem/gen_lpf4.py" in sch
+    for cell, key in (("gm_cell_gq1", "gq1"), ("gm_cell_gq2", "gq2"), ("gm_cell_damp", "damp"), ("gm_cell_vcm", "vcm")):
+        text = (REPO / "xschem" / f"{cell}.sch").read_text()
+        assert f"GENERATED from design/lpf4_sizes.toml [cells.{key}] by xschem/gen_lpf4.py" in text
+
+
+def test_sizes_edit_without_regeneration_shows(tmp_path, sizes):
+    """A sizes table with one MIM changed makes a schematic unlike the committed one."""
+    other = copy.deepcopy(sizes)
+    other["node"]["s2a"]["mim_um"] += 0.005
+    gen_lpf4.write_all(other, tmp_path)
+    assert (tmp_path / "lpf4.sch").read_text() != (REPO / "xschem" / "lpf4.sch").read_text()
+    assert (tmp_path / "lpf4.sym").read_text() == (REPO / "xschem" / "lpf4.sym").read_text()
+
+
+def test_schematic_uses_kit_symbols_only(sizes):
+    """The .sch's components: the cells' symbols, sg13g2_pr devices, port and label symbols."""
+    sch = gen_lpf4.schematic(sizes)
+    syms = set(re.findall(r"^C \{([^}]+)\}", sch, re.M))
+    assert syms == {f"{c}.sym" for c in CELLS} | {"sg13g2_pr/cap_cmim.sym", "sg13g2_pr/sg13_lv_nmos.sym",
+                                                   "sg13g2_pr/sg13_lv_pmos.sym", "ipin.sym", "opin.sym",
+                                                   "iopin.sym", "lab_pin.sym"}
+
+
+def test_every_pin_labelled(sizes):
+    """Every instance's every pin has a wire to a lab_pin of its net (as many labels as pins)."""
+    sch = gen_lpf4.schematic(sizes)
+    pins = sum(len(i.nets) for i in lpf4.INSTANCES)
+    assert len(re.findall(r"^C \{lab_pin\.sym\}", sch, re.M)) == pins
+    assert len(re.findall(r"^N ", sch, re.M)) == pins
+
+
+def test_symbol_pin_order():
+    sym = (REPO / "xschem" / "lpf4.sym").read_text()
+    pins = re.findall(r"^B 5 [^{]*\{[^}]*\bname=(\S+)", sym, re.M)
+    assert pins == PORTS
+    nums = [int(n) for n in re.findall(r"^B 5 [^{]*\{[^}]*\bsim_pinnumber=(\d+)", sym, re.M)]
+    assert nums == list(range(1, 14))
+    assert "GENERATED from design/lpf4_sizes.toml by xschem/gen_lpf4.py" in sym
+
+
+# ---------------------------------------------------------------- missing or garbled inputs
+
+def test_generator_refuses_bad_sizes(tmp_path):
+    """A missing, garbled or incomplete sizes file: exit 2, one line naming the file, nothing written."""
+    text = lpf4.SIZES.read_text()
+    cases = {"none.toml": None,
+             "garbled.toml": text.replace("[node.s1a]", "[node.s1a"),
+             "no_node.toml": re.sub(r"\[node\.rep\][^\[]*", "", text),
+             "bad_cell.toml": text.replace("[cells.gq2]\nl_um = 0.2", "[cells.gq2]\nl_um = 0.125", 1)}
+    for name, body in cases.items():
+        path = tmp_path / name
+        if body is not None:
+            assert body != text, name
+            path.write_text(body)
+        out = tmp_path / f"out_{name}"
+        r = subprocess.run([sys.executable, str(REPO / "xschem" / "gen_lpf4.py"), "--sizes", str(path),
+                            "--out-dir", str(out)], capture_output=True, text=True, timeout=60)
+        assert r.returncode == 2, (name, r.stdout, r.stderr)
+        err = r.stderr.strip()
+        assert "\n" not in err and "Traceback" not in err and str(path) in err, (name, err)
+        assert not out.exists() or not any(out.iterdir()), name
+
+
+def test_checker_fails_on_missing_or_garbled_inputs(tmp_path, netlist):
+    good = tmp_path / "lpf4.spice"
+    good.write_text(netlist)
+    assert check_lpf4.main([str(good)]) == 0
+    assert check_lpf4.main([str(good), "--form"]) == 0
+    assert check_lpf4.main([str(tmp_path / "none.spice")]) == 2
+    assert check_lpf4.main([str(tmp_path / "none.spice"), "--form"]) == 2
+    assert check_lpf4.main([str(good), "--sizes", str(tmp_path / "none.toml")]) == 2
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(lpf4.SIZES.read_text().replace("mim_um = ", "mim_um = = ", 1))
+    assert check_lpf4.main([str(good), "--sizes", str(garbled)]) == 2
+    empty = tmp_path / "empty.spice"
+    empty.write_text("")
+    assert check_lpf4.main([str(empty)]) == 1
+    assert check_lpf4.main([str(empty), "--form"]) == 1
+    binary = tmp_path / "binary.spice"
+    binary.write_bytes(b"\xff\xfe\x00.subckt")
+    assert check_lpf4.main([str(binary), "--form"]) == 2
+
+
+@pytest.mark.parametrize("case", ["missing symbol", "symbol pin order"])
+def test_make_fails_on_a_bad_netlist(tmp_path, tmp_path_factory, case):
+    """A cell symbol xschem cannot find (it writes a comment, "IS MISSING", in the netlist), or a
+    block symbol whose first two pins are swapped (xschem writes the .subckt line in the symbol's
+    order and exits 0): the rule must fail and leave no netlist."""
+    for f in (REPO / "xschem").glob("*.s[cy][hm]"):
+        shutil.copy(f, tmp_path / f.name)
+    sch, sym = tmp_path / "lpf4.sch", tmp_path / "lpf4.sym"
+    if case == "missing symbol":
+        sch.write_text(sch.read_text().replace("C {gm_cell_vcm.sym}", "C {gm_cell_nope.sym}"))
+    else:
+        text = sym.read_text()
+        sym.write_text(text.replace("{name=inp dir=in sim_pinnumber=1}", "{name=@@ dir=in sim_pinnumber=1}")
+                       .replace("{name=inn dir=in sim_pinnumber=2}", "{name=inp dir=in sim_pinnumber=2}")
+                       .replace("{name=@@ dir=in sim_pinnumber=1}", "{name=inn dir=in sim_pinnumber=1}"))
+        assert sym.read_text() != text
+    out, r = make_netlists(tmp_path_factory, f"LPF4_SCH={sch}", f"LPF4_SYM={sym}", ok=False)
+    assert r.returncode != 0, r.stdout
+    assert "mk/xschem.mk:" in r.stderr, r.stderr
+    assert not (out / "lpf4.spice").exists() and not (out / "lpf4.spice.tmp").exists()
+    if case == "symbol pin order":
+        assert ".subckt lpf4 ports" in r.stderr, r.stderr
+
+
+# ---------------------------------------------------------------- it simulates as the device list does
+
+def test_netlist_simulates_as_lpf4_spice(netlist, sizes, tmp_path):
+    """The lead's ac bench on the xschem netlist and on lpf4_spice: the same figures to 4 digits."""
+    from euclay import ngspice
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    a = ngspice.run(tmp_path / "xschem", "ac", "tt", 27, netlist)
+    b = ngspice.run(tmp_path / "spice", "ac", "tt", 27, lpf4.lpf4_spice(sizes))
+    assert "fc_mhz" in a and "vtune_v" in a, a
+    assert set(a) == set(b)
+    for key in a:
+        assert f"{a[key]:.4g}" == f"{b[key]:.4g}", (key, a[key], b[key])

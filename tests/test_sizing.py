@@ -1,0 +1,267 @@
+"""euclay.sizing (architecture §2.3): bounds just past and just inside, worst node or section in
+both orders, refused inputs, and hand calculations of Gq/Gm and of one node's c_par."""
+
+import math
+import pathlib
+import shutil
+
+import pytest
+
+from euclay import sizing
+from euclay.blocks.lpf4 import load_sizes
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "lpf4_design.toml"
+
+# a characterisation written out here (not the committed one), round numbers for hand calculations
+CHAR = {
+    "reference": {"width_scale": 1.0, "gq1_scale": 1.848, "gq2_scale": 0.765, "damp_scale": 1.0, "c_side_f": 1.0e-12,
+                  "footer_w_um": 1000.0},
+    "cell": {"vtune_nom_v": 1.15, "cin_ff": 20.0, "cout_ff": 30.0, "cq1_ff": 70.0, "cq2_ff": 30.0, "cqd_ff": 40.0,
+             "gm_ms": 1.0, "gres_ms": 0.0, "gq1_ms": 1.848, "gq2_ms": 0.765, "gqd_ms": 0.1, "gcm_ms": 1.2,
+             "gmcm_ms": -1.0, "gq1cm_ms": 4.0, "gq2cm_ms": 1.6},
+    "filter": {"noise_worst_uvrms": 560.0, "fc_ff_1v0_mhz": 200.0, "fc_ss_1v3_mhz": 200.0,
+               "fc_slope_ss_1v3_per_v": 2.0, "idd_ss_1v3_ma": 5.0, "footer_r_ohm": 2.0, "cm_loop_worst": 0.3},
+}
+
+
+def char_text(char):
+    lines = []
+    for name, table in char.items():
+        lines.append(f"[{name}]")
+        lines += [f"{k} = {v!r}" for k, v in table.items()]
+    return "\n".join(lines) + "\n"
+
+
+def run(tmp_path, char=CHAR, design_edit=None):
+    char_path = tmp_path / "char.toml"
+    char_path.write_text(char_text(char))
+    design_path = tmp_path / "design.toml"
+    text = DESIGN.read_text()
+    if design_edit:
+        text = design_edit(text)
+    design_path.write_text(text)
+    return sizing.size(sizing.read_design(design_path), sizing.read_char(char_path))
+
+
+def edit(char, table, **values):
+    out = {name: dict(t) for name, t in char.items()}
+    out[table].update(values)
+    return out
+
+
+def test_gq_over_gm_by_hand():
+    """Q1 = 1/(2 cos(pi/8)) = 0.5412 -> Gq1/Gm = 1.8478; Q2 = 1/(2 cos(3 pi/8)) = 1.3066 -> Gq2/Gm = 0.7654."""
+    q1, q2 = sizing.q_values(4)
+    assert 1 / q1 == pytest.approx(1.8478, abs=1e-4)
+    assert 1 / q2 == pytest.approx(0.7654, abs=1e-4)
+    assert q1 < q2   # low Q first
+
+
+def test_sizes_table_holds_the_hand_ratios():
+    f = load_sizes()["filter"]
+    assert f["gq1_over_gm"] == pytest.approx(1.848, abs=5e-4)
+    assert f["gq2_over_gm"] == pytest.approx(0.765, abs=5e-4)
+
+
+def test_gq_scales_follow_the_measured_conductance(tmp_path):
+    """With gq measured 5 % over its target at the reference, the Gq cell's scale drops 5 %."""
+    base = run(tmp_path)
+    high = run(tmp_path, edit(CHAR, "cell", gq1_ms=1.848 * 1.05))
+    assert high["filter"]["gq1_scale"] == pytest.approx(base["filter"]["gq1_scale"] / 1.05, rel=1e-9)
+    assert high["filter"]["gq2_scale"] == pytest.approx(base["filter"]["gq2_scale"], rel=1e-9)
+
+
+def test_c_side_from_noise_and_centring_by_hand(tmp_path):
+    """noise 560 -> target 560: c_side = c_side_ref; the clamp fcs 200/200: s = 1; Gm = 2 pi fc c_side."""
+    out = run(tmp_path)
+    assert out["filter"]["c_side_f"] == pytest.approx(1.0e-12)
+    assert out["filter"]["width_scale"] == pytest.approx(1.0)
+    assert out["filter"]["gm_s"] == pytest.approx(2 * math.pi * 200e6 * 1e-12)
+    # noise 10 % over the target needs 1.21 times the capacitance; clamp fcs 220/180 centre at sqrt
+    out = run(tmp_path, edit(CHAR, "filter", noise_worst_uvrms=616.0, fc_ff_1v0_mhz=220.0, fc_ss_1v3_mhz=180.0))
+    assert out["filter"]["c_side_f"] == pytest.approx(1.21e-12)
+    assert out["filter"]["width_scale"] == pytest.approx(1.21 * 200 / math.sqrt(220 * 180))
+
+
+def test_one_node_c_par_by_hand(tmp_path):
+    """Node s1b holds the outputs of Gm2 (two unit cells in parallel, M2 = 2) and the inputs of Gm3
+    and of section 2's Gm1: c_par = 2 x 30 + 2 x 20 = 100 fF (no load, no wiring on the schematic);
+    the node is sized to 2 c_side = 2000 fF, so c_side_drawn = 1900 fF, c_mim = 475 fF, c_float =
+    950 fF, p = 0.05. Node s2b adds the nominal output load (20 + 100)/2 = 60 fF."""
+    from euclay.blocks.lpf4 import M2
+    assert M2 == {1: 2, 2: 2}, "the hand calculation below is for two Gm2 cells a section"
+    out = run(tmp_path)
+    s1b = out["node"]["s1b"]
+    assert s1b["c_par_f"] == pytest.approx(100e-15)
+    assert s1b["c_side_f"] == pytest.approx(2000e-15)
+    assert s1b["c_side_drawn_f"] == pytest.approx(1900e-15)
+    assert s1b["c_mim_f"] == pytest.approx(475e-15)
+    assert s1b["c_float_f"] == pytest.approx(950e-15)
+    assert s1b["p"] == pytest.approx(0.05)
+    # s2b: outs of s2g2a, s2g2b (2 x 30), in of s2g3 (20), load 60
+    assert out["node"]["s2b"]["c_par_f"] == pytest.approx(140e-15)
+    # s1a: outs of s1g1 and s1g3 (2 x 30), the damping-wired gq1 (70), in of s1g2 (20)
+    assert out["node"]["s1a"]["c_par_f"] == pytest.approx(150e-15)
+    # rep: out of rg (30), the damping cell (40), load (0 + 20)/2
+    assert out["node"]["rep"]["c_par_f"] == pytest.approx(80e-15)
+
+
+def test_committed_sizes_hold_eq_2(tmp_path):
+    """In the committed table every node has c_side = c_side_drawn + c_par and c_mim = c_side_drawn/4."""
+    for node, t in load_sizes()["node"].items():
+        assert t["c_side_drawn_f"] + t["c_par_f"] == pytest.approx(t["c_side_f"], rel=1e-5), node
+        assert t["c_mim_f"] * 4 == pytest.approx(t["c_side_drawn_f"], rel=1e-5), node
+        assert t["c_float_f"] * 2 == pytest.approx(t["c_side_drawn_f"], rel=1e-5), node
+        assert t["mim_drawn_f"] == pytest.approx(t["c_mim_f"], rel=2e-3), node
+
+
+# --- bounds, just past and just inside --------------------------------------------------------------
+
+def loop_gain(char):
+    cc = char["cell"]
+    gmcm, gcm = -cc["gmcm_ms"], cc["gcm_ms"]
+    return {1: (gmcm / gcm) * gmcm / (2 * gcm + cc["gq1cm_ms"]), 2: (gmcm / gcm) * gmcm / (2 * gcm + cc["gq2cm_ms"])}
+
+
+GCM_LOW = 0.8   # mS: a cell with less CM conductance, so that the loop gains reach 0.5
+
+
+def with_loop(section, target):
+    """A characterisation (cells' CM conductance GCM_LOW) whose section's CM loop gain is target, set by
+    the damping cell's CM conductance: T = gmcm^2 / (gcm (2 gcm + gq_cm))."""
+    gmcm = -CHAR["cell"]["gmcm_ms"]
+    gq = gmcm * gmcm / (GCM_LOW * target) - 2 * GCM_LOW
+    return edit(CHAR, "cell", gcm_ms=GCM_LOW, **{f"gq{section}cm_ms": gq})
+
+
+@pytest.mark.parametrize("section", [1, 2])
+def test_cm_loop_just_past_fails_just_inside_passes(tmp_path, section):
+    assert loop_gain(with_loop(section, 0.501))[section] == pytest.approx(0.501)
+    with pytest.raises(sizing.SizingError, match=f"section {section}: common-mode loop gain 0.501"):
+        run(tmp_path, with_loop(section, 0.501))
+    out = run(tmp_path, with_loop(section, 0.499))
+    # the damping cell's scale is re-set from 1/Q = 1.84776 (0.765367) against the measured 1.848 (0.765)
+    assert out["filter"][f"cm_loop_s{section}"] == pytest.approx(0.499, rel=1e-3)
+
+
+def test_cm_loop_names_the_worse_section_in_both_orders(tmp_path):
+    both = edit(with_loop(1, 0.6), "cell", gq2cm_ms=with_loop(2, 0.55)["cell"]["gq2cm_ms"])
+    with pytest.raises(sizing.SizingError, match="section 1: common-mode loop gain 0.600"):
+        run(tmp_path, both)
+    both = edit(with_loop(1, 0.55), "cell", gq2cm_ms=with_loop(2, 0.6)["cell"]["gq2cm_ms"])
+    with pytest.raises(sizing.SizingError, match="section 2: common-mode loop gain 0.600"):
+        run(tmp_path, both)
+
+
+def test_cm_loop_at_the_nine_points_just_past_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="0.501 at the worst of the nine points"):
+        run(tmp_path, edit(CHAR, "filter", cm_loop_worst=0.501))
+    assert run(tmp_path, edit(CHAR, "filter", cm_loop_worst=0.499))["filter"]["cm_loop_worst"] == 0.499
+
+
+def test_noise_budget_just_past_fails(tmp_path):
+    over = lambda text: text.replace("noise_target_uvrms = 560.0", "noise_target_uvrms = 600.01")
+    with pytest.raises(sizing.SizingError, match="noise target 600.01 uVrms is over the row's limit 600"):
+        run(tmp_path, design_edit=over)
+    at = lambda text: text.replace("noise_target_uvrms = 560.0", "noise_target_uvrms = 600.0")
+    out = run(tmp_path, edit(CHAR, "filter", noise_worst_uvrms=600.0), design_edit=at)
+    assert out["filter"]["c_side_f"] == pytest.approx(1e-12)
+
+
+def test_width_under_the_rule_fails(tmp_path):
+    """The vcm cell's self-loaded finger is 0.35 x 0.88 = 0.308 um at width scale 1; a scale 2.6 % lower
+    puts it at 0.30 (passes), 5 % lower at 0.2926, on the grid 0.295 (under Cnt.a + 2 Cnt.c = 0.30 um, fails)."""
+    ok = edit(CHAR, "filter", fc_ff_1v0_mhz=200 / 0.974, fc_ss_1v3_mhz=200 / 0.974)
+    assert run(tmp_path, ok)["cells"]["vcm"]["wn_self_um"] == pytest.approx(0.30)
+    low = edit(CHAR, "filter", fc_ff_1v0_mhz=200 / 0.95, fc_ss_1v3_mhz=200 / 0.95)
+    with pytest.raises(sizing.SizingError, match="cell vcm .* wn_self_um = 0.295: below 0.3 um"):
+        run(tmp_path, low)
+
+
+def test_c_par_over_c_side_names_the_node_in_both_orders(tmp_path):
+    """The damping cell on node s1a or on the replica made larger than c_side: the node is named."""
+    with pytest.raises(sizing.SizingError, match="node s1a: c_par"):
+        run(tmp_path, edit(CHAR, "cell", cq1_ff=2000.0))
+    with pytest.raises(sizing.SizingError, match="node rep: c_par"):
+        run(tmp_path, edit(CHAR, "cell", cqd_ff=2000.0))
+
+
+# --- refused inputs ------------------------------------------------------------------------------------
+
+def test_missing_char_file_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no such file"):
+        sizing.read_char(tmp_path / "none.toml")
+
+
+def test_garbled_char_fails(tmp_path):
+    path = tmp_path / "char.toml"
+    path.write_text(char_text(CHAR).replace("gm_ms = 1.0", "gm_ms = 1.0.0"))
+    with pytest.raises(sizing.SizingError, match="unreadable"):
+        sizing.read_char(path)
+
+
+@pytest.mark.parametrize("table, key", [("cell", "cin_ff"), ("filter", "noise_worst_uvrms"), ("reference", "c_side_f")])
+def test_missing_char_key_fails(tmp_path, table, key):
+    char = {name: dict(t) for name, t in CHAR.items()}
+    del char[table][key]
+    path = tmp_path / "char.toml"
+    path.write_text(char_text(char))
+    with pytest.raises(sizing.SizingError, match=f"lacks {key}"):
+        sizing.read_char(path)
+
+
+def test_unknown_char_key_fails(tmp_path):
+    path = tmp_path / "char.toml"
+    path.write_text(char_text(edit(CHAR, "cell", cinn_ff=20.0)))
+    with pytest.raises(sizing.SizingError, match="unknown key cinn_ff"):
+        sizing.read_char(path)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-1.0", "0.0", "true"])
+def test_non_finite_or_non_positive_char_value_fails(tmp_path, value):
+    path = tmp_path / "char.toml"
+    path.write_text(char_text(CHAR).replace("cout_ff = 30.0", f"cout_ff = {value}"))
+    with pytest.raises(sizing.SizingError, match="cout_ff"):
+        sizing.read_char(path)
+
+
+def test_wrong_sign_of_cm_transconductance_fails(tmp_path):
+    path = tmp_path / "char.toml"
+    path.write_text(char_text(edit(CHAR, "cell", gmcm_ms=1.0)))
+    with pytest.raises(sizing.SizingError, match="wrong sign"):
+        sizing.read_char(path)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("fc_hz = 200e6", "fc_hz = -200e6", "fc_hz"),
+    ("order = 4 ", "order = 2 ", "fourth order"),
+    ("wn_self_um = 0.88", "wn_self_um = 0.883", "grid"),
+    ("l_cross_um = 0.13", "l_cross_um = 0.125", "below 0.13"),
+    ("[spec]", "[spec]\nfc = 1", "unknown key fc"),
+    ("noise_max_uvrms = 600.0 ", "", "lacks noise_max_uvrms"),
+])
+def test_bad_design_inputs_fail(tmp_path, old, new, says):
+    assert old in DESIGN.read_text()
+    with pytest.raises((sizing.SizingError, ValueError), match=says):
+        run(tmp_path, design_edit=lambda text: text.replace(old, new, 1))
+
+
+def test_cli_writes_a_table_the_loader_reads(tmp_path):
+    char_path = tmp_path / "char.toml"
+    char_path.write_text(char_text(CHAR))
+    out = tmp_path / "sizes.toml"
+    assert sizing.main(["--design", str(DESIGN), "--char", str(char_path), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert text.startswith("# lpf4 sizes: generated by `python3 -m euclay.sizing`")
+    sizes = load_sizes(out)
+    assert sizes["node"]["s1b"]["c_par_f"] == pytest.approx(100e-15)
+
+
+def test_cli_fails_on_a_bound_and_writes_nothing(tmp_path, capsys):
+    char_path = tmp_path / "char.toml"
+    char_path.write_text(char_text(with_loop(2, 0.51)))
+    out = tmp_path / "sizes.toml"
+    assert sizing.main(["--design", str(DESIGN), "--char", str(char_path), "--out", str(out)]) == 1
+    assert not out.exists()
+    assert "common-mode loop gain" in capsys.readouterr().err

@@ -1,0 +1,323 @@
+#!/usr/bin/env python3
+"""Write the xschem views of lpf4 (architecture §2.2-2.5) from its one device list and its sizes.
+
+    python3 xschem/gen_lpf4.py [--sizes design/lpf4_sizes.toml] [--out-dir xschem]
+
+From euclay.blocks.lpf4 (INSTANCES, CELLS, PORTS, NODES, MODELS) and the sizes its loader reads
+(euclay.blocks.lpf4.load_sizes: design/lpf4_sizes.toml, written by `python3 -m euclay.sizing`):
+
+  - gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm (.sch and .sym): the six-inverter cell at the
+    sizes of [cells.gq1], [cells.gq2], [cells.damp], [cells.vcm], through gen_gm_cell.write_views
+    (the unit cell, [cells.gm], is xschem/gm_cell.sch/.sym, written by xschem/gen_gm_cell.py);
+  - lpf4.sch: one instance per INSTANCES entry, named X + its name: the cell's symbol for a cell,
+    sg13g2_pr/cap_cmim.sym for a MIM (w = l = the node's mim_um, m = 1, pin c0 = PLUS = nets[0]),
+    sg13g2_pr/sg13_lv_nmos.sym or sg13_lv_pmos.sym for a kit device (w, l, ng of [device.*]); a
+    short wire and a net label on every pin; ipin/opin/iopin for the 13 ports; the two sections
+    left to right, the replica, the vcm cell and the power-down devices below; a text block that
+    says what each part is;
+  - lpf4.sym: pins in the port order inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune
+    vdd pd vss.
+
+Kit devices only: no ideal element is written. Every file says it is generated and by what.
+A sizes file the loader refuses (missing, garbled, a missing or unknown key, a size off the rules)
+stops the script with a one-line error, and nothing is written.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from euclay import tech                                             # noqa: E402
+from euclay.blocks.lpf4 import (CELLS, INSTANCES, MODELS, NODES, PORTS, SIZES,   # noqa: E402
+                                SizesError, load_sizes)
+from gen_gm_cell import (XSCHEM_HEAD, SizeError, check_sizes, fmt_um, sym_pin_xy,   # noqa: E402
+                         write_views)
+from gen_gm_cell import PORTS as CELL_PORTS                        # noqa: E402
+
+GENERATOR = "xschem/gen_lpf4.py"
+NAME = "lpf4"
+# xschem's port symbol of each block port
+PORT_KIND = {"inp": "ipin", "inn": "ipin", "outp": "opin", "outn": "opin",
+             "rep_inp": "ipin", "rep_inn": "ipin", "rep_outp": "opin", "rep_outn": "opin",
+             "vcm": "opin", "vtune": "ipin", "vdd": "iopin", "pd": "ipin", "vss": "iopin"}
+# pins of the kit's symbols, unrotated (from sg13g2_pr/*.sym), in netlist order:
+# (name, x, y, outward dx, dy, length of the wire to its label)
+STUB = 40                   # length of the wire from a pin to its label
+KIT_PINS = {
+    "nmos": [("D", 20, -30, 0, -1, STUB), ("G", -20, 0, -1, 0, STUB), ("S", 20, 30, 0, 1, STUB),
+             ("B", 20, 0, 1, 0, 110)],     # the bulk's label clear of the symbol's w/l/ng text
+    "pmos": [("D", 20, 30, 0, 1, STUB), ("G", -20, 0, -1, 0, STUB), ("S", 20, -30, 0, -1, STUB),
+             ("B", 20, 0, 1, 0, 110)],
+    "mim": [("c0", 0, -30, 0, -1, STUB), ("c1", 0, 30, 0, 1, STUB)],
+}
+# lab_pin rotation for a label whose wire leaves the pin in direction (dx, dy): the text points away
+LAB_ROT = {(-1, 0): 0, (0, -1): 1, (1, 0): 2, (0, 1): 3}
+CELL_PITCH, MIM_PITCH, DEV_PITCH = 520, 220, 360
+ROW2_Y = 1150               # replica, vcm cell and power-down, below the sections
+MIM_ROW = 470               # a section's MIMs, below its cells
+
+
+def _cell_pins():
+    """The cell symbol's pins, in port order: (port, x, y, outward dx, dy, wire length)."""
+    out = []
+    for port in CELL_PORTS:
+        name = port[0]
+        x, y = sym_pin_xy(name)
+        d = (-1, 0) if x < -70 else (1, 0) if x > 70 else (0, -1) if y < 0 else (0, 1)
+        out.append((name, x, y, *d, STUB))
+    return out
+
+
+def _section_of(inst):
+    """Which part of the drawing an instance belongs to: 's1', 's2', ..., 'rep', 'vcm' or 'pd'."""
+    if inst.cell == "mim":
+        return inst.node[:2] if inst.node.startswith("s") else inst.node
+    if inst.cell in MODELS:
+        return "pd"
+    if inst.cell == "vcm":
+        return "vcm"
+    if inst.name.startswith("s") and inst.name[1].isdigit():
+        return inst.name[:2]
+    if inst.name.startswith("r"):
+        return "rep"
+    raise SizesError(f"instance {inst.name}: no part of the drawing for it")
+
+
+ROW2 = ("rep", "vcm", "pd")    # the parts below the sections, left to right
+
+
+def _part_order(part):
+    """Sections first (s1, s2, ...), then ROW2's parts in its order."""
+    return (0, part, 0) if part.startswith("s") else (1, "", ROW2.index(part))
+
+
+def _role(inst, sizes):
+    """One line of the text block for an instance."""
+    n = inst.nets
+    if inst.cell == "mim":
+        side = sizes["node"][inst.node]["mim_um"]
+        return (f"X{inst.name}: cap_cmim {side:g} x {side:g} um of node {inst.node}, "
+                f"top plate (c0, PLUS) on {n[0]}, bottom on {n[1]}")
+    if inst.cell in MODELS:
+        dev = sizes["device"][inst.dev]
+        what = {"footer": "footer, vsl to vss, gated by pdb (off when pd = 1)", "buf_n": "pd buffer NMOS, pdb = not pd",
+                "buf_p": "pd buffer PMOS on vdd", "hold": "output hold switch to vtune while off"}.get(inst.dev, inst.dev)
+        return (f"X{inst.name}: {MODELS[inst.cell]} w {dev['w_um']:g} um l {dev['l_um']:g} um ng {dev['ng']}, "
+                f"{what} (d {n[0]}, g {n[1]}, s {n[2]}, b {n[3]})")
+    cell = CELLS[inst.cell]
+    tail = inst.name[2:] if inst.name[:1] == "s" else inst.name
+    role = {"g1": "Gm1, input to V1", "g3": "Gm3, -V2 to V1 (inputs swapped: the minus sign)",
+            "q": "Gq, wired as a resistor on V1", "rg": "the replica's unit cell",
+            "rd": "the replica's damping cell (about 0.1 Gm), wired as a resistor",
+            "vc": "the vcm cell: every signal pin on one net, at the cell's trip point"}.get(tail)
+    if role is None and tail.startswith("g2"):
+        role = "Gm2, V1 to V2"
+    role = role or "cell"
+    return f"X{inst.name}: {cell}, {role}: in {n[0]}/{n[1]}, out {n[2]}/{n[3]}"
+
+
+def place(instances=INSTANCES):
+    """(xy, origin, groups): xy = {instance name: (x, y)}, each section's cells in a row and its
+    MIMs below them, sections left to right, the replica, the vcm cell and the power-down devices
+    on a second row; origin = {part: (x, y)} where each part starts; groups = {part: [Inst]}."""
+    groups = {}
+    for inst in instances:
+        groups.setdefault(_section_of(inst), []).append(inst)
+    sections = sorted(g for g in groups if g.startswith("s"))
+    xy, origin = {}, {}
+    x0 = 0
+    for g in sections:
+        cells = [i for i in groups[g] if i.cell != "mim"]
+        mims = [i for i in groups[g] if i.cell == "mim"]
+        origin[g] = (x0, 0)
+        for j, inst in enumerate(cells):
+            xy[inst.name] = (x0 + j * CELL_PITCH, 0)
+        for j, inst in enumerate(mims):
+            xy[inst.name] = (x0 + j * MIM_PITCH, MIM_ROW)
+        x0 += max(len(cells) * CELL_PITCH, len(mims) * MIM_PITCH) + 300
+    x0 = 0
+    for g in ROW2:
+        origin[g] = (x0, ROW2_Y)
+        for inst in groups.get(g, []):
+            pitch = MIM_PITCH if inst.cell == "mim" else DEV_PITCH if inst.cell in MODELS else CELL_PITCH
+            xy[inst.name] = (x0, ROW2_Y)
+            x0 += pitch
+        x0 += 250
+    unknown = set(groups) - set(sections) - set(ROW2)
+    if unknown:
+        raise SizesError(f"instances of no known part: {sorted(unknown)}")
+    return xy, origin, groups
+
+
+class Sch:
+    """Lines of an xschem schematic, with numbered wires' labels."""
+
+    def __init__(self):
+        self.lines, self.nlab = [], 0
+
+    def comp(self, sym, x, y, rot, attrs):
+        self.lines.append(f"C {{{sym}}} {x} {y} {rot} 0 {{{attrs}}}")
+
+    def pin_label(self, px, py, dx, dy, length, net):
+        """A wire from the pin (px, py) length outwards and a lab_pin at its end."""
+        ex, ey = px + dx * length, py + dy * length
+        self.lines.append(f"N {px} {py} {ex} {ey} {{lab={net}}}")
+        self.nlab += 1
+        self.comp("lab_pin.sym", ex, ey, LAB_ROT[(dx, dy)], f"name=l{self.nlab} sig_type=std_logic lab={net}")
+
+    def text(self, x, y, size, body, layer=None):
+        assert "{" not in body and "}" not in body and "\\" not in body, body
+        self.lines.append(f"T {{{body}}} {x} {y} 0 0 {size} {size} {{{f'layer={layer}' if layer else ''}}}")
+
+
+def schematic(sizes, source="design/lpf4_sizes.toml"):
+    """The text of lpf4.sch for a checked sizes table (euclay.blocks.lpf4.load_sizes)."""
+    s = Sch()
+    xy, origin, groups = place()
+    # ports, in .subckt order, down the left edge
+    for i, port in enumerate(PORTS):
+        kind = PORT_KIND[port]
+        s.comp(f"{kind}.sym", -900, 40 * i, 2 if kind == "opin" else 0, f"name=p{i + 1} lab={port}")
+    cell_pins = _cell_pins()
+    for inst in INSTANCES:
+        x, y = xy[inst.name]
+        if inst.cell in CELLS:
+            s.comp(f"{CELLS[inst.cell]}.sym", x, y, 0, f"name=X{inst.name}")
+            for (_, px, py, dx, dy, length), net in zip(cell_pins, inst.nets, strict=True):
+                s.pin_label(x + px, y + py, dx, dy, length, net)
+        elif inst.cell == "mim":
+            side = fmt_um(sizes["node"][inst.node]["mim_um"])
+            s.comp("sg13g2_pr/cap_cmim.sym", x, y, 0,
+                   f"name=X{inst.name}\nmodel=cap_cmim\nw={side}\nl={side}\nm=1\nspiceprefix=\"\"\n")
+            for (_, px, py, dx, dy, length), net in zip(KIT_PINS["mim"], inst.nets, strict=True):
+                s.pin_label(x + px, y + py, dx, dy, length, net)
+        elif inst.cell in MODELS:
+            dev = sizes["device"][inst.dev]
+            w = fmt_um(tech.um_to_nm(dev["w_um"], f"{inst.dev}.w_um") / 1000)
+            l = fmt_um(tech.um_to_nm(dev["l_um"], f"{inst.dev}.l_um") / 1000)
+            model = MODELS[inst.cell]
+            s.comp(f"sg13g2_pr/{model}.sym", x, y, 0,
+                   f"name=X{inst.name}\nl={l}\nw={w}\nng={dev['ng']}\nm=1\nmodel={model}\nspiceprefix=\"\"\n")
+            for (_, px, py, dx, dy, length), net in zip(KIT_PINS[inst.cell], inst.nets, strict=True):
+                s.pin_label(x + px, y + py, dx, dy, length, net)
+        else:
+            raise SizesError(f"instance {inst.name}: cell {inst.cell!r} is none of {sorted(CELLS)}, mim, {sorted(MODELS)}")
+    # captions over each part, and the text block
+    f = sizes["filter"]
+    captions = {"rep": "Tuning replica (architecture §2.4):\nunit cell onto its own node, damping cell, two MIMs",
+                "vcm": "vcm (architecture §2.2):\nthe six inverters at reduced width,\nall signal pins on one net",
+                "pd": "Power-down (architecture §2.5):\nfooter stack, pd buffer on vdd, output hold switches"}
+    for g, (gx, gy) in origin.items():
+        if g.startswith("s"):
+            k = g[1:]
+            q = f.get(f"q{k}")
+            nodes = sorted({i.node for i in groups[g] if i.cell == "mim"})
+            cap = (f"Section {k} (architecture §2.2" + (f", Q{k} = {q:g})" if q is not None else ")")
+                   + f": Gm1, Gm3, Gq, Gm2; nodes {', '.join(nodes)} (V1, V2), two cap_cmim each in anti-parallel")
+        else:
+            cap = captions[g]
+        s.text(gx - 120, gy - 220 - 20 * cap.count("\n"), 0.35, cap)
+    block = [f"lpf4: fully differential fourth-order Butterworth Gm-C low-pass, fc = {f['fc_hz'] / 1e6:g} MHz "
+             "(euclay — architecture of the IF channel filter, §2.2-2.5)",
+             f"GENERATED from {source} by {GENERATOR} (euclay.blocks.lpf4 INSTANCES): do not edit by hand;",
+             "the sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic",
+             f"Gm cells: gm_cell (unit, Gm = {f['gm_s'] * 1e3:.4g} mS), gm_cell_gq1, gm_cell_gq2, gm_cell_damp, "
+             f"gm_cell_vcm; c_side = {f['c_side_f'] * 1e12:.4g} pF a node side, mim_um = side of each square cap_cmim",
+             "every cell's NMOS sources on vsl (the footer's drain), its PMOS sources and bulks on vtune"]
+    for g in sorted(groups, key=_part_order):
+        block.append("")
+        for inst in groups[g]:
+            block.append(_role(inst, sizes))
+    s.text(-900, ROW2_Y + 450, 0.3, "\n".join(block))
+    head = ["v {" + XSCHEM_HEAD,
+            f"* GENERATED from {source} by {GENERATOR}: do not edit by hand.",
+            "* The sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic",
+            "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    return "\n".join(head + s.lines) + "\n"
+
+
+# lpf4.sym: pin -> (dir, side, position along the side)
+SYM = {"inp": ("in", "left", -100), "inn": ("in", "left", -60),
+       "rep_inp": ("in", "left", 0), "rep_inn": ("in", "left", 40),
+       "vtune": ("in", "left", 100), "pd": ("in", "left", 140),
+       "outp": ("out", "right", -100), "outn": ("out", "right", -60),
+       "rep_outp": ("out", "right", 0), "rep_outn": ("out", "right", 40),
+       "vcm": ("out", "right", 100),
+       "vdd": ("inout", "top", 0), "vss": ("inout", "bottom", 0)}
+BOX = (-120, -160, 120, 200)
+
+
+def symbol(source="design/lpf4_sizes.toml"):
+    x0, y0, x1, y1 = BOX
+    out = ["v {" + XSCHEM_HEAD,
+           f"* GENERATED from {source} by {GENERATOR}: do not edit by hand.",
+           "}", "G {}", "K {type=subcircuit", 'format="@name @pinlist @symname"', 'template="name=x1"', "}",
+           "V {}", "S {}", "E {}",
+           f"L 4 {x0} {y0} {x1} {y0} {{}}", f"L 4 {x1} {y0} {x1} {y1} {{}}",
+           f"L 4 {x1} {y1} {x0} {y1} {{}}", f"L 4 {x0} {y1} {x0} {y0} {{}}"]
+
+    def end(side, t):
+        return {"left": (x0 - 20, t), "right": (x1 + 20, t), "top": (t, y0 - 20), "bottom": (t, y1 + 20)}[side]
+
+    for i, port in enumerate(PORTS):          # B boxes in .subckt port order
+        d, side, t = SYM[port]
+        x, y = end(side, t)
+        out.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={d} sim_pinnumber={i + 1}}}")
+    for port in PORTS:
+        d, side, t = SYM[port]
+        x, y = end(side, t)
+        if side == "left":
+            out += [f"L 4 {x} {y} {x0} {y} {{}}", f"T {{{port}}} {x0 + 5} {y - 6} 0 0 0.2 0.2 {{}}"]
+        elif side == "right":
+            out += [f"L 4 {x1} {y} {x} {y} {{}}", f"T {{{port}}} {x1 - 5} {y - 6} 0 1 0.2 0.2 {{}}"]
+        elif side == "top":
+            out += [f"L 4 {x} {y} {x} {y0} {{}}", f"T {{{port}}} {x - 10} {y0 + 4} 0 0 0.2 0.2 {{}}"]
+        else:
+            out += [f"L 4 {x} {y1} {x} {y} {{}}", f"T {{{port}}} {x - 10} {y1 - 16} 0 0 0.2 0.2 {{}}"]
+    out += ["T {@symname} -20 -20 0 0 0.3 0.3 {}", "T {@name} 5 -192 0 0 0.2 0.2 {}",
+            "T {4th-order Butterworth Gm-C} -90 20 0 0 0.2 0.2 {}"]
+    return "\n".join(out) + "\n"
+
+
+def write_all(sizes, out_dir, source="design/lpf4_sizes.toml"):
+    """The variant cells' views, lpf4.sch and lpf4.sym in out_dir; returns the paths written.
+    Every text is made (and every size checked) before the first file is written."""
+    variants = {key: cell for key, cell in CELLS.items() if key != "gm"}
+    for key, cell in variants.items():
+        check_sizes(sizes["cells"][key], f"{source}: [cells.{key}]")
+    texts = {f"{NAME}.sch": schematic(sizes, source), f"{NAME}.sym": symbol(source)}
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for key, cell in variants.items():
+        paths += write_views(sizes["cells"][key], cell, out, f"{source} [cells.{key}]", GENERATOR)
+    for name, text in texts.items():
+        (out / name).write_text(text)
+        paths.append(out / name)
+    return paths
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--sizes", default=str(SIZES), help="sizes (default design/lpf4_sizes.toml)")
+    ap.add_argument("--out-dir", default=str(Path(__file__).resolve().parent), help="default xschem/")
+    a = ap.parse_args(argv)
+    try:
+        rel = Path(a.sizes).resolve().relative_to(REPO).as_posix()
+    except ValueError:
+        rel = Path(a.sizes).name
+    try:
+        sizes = load_sizes(a.sizes)
+        paths = write_all(sizes, a.out_dir, rel)
+    except (SizesError, SizeError, OSError) as e:
+        print(f"gen_lpf4: error: {' '.join(str(e).split())}", file=sys.stderr)
+        return 2
+    print(f"gen_lpf4: wrote {', '.join(p.name for p in paths)} in {a.out_dir} from {a.sizes}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
