@@ -11,7 +11,7 @@
 #                   size again from design/lpf4_design.toml (euclay.sizing); rerun `make schematic` after it
 #   make study      the tuning-window study on extracted gm_cell variants (docs/gm_cell.md)
 #   make study-cancel  the cancellation-length study of the filter (docs/lpf4.md)
-#   make datasheet  docs/gm_cell.md's tables from the last gm_cell sign-off run
+#   make datasheet  docs/gm_cell_table.md and docs/lpf4_table.md from the last sign-off runs of gm_cell and lpf4
 
 export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
@@ -54,8 +54,11 @@ study-cancel: deps
 study: build
 	$(PYTHON) study/window.py
 
+LPF4_ROWS := fc,vtune,butter_dev,noise,idd,att_2fc,att_4fc,ipd
+
 datasheet:
 	$(PYTHON) -m euclay.datasheet build/signoff/gm_cell/spec/values.csv docs/gm_cell_table.md --run "the sign-off run 'signoff run signoff/gm_cell.toml' (build/signoff/gm_cell/spec/values.csv)"
+	$(PYTHON) -m euclay.datasheet build/signoff/lpf4/spec/values.csv docs/lpf4_table.md --netlist schematic --rows $(LPF4_ROWS) --run "the sign-off run 'signoff run signoff/lpf4.toml' on the schematic (build/signoff/lpf4/spec/values.csv)"
 
 clean:
 	rm -rf build

@@ -1,9 +1,11 @@
 """Datasheet tables from a sign-off run's spec/values.csv.
 
-    python3 -m euclay.datasheet VALUES_CSV OUT_MD [--run NAME]
+    python3 -m euclay.datasheet VALUES_CSV OUT_MD [--run NAME] [--netlist layout|schematic] [--rows A,B,...]
 
 One table row per corner, temperature and vtune; one column per specification row; each value
-is the extracted netlist's ('layout'). The table names the run that made it.
+is the extracted netlist's ('layout'), or the schematic's with --netlist schematic (a block with no
+layout yet). --rows takes only those rows, each of which must be there. The table names the run
+that made it.
 """
 
 import argparse
@@ -50,13 +52,16 @@ def main(argv=None):
     parser.add_argument("values")
     parser.add_argument("out")
     parser.add_argument("--run", default=None, help="how to name the run in the table's header")
+    parser.add_argument("--netlist", default="layout", choices=("layout", "schematic"))
+    parser.add_argument("--rows", default=None, help="only these rows, with commas between them")
     args = parser.parse_args(argv)
     path = pathlib.Path(args.values)
     if not path.is_file():
         raise SystemExit(f"datasheet: {path} is missing: run the sign-off first")
     try:
         raw = path.read_text()
-        text = table(read_values(raw, netlist="layout"), args.run or f"`{path}`", units_of(raw))
+        rows = args.rows.split(",") if args.rows else None
+        text = table(read_values(raw, netlist=args.netlist, rows=rows), args.run or f"`{path}`", units_of(raw))
     except FigureError as error:
         raise SystemExit(f"datasheet: {path}: {error}")
     pathlib.Path(args.out).write_text(text)

@@ -26,3 +26,21 @@ def test_missing_or_garbled_input_fails(tmp_path):
     with pytest.raises(SystemExit, match="not a number"):
         main([str(bad), str(tmp_path / "out.md")])
     assert not (tmp_path / "out.md").exists()
+
+
+def test_schematic_netlist_and_chosen_rows(tmp_path):
+    """A block with no layout: --netlist schematic; --rows passes over rows of samples unread."""
+    csv = ("row,where,value,unit,netlist\n"
+           "fc,tt temp=27,200.1,MHz,schematic\n"
+           "fc,ss temp=27,198.5,MHz,schematic\n"
+           "fc_mc,tt temp=27 sample 3,190.0,MHz,schematic\n")
+    src = tmp_path / "values.csv"
+    src.write_text(csv)
+    out = tmp_path / "out.md"
+    main([str(src), str(out), "--netlist", "schematic", "--rows", "fc", "--run", "run Y"])
+    text = out.read_text()
+    assert "200.1" in text and "198.5" in text and "run Y" in text and "190" not in text
+    with pytest.raises(SystemExit, match="no figure of the rows idd"):
+        main([str(src), str(out), "--netlist", "schematic", "--rows", "fc,idd"])
+    with pytest.raises(SystemExit, match="names no corner|not KEY=VALUE"):
+        main([str(src), str(out), "--netlist", "schematic"])   # the sample rows cannot be tabulated by point

@@ -59,8 +59,9 @@ def _mims(node):
 
 # unit cells in parallel that make Gm2 of each section, with C2 as many times c_side: the V2 node
 # scaled in impedance. Eq. 3 keeps w0, Q and the DC gain Gm1/Gm3; the DC gain's error from the V2
-# node's g_res (its share (Gq/Gm) g_res/Gm) then rests on M2 cells, so its mismatch falls
-# (docs/lpf4.md, "Mismatch": the 1 kHz gain's sigma at tt 27 C fell from 0.32 to 0.26 dB).
+# node's g_res (its share (Gq/Gm) g_res/Gm) then rests on M2 cells. docs/lpf4.md, section 5: the
+# 1 kHz gain's sigma over 30 samples went from 0.33 to 0.23 dB at ff 125 C and from 0.32 to 0.26 dB
+# at tt 27 C (not established at 30 samples), and the worst supply current fell.
 M2 = {1: 2, 2: 2}
 NODE_MULT = {"s1b": M2[1], "s2b": M2[2]}
 

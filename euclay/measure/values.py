@@ -41,8 +41,9 @@ def parse_where(where):
     return words[0], params
 
 
-def read_values(text, netlist=None):
-    """{(row, corner, (sorted params)): value} from a values.csv text; optionally only one netlist kind."""
+def read_values(text, netlist=None, rows=None):
+    """{(row, corner, (sorted params)): value} from a values.csv text; optionally only one netlist kind
+    and only the named rows (others, such as rows of mismatch samples, are passed over unread)."""
     reader = csv.reader(io.StringIO(text))
     head = next(reader, None)
     if head is None or head[:3] != ["row", "where", "value"]:
@@ -54,7 +55,7 @@ def read_values(text, netlist=None):
         if len(line) != len(head):
             raise FigureError(f"values.csv line {n}: {len(line)} fields, the header has {len(head)}")
         record = dict(zip(head, line))
-        if netlist and record.get("netlist") != netlist:
+        if netlist and record.get("netlist") != netlist or rows is not None and record["row"] not in rows:
             continue
         corner, params = parse_where(record["where"])
         key = (record["row"], corner, tuple(sorted(params.items())))
@@ -63,6 +64,8 @@ def read_values(text, netlist=None):
         found[key] = number(record["value"], f"values.csv line {n} ({record['row']})")
     if not found:
         raise FigureError("values.csv holds no figure" + (f" of the {netlist} netlist" if netlist else ""))
+    if rows is not None and (absent := [row for row in rows if row not in {key[0] for key in found}]):
+        raise FigureError(f"values.csv holds no figure of the rows {', '.join(absent)}")
     return found
 
 
