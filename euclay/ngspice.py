@@ -20,9 +20,30 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
-# Table 1 of the architecture, as signoff/lpf4.limits.toml writes it: corner -> (process, res, cap, vdd)
-CORNERS = {"tt": ("tt", "typ", "typ", 1.2), "ss": ("ss", "wcs", "wcs", 1.08), "ff": ("ff", "bcs", "bcs", 1.32)}
-TEMPS = (-40, 27, 125)
+LIMITS = ROOT / "signoff" / "lpf4.limits.toml"
+# lines that void a run: errors, a failed measure, a command ngspice does not know, a step too small,
+# an aborted analysis, a file it cannot open, a parameter it cannot evaluate, a call with wrong pins
+# (r3_cmc: the kit's .spiceinit names an osdi file the kit does not hold; ngspice goes on, kit notes)
+BAD = re.compile(r"^\s*(Error|error:|Fatal)|meas\w*.*failed|failed!|no such command|Timestep too small|simulation\(s\) aborted|"
+                 r"Unable to open|Undefined parameter|is not a valid|Too (few|many) parameters|Can't evaluate", re.I)
+
+
+def table1(path=LIMITS):
+    """Table 1 of the architecture as the locked limits file writes it: ({corner: (process, res, cap,
+    vdd)}, temperatures of the binding rows). Read, not restated (design review R19)."""
+    import tomllib
+    try:
+        doc = tomllib.loads(pathlib.Path(path).read_text())
+        corners = {c["name"]: (c["process"], c["res"], c["cap"], float(c["vdd"])) for c in doc["corner"]}
+        temps = tuple(int(t) for t in next(row for row in doc["spec"] if row["name"] == "fc")["at"]["temp"])
+    except (OSError, KeyError, StopIteration, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise FigureError(f"{path}: no readable Table 1 ({error!r})") from None
+    if set(corners) != {"tt", "ss", "ff"} or not temps:
+        raise FigureError(f"{path}: Table 1 has corners {sorted(corners)} and temperatures {temps}")
+    return corners, temps
+
+
+CORNERS, TEMPS = table1()
 POINTS = [(c, t) for c in CORNERS for t in TEMPS]
 
 
@@ -73,8 +94,7 @@ def run(folder, bench, corner, temp, cells_text, params=None, timeout=900, force
     except FileNotFoundError:
         raise FigureError("ngspice is not on PATH") from None
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    bad = [l for l in (done.stdout + done.stderr).split("\n")
-           if re.match(r"\s*(Error|error:|Fatal)", l) and "r3_cmc" not in l or "failed" in l.lower() and "meas" in l.lower()]
+    bad = [l for l in (done.stdout + done.stderr).split("\n") if BAD.search(l) and "r3_cmc" not in l]
     if bad or done.returncode:
         raise FigureError(f"{folder}: ngspice: {bad[:2] or done.returncode}")
     values = {}

@@ -18,7 +18,7 @@ is marked covered only where that test or run exists in this repository now.
 | R7 | tuning window closed; clamp and lock point | covered at schematic level | the tuning-loop include `benches/lpf4/tune.inc` (12-step bisection in 1.0–1.3 V, resting at the clamp, `vtune_lock_v` printed) in every lpf4 bench; the window centred on the filter's fc at the clamps by sizing; the loop rests at its clamps at ss 125 °C (lock 1.315 V, fc −1.8 %) and ff 125 °C (lock 0.988 V, fc +1.9 %) in the lpf4 sign-off run, within Table 5's 4 % |
 | R8 | start-up rule passes wrong end states | not built yet | the time-domain step (architecture §5, step 3: start-up measurement code and its tests with inverted pd, railed and flat-zero waveforms; pending `lpf4:spec:startup`, `lpf4:spec:burst`) |
 | R9 | geometry check trusted the generator's manifest | not built yet | the geometry check (architecture §3.3) is not written; pending `euclay:check:geometry`. The generators already write manifests (build/manifest/*.json) |
-| R10 | CI time | measured for this issue's part | `.ci/run` prints each stage's wall time; the primitives and gm_cell configurations run every corner and temperature of their files (on a clean clone with an empty HOME, on 8 cores: install 5 s, build 3 s, tests 2 s, primitives 10 s, gm_cell with its fault 14 s) |
+| R10 | CI time | measured for this issue's part | `.ci/run` prints each stage's wall time; every configuration runs every corner and temperature of its file, and lpf4 every point of its locked file that has a bench (on a clean clone with an empty HOME, on 8 cores, 2026-12-24: install 4 s, build 4 s, tests 36 s, check 1 s, primitives 7 s, gm_cell with its fault 16 s, lpf4 with its two faults 61 s). The time-domain benches, the largest share of Table 6, come with the next step |
 | R11 | footer drop against leakage and window | covered at schematic level; the stretch bound missed | the footer sized by `euclay/sizing.py` from Table 5's 1 % drop (5.05 mV at the upper clamp, 2200 µm per device, stacked, L 0.13 µm), `vsl` printed by the op bench (at most 5.05 mV); ipd printed by the pd bench: 5.96 µA at ff 125 °C against the 2 µA stretch bound (docs/lpf4.md, §6) |
 | R12 | order of work | followed | the lpf4 schematic is step 2 of architecture §5 |
 
