@@ -32,15 +32,6 @@ CELL_FIGURES = ("cin_ff", "cout_ff", "cq1_ff", "cq2_ff", "cqd_ff", "gm_ms", "gre
                 "gcm_ms", "gmcm_ms", "gq1cm_ms", "gq2cm_ms")
 
 
-def _need(values, names, what):
-    if isinstance(values, Exception):
-        raise FigureError(f"{what}: {values}")
-    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
-    if missing:
-        raise FigureError(f"{what}: not printed: {', '.join(missing)}")
-    return values
-
-
 def cm_loop(v, section):
     """The common-mode loop gain of a section (architecture §2.2) from char.sp's figures: two inversions
     around V1 -> Gm2 -> V2 -> Gm3 -> V1; V2 holds the outputs of Gm2 (M2 cells, each with its own CM
@@ -53,9 +44,9 @@ def cm_loop(v, section):
 def characterise(sizes, work):
     work = pathlib.Path(work)
     text = lpf4_spice(sizes)
-    nom = _need(ngspice.run(work / "nominal", "ac", "tt", 27, text), ("vtune_v",), "ac at tt 27 C")
+    nom = ngspice.need(ngspice.run(work / "nominal", "ac", "tt", 27, text), ("vtune_v",), "ac at tt 27 C")
     vnom = nom["vtune_v"]
-    cell = _need(ngspice.run(work / "cell", "char", "tt", 27, text, params={"vtune": vnom}), CELL_FIGURES,
+    cell = ngspice.need(ngspice.run(work / "cell", "char", "tt", 27, text, params={"vtune": vnom}), CELL_FIGURES,
                  "char at tt 27 C")
     jobs = [(("noise", c, t), dict(folder=work / f"noise_{c}_{t}", bench="noise", corner=c, temp=t, cells_text=text))
             for c, t in ngspice.POINTS]
@@ -64,22 +55,22 @@ def characterise(sizes, work):
     jobs += [(("op", "ss", t), dict(folder=work / f"op_ss_{t}", bench="op", corner="ss", temp=t, cells_text=text,
                                     force_vtune=1.3)) for t in ngspice.TEMPS]
     res = ngspice.run_many(jobs)
-    noise = {(c, t): _need(res["noise", c, t], ("vn_uvrms",), f"noise at {c} {t} C")["vn_uvrms"] for c, t in ngspice.POINTS}
-    locks = {(c, t): _need(res["noise", c, t], ("vtune_v",), f"noise at {c} {t} C")["vtune_v"] for c, t in ngspice.POINTS}
+    noise = {(c, t): ngspice.need(res["noise", c, t], ("vn_uvrms",), f"noise at {c} {t} C")["vn_uvrms"] for c, t in ngspice.POINTS}
+    locks = {(c, t): ngspice.need(res["noise", c, t], ("vtune_v",), f"noise at {c} {t} C")["vtune_v"] for c, t in ngspice.POINTS}
     cm_jobs = [((c, t), dict(folder=work / f"cm_{c}_{t}", bench="char", corner=c, temp=t, cells_text=text,
                              params={"vtune": locks[c, t]})) for c, t in ngspice.POINTS]
     loops = {}
     for (c, t), values in ngspice.run_many(cm_jobs).items():
-        v = _need(values, ("gcm_ms", "gmcm_ms", "gq1cm_ms", "gq2cm_ms"), f"char at {c} {t} C")
+        v = ngspice.need(values, ("gcm_ms", "gmcm_ms", "gq1cm_ms", "gq2cm_ms"), f"char at {c} {t} C")
         for sec in (1, 2):
             loops[sec, c, t] = cm_loop(v, sec)
     worst_loop = max(loops, key=loops.get)
-    ff = {t: _need(res["clamp", "ff", t], ("fc_mhz",), f"ac at ff {t} C, 1.0 V")["fc_mhz"] for t in ngspice.TEMPS}
-    ss = {t: _need(res["clamp", "ss", t], ("fc_mhz",), f"ac at ss {t} C, 1.3 V")["fc_mhz"] for t in ngspice.TEMPS}
+    ff = {t: ngspice.need(res["clamp", "ff", t], ("fc_mhz",), f"ac at ff {t} C, 1.0 V")["fc_mhz"] for t in ngspice.TEMPS}
+    ss = {t: ngspice.need(res["clamp", "ss", t], ("fc_mhz",), f"ac at ss {t} C, 1.3 V")["fc_mhz"] for t in ngspice.TEMPS}
     t_ss = min(ss, key=ss.get)
-    lower = _need(ngspice.run(work / "slope", "ac", "ss", t_ss, text, force_vtune=1.29), ("fc_mhz",),
+    lower = ngspice.need(ngspice.run(work / "slope", "ac", "ss", t_ss, text, force_vtune=1.29), ("fc_mhz",),
                   f"ac at ss {t_ss} C, 1.29 V")["fc_mhz"]
-    op = _need(res["op", "ss", t_ss], ("idd_ma", "vsl_mv"), f"op at ss {t_ss} C, 1.3 V")
+    op = ngspice.need(res["op", "ss", t_ss], ("idd_ma", "vsl_mv"), f"op at ss {t_ss} C, 1.3 V")
     worst = max(noise, key=noise.get)
     t_ff = max(ff, key=ff.get)
     f = sizes["filter"]

@@ -108,6 +108,18 @@ def run(folder, bench, corner, temp, cells_text, params=None, timeout=900, force
     return values
 
 
+def need(values, names, what):
+    """A run's figures (values, or the FigureError run_many returned) holding every one of names as a
+    finite number; FigureError naming what otherwise."""
+    import math
+    if isinstance(values, Exception):
+        raise FigureError(f"{what}: {values}")
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise FigureError(f"{what}: not printed: {', '.join(missing)}")
+    return values
+
+
 def run_many(jobs, workers=None):
     """jobs: list of (key, kwargs for run); returns {key: values, or the FigureError that voids it}.
     The caller decides; an exception is never a figure."""

@@ -154,13 +154,7 @@ def check_m2(text, sizes, m2, what):
 
 def need(res, key, names, folder):
     """The run's figures, or FigureError naming its folder."""
-    v = res[key]
-    if isinstance(v, Exception):
-        raise FigureError(f"{rel(folder)}: {v}")
-    missing = [n for n in names if n not in v or not math.isfinite(v[n])]
-    if missing:
-        raise FigureError(f"{rel(folder)}: printed no {', '.join(missing)}")
-    return v
+    return ngspice.need(res[key], names, rel(folder))
 
 
 def style(l_self, l_cross, ws, wc):

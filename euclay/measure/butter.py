@@ -22,7 +22,6 @@ fc itself, 0.8 fc for butter_dev); anything else is refused with FigureError.
     python3 -m euclay.measure.butter FILE [--fc-deck MHZ]
 """
 
-import argparse
 import math
 import pathlib
 import sys
@@ -30,7 +29,7 @@ import sys
 import numpy as np
 from scipy import signal
 
-from .values import FigureError, bench_figures, number
+from .values import ErrorParser, FigureError, bench_figures, number
 
 F_START = 1e3          # Hz: the grid starts here (Table 2's lower end)
 F_REF = 1e6            # Hz: the gain that fc and the attenuations are referred to
@@ -198,14 +197,8 @@ def agree(fc_post_mhz, fc_deck_mhz):
                           f"differ by {apart * 100:.2f} %, more than {FC_AGREE * 100:g} %")
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        print(f"Error: {message}")
-        sys.exit(2)
-
-
 def main(argv=None):
-    parser = _Parser(prog="python3 -m euclay.measure.butter",
+    parser = ErrorParser(prog="python3 -m euclay.measure.butter",
                      description="Table 2 figures of the lpf4 ac bench from a wrdata file of h.")
     parser.add_argument("file", help="wrdata output of the complex ac vector h")
     parser.add_argument("--fc-deck", metavar="MHZ", help="fc printed by the deck's own .meas, MHz")

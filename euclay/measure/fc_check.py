@@ -18,13 +18,12 @@ first simulates benches/lpf4/fc_check.sp on that netlist at tt, 27 C (euclay.ngs
 signoff composes a deck) into build/check/fc/, then checks node s1b of design/lpf4_sizes.toml.
 """
 
-import argparse
 import math
 import pathlib
 import sys
 import tomllib
 
-from .values import FigureError, bench_figures
+from .values import ErrorParser, FigureError, bench_figures
 
 WINDOW = 1.4
 ENDS = 1e-9            # the ends are included: a ratio on an end to within rounding passes
@@ -99,14 +98,8 @@ def read_bench(path):
     return found["fc_mhz"] * 1e6, found["gm_op_ms"] * 1e-3
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        print(f"Error: {message}")
-        sys.exit(2)
-
-
 def main(argv=None):
-    parser = _Parser(prog="python3 -m euclay.measure.fc_check",
+    parser = ErrorParser(prog="python3 -m euclay.measure.fc_check",
                      description="fc against eq. 4 of the architecture (§2.3).")
     parser.add_argument("--bench-out", help="bench output with fc_mhz and gm_op_ms")
     parser.add_argument("--sizes", help="sizes TOML holding [node.NAME]")

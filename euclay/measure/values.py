@@ -4,10 +4,12 @@
 - a bench's own output: lines 'name = value' (ngspice print), as signoff reads them.
 """
 
+import argparse
 import csv
 import io
 import math
 import re
+import sys
 
 
 class FigureError(ValueError):
@@ -90,3 +92,12 @@ def bench_figures(text, names):
     if missing:
         raise FigureError(f"not printed: {', '.join(missing)}")
     return found
+
+
+class ErrorParser(argparse.ArgumentParser):
+    """A command line's parser whose errors print 'Error: ...' on stdout and exit 2, as the benches'
+    post scripts report every other failure (a run log keeps stdout)."""
+
+    def error(self, message):
+        print(f"Error: {message}")
+        sys.exit(2)
