@@ -9,10 +9,10 @@ is marked covered only where that test or run exists in this repository now.
 
 | id | finding | status | covered by |
 |---|---|---|---|
-| R1 | Gm cell sign; damping wiring | covered | `signoff/gm_cell.toml` rows `gm` (Gm > 0 with the sign of eq. 1) and `gq` (the cell wired as the damping resistor of architecture §2.2 has positive conductance) at 27 points, and the planted fault `swapped_signal_inputs`, caught by `gm` at all 27 points (the cell run of 2026-12-23). In the filter every damping cell (Gq1, Gq2, the replica's) is wired inp to n, inn to p, outp to p, outn to n (`tests/test_lpf4_sizes.py::test_damping_cells_are_wired_as_resistors`), and the char bench measures each one's conductance positive (1.848 and 0.765 of Gm, `design/lpf4_char.toml`) |
+| R1 | Gm cell sign; damping wiring | covered | `signoff/gm_cell.toml` rows `gm` (Gm > 0 with the sign of eq. 1) and `gq` (the cell wired as the damping resistor of architecture §2.2 has positive conductance) at 27 points, and the planted fault `swapped_signal_inputs`, caught by `gm` at all 27 points (the cell run of 2026-12-24). In the filter every damping cell (Gq1, Gq2, the replica's) is wired inp to n, inn to p, outp to p, outn to n (`tests/test_lpf4_sizes.py::test_damping_cells_are_wired_as_resistors`), and the char bench measures each one's conductance positive (1.848 and 0.765 of Gm, `design/lpf4_char.toml`) |
 | R2 | common-mode positive feedback; input CM off the trip point | covered at schematic level | the section CM loop gain bound 0.5 in `euclay/sizing.py`, at tt 27 °C (0.14 / 0.22) and at the worst of the nine points (0.28), with its tests just past and inside the bound (`tests/test_sizing.py`); the op bench prints each integrator node's CM minus the vcm pin at nine points (−17 … +1 mV in the lpf4 sign-off run); the input CM comes from the `vcm` cell, a copy of the cell's inverters at its trip point. The lone cell's row `acm` misses (open, `gm_cell:spec:acm`, with the filter's figure in its reason) |
 | R3 | footer shorted through the substrate | covered at schematic level | separate `vsl` and `vss` in the inverter array and the gm_cell (LVS of gm_cell and the arrays passes); in lpf4 every cell's NMOS sources on `vsl`, the footer stack from `vsl` to `vss`, bulks on `vss` (`euclay/blocks/lpf4.py`); the pd bench shows `vsl` rising to 0.77–1.07 V with pd = 1 and ipd of 0.0002–5.96 µA. The layout's taps: the lpf4 layout step |
-| R4 | planted capacitor and PMOS faults at the right sites | covered | `tests/faults/halved_integrator_cap.patch` (both MIMs of C2, node s1b, section 1; hand calculation fc +26.7 % beside it) caught by fc/schematic at all nine points (248–259 MHz); `tests/faults/halved_signal_pmos.patch` (XMP1 of Xs1g1; hand calculation −0.84 dB) caught by butter_dev/schematic at one point (1.090 dB at ff 125 °C); both in the lpf4 sign-off run of 2026-12-23; `tests/test_faults.py` holds the patches to their generator and to the tree |
+| R4 | planted capacitor and PMOS faults at the right sites | covered | `tests/faults/halved_integrator_cap.patch` (both MIMs of C2, node s1b, section 1; hand calculation fc +26.7 % beside it) caught by fc/schematic at all nine points (248–259 MHz); `tests/faults/halved_signal_pmos.patch` (XMP1 of Xs1g1; hand calculation −0.84 dB) caught by butter_dev/schematic at one point (1.090 dB at ff 125 °C); both in the lpf4 sign-off run of 2026-12-24; `tests/test_faults.py` holds the patches to their generator and to the tree |
 | R5 | MIM per-side value; fc cross-check reference | covered | eq. 2 in `euclay/sizing.py` (c_side = c_side_drawn + c_par, c_mim = c_side_drawn/4; hand calculation of one node in `tests/test_sizing.py`, eq. 2 held on the committed table); the fc cross-check against (1 − p) (`make check`, CI): 1.011 at tt 27 °C; its tests for a factor of 2 each way, just inside and outside 1.4, a missing figure (`tests/test_fc_check.py`) |
 | R6 | one vtune cannot hold the cancellation over PVT | covered at schematic level | the cancellation inverters' own lengths (docs/lpf4.md, §2; `study/cancel_study.py`): the filter's butter_dev is 0.34 dB at worst over the nine points; the replica carries its damping cell (0.10 Gm). Q control was not needed. The cell row `gres` misses at 1 of 27 points (open, with its figure) |
 | R7 | tuning window closed; clamp and lock point | covered at schematic level | the tuning-loop include `benches/lpf4/tune.inc` (12-step bisection in 1.0–1.3 V, resting at the clamp, `vtune_lock_v` printed) in every lpf4 bench; the window centred on the filter's fc at the clamps by sizing; the loop rests at its clamps at ss 125 °C (lock 1.315 V, fc −1.8 %) and ff 125 °C (lock 0.988 V, fc +1.9 %) in the lpf4 sign-off run, within Table 5's 4 % |
@@ -32,7 +32,7 @@ written into the reason of the pending row that the part will close.
 | case | finding, in brief | held for the plan? | status |
 |---|---|---|---|
 | 1 | With pd = 1 the replica is off, so a receiver loop that keeps locking drives vtune to a clamp; the filter restarts mistuned, and benches that hold vtune hide it | holds (reasoning; no replica yet) | not built yet. Rule for the interface (datasheet and model): the receiver locks with pd = 0 and holds vtune from pd rising until the replica has settled after release; the burst bench emulates the held loop. Written into the pending rows `lpf4:spec:burst/schematic` and `euclay:view:datasheet` |
-| 2 | No external load on outp/outn and rep_outp/rep_outn; a load of 25 % of C2 on section 2 moves fc to 0.89 of nominal | holds: the ideal filter with C2 of section 2 raised 25 % has fc = 178.2 MHz against 200 MHz (`study/review_cases.py`, case2_*) | covered at schematic level: the load range in design/lpf4_design.toml, its nominal in c_par (`euclay/sizing.py`), the nominal load in every lpf4 bench, and the own rows `fc_load`, `butter_dev_load` at the four combinations of the range ends at all nine points: fc 195.0–205.6 MHz, butter_dev ≤ 0.356 dB (lpf4 sign-off run of 2026-12-23) |
+| 2 | No external load on outp/outn and rep_outp/rep_outn; a load of 25 % of C2 on section 2 moves fc to 0.89 of nominal | holds: the ideal filter with C2 of section 2 raised 25 % has fc = 178.2 MHz against 200 MHz (`study/review_cases.py`, case2_*) | covered at schematic level: the load range in design/lpf4_design.toml, its nominal in c_par (`euclay/sizing.py`), the nominal load in every lpf4 bench, and the own rows `fc_load`, `butter_dev_load` at the four combinations of the range ends at all nine points: fc 195.0–205.6 MHz, butter_dev ≤ 0.356 dB (lpf4 sign-off run of 2026-12-24) |
 | 3 | No row looks above fc: a second-order response passes fc and butter_dev | holds: second-order Butterworth at 200 MHz deviates 0.82 dB at most up to 0.8 fc (limit 1.0 dB); rejection at 400 MHz is 12.3 dB against 24.1 dB (`study/review_cases.py`, case3_*) | covered at schematic level: the own rows `att_2fc` (≥ 22 dB) and `att_4fc` (≥ 40 dB) at all nine points from the ac bench's post (`euclay/measure/butter.py`, with the second-order case as a test): 23.58 and 47.61 dB at worst (lpf4 sign-off run) |
 | 4 | vcm rises towards vtune in power-down; an AC-coupled input network biased from vcm cannot recover in 100 ns | holds (reasoning; no vcm cell yet) | not built yet. Rule: the datasheet states the permitted input network and vcm load; startup and burst run with them; if 100 ns is missed, vcm is held near the trip level in power-down. Written into `lpf4:spec:startup/schematic` |
 | 5 | Mismatch is simulated only for offset; four cells set the DC gain | holds: σ 1.5 % per cell gives σ 3.0 % of gain, 3σ = 0.75 dB (`study/review_cases.py`, case5_*) | covered at schematic level for fc and butter_dev: the own rows `fc_mc`, `butter_dev_mc` (30 samples, tt 27 °C) and `fc_mc_clamped`, `butter_dev_mc_clamped` (ss and ff 125 °C, where the loop rests at its clamps): fc 190.3–209.8 MHz, butter_dev ≤ 0.953 dB (lpf4 sign-off run); Gm2 made of two cells for it (docs/lpf4.md, §5). The offset row's mc bench: a later step |
