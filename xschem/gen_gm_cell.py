@@ -145,44 +145,42 @@ def sym_pin_xy(name):
     return {"left": (-SYM_HALF, t), "right": (SYM_HALF, t), "top": (t, -SYM_HALF), "bottom": (t, SYM_HALF)}[side]
 
 
-def symbol(source="design/lpf4_sizes.toml [cells.gm]", generator=GENERATOR):
-    pins = SYM_PINS
-    out = [
-        "v {" + XSCHEM_HEAD,
-        f"* GENERATED from {source} by {generator}: do not edit by hand.",
-        "}",
-        "G {}",
-        "K {type=subcircuit",
-        'format="@name @pinlist @symname"',
-        'template="name=x1"',
-        "}",
-        "V {}",
-        "S {}",
-        "E {}",
-        "L 4 -60 -60 60 -60 {}",
-        "L 4 60 -60 60 60 {}",
-        "L 4 60 60 -60 60 {}",
-        "L 4 -60 60 -60 -60 {}",
-    ]
-    ends = {"left": lambda t: (-80, t), "right": lambda t: (80, t),
-            "top": lambda t: (t, -80), "bottom": lambda t: (t, 80)}
-    for i, (name, _) in enumerate(PORTS):       # B boxes in .subckt port order
+def symbol_text(head, box, ports, pins, label_dx, labels):
+    """An xschem subcircuit symbol: a box (x0, y0, x1, y1), a pin 20 units outside it for each of
+    ports (in .subckt order), pins[name] = (dir, side, position along the side); label_dx = (x offset
+    of a top pin's name, of a bottom pin's name); labels: the symbol's own text lines. Written for
+    gm_cell.sym and lpf4.sym alike."""
+    x0, y0, x1, y1 = box
+    out = ["v {" + XSCHEM_HEAD, head, "}", "G {}", "K {type=subcircuit", 'format="@name @pinlist @symname"',
+           'template="name=x1"', "}", "V {}", "S {}", "E {}",
+           f"L 4 {x0} {y0} {x1} {y0} {{}}", f"L 4 {x1} {y0} {x1} {y1} {{}}",
+           f"L 4 {x1} {y1} {x0} {y1} {{}}", f"L 4 {x0} {y1} {x0} {y0} {{}}"]
+
+    def end(side, t):
+        return {"left": (x0 - 20, t), "right": (x1 + 20, t), "top": (t, y0 - 20), "bottom": (t, y1 + 20)}[side]
+
+    for i, name in enumerate(ports):            # B boxes in .subckt port order
         d, side, t = pins[name]
-        x, y = ends[side](t)
+        x, y = end(side, t)
         out.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir={d} sim_pinnumber={i + 1}}}")
-    for name, _ in PORTS:
+    for name in ports:
         d, side, t = pins[name]
-        x, y = ends[side](t)
+        x, y = end(side, t)
         if side == "left":
-            out += [f"L 4 -80 {y} -60 {y} {{}}", f"T {{{name}}} -55 {y - 6} 0 0 0.2 0.2 {{}}"]
+            out += [f"L 4 {x} {y} {x0} {y} {{}}", f"T {{{name}}} {x0 + 5} {y - 6} 0 0 0.2 0.2 {{}}"]
         elif side == "right":
-            out += [f"L 4 60 {y} 80 {y} {{}}", f"T {{{name}}} 55 {y - 6} 0 1 0.2 0.2 {{}}"]
+            out += [f"L 4 {x1} {y} {x} {y} {{}}", f"T {{{name}}} {x1 - 5} {y - 6} 0 1 0.2 0.2 {{}}"]
         elif side == "top":
-            out += [f"L 4 {x} -80 {x} -60 {{}}", f"T {{{name}}} {x - 5} -56 0 0 0.2 0.2 {{}}"]
+            out += [f"L 4 {x} {y} {x} {y0} {{}}", f"T {{{name}}} {x + label_dx[0]} {y0 + 4} 0 0 0.2 0.2 {{}}"]
         else:
-            out += [f"L 4 {x} 60 {x} 80 {{}}", f"T {{{name}}} {x - 8} 44 0 0 0.2 0.2 {{}}"]
-    out += ["T {@symname} -30 -6 0 0 0.25 0.25 {}", "T {@name} 5 -92 0 0 0.2 0.2 {}"]
-    return "\n".join(out) + "\n"
+            out += [f"L 4 {x} {y1} {x} {y} {{}}", f"T {{{name}}} {x + label_dx[1]} {y1 - 16} 0 0 0.2 0.2 {{}}"]
+    return "\n".join(out + list(labels)) + "\n"
+
+
+def symbol(source="design/lpf4_sizes.toml [cells.gm]", generator=GENERATOR):
+    return symbol_text(f"* GENERATED from {source} by {generator}: do not edit by hand.", (-60, -60, 60, 60),
+                       [name for name, _ in PORTS], SYM_PINS, (-5, -8),
+                       ["T {@symname} -30 -6 0 0 0.25 0.25 {}", "T {@name} 5 -92 0 0 0.2 0.2 {}"])
 
 
 def write_views(size, cell, out_dir, source="a size dict", generator=GENERATOR):

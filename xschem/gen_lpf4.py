@@ -33,7 +33,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from euclay import tech                                             # noqa: E402
 from euclay.blocks.lpf4 import (CELLS, INSTANCES, MODELS, NODES, PORTS, SIZES,   # noqa: E402
                                 SizesError, load_sizes)
-from gen_gm_cell import (XSCHEM_HEAD, SizeError, check_sizes, fmt_um, sym_pin_xy,   # noqa: E402
+from gen_gm_cell import (XSCHEM_HEAD, SizeError, check_sizes, fmt_um, sym_pin_xy, symbol_text,   # noqa: E402
                          write_views)
 from gen_gm_cell import PORTS as CELL_PORTS                        # noqa: E402
 
@@ -251,35 +251,9 @@ BOX = (-120, -160, 120, 200)
 
 
 def symbol(source="design/lpf4_sizes.toml"):
-    x0, y0, x1, y1 = BOX
-    out = ["v {" + XSCHEM_HEAD,
-           f"* GENERATED from {source} by {GENERATOR}: do not edit by hand.",
-           "}", "G {}", "K {type=subcircuit", 'format="@name @pinlist @symname"', 'template="name=x1"', "}",
-           "V {}", "S {}", "E {}",
-           f"L 4 {x0} {y0} {x1} {y0} {{}}", f"L 4 {x1} {y0} {x1} {y1} {{}}",
-           f"L 4 {x1} {y1} {x0} {y1} {{}}", f"L 4 {x0} {y1} {x0} {y0} {{}}"]
-
-    def end(side, t):
-        return {"left": (x0 - 20, t), "right": (x1 + 20, t), "top": (t, y0 - 20), "bottom": (t, y1 + 20)}[side]
-
-    for i, port in enumerate(PORTS):          # B boxes in .subckt port order
-        d, side, t = SYM[port]
-        x, y = end(side, t)
-        out.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={d} sim_pinnumber={i + 1}}}")
-    for port in PORTS:
-        d, side, t = SYM[port]
-        x, y = end(side, t)
-        if side == "left":
-            out += [f"L 4 {x} {y} {x0} {y} {{}}", f"T {{{port}}} {x0 + 5} {y - 6} 0 0 0.2 0.2 {{}}"]
-        elif side == "right":
-            out += [f"L 4 {x1} {y} {x} {y} {{}}", f"T {{{port}}} {x1 - 5} {y - 6} 0 1 0.2 0.2 {{}}"]
-        elif side == "top":
-            out += [f"L 4 {x} {y} {x} {y0} {{}}", f"T {{{port}}} {x - 10} {y0 + 4} 0 0 0.2 0.2 {{}}"]
-        else:
-            out += [f"L 4 {x} {y1} {x} {y} {{}}", f"T {{{port}}} {x - 10} {y1 - 16} 0 0 0.2 0.2 {{}}"]
-    out += ["T {@symname} -20 -20 0 0 0.3 0.3 {}", "T {@name} 5 -192 0 0 0.2 0.2 {}",
-            "T {4th-order Butterworth Gm-C} -90 20 0 0 0.2 0.2 {}"]
-    return "\n".join(out) + "\n"
+    return symbol_text(f"* GENERATED from {source} by {GENERATOR}: do not edit by hand.", BOX, PORTS, SYM, (-10, -10),
+                       ["T {@symname} -20 -20 0 0 0.3 0.3 {}", "T {@name} 5 -192 0 0 0.2 0.2 {}",
+                        "T {4th-order Butterworth Gm-C} -90 20 0 0 0.2 0.2 {}"])
 
 
 def write_all(sizes, out_dir, source="design/lpf4_sizes.toml"):

@@ -29,7 +29,7 @@ import sys
 import numpy as np
 from scipy import signal
 
-from .values import ErrorParser, FigureError, bench_figures, number
+from .values import ErrorParser, FigureError, bench_figures, read_text, number
 
 F_START = 1e3          # Hz: the grid starts here (Table 2's lower end)
 F_REF = 1e6            # Hz: the gain that fc and the attenuations are referred to
@@ -159,10 +159,7 @@ def attenuation_db(f, h, at_hz):
 def read_wrdata(path):
     """(f, h) from the file of `wrdata FILE h` for one complex ac vector: 'f Re(h) Im(h)' lines."""
     path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise FigureError(f"{path}: cannot read ({err.strerror or err})") from None
+    text = read_text(path)
     rows = []
     for n, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
@@ -224,11 +221,7 @@ def post(signoff_dir):
         if not folder.is_dir():
             raise FigureError(f"SIGNOFF_DIR {folder} is not a folder")
         log = folder / "run.log"
-        try:
-            text = log.read_text()
-        except OSError as err:
-            raise FigureError(f"{log}: cannot read ({err.strerror or err})") from None
-        fc_deck = bench_figures(text, ["fc_mhz"])["fc_mhz"]
+        fc_deck = bench_figures(read_text(log), ["fc_mhz"])["fc_mhz"]
     except FigureError as err:
         print(f"Error: {err}")
         return 1

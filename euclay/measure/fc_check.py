@@ -23,7 +23,7 @@ import pathlib
 import sys
 import tomllib
 
-from .values import ErrorParser, FigureError, bench_figures
+from .values import ErrorParser, FigureError, bench_figures, read_text
 
 WINDOW = 1.4
 ENDS = 1e-9            # the ends are included: a ratio on an end to within rounding passes
@@ -64,9 +64,7 @@ def read_node(path, node):
     """(c_side_drawn_f, p) of [node.NAME] in the sizes TOML; a missing, unknown or garbled key fails."""
     path = pathlib.Path(path)
     try:
-        table = tomllib.loads(path.read_text())
-    except OSError as err:
-        raise FigureError(f"{path}: cannot read ({err.strerror or err})") from None
+        table = tomllib.loads(read_text(path))
     except tomllib.TOMLDecodeError as err:
         raise FigureError(f"{path}: not TOML ({err})") from None
     nodes = table.get("node")
@@ -90,10 +88,7 @@ def read_node(path, node):
 def read_bench(path):
     """(fc in Hz, gm_op in S) from a bench output's 'fc_mhz = ...' and 'gm_op_ms = ...' lines."""
     path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise FigureError(f"{path}: cannot read ({err.strerror or err})") from None
+    text = read_text(path)
     found = bench_figures(text, ["fc_mhz", "gm_op_ms"])
     return found["fc_mhz"] * 1e6, found["gm_op_ms"] * 1e-3
 

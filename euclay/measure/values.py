@@ -29,6 +29,16 @@ def number(text, what):
     return value
 
 
+def read_text(path):
+    """The text of a file of figures, or FigureError naming it (a missing or unreadable file)."""
+    import pathlib
+    path = pathlib.Path(path)
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise FigureError(f"{path}: cannot read ({getattr(err, 'strerror', None) or err})") from None
+
+
 def parse_where(where):
     """'ss temp=-40 vtune=1.3' -> ('ss', {'temp': -40.0, 'vtune': 1.3})."""
     words = where.split()
