@@ -29,6 +29,9 @@ sizing is a Newton step; the table converges in two or three passes (docs/lpf4.m
 6. The footer (§2.5, Table 5): its drop at the upper clamp may cost footer_drop_pct of fc, so
    R <= (drop/100) / (d ln fc / d vtune) / I, with the reference's slope and current at ss at 1.3 V;
    its width from the reference's measured resistance.
+7. Every other kit device (the pd buffer, the hold switches, the vcm switch, the keeper's strings
+   with their stack lengths) goes from the design file's [device] table to the sizes as given,
+   in the design file's order.
 Any bound missed, any width under the rule, any missing or unknown input stops it (SizingError).
 """
 
@@ -41,7 +44,7 @@ import tomllib
 
 from . import tech
 from .blocks import gm_cell as gmc
-from .blocks.lpf4 import NODE_MULT, NODES, mim_c, mim_side_um
+from .blocks.lpf4 import DEVICES, NODE_MULT, NODES, STACKED, mim_c, mim_side_um
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "lpf4_design.toml"
@@ -139,18 +142,22 @@ def read_design(path=DESIGN):
         table = _table(doc, name, CELL_KEYS, where)
         out[name] = gmc.check_sizes(dict(table), f"{where}: [{name}]")
     devices = doc.get("device")
-    if not isinstance(devices, dict) or set(devices) != {"buf_n", "buf_p", "hold", "footer"}:
-        raise SizingError(f"{where}: [device] needs exactly buf_n, buf_p, hold and footer")
+    if not isinstance(devices, dict) or set(devices) != DEVICES:
+        raise SizingError(f"{where}: [device] needs exactly {', '.join(sorted(DEVICES))}")
     out["device"] = {}
     for name, table in devices.items():
-        keys = ("l_um", "finger_um") if name == "footer" else DEVICE_KEYS
+        if name == "footer":
+            keys = ("l_um", "finger_um")
+        else:
+            keys = DEVICE_KEYS + ("stack",) if name in STACKED else DEVICE_KEYS
         table = _table(devices, name, keys, f"{where}: [device]")
         entry = {}
         for key in keys:
-            if key == "ng":
+            if key in ("ng", "stack"):
                 value = table.get(key)
                 if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                    raise SizingError(f"{where}: [device.{name}] ng = {value!r} is not a finger count")
+                    what = "a finger count" if key == "ng" else "a count of devices in series (>= 1)"
+                    raise SizingError(f"{where}: [device.{name}] {key} = {value!r} is not {what}")
                 entry[key] = value
             else:
                 entry[key] = _number(table, key, f"{where}: [device.{name}]")
@@ -207,7 +214,7 @@ def node_pins(nodes=NODES):
     pins = {node: [] for node in nodes}
     net_node = {net: node for node, pair in nodes.items() for net in pair}
     for inst in INSTANCES:
-        if inst.cell in ("mim", "nmos", "pmos") or inst.cell == "vcm":
+        if inst.cell in ("mim", "nmos", "pmos", "keeper") or inst.cell == "vcm":
             continue
         inp, inn, outp, outn = inst.nets[:4]
         if {inp, inn} == {outp, outn}:
@@ -288,8 +295,9 @@ def size(design, char):
     w_per = ref["footer_w_um"] * cf["footer_r_ohm"] / r_max
     fing = design["device"]["footer"]["finger_um"]
     ng = max(1, math.ceil(w_per / fing))
-    out["device"] = {name: dict(entry) for name, entry in design["device"].items() if name != "footer"}
-    out["device"]["footer"] = {"w_um": round(ng * fing, 3), "l_um": design["device"]["footer"]["l_um"], "ng": ng}
+    footer = {"w_um": round(ng * fing, 3), "l_um": design["device"]["footer"]["l_um"], "ng": ng}
+    # every other device (pd buffer, hold switches, vcm switch, keeper strings) as the design file gives it, in its order
+    out["device"] = {name: footer if name == "footer" else dict(entry) for name, entry in design["device"].items()}
     out["filter"] = {"fc_hz": fc, "q1": q1, "q2": q2, "gq1_over_gm": 1 / q1, "gq2_over_gm": 1 / q2,
                      "c_side_f": c_side, "gm_s": gm, "centre_factor": s, "noise_predicted_uvrms": spec["noise_target_uvrms"],
                      "width_scale": k, "gq1_scale": k1, "gq2_scale": k2, "damp_scale": kd, "vcm_scale": kv,

@@ -5,10 +5,12 @@
 #                      [cells.gm]                       -> gm_cell.sch/.sym   (xschem/gen_gm_cell.py)
 #                      [cells.gq1|gq2|damp|vcm], [node.*], [device.*]
 #                                                       -> gm_cell_gq1, gm_cell_gq2, gm_cell_damp,
-#                                                          gm_cell_vcm .sch/.sym, lpf4.sch/.sym (xschem/gen_lpf4.py)
+#                                                          gm_cell_vcm, vcm_keeper .sch/.sym,
+#                                                          lpf4.sch/.sym (xschem/gen_lpf4.py)
 #   netlists         xschem/gm_cell.sch -> build/netlist/gm_cell.spice (.subckt gm_cell, top_is_subckt)
 #                    xschem/lpf4.sch    -> build/netlist/lpf4.spice (.subckt lpf4 and, once each, the
-#                                          subcircuits of the cells it uses; hierarchical, top_is_subckt)
+#                                          subcircuits of the cells and of the keeper it uses;
+#                                          hierarchical, top_is_subckt)
 #   check-schematic  netlist sizes/nets == the sizes tables, symbol pin order == .subckt port order
 #
 # The sizes are written by `python3 -m euclay.sizing`. `netlists` does not regenerate the .sch
@@ -30,7 +32,7 @@ GM_CELL_NETLIST := $(XSCHEM_NETLIST_DIR)/gm_cell.spice
 
 LPF4_SCH := xschem/lpf4.sch
 LPF4_SYM := xschem/lpf4.sym
-LPF4_CELLS := gm_cell gm_cell_gq1 gm_cell_gq2 gm_cell_damp gm_cell_vcm
+LPF4_CELLS := gm_cell gm_cell_gq1 gm_cell_gq2 gm_cell_damp gm_cell_vcm vcm_keeper
 LPF4_CELL_VIEWS := $(foreach c,$(LPF4_CELLS),xschem/$(c).sch xschem/$(c).sym)
 LPF4_NETLIST := $(XSCHEM_NETLIST_DIR)/lpf4.spice
 
@@ -60,8 +62,8 @@ $(GM_CELL_NETLIST): $(GM_CELL_SCH) $(GM_CELL_SYM)
 # The cells' symbols sit beside lpf4.sch, which the kit's library path does not hold: the rule
 # appends that folder. A symbol xschem cannot find becomes a comment in the netlist ("IS
 # MISSING"; xschem 3.4.7 then exits 10, but the rule does not count on an exit status), so the
-# netlist's form is checked too: .subckt lpf4 with its 13 ports in order, every cell's
-# subcircuit once, .ends last, kit devices only (xschem/check_lpf4.py --form).
+# netlist's form is checked too: .subckt lpf4 with its 13 ports in order, every cell's and the
+# keeper's subcircuit once, .ends last, kit devices only (xschem/check_lpf4.py --form).
 $(LPF4_NETLIST): $(LPF4_SCH) $(LPF4_SYM) $(LPF4_CELL_VIEWS) xschem/check_lpf4.py
 	@test -f $(XSCHEMRC) || { echo "mk/xschem.mk: no xschemrc at $(XSCHEMRC) (PDK_ROOT='$(PDK_ROOT)')" >&2; exit 1; }
 	mkdir -p $(HOME)/.xschem $(@D)

@@ -2,8 +2,10 @@
 device list, euclay.blocks.lpf4.lpf4_spice(load_sizes()), device by device.
 
 The netlist is written from the committed .sch by `make -f mk/xschem.mk netlists`; the .sch,
-.sym and the variant cells' views are regenerated into tmp_path and held equal to the committed
-files (a sizes edit without `make schematic` fails here). A sizes table with one MIM changed,
+.sym, the variant cells' and the keeper's views are regenerated into tmp_path and held equal to
+the committed files (a sizes edit without `make schematic` fails here). The vcm pin's switch and
+keeper are held to tables written out here: the transmission gate's nets and sizes, the keeper's
+two stacks (count, sizes, every gate on out, bulks, one series chain from vt to out to vss). A sizes table with one MIM changed,
 a netlist with an instance, a cell or its .ends missing, an ideal element, a missing or garbled
 input: each must fail. The netlist must run in ngspice with the lead's ac bench and give the
 figures of lpf4_spice. Nothing is skipped: without xschem, the kit or ngspice these tests fail.
@@ -31,7 +33,16 @@ from euclay.blocks import lpf4  # noqa: E402
 PORTS = ["inp", "inn", "outp", "outn", "rep_inp", "rep_inn", "rep_outp", "rep_outn",
          "vcm", "vtune", "vdd", "pd", "vss"]
 CELLS = ["gm_cell", "gm_cell_gq1", "gm_cell_gq2", "gm_cell_damp", "gm_cell_vcm"]
-GENERATED = ["lpf4.sch", "lpf4.sym"] + [f"{c}.{e}" for c in CELLS[1:] for e in ("sch", "sym")]
+KEEPER = "vcm_keeper"
+GENERATED = ["lpf4.sch", "lpf4.sym"] + [f"{c}.{e}" for c in CELLS[1:] + [KEEPER] for e in ("sch", "sym")]
+# the vcm pin (second review of the plan, case 4): the transmission gate, instance -> (nets d g s b,
+# model, w um, l um, ng), and the keeper: ports, stack -> kind -> (w um, l um), devices a string
+VCM_SWITCH = {"xmsn": (["vcmi", "pdb", "vcm", "vss"], "sg13_lv_nmos", 1.0, 0.13, 1),
+              "xmsp": (["vcmi", "pd", "vcm", "vtune"], "sg13_lv_pmos", 2.0, 0.13, 1)}
+KEEPER_PORTS = ["out", "vt", "vss"]
+KEEPER_STACKS = {"sig": {"sg13_lv_nmos": (0.74, 0.2), "sg13_lv_pmos": (1.63, 0.2)},
+                 "self": {"sg13_lv_nmos": (0.49, 0.135), "sg13_lv_pmos": (1.085, 0.135)}}
+KEEPER_STACK = 16
 
 
 def make_netlists(tmp_path_factory, *overrides, ok=True):
@@ -76,7 +87,7 @@ def test_netlist_form(netlist):
     lines = check_lpf4.logical_lines(netlist)
     heads = [ln.split() for ln in lines if ln.lower().startswith(".subckt")]
     assert heads[0] == [".subckt", "lpf4"] + PORTS
-    assert sorted(h[1] for h in heads[1:]) == sorted(CELLS)
+    assert sorted(h[1] for h in heads[1:]) == sorted(CELLS + [KEEPER])
     assert lines[-1].split()[0].lower() == ".ends"
     assert sum(ln.lower().startswith(".ends") for ln in lines) == len(heads)
     assert check_lpf4.form(netlist) == []
@@ -120,6 +131,93 @@ def test_devices_by_hand(netlist, sizes):
     assert top["xrd"]["model"] == "gm_cell_damp" and top["xvc"]["model"] == "gm_cell_vcm"
 
 
+# ---------------------------------------------------------------- the vcm pin: switch and keeper
+
+def test_vcm_switch_by_hand(netlist):
+    """The vcm cell on vcmi only; a transmission gate vcmi - vcm (NMOS gated by pdb, PMOS by pd, bulks on
+    vss and vtune) at the sizes of VCM_SWITCH; the keeper on vcm, vtune, vss. The pin vcm is on the
+    switch and the keeper only, vcmi on the cell and the switch only."""
+    subs, _ = check_lpf4.subckts(netlist)
+    top = subs["lpf4"]["devices"]
+    num = check_lpf4.spice_number
+    assert top["xvc"]["model"] == "gm_cell_vcm"
+    assert top["xvc"]["nets"] == ["vcmi"] * 4 + ["vtune", "vsl", "vss"]
+    for name, (nets, model, w, l, ng) in VCM_SWITCH.items():
+        d = top[name]
+        assert (d["nets"], d["model"]) == (nets, model), (name, d)
+        assert num(d["params"]["w"]) == pytest.approx(w * 1e-6, rel=1e-9)
+        assert num(d["params"]["l"]) == pytest.approx(l * 1e-6, rel=1e-9)
+        assert int(d["params"]["ng"]) == ng and num(d["params"]["m"]) == 1
+    assert top["xkp"]["nets"] == ["vcm", "vtune", "vss"] and top["xkp"]["model"] == KEEPER
+    on = lambda net: sorted(name for name, d in top.items() if net in d["nets"])
+    assert on("vcm") == ["xkp", "xmsn", "xmsp"]
+    assert on("vcmi") == ["xmsn", "xmsp", "xvc"]
+
+
+def chain(devices, start, end):
+    """The devices (d, g, s, b lists) as one series string from start to end: each step the one
+    device with a drain or source on the current net; every device used once. Returns the nets
+    passed, start and end included; fails on a branch, a gap or a device left over."""
+    left = list(range(len(devices)))
+    nets, net = [start], start
+    while left:
+        here = [i for i in left if net in (devices[i][0], devices[i][2])]
+        assert len(here) == 1, f"at {net}: {len(here)} devices of the string ({[devices[i] for i in here]})"
+        d = devices[here[0]]
+        net = d[2] if d[0] == net else d[0]
+        left.remove(here[0])
+        nets.append(net)
+    assert net == end, f"the string ends on {net}, not {end}"
+    return nets
+
+
+@pytest.mark.parametrize("source", ["xschem", "lpf4_spice"])
+def test_keeper_stacks_by_hand(netlist, sizes, source):
+    """vcm_keeper (ports out vt vss): per stack of KEEPER_STACKS, KEEPER_STACK NMOS in one series string
+    from out down to vss and KEEPER_STACK PMOS in one from vt down to out, at the stack's sizes, ng 1,
+    every gate on out, NMOS bulks on vss, PMOS bulks on vt; the strings' inner nets touch nothing else."""
+    text = netlist if source == "xschem" else lpf4.lpf4_spice(sizes)
+    subs, errs = check_lpf4.subckts(text)
+    assert errs == []
+    kp = subs[KEEPER]
+    assert kp["ports"] == KEEPER_PORTS
+    num = check_lpf4.spice_number
+    devs = list(kp["devices"].values())
+    assert len(devs) == 2 * 2 * KEEPER_STACK == 64
+    inner = set()
+    for stack, kinds in KEEPER_STACKS.items():
+        for model, (w, l) in kinds.items():
+            mine = [d for d in devs if d["model"] == model
+                    and num(d["params"]["w"]) == pytest.approx(w * 1e-6, rel=1e-9)
+                    and num(d["params"]["l"]) == pytest.approx(l * 1e-6, rel=1e-9)]
+            assert len(mine) == KEEPER_STACK, (stack, model, len(mine))
+            assert all(int(d["params"]["ng"]) == 1 and num(d["params"]["m"]) == 1 for d in mine), (stack, model)
+            assert all(d["nets"][1] == "out" for d in mine), (stack, model, "a gate off out")
+            bulk = "vss" if model == "sg13_lv_nmos" else "vt"
+            assert all(d["nets"][3] == bulk for d in mine), (stack, model, "a bulk off", bulk)
+            top, bottom = ("out", "vss") if model == "sg13_lv_nmos" else ("vt", "out")
+            nets = chain([d["nets"] for d in mine], top, bottom)
+            assert len(nets) == KEEPER_STACK + 1 and len(set(nets)) == len(nets), (stack, model, nets)
+            inner |= set(nets[1:-1])
+    assert len(inner) == 4 * (KEEPER_STACK - 1) and not inner & set(KEEPER_PORTS)
+    for net in inner:   # on one drain and one source, nothing else: a string's own node
+        assert sum(d["nets"][0] == net for d in devs) + sum(d["nets"][2] == net for d in devs) == 2, net
+        assert not any(net in (d["nets"][1], d["nets"][3]) for d in devs), net
+
+
+def test_keeper_size_change_fails(netlist, sizes):
+    """A keeper size changed in the sizes: the 16 devices of that string are named with their [device.*]."""
+    other = copy.deepcopy(sizes)
+    other["device"]["keep_sig_p"]["w_um"] = 1.7
+    errs = check_lpf4.compare(netlist, other)
+    assert {e.split(":")[0] for e in errs} == {f"{KEEPER}/xmpsig{k}" for k in range(1, KEEPER_STACK + 1)}, errs
+    assert all("[device.keep_sig_p]" in e for e in errs), errs
+    other = copy.deepcopy(sizes)
+    other["device"]["keep_self_n"]["stack"] = KEEPER_STACK - 1
+    errs = check_lpf4.compare(netlist, other)
+    assert f"{KEEPER}/xmnself16: in the netlist, not in lpf4_spice" in errs, errs
+
+
 @pytest.mark.parametrize("node, delta", [("s1a", 0.005), ("s2b", -0.005), ("rep", 1.0)])
 def test_one_mim_changed_fails_naming_the_node(netlist, sizes, node, delta):
     """The committed schematic against sizes with one node's MIM side changed (one grid step up or
@@ -153,10 +251,11 @@ def drop_line(text, first_token):
     return "\n".join(keep) + "\n"
 
 
-@pytest.mark.parametrize("name", ["Xs2g3", "Xcs1ab", "Xmf2", "Xvc"])
+@pytest.mark.parametrize("name", ["Xs2g3", "Xcs1ab", "Xmf2", "Xvc", "Xmsn", "Xmsp", "Xkp", "XMPself7"])
 def test_missing_instance_fails(netlist, sizes, name):
+    sub = KEEPER if name.startswith("XM") else "lpf4"
     errs = check_lpf4.compare(drop_line(netlist, name), sizes)
-    assert any(e.startswith(f"lpf4/{name.lower()}: missing") for e in errs), errs
+    assert any(e.startswith(f"{sub}/{name.lower()}: missing") for e in errs), errs
 
 
 def test_missing_cell_or_ends_fails(netlist, sizes):
@@ -169,6 +268,12 @@ def test_missing_cell_or_ends_fails(netlist, sizes):
     cut = netlist[:end - len(".ends")]
     errs = check_lpf4.form(cut)
     assert any("not closed" in e for e in errs) and any("last line" in e for e in errs), errs
+    start = netlist.index(f".subckt {KEEPER} ")
+    end = netlist.index(".ends", start) + len(".ends")
+    no_keeper = netlist[:start] + netlist[end:]
+    errs = check_lpf4.form(no_keeper)
+    assert any(f"{KEEPER} is missing" in e for e in errs), errs
+    assert any(e.startswith("xkp: model 'vcm_keeper'") for e in errs), errs
 
 
 def test_wrong_port_order_fails(netlist):
@@ -184,7 +289,7 @@ def test_no_ideal_element(netlist):
     models = {ln.split()[0][0].upper() for ln in element_lines(netlist)}
     assert models == {"X"}
     used = {[t for t in ln.split()[1:] if "=" not in t][-1] for ln in element_lines(netlist)}
-    assert used == {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", *CELLS}
+    assert used == {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", *CELLS, KEEPER}
 
 
 @pytest.mark.parametrize("line", ["R1 outp outn 1k", "C1 s1a_p s1a_n 300f", "Eamp a 0 b 0 10", "Gm1 a 0 b 0 1m",
@@ -213,6 +318,9 @@ def test_committed_views_are_generated_from_the_sizes(tmp_path):
     for cell, key in (("gm_cell_gq1", "gq1"), ("gm_cell_gq2", "gq2"), ("gm_cell_damp", "damp"), ("gm_cell_vcm", "vcm")):
         text = (REPO / "xschem" / f"{cell}.sch").read_text()
         assert f"GENERATED from design/lpf4_sizes.toml [cells.{key}] by xschem/gen_lpf4.py" in text
+    for ext in ("sch", "sym"):
+        text = (REPO / "xschem" / f"{KEEPER}.{ext}").read_text()
+        assert "GENERATED from design/lpf4_sizes.toml [device.keep_*] by xschem/gen_lpf4.py" in text
 
 
 def test_sizes_edit_without_regeneration_shows(tmp_path, sizes):
@@ -228,9 +336,12 @@ def test_schematic_uses_kit_symbols_only(sizes):
     """The .sch's components: the cells' symbols, sg13g2_pr devices, port and label symbols."""
     sch = gen_lpf4.schematic(sizes)
     syms = set(re.findall(r"^C \{([^}]+)\}", sch, re.M))
-    assert syms == {f"{c}.sym" for c in CELLS} | {"sg13g2_pr/cap_cmim.sym", "sg13g2_pr/sg13_lv_nmos.sym",
-                                                   "sg13g2_pr/sg13_lv_pmos.sym", "ipin.sym", "opin.sym",
-                                                   "iopin.sym", "lab_pin.sym"}
+    assert syms == {f"{c}.sym" for c in CELLS + [KEEPER]} | {"sg13g2_pr/cap_cmim.sym", "sg13g2_pr/sg13_lv_nmos.sym",
+                                                             "sg13g2_pr/sg13_lv_pmos.sym", "ipin.sym", "opin.sym",
+                                                             "iopin.sym", "lab_pin.sym"}
+    keeper = gen_lpf4.keeper_schematic(sizes)
+    syms = set(re.findall(r"^C \{([^}]+)\}", keeper, re.M))
+    assert syms == {"sg13g2_pr/sg13_lv_nmos.sym", "sg13g2_pr/sg13_lv_pmos.sym", "opin.sym", "iopin.sym", "lab_pin.sym"}
 
 
 def test_every_pin_labelled(sizes):
@@ -248,6 +359,9 @@ def test_symbol_pin_order():
     nums = [int(n) for n in re.findall(r"^B 5 [^{]*\{[^}]*\bsim_pinnumber=(\d+)", sym, re.M)]
     assert nums == list(range(1, 14))
     assert "GENERATED from design/lpf4_sizes.toml by xschem/gen_lpf4.py" in sym
+    sym = (REPO / "xschem" / f"{KEEPER}.sym").read_text()
+    assert re.findall(r"^B 5 [^{]*\{[^}]*\bname=(\S+)", sym, re.M) == KEEPER_PORTS
+    assert [int(n) for n in re.findall(r"^B 5 [^{]*\{[^}]*\bsim_pinnumber=(\d+)", sym, re.M)] == [1, 2, 3]
 
 
 # ---------------------------------------------------------------- missing or garbled inputs

@@ -11,6 +11,10 @@ from euclay.blocks import lpf4
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "lpf4_sizes.toml"
+# the vcm pin's devices (second review of the plan, case 4), written out: key -> (w um, l um, ng, stack or None)
+VCM_DEVICES = {"vsw_n": (1.0, 0.13, 1, None), "vsw_p": (2.0, 0.13, 1, None),
+               "keep_sig_n": (0.74, 0.2, 1, 16), "keep_sig_p": (1.63, 0.2, 1, 16),
+               "keep_self_n": (0.49, 0.135, 1, 16), "keep_self_p": (1.085, 0.135, 1, 16)}
 
 
 def write(tmp_path, old=None, new=None, text=None):
@@ -27,6 +31,17 @@ def test_committed_table_loads():
     s = lpf4.load_sizes()
     assert set(s["cells"]) == set(lpf4.CELLS) and set(s["node"]) == set(lpf4.NODES)
     assert s["cells"]["gm"]["l_self_um"] == 0.135 and s["cells"]["gm"]["l_cross_um"] == 0.13
+
+
+def test_committed_vcm_devices():
+    """The vcm switch and the keeper's strings as the lead decided them; the stack length only on the
+    keeper's devices."""
+    dev = lpf4.load_sizes()["device"]
+    assert set(dev) == {"footer", "buf_n", "buf_p", "hold"} | set(VCM_DEVICES)
+    for key, (w, l, ng, stack) in VCM_DEVICES.items():
+        want = {"w_um": w, "l_um": l, "ng": ng} | ({"stack": stack} if stack else {})
+        assert dev[key] == want, key
+    assert not any("stack" in dev[key] for key in ("footer", "buf_n", "buf_p", "hold", "vsw_n", "vsw_p"))
 
 
 def test_missing_file_fails(tmp_path):
@@ -49,6 +64,7 @@ TEXT = SIZES.read_text()
 MIM = re.search(r"(?m)^mim_um = .*$", TEXT)[0]                                   # the first node's MIM side
 P = re.search(r"(?m)^p = .*$", TEXT)[0]                                          # the first node's p
 NG = re.search(r"(?m)^\[device.footer\]\n(?:.*\n)*?(ng = .*)$", TEXT)[1]      # the footer's fingers
+KEEP = "[device.keep_self_p]\nw_um = 1.085\nl_um = 0.135\nng = 1\nstack = 16\n"   # one keeper string, whole
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -63,10 +79,35 @@ NG = re.search(r"(?m)^\[device.footer\]\n(?:.*\n)*?(ng = .*)$", TEXT)[1]      # 
     (P, "p = 1.2", "not a drawable node"),
     (NG, "ng = 0", "not a finger count"),
     (NG, "ng = 100000", "under the rules"),   # 100000 contacted fingers need 30000 um
+    # the vcm switch and the keeper
+    ("[device.vsw_n]", "[device.vsw_m]", r"\[device\] holds"),
+    (KEEP, "", r"\[device\] holds .*; want .*keep_self_p"),
+    (KEEP, KEEP.replace("stack = 16\n", ""), r"\[device.keep_self_p\] keys .*; want w_um, l_um, ng, stack"),
+    (KEEP, KEEP + "stack_n = 32\n", r"\[device.keep_self_p\] keys .*stack_n"),
+    ("[device.vsw_p]\nw_um = 2.0\nl_um = 0.13\nng = 1\n", "[device.vsw_p]\nw_um = 2.0\nl_um = 0.13\nng = 1\nstack = 1\n",
+     r"\[device.vsw_p\] keys .*; want w_um, l_um, ng$"),
+    (KEEP, KEEP.replace("stack = 16", "stack = 0"), r"stack = 0 is not a count"),
+    (KEEP, KEEP.replace("stack = 16", "stack = -16"), r"stack = -16 is not a count"),
+    (KEEP, KEEP.replace("stack = 16", "stack = 16.0"), r"stack = 16.0 is not a count"),
+    (KEEP, KEEP.replace("stack = 16", "stack = true"), r"stack = True is not a count"),
+    (KEEP, KEEP.replace("stack = 16", 'stack = "16"'), r"stack = '16' is not a count"),
+    (KEEP, KEEP.replace("w_um = 1.085", "w_um = 1.087"), r"w_um = 1.087 um is off the 5 nm grid"),
+    (KEEP, KEEP.replace("l_um = 0.135", "l_um = 0.125"), r"l 125 nm.*under the rules"),
+    (KEEP, KEEP.replace("w_um = 1.085", "w_um = 0.295"), r"w 295 nm.*under the rules"),
+    (KEEP, KEEP.replace("w_um = 1.085", "w_um = nan"), r"not a finite number"),
 ])
 def test_bad_table_fails(tmp_path, old, new, says):
     with pytest.raises(lpf4.SizesError, match=says):
         lpf4.load_sizes(write(tmp_path, old, new))
+
+
+def test_stack_of_one_loads(tmp_path):
+    """stack = 1, just inside: each string one device, out to vss and vt to out directly."""
+    path = write(tmp_path, text=TEXT.replace("stack = 16", "stack = 1"))
+    s = lpf4.load_sizes(path)
+    assert all(s["device"][k]["stack"] == 1 for k in ("keep_sig_n", "keep_sig_p", "keep_self_n", "keep_self_p"))
+    nets = sorted(d.nets for d in lpf4.keeper_devices(s))
+    assert nets == sorted([("out", "out", "vss", "vss"), ("out", "out", "vt", "vt")] * 2)
 
 
 def test_mim_side_by_hand():

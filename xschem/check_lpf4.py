@@ -5,15 +5,15 @@
     python3 xschem/check_lpf4.py build/netlist/lpf4.spice [--sizes design/lpf4_sizes.toml]
 
 form(text): `.subckt lpf4` has the 13 ports of euclay.blocks.lpf4.PORTS
-in order; every cell of CELLS (gm_cell, gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm) is
-defined once and nothing is defined twice; every .subckt is closed; the last line is `.ends`;
+in order; every cell of CELLS (gm_cell, gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm) and
+the keeper (KEEPER, vcm_keeper) is defined once and nothing is defined twice; every .subckt is closed; the last line is `.ends`;
 no line stands outside a subcircuit (no .end, .lib, .include: the benches include this file);
 no ideal element (ideal_elements).
 compare(text, sizes): form(text), then the netlist against euclay.blocks.lpf4.lpf4_spice(sizes)
 subcircuit by subcircuit and device by device (ports, instance names, nets, models, w/l/ng/m,
 cap_cmim w/l), after normalising case and spacing; numbers compared as numbers (1e-9
 relative). A mismatch names the instance and what it comes from (the node of a MIM, the
-[device.*] of a kit device, the [cells.*] of a cell's device).
+[device.*] of a kit device or of a keeper device, the [cells.*] of a cell's device).
 Exit status: 0 equal, 1 mismatches, 2 an input that cannot be read (missing file, sizes refused).
 """
 
@@ -25,8 +25,8 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from check_sizes import logical_lines, spice_number                 # noqa: E402
-from euclay.blocks.lpf4 import (CELLS, INSTANCES, MODELS, PORTS, SIZES,   # noqa: E402
-                                SizesError, load_sizes, lpf4_spice)
+from euclay.blocks.lpf4 import (CELLS, INSTANCES, KEEPER, KEEPER_STACKS, MODELS, PORTS,   # noqa: E402
+                                SIZES, SizesError, load_sizes, lpf4_spice)
 from euclay.tech import RuleError                                   # noqa: E402
 
 TOP = "lpf4"
@@ -103,7 +103,7 @@ def form(text):
         errs.append(f"no .subckt {TOP}")
     elif subs[TOP]["ports"] != PORTS:
         errs.append(f".subckt {TOP} ports {' '.join(subs[TOP]['ports'])!r}: want {' '.join(PORTS)!r}")
-    for cell in CELLS.values():
+    for cell in list(CELLS.values()) + [KEEPER]:
         if cell not in subs:
             errs.append(f".subckt {cell} is missing (a cell that lpf4 uses)")
     if not lines[-1].lower().startswith(".ends"):
@@ -122,7 +122,17 @@ def _source(sub, inst):
             return f" (node {i.node}: [node.{i.node}] mim_um)"
         if i.cell in MODELS:
             return f" ([device.{i.dev}])"
+        if i.cell == "keeper":
+            return f" ({KEEPER}, [device.keep_*])"
         return f" ({CELLS[i.cell]}, [cells.{i.cell}])"
+    if sub == KEEPER:
+        # the keeper's devices: XMN<stack><k> and XMP<stack><k>, sized by the stack's [device] entries
+        for stack, (n_key, p_key) in KEEPER_STACKS.items():
+            for kind, key in (("n", n_key), ("p", p_key)):
+                head = f"xm{kind}{stack}"
+                if inst.startswith(head) and inst[len(head):].isdigit():
+                    return f" ([device.{key}])"
+        return ""
     keys = {cell: key for key, cell in CELLS.items()}
     return f" ([cells.{keys[sub]}])" if sub in keys else ""
 

@@ -9,12 +9,17 @@ From euclay.blocks.lpf4 (INSTANCES, CELLS, PORTS, NODES, MODELS) and the sizes i
   - gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm (.sch and .sym): the six-inverter cell at the
     sizes of [cells.gq1], [cells.gq2], [cells.damp], [cells.vcm], through gen_gm_cell.write_views
     (the unit cell, [cells.gm], is xschem/gm_cell.sch/.sym, written by xschem/gen_gm_cell.py);
+  - vcm_keeper.sch and .sym: the keeper of the vcm pin from euclay.blocks.lpf4.keeper_devices and
+    the [device.keep_*] sizes: one column per stack, its PMOS string from vt down to out above its
+    NMOS string from out down to vss, each device joined to the next by a wire with the net's
+    label on a stub, a wire and a label on every gate (out) and bulk; ipin/opin/iopin for out, vt,
+    vss; the symbol through gen_gm_cell.symbol_text;
   - lpf4.sch: one instance per INSTANCES entry, named X + its name: the cell's symbol for a cell,
-    sg13g2_pr/cap_cmim.sym for a MIM (w = l = the node's mim_um, m = 1, pin c0 = PLUS = nets[0]),
-    sg13g2_pr/sg13_lv_nmos.sym or sg13_lv_pmos.sym for a kit device (w, l, ng of [device.*]); a
-    short wire and a net label on every pin; ipin/opin/iopin for the 13 ports; the two sections
-    left to right, the replica, the vcm cell and the power-down devices below; a text block that
-    says what each part is;
+    vcm_keeper.sym for the keeper, sg13g2_pr/cap_cmim.sym for a MIM (w = l = the node's mim_um,
+    m = 1, pin c0 = PLUS = nets[0]), sg13g2_pr/sg13_lv_nmos.sym or sg13_lv_pmos.sym for a kit
+    device (w, l, ng of [device.*]); a short wire and a net label on every pin; ipin/opin/iopin
+    for the 13 ports; the two sections left to right, the replica, the vcm cell with its switch
+    and keeper, and the power-down devices below; a text block that says what each part is;
   - lpf4.sym: pins in the port order inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune
     vdd pd vss.
 
@@ -31,8 +36,8 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from euclay import tech                                             # noqa: E402
-from euclay.blocks.lpf4 import (CELLS, INSTANCES, MODELS, NODES, PORTS, SIZES,   # noqa: E402
-                                SizesError, load_sizes)
+from euclay.blocks.lpf4 import (CELLS, INSTANCES, KEEPER, KEEPER_PORTS, KEEPER_STACKS, MODELS,   # noqa: E402
+                                NODES, PORTS, SIZES, SizesError, keeper_devices, load_sizes)
 from gen_gm_cell import (XSCHEM_HEAD, SizeError, check_sizes, fmt_um, sym_pin_xy, symbol_text,   # noqa: E402
                          write_views)
 from gen_gm_cell import PORTS as CELL_PORTS                        # noqa: E402
@@ -56,7 +61,7 @@ KIT_PINS = {
 # lab_pin rotation for a label whose wire leaves the pin in direction (dx, dy): the text points away
 LAB_ROT = {(-1, 0): 0, (0, -1): 1, (1, 0): 2, (0, 1): 3}
 CELL_PITCH, MIM_PITCH, DEV_PITCH = 520, 220, 360
-ROW2_Y = 1150               # replica, vcm cell and power-down, below the sections
+ROW2_Y = 1150               # replica, vcm cell with its switch and keeper, power-down: below the sections
 MIM_ROW = 470               # a section's MIMs, below its cells
 
 
@@ -71,13 +76,16 @@ def _cell_pins():
     return out
 
 
+VCM_PART_DEVICES = ("vsw_n", "vsw_p")     # kit devices drawn with the vcm cell (its switch), not with power-down
+
+
 def _section_of(inst):
     """Which part of the drawing an instance belongs to: 's1', 's2', ..., 'rep', 'vcm' or 'pd'."""
     if inst.cell == "mim":
         return inst.node[:2] if inst.node.startswith("s") else inst.node
     if inst.cell in MODELS:
-        return "pd"
-    if inst.cell == "vcm":
+        return "vcm" if inst.dev in VCM_PART_DEVICES else "pd"
+    if inst.cell in ("vcm", "keeper"):
         return "vcm"
     if inst.name.startswith("s") and inst.name[1].isdigit():
         return inst.name[:2]
@@ -104,9 +112,16 @@ def _role(inst, sizes):
     if inst.cell in MODELS:
         dev = sizes["device"][inst.dev]
         what = {"footer": "footer, vsl to vss, gated by pdb (off when pd = 1)", "buf_n": "pd buffer NMOS, pdb = not pd",
-                "buf_p": "pd buffer PMOS on vdd", "hold": "output hold switch to vtune while off"}.get(inst.dev, inst.dev)
+                "buf_p": "pd buffer PMOS on vdd", "hold": "output hold switch to vtune while off",
+                "vsw_n": "vcm switch NMOS, the vcm cell's output vcmi to the pin vcm, on while pd = 0",
+                "vsw_p": "vcm switch PMOS, vcmi to vcm, gated by pd"}.get(inst.dev, inst.dev)
         return (f"X{inst.name}: {MODELS[inst.cell]} w {dev['w_um']:g} um l {dev['l_um']:g} um ng {dev['ng']}, "
                 f"{what} (d {n[0]}, g {n[1]}, s {n[2]}, b {n[3]})")
+    if inst.cell == "keeper":
+        stacks = ", ".join(f"{s} ({sizes['device'][n]['stack']} NMOS, {sizes['device'][p]['stack']} PMOS)"
+                           for s, (n, p) in KEEPER_STACKS.items())
+        return (f"X{inst.name}: {KEEPER}, the keeper of the pin vcm while off, always on, from {n[1]} to {n[2]}: "
+                f"stacks {stacks}, every gate on {n[0]}")
     cell = CELLS[inst.cell]
     tail = inst.name[2:] if inst.name[:1] == "s" else inst.name
     role = {"g1": "Gm1, input to V1", "g3": "Gm3, -V2 to V1 (inputs swapped: the minus sign)",
@@ -121,7 +136,7 @@ def _role(inst, sizes):
 
 def place(instances=INSTANCES):
     """(xy, origin, groups): xy = {instance name: (x, y)}, each section's cells in a row and its
-    MIMs below them, sections left to right, the replica, the vcm cell and the power-down devices
+    MIMs below them, sections left to right, the replica, the vcm cell (with its switch and keeper) and the power-down devices
     on a second row; origin = {part: (x, y)} where each part starts; groups = {part: [Inst]}."""
     groups = {}
     for inst in instances:
@@ -188,6 +203,10 @@ def schematic(sizes, source="design/lpf4_sizes.toml"):
             s.comp(f"{CELLS[inst.cell]}.sym", x, y, 0, f"name=X{inst.name}")
             for (_, px, py, dx, dy, length), net in zip(cell_pins, inst.nets, strict=True):
                 s.pin_label(x + px, y + py, dx, dy, length, net)
+        elif inst.cell == "keeper":
+            s.comp(f"{KEEPER}.sym", x, y, 0, f"name=X{inst.name}")
+            for (_, px, py, dx, dy, length), net in zip(_keeper_pins(), inst.nets, strict=True):
+                s.pin_label(x + px, y + py, dx, dy, length, net)
         elif inst.cell == "mim":
             side = fmt_um(sizes["node"][inst.node]["mim_um"])
             s.comp("sg13g2_pr/cap_cmim.sym", x, y, 0,
@@ -204,11 +223,13 @@ def schematic(sizes, source="design/lpf4_sizes.toml"):
             for (_, px, py, dx, dy, length), net in zip(KIT_PINS[inst.cell], inst.nets, strict=True):
                 s.pin_label(x + px, y + py, dx, dy, length, net)
         else:
-            raise SizesError(f"instance {inst.name}: cell {inst.cell!r} is none of {sorted(CELLS)}, mim, {sorted(MODELS)}")
+            raise SizesError(f"instance {inst.name}: cell {inst.cell!r} is none of {sorted(CELLS)}, keeper, mim, "
+                             f"{sorted(MODELS)}")
     # captions over each part, and the text block
     f = sizes["filter"]
     captions = {"rep": "Tuning replica (architecture §2.4):\nunit cell onto its own node, damping cell, two MIMs",
-                "vcm": "vcm (architecture §2.2):\nthe six inverters at reduced width,\nall signal pins on one net",
+                "vcm": "vcm (architecture §2.2, §2.5):\nthe six inverters at reduced width, all signal pins on vcmi;\n"
+                       "a switch vcmi - vcm, on while pd = 0; the keeper on vcm",
                 "pd": "Power-down (architecture §2.5):\nfooter stack, pd buffer on vdd, output hold switches"}
     for g, (gx, gy) in origin.items():
         if g.startswith("s"):
@@ -225,7 +246,8 @@ def schematic(sizes, source="design/lpf4_sizes.toml"):
              f"GENERATED from {source} by {GENERATOR} (euclay.blocks.lpf4 INSTANCES): do not edit by hand;",
              "the sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic",
              f"Gm cells: gm_cell (unit, Gm = {f['gm_s'] * 1e3:.4g} mS), gm_cell_gq1, gm_cell_gq2, gm_cell_damp, "
-             f"gm_cell_vcm; c_side = {f['c_side_f'] * 1e12:.4g} pF a node side, mim_um = side of each square cap_cmim",
+             f"gm_cell_vcm; c_side = {f['c_side_f'] * 1e12:.4g} pF a node side, mim_um = side of each square cap_cmim; "
+             f"{KEEPER}: the keeper of the pin vcm (second review of the plan, case 4)",
              "every cell's NMOS sources on vsl (the footer's drain), its PMOS sources and bulks on vtune"]
     for g in sorted(groups, key=_part_order):
         block.append("")
@@ -256,13 +278,95 @@ def symbol(source="design/lpf4_sizes.toml"):
                         "T {4th-order Butterworth Gm-C} -90 20 0 0 0.2 0.2 {}"])
 
 
+# ---------------------------------------------------------------- the keeper of the vcm pin
+
+# vcm_keeper.sym: pin -> (dir, side, position along the side); box -60..60 as gm_cell.sym
+KEEPER_SYM = {"out": ("out", "right", 0), "vt": ("inout", "top", 0), "vss": ("inout", "bottom", 0)}
+KEEPER_BOX = (-60, -60, 60, 60)
+KEEPER_PORT_KIND = {"out": "opin", "vt": "iopin", "vss": "iopin"}
+STACK_PITCH, STACK_COL = 100, 700   # a string's devices down a column, one column per stack
+NODE_STUB = 130                     # a chain node's label, right of the wire, clear of the w/l/ng text
+
+
+def _keeper_pins():
+    """The keeper symbol's pins, in port order: (port, x, y, outward dx, dy, wire length)."""
+    x0, y0, x1, y1 = KEEPER_BOX
+    out = []
+    for port in KEEPER_PORTS:
+        _, side, t = KEEPER_SYM[port]
+        x, y, d = {"left": (x0 - 20, t, (-1, 0)), "right": (x1 + 20, t, (1, 0)),
+                   "top": (t, y0 - 20, (0, -1)), "bottom": (t, y1 + 20, (0, 1))}[side]
+        out.append((port, x, y, *d, STUB))
+    return out
+
+
+def keeper_schematic(sizes, source="design/lpf4_sizes.toml"):
+    """The text of vcm_keeper.sch for a checked sizes table: one column per stack of KEEPER_STACKS,
+    its PMOS string (from vt down) above its NMOS string (down to vss), in the order of
+    euclay.blocks.lpf4.keeper_devices; the net between two devices of a column is the upper one's
+    lower pin (PMOS D, NMOS S) and the lower one's upper pin (PMOS S, NMOS D)."""
+    devs = keeper_devices(sizes)
+    s = Sch()
+    for i, port in enumerate(KEEPER_PORTS):
+        kind = KEEPER_PORT_KIND[port]
+        s.comp(f"{kind}.sym", -400, 40 * i, 2 if kind == "opin" else 0, f"name=p{i + 1} lab={port}")
+    for c, (stack, (n_key, p_key)) in enumerate(KEEPER_STACKS.items()):
+        x = c * STACK_COL
+        column = [d for d in devs if d.cell == "pmos" and d.dev == p_key] + [d for d in devs if d.cell == "nmos" and d.dev == n_key]
+        # (upper pin net, lower pin net) of each device: PMOS S above D, NMOS D above S
+        ends = [(d.nets[2], d.nets[0]) if d.cell == "pmos" else (d.nets[0], d.nets[2]) for d in column]
+        for j, (d, (top, bottom)) in enumerate(zip(column, ends, strict=True)):
+            y = j * STACK_PITCH
+            dev = sizes["device"][d.dev]
+            w = fmt_um(tech.um_to_nm(dev["w_um"], f"{d.dev}.w_um") / 1000)
+            l = fmt_um(tech.um_to_nm(dev["l_um"], f"{d.dev}.l_um") / 1000)
+            model = MODELS[d.cell]
+            s.comp(f"sg13g2_pr/{model}.sym", x, y, 0,
+                   f"name=X{d.name}\nl={l}\nw={w}\nng={dev['ng']}\nm=1\nmodel={model}\nspiceprefix=\"\"\n")
+            s.pin_label(x - 20, y, -1, 0, STUB, d.nets[1])           # gate
+            s.pin_label(x + 20, y, 1, 0, 110, d.nets[3])             # bulk
+            if j == 0:
+                s.pin_label(x + 20, y - 30, 0, -1, STUB, top)        # the column's top: vt
+            if j == len(column) - 1:
+                s.pin_label(x + 20, y + 30, 0, 1, STUB, bottom)      # the column's bottom: vss
+                continue
+            if ends[j + 1][0] != bottom:
+                raise SizesError(f"{KEEPER}: X{d.name} and X{column[j + 1].name} do not share a net")
+            mid = y + STACK_PITCH // 2
+            s.lines.append(f"N {x + 20} {y + 30} {x + 20} {mid} {{lab={bottom}}}")
+            s.lines.append(f"N {x + 20} {mid} {x + 20} {y + STACK_PITCH - 30} {{lab={bottom}}}")
+            s.pin_label(x + 20, mid, 1, 0, NODE_STUB, bottom)
+        n, p = sizes["device"][n_key], sizes["device"][p_key]
+        s.text(x - 120, -200, 0.3,
+               f"stack {stack}: {p['stack']} x {MODELS['pmos']} w {p['w_um']:g} um l {p['l_um']:g} um ng {p['ng']} ([device.{p_key}])\n"
+               f"from vt down to out, then {n['stack']} x {MODELS['nmos']} w {n['w_um']:g} um l {n['l_um']:g} um "
+               f"ng {n['ng']} ([device.{n_key}])\nfrom out down to vss; every gate on out, NMOS bulks on vss, PMOS bulks on vt")
+    s.text(-420, -420, 0.35,
+           f"{KEEPER}: the keeper of the lpf4 pin vcm (instance Xkp, out = vcm, vt = vtune), always on: a diode-connected\n"
+           "inverter made of series strings, one stack at the signal inverter's length, one at the self-loaded one's.\n"
+           "It holds vcm near the trip level while the filter is powered down (second review of the plan, case 4).\n"
+           f"GENERATED from {source} [device.keep_*] by {GENERATOR} (euclay.blocks.lpf4.keeper_devices): do not edit by hand")
+    head = ["v {" + XSCHEM_HEAD,
+            f"* GENERATED from {source} [device.keep_*] by {GENERATOR}: do not edit by hand.",
+            "* The sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic",
+            "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    return "\n".join(head + s.lines) + "\n"
+
+
+def keeper_symbol(source="design/lpf4_sizes.toml"):
+    return symbol_text(f"* GENERATED from {source} [device.keep_*] by {GENERATOR}: do not edit by hand.", KEEPER_BOX,
+                       KEEPER_PORTS, KEEPER_SYM, (-5, -8),
+                       ["T {@symname} -50 10 0 0 0.2 0.2 {}", "T {@name} 5 -92 0 0 0.2 0.2 {}"])
+
+
 def write_all(sizes, out_dir, source="design/lpf4_sizes.toml"):
-    """The variant cells' views, lpf4.sch and lpf4.sym in out_dir; returns the paths written.
-    Every text is made (and every size checked) before the first file is written."""
+    """The variant cells' views, the keeper's, lpf4.sch and lpf4.sym in out_dir; returns the paths
+    written. Every text is made (and every size checked) before the first file is written."""
     variants = {key: cell for key, cell in CELLS.items() if key != "gm"}
     for key, cell in variants.items():
         check_sizes(sizes["cells"][key], f"{source}: [cells.{key}]")
-    texts = {f"{NAME}.sch": schematic(sizes, source), f"{NAME}.sym": symbol(source)}
+    texts = {f"{KEEPER}.sch": keeper_schematic(sizes, source), f"{KEEPER}.sym": keeper_symbol(source),
+             f"{NAME}.sch": schematic(sizes, source), f"{NAME}.sym": symbol(source)}
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     paths = []

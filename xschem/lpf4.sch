@@ -311,21 +311,60 @@ C {lab_pin.sym} 1260 1080 1 0 {name=l103 sig_type=std_logic lab=rep_outn}
 N 1260 1180 1260 1220 {lab=rep_outp}
 C {lab_pin.sym} 1260 1220 3 0 {name=l104 sig_type=std_logic lab=rep_outp}
 C {gm_cell_vcm.sym} 1730 1150 0 0 {name=Xvc}
-N 1650 1130 1610 1130 {lab=vcm}
-C {lab_pin.sym} 1610 1130 0 0 {name=l105 sig_type=std_logic lab=vcm}
-N 1650 1170 1610 1170 {lab=vcm}
-C {lab_pin.sym} 1610 1170 0 0 {name=l106 sig_type=std_logic lab=vcm}
-N 1810 1130 1850 1130 {lab=vcm}
-C {lab_pin.sym} 1850 1130 2 0 {name=l107 sig_type=std_logic lab=vcm}
-N 1810 1170 1850 1170 {lab=vcm}
-C {lab_pin.sym} 1850 1170 2 0 {name=l108 sig_type=std_logic lab=vcm}
+N 1650 1130 1610 1130 {lab=vcmi}
+C {lab_pin.sym} 1610 1130 0 0 {name=l105 sig_type=std_logic lab=vcmi}
+N 1650 1170 1610 1170 {lab=vcmi}
+C {lab_pin.sym} 1610 1170 0 0 {name=l106 sig_type=std_logic lab=vcmi}
+N 1810 1130 1850 1130 {lab=vcmi}
+C {lab_pin.sym} 1850 1130 2 0 {name=l107 sig_type=std_logic lab=vcmi}
+N 1810 1170 1850 1170 {lab=vcmi}
+C {lab_pin.sym} 1850 1170 2 0 {name=l108 sig_type=std_logic lab=vcmi}
 N 1730 1070 1730 1030 {lab=vtune}
 C {lab_pin.sym} 1730 1030 1 0 {name=l109 sig_type=std_logic lab=vtune}
 N 1710 1230 1710 1270 {lab=vsl}
 C {lab_pin.sym} 1710 1270 3 0 {name=l110 sig_type=std_logic lab=vsl}
 N 1750 1230 1750 1270 {lab=vss}
 C {lab_pin.sym} 1750 1270 3 0 {name=l111 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1150 0 0 {name=Xmf1
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1150 0 0 {name=Xmsn
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 2270 1120 2270 1080 {lab=vcmi}
+C {lab_pin.sym} 2270 1080 1 0 {name=l112 sig_type=std_logic lab=vcmi}
+N 2230 1150 2190 1150 {lab=pdb}
+C {lab_pin.sym} 2190 1150 0 0 {name=l113 sig_type=std_logic lab=pdb}
+N 2270 1180 2270 1220 {lab=vcm}
+C {lab_pin.sym} 2270 1220 3 0 {name=l114 sig_type=std_logic lab=vcm}
+N 2270 1150 2380 1150 {lab=vss}
+C {lab_pin.sym} 2380 1150 2 0 {name=l115 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2610 1150 0 0 {name=Xmsp
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 2630 1180 2630 1220 {lab=vcmi}
+C {lab_pin.sym} 2630 1220 3 0 {name=l116 sig_type=std_logic lab=vcmi}
+N 2590 1150 2550 1150 {lab=pd}
+C {lab_pin.sym} 2550 1150 0 0 {name=l117 sig_type=std_logic lab=pd}
+N 2630 1120 2630 1080 {lab=vcm}
+C {lab_pin.sym} 2630 1080 1 0 {name=l118 sig_type=std_logic lab=vcm}
+N 2630 1150 2740 1150 {lab=vtune}
+C {lab_pin.sym} 2740 1150 2 0 {name=l119 sig_type=std_logic lab=vtune}
+C {vcm_keeper.sym} 2970 1150 0 0 {name=Xkp}
+N 3050 1150 3090 1150 {lab=vcm}
+C {lab_pin.sym} 3090 1150 2 0 {name=l120 sig_type=std_logic lab=vcm}
+N 2970 1070 2970 1030 {lab=vtune}
+C {lab_pin.sym} 2970 1030 1 0 {name=l121 sig_type=std_logic lab=vtune}
+N 2970 1230 2970 1270 {lab=vss}
+C {lab_pin.sym} 2970 1270 3 0 {name=l122 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 1150 0 0 {name=Xmf1
 l=0.13u
 w=2200u
 ng=220
@@ -333,15 +372,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-N 2520 1120 2520 1080 {lab=vsl}
-C {lab_pin.sym} 2520 1080 1 0 {name=l112 sig_type=std_logic lab=vsl}
-N 2480 1150 2440 1150 {lab=pdb}
-C {lab_pin.sym} 2440 1150 0 0 {name=l113 sig_type=std_logic lab=pdb}
-N 2520 1180 2520 1220 {lab=vf}
-C {lab_pin.sym} 2520 1220 3 0 {name=l114 sig_type=std_logic lab=vf}
-N 2520 1150 2630 1150 {lab=vss}
-C {lab_pin.sym} 2630 1150 2 0 {name=l115 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2860 1150 0 0 {name=Xmf2
+N 3760 1120 3760 1080 {lab=vsl}
+C {lab_pin.sym} 3760 1080 1 0 {name=l123 sig_type=std_logic lab=vsl}
+N 3720 1150 3680 1150 {lab=pdb}
+C {lab_pin.sym} 3680 1150 0 0 {name=l124 sig_type=std_logic lab=pdb}
+N 3760 1180 3760 1220 {lab=vf}
+C {lab_pin.sym} 3760 1220 3 0 {name=l125 sig_type=std_logic lab=vf}
+N 3760 1150 3870 1150 {lab=vss}
+C {lab_pin.sym} 3870 1150 2 0 {name=l126 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 1150 0 0 {name=Xmf2
 l=0.13u
 w=2200u
 ng=220
@@ -349,15 +388,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-N 2880 1120 2880 1080 {lab=vf}
-C {lab_pin.sym} 2880 1080 1 0 {name=l116 sig_type=std_logic lab=vf}
-N 2840 1150 2800 1150 {lab=pdb}
-C {lab_pin.sym} 2800 1150 0 0 {name=l117 sig_type=std_logic lab=pdb}
-N 2880 1180 2880 1220 {lab=vss}
-C {lab_pin.sym} 2880 1220 3 0 {name=l118 sig_type=std_logic lab=vss}
-N 2880 1150 2990 1150 {lab=vss}
-C {lab_pin.sym} 2990 1150 2 0 {name=l119 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3220 1150 0 0 {name=Xmbn
+N 4120 1120 4120 1080 {lab=vf}
+C {lab_pin.sym} 4120 1080 1 0 {name=l127 sig_type=std_logic lab=vf}
+N 4080 1150 4040 1150 {lab=pdb}
+C {lab_pin.sym} 4040 1150 0 0 {name=l128 sig_type=std_logic lab=pdb}
+N 4120 1180 4120 1220 {lab=vss}
+C {lab_pin.sym} 4120 1220 3 0 {name=l129 sig_type=std_logic lab=vss}
+N 4120 1150 4230 1150 {lab=vss}
+C {lab_pin.sym} 4230 1150 2 0 {name=l130 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4460 1150 0 0 {name=Xmbn
 l=0.13u
 w=4u
 ng=2
@@ -365,15 +404,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-N 3240 1120 3240 1080 {lab=pdb}
-C {lab_pin.sym} 3240 1080 1 0 {name=l120 sig_type=std_logic lab=pdb}
-N 3200 1150 3160 1150 {lab=pd}
-C {lab_pin.sym} 3160 1150 0 0 {name=l121 sig_type=std_logic lab=pd}
-N 3240 1180 3240 1220 {lab=vss}
-C {lab_pin.sym} 3240 1220 3 0 {name=l122 sig_type=std_logic lab=vss}
-N 3240 1150 3350 1150 {lab=vss}
-C {lab_pin.sym} 3350 1150 2 0 {name=l123 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3580 1150 0 0 {name=Xmbp
+N 4480 1120 4480 1080 {lab=pdb}
+C {lab_pin.sym} 4480 1080 1 0 {name=l131 sig_type=std_logic lab=pdb}
+N 4440 1150 4400 1150 {lab=pd}
+C {lab_pin.sym} 4400 1150 0 0 {name=l132 sig_type=std_logic lab=pd}
+N 4480 1180 4480 1220 {lab=vss}
+C {lab_pin.sym} 4480 1220 3 0 {name=l133 sig_type=std_logic lab=vss}
+N 4480 1150 4590 1150 {lab=vss}
+C {lab_pin.sym} 4590 1150 2 0 {name=l134 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4820 1150 0 0 {name=Xmbp
 l=0.13u
 w=10u
 ng=4
@@ -381,15 +420,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-N 3600 1180 3600 1220 {lab=pdb}
-C {lab_pin.sym} 3600 1220 3 0 {name=l124 sig_type=std_logic lab=pdb}
-N 3560 1150 3520 1150 {lab=pd}
-C {lab_pin.sym} 3520 1150 0 0 {name=l125 sig_type=std_logic lab=pd}
-N 3600 1120 3600 1080 {lab=vdd}
-C {lab_pin.sym} 3600 1080 1 0 {name=l126 sig_type=std_logic lab=vdd}
-N 3600 1150 3710 1150 {lab=vdd}
-C {lab_pin.sym} 3710 1150 2 0 {name=l127 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3940 1150 0 0 {name=Xmhp
+N 4840 1180 4840 1220 {lab=pdb}
+C {lab_pin.sym} 4840 1220 3 0 {name=l135 sig_type=std_logic lab=pdb}
+N 4800 1150 4760 1150 {lab=pd}
+C {lab_pin.sym} 4760 1150 0 0 {name=l136 sig_type=std_logic lab=pd}
+N 4840 1120 4840 1080 {lab=vdd}
+C {lab_pin.sym} 4840 1080 1 0 {name=l137 sig_type=std_logic lab=vdd}
+N 4840 1150 4950 1150 {lab=vdd}
+C {lab_pin.sym} 4950 1150 2 0 {name=l138 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5180 1150 0 0 {name=Xmhp
 l=0.13u
 w=1u
 ng=1
@@ -397,15 +436,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-N 3960 1180 3960 1220 {lab=outp}
-C {lab_pin.sym} 3960 1220 3 0 {name=l128 sig_type=std_logic lab=outp}
-N 3920 1150 3880 1150 {lab=pdb}
-C {lab_pin.sym} 3880 1150 0 0 {name=l129 sig_type=std_logic lab=pdb}
-N 3960 1120 3960 1080 {lab=vtune}
-C {lab_pin.sym} 3960 1080 1 0 {name=l130 sig_type=std_logic lab=vtune}
-N 3960 1150 4070 1150 {lab=vtune}
-C {lab_pin.sym} 4070 1150 2 0 {name=l131 sig_type=std_logic lab=vtune}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 1150 0 0 {name=Xmhn
+N 5200 1180 5200 1220 {lab=outp}
+C {lab_pin.sym} 5200 1220 3 0 {name=l139 sig_type=std_logic lab=outp}
+N 5160 1150 5120 1150 {lab=pdb}
+C {lab_pin.sym} 5120 1150 0 0 {name=l140 sig_type=std_logic lab=pdb}
+N 5200 1120 5200 1080 {lab=vtune}
+C {lab_pin.sym} 5200 1080 1 0 {name=l141 sig_type=std_logic lab=vtune}
+N 5200 1150 5310 1150 {lab=vtune}
+C {lab_pin.sym} 5310 1150 2 0 {name=l142 sig_type=std_logic lab=vtune}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5540 1150 0 0 {name=Xmhn
 l=0.13u
 w=1u
 ng=1
@@ -413,27 +452,27 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-N 4320 1180 4320 1220 {lab=outn}
-C {lab_pin.sym} 4320 1220 3 0 {name=l132 sig_type=std_logic lab=outn}
-N 4280 1150 4240 1150 {lab=pdb}
-C {lab_pin.sym} 4240 1150 0 0 {name=l133 sig_type=std_logic lab=pdb}
-N 4320 1120 4320 1080 {lab=vtune}
-C {lab_pin.sym} 4320 1080 1 0 {name=l134 sig_type=std_logic lab=vtune}
-N 4320 1150 4430 1150 {lab=vtune}
-C {lab_pin.sym} 4430 1150 2 0 {name=l135 sig_type=std_logic lab=vtune}
+N 5560 1180 5560 1220 {lab=outn}
+C {lab_pin.sym} 5560 1220 3 0 {name=l143 sig_type=std_logic lab=outn}
+N 5520 1150 5480 1150 {lab=pdb}
+C {lab_pin.sym} 5480 1150 0 0 {name=l144 sig_type=std_logic lab=pdb}
+N 5560 1120 5560 1080 {lab=vtune}
+C {lab_pin.sym} 5560 1080 1 0 {name=l145 sig_type=std_logic lab=vtune}
+N 5560 1150 5670 1150 {lab=vtune}
+C {lab_pin.sym} 5670 1150 2 0 {name=l146 sig_type=std_logic lab=vtune}
 T {Section 1 (architecture §2.2, Q1 = 0.541196): Gm1, Gm3, Gq, Gm2; nodes s1a, s1b (V1, V2), two cap_cmim each in anti-parallel} -120 -220 0 0 0.35 0.35 {}
 T {Section 2 (architecture §2.2, Q2 = 1.30656): Gm1, Gm3, Gq, Gm2; nodes s2a, s2b (V1, V2), two cap_cmim each in anti-parallel} 2780 -220 0 0 0.35 0.35 {}
 T {Tuning replica (architecture §2.4):
 unit cell onto its own node, damping cell, two MIMs} -120 910 0 0 0.35 0.35 {}
-T {vcm (architecture §2.2):
-the six inverters at reduced width,
-all signal pins on one net} 1610 890 0 0 0.35 0.35 {}
+T {vcm (architecture §2.2, §2.5):
+the six inverters at reduced width, all signal pins on vcmi;
+a switch vcmi - vcm, on while pd = 0; the keeper on vcm} 1610 890 0 0 0.35 0.35 {}
 T {Power-down (architecture §2.5):
-footer stack, pd buffer on vdd, output hold switches} 2380 910 0 0 0.35 0.35 {}
+footer stack, pd buffer on vdd, output hold switches} 3620 910 0 0 0.35 0.35 {}
 T {lpf4: fully differential fourth-order Butterworth Gm-C low-pass, fc = 200 MHz (euclay — architecture of the IF channel filter, §2.2-2.5)
 GENERATED from design/lpf4_sizes.toml by xschem/gen_lpf4.py (euclay.blocks.lpf4 INSTANCES): do not edit by hand;
 the sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic
-Gm cells: gm_cell (unit, Gm = 1.524 mS), gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm; c_side = 1.213 pF a node side, mim_um = side of each square cap_cmim
+Gm cells: gm_cell (unit, Gm = 1.524 mS), gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm; c_side = 1.213 pF a node side, mim_um = side of each square cap_cmim; vcm_keeper: the keeper of the pin vcm (second review of the plan, case 4)
 every cell's NMOS sources on vsl (the footer's drain), its PMOS sources and bulks on vtune
 
 Xs1g1: gm_cell, Gm1, input to V1: in inp/inn, out s1a_p/s1a_n
@@ -461,7 +500,10 @@ Xrd: gm_cell_damp, the replica's damping cell (about 0.1 Gm), wired as a resisto
 Xcrepa: cap_cmim 13.55 x 13.55 um of node rep, top plate (c0, PLUS) on rep_outp, bottom on rep_outn
 Xcrepb: cap_cmim 13.55 x 13.55 um of node rep, top plate (c0, PLUS) on rep_outn, bottom on rep_outp
 
-Xvc: gm_cell_vcm, the vcm cell: every signal pin on one net, at the cell's trip point: in vcm/vcm, out vcm/vcm
+Xvc: gm_cell_vcm, the vcm cell: every signal pin on one net, at the cell's trip point: in vcmi/vcmi, out vcmi/vcmi
+Xmsn: sg13_lv_nmos w 1 um l 0.13 um ng 1, vcm switch NMOS, the vcm cell's output vcmi to the pin vcm, on while pd = 0 (d vcmi, g pdb, s vcm, b vss)
+Xmsp: sg13_lv_pmos w 2 um l 0.13 um ng 1, vcm switch PMOS, vcmi to vcm, gated by pd (d vcmi, g pd, s vcm, b vtune)
+Xkp: vcm_keeper, the keeper of the pin vcm while off, always on, from vtune to vss: stacks sig (16 NMOS, 16 PMOS), self (16 NMOS, 16 PMOS), every gate on vcm
 
 Xmf1: sg13_lv_nmos w 2200 um l 0.13 um ng 220, footer, vsl to vss, gated by pdb (off when pd = 1) (d vsl, g pdb, s vf, b vss)
 Xmf2: sg13_lv_nmos w 2200 um l 0.13 um ng 220, footer, vsl to vss, gated by pdb (off when pd = 1) (d vf, g pdb, s vss, b vss)

@@ -13,11 +13,26 @@ the SPICE subcircuit writer here (the study's and the tests' view) and by the xs
     The tuning replica: one unit cell integrating onto its own node (rep_outp/rep_outn) with a
     small damping cell in the Gq wiring (about 0.1 Gm) and the same two-MIM integrator (§2.4).
     vcm: a copy of the cell's six inverters at a reduced width with every signal pin on one
-    net, so that it sits at the cell's own trip point (§2.2).
+    internal net, vcmi, so that it sits at the cell's own trip point (§2.2); a transmission gate
+    (NMOS msn gated by pdb, PMOS msp gated by pd) joins vcmi to the pin vcm while pd = 0.
     Power-down (§2.5): every cell's NMOS sources on the local ground vsl; a footer of two stacked
     NMOS (L = 0.13 um) from vsl to vss, gated by pdb, the output of an inverter on vdd driven by
     pd (pd = 1: off); two PMOS from outp and outn to vtune, gated by pdb, hold the outputs at
-    the rail while off.
+    the rail while off. The vcm pin while off (second review of the plan, case 4): with vsl open
+    the vcm cell's output rises towards vtune, and an AC-coupled input network biased from vcm,
+    whose 1 MHz corner (tau = 159 ns) cannot follow vcm back from vtune in the 100 ns allowed
+    after release (without the keeper the startup bench measured 575-719 ns at tt), would start
+    far from the trip level. So the switch opens in power-down and the keeper (subcircuit
+    vcm_keeper, instance kp, ports out vt vss) holds the pin near the trip level: always on, from
+    vtune to vss, two diode-connected inverters made of series strings, per stack
+    [device.keep_<stack>_n] stack NMOS from vcm down to vss and [device.keep_<stack>_p] stack
+    PMOS from vtune down to vcm, every gate on vcm; stack "sig" at the signal inverter's length
+    (0.2 um), stack "self" at the self-loaded inverter's (0.135 um). Its sizes and string length
+    come from study/vcm_keeper.py (study/results/vcm_keeper.md): within -2.7 ... +0.9 mV of the vcm
+    cell's output at the nine points, about 1.2 uA at tt 27 C. The string length trades the
+    keeper's current against simulation time: with strings of 16, ngspice falls back to gmin
+    stepping at every operating point (an op bench at tt 27 C: 14 s against 0.9 s without the
+    keeper); 32 halves the current and doubles that time (docs/lpf4.md, section 9).
 
 Ports: inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune vdd pd vss.
 """
@@ -42,8 +57,8 @@ NODES = {"s1a": ("s1a_p", "s1a_n"), "s1b": ("s1b_p", "s1b_n"), "s2a": ("s2a_p", 
 @dataclasses.dataclass(frozen=True)
 class Inst:
     name: str       # instance name without the X
-    cell: str       # key of CELLS, "mim" (cap_cmim of a node), or "nmos"/"pmos" (a kit device)
-    nets: tuple     # in the port order of the cell (cap_cmim: top plate, bottom plate)
+    cell: str       # key of CELLS, "mim" (cap_cmim of a node), "nmos"/"pmos" (a kit device) or "keeper"
+    nets: tuple     # in the port order of the cell (cap_cmim: top plate, bottom plate; keeper: KEEPER_PORTS)
     node: str = ""  # for a MIM: the node whose c_mim it takes
     dev: str = ""   # for a kit device: key of its sizes in the [device] table
 
@@ -85,7 +100,11 @@ def instances(m2=M2):
         + [_gm("rg", "gm", "rep_inp", "rep_inn", "rep_outp", "rep_outn"),
            _gm("rd", "damp", "rep_outn", "rep_outp", "rep_outp", "rep_outn")]
         + _mims("rep")
-        + [_gm("vc", "vcm", "vcm", "vcm", "vcm", "vcm"),
+        + [_gm("vc", "vcm", "vcmi", "vcmi", "vcmi", "vcmi"),
+           # the vcm pin: a transmission gate from the vcm cell, on while pd = 0; the keeper, always on
+           Inst("msn", "nmos", ("vcmi", "pdb", "vcm", "vss"), dev="vsw_n"),
+           Inst("msp", "pmos", ("vcmi", "pd", "vcm", "vtune"), dev="vsw_p"),
+           Inst("kp", "keeper", ("vcm", "vtune", "vss")),
            # power-down: footer stack, pd buffer on vdd, output hold switches
            Inst("mf1", "nmos", ("vsl", "pdb", "vf", "vss"), dev="footer"),
            Inst("mf2", "nmos", ("vf", "pdb", "vss", "vss"), dev="footer"),
@@ -99,6 +118,38 @@ def instances(m2=M2):
 INSTANCES = instances()
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+# The vcm keeper: a subcircuit of its own. Per stack, a series string of [device.<n key>] stack
+# NMOS from out down to vss and one of [device.<p key>] stack PMOS from vt down to out, every gate
+# on out, NMOS bulks on vss, PMOS bulks on vt: a diode-connected inverter made of stacks.
+KEEPER = "vcm_keeper"
+KEEPER_PORTS = ["out", "vt", "vss"]
+KEEPER_STACKS = {"sig": ("keep_sig_n", "keep_sig_p"), "self": ("keep_self_n", "keep_self_p")}
+
+
+@dataclasses.dataclass(frozen=True)
+class KeeperDevice:
+    """One transistor of the keeper: its instance name without the X, "nmos"/"pmos", d g s b, [device] key."""
+    name: str
+    cell: str
+    nets: tuple
+    dev: str
+
+
+def keeper_devices(sizes):
+    """The keeper's devices from the stack lengths of its [device] entries: for each stack of
+    KEEPER_STACKS, MN<stack>1 ... MN<stack>k from out (drain of the first) down to vss (source of
+    the last) through <stack>_n1 ... <stack>_n(k-1), then MP<stack>1 ... MP<stack>k from vt (source
+    of the first) down to out (drain of the last) through <stack>_p1 ... <stack>_p(k-1)."""
+    out = []
+    for stack, (n_key, p_key) in KEEPER_STACKS.items():
+        k = sizes["device"][n_key]["stack"]
+        chain = ["out"] + [f"{stack}_n{i}" for i in range(1, k)] + ["vss"]
+        out += [KeeperDevice(f"MN{stack}{i + 1}", "nmos", (chain[i], "out", chain[i + 1], "vss"), n_key) for i in range(k)]
+        k = sizes["device"][p_key]["stack"]
+        chain = ["vt"] + [f"{stack}_p{i}" for i in range(1, k)] + ["out"]
+        out += [KeeperDevice(f"MP{stack}{i + 1}", "pmos", (chain[i + 1], "out", chain[i], "vt"), p_key) for i in range(k)]
+    return out
 
 
 def mim_side_um(c_f, cap_area=1.5e-15, cap_perim=40e-18):
@@ -117,24 +168,37 @@ def mim_c(side_um, cap_area=1.5e-15, cap_perim=40e-18):
     return cap_area * side_um * side_um + cap_perim * 4 * side_um
 
 
+def _device_line(name, model, nets, dev, key):
+    w, l = tech.um_to_nm(dev["w_um"], f"{key}.w_um"), tech.um_to_nm(dev["l_um"], f"{key}.l_um")
+    return f"X{name} {' '.join(nets)} {model} w={fmt_um(w)} l={fmt_um(l)} ng={dev['ng']} m=1"
+
+
+def keeper_spice(sizes):
+    """The keeper's subcircuit (KEEPER, ports KEEPER_PORTS) from the sizes' [device.keep_*] entries."""
+    lines = [_device_line(d.name, MODELS[d.cell], d.nets, sizes["device"][d.dev], d.dev) for d in keeper_devices(sizes)]
+    return subckt(KEEPER, KEEPER_PORTS, lines, f"{KEEPER}: written by euclay.blocks.lpf4.keeper_spice")
+
+
 def lpf4_spice(sizes, name="lpf4", insts=None):
-    """The block's subcircuit and its cells' subcircuits from a sizes table:
+    """The block's subcircuit and its cells' and keeper's subcircuits from a sizes table:
     sizes["cells"][key] (gm_cell size dicts), sizes["node"][node]["mim_um"] (side of each of the
-    node's two square MIMs), sizes["device"][key] = {"w_um", "l_um", "ng"}."""
+    node's two square MIMs), sizes["device"][key] = {"w_um", "l_um", "ng"} (and "stack" for the
+    keeper's devices)."""
     text = []
     for key, cell in CELLS.items():
         text.append(gm_cell_spice(sizes["cells"][key], cell))
+    text.append(keeper_spice(sizes))
     lines = []
     for inst in INSTANCES if insts is None else insts:
         if inst.cell in CELLS:
             lines.append(f"X{inst.name} {' '.join(inst.nets)} {CELLS[inst.cell]}")
+        elif inst.cell == "keeper":
+            lines.append(f"X{inst.name} {' '.join(inst.nets)} {KEEPER}")
         elif inst.cell == "mim":
             side = sizes["node"][inst.node]["mim_um"]
             lines.append(f"X{inst.name} {' '.join(inst.nets)} cap_cmim w={side:g}u l={side:g}u m=1")
         else:
-            dev = sizes["device"][inst.dev]
-            w, l = tech.um_to_nm(dev["w_um"], f"{inst.dev}.w_um"), tech.um_to_nm(dev["l_um"], f"{inst.dev}.l_um")
-            lines.append(f"X{inst.name} {' '.join(inst.nets)} {MODELS[inst.cell]} w={fmt_um(w)} l={fmt_um(l)} ng={dev['ng']} m=1")
+            lines.append(_device_line(inst.name, MODELS[inst.cell], inst.nets, sizes["device"][inst.dev], inst.dev))
     text.append(subckt(name, PORTS, lines, f"{name}: written by euclay.blocks.lpf4.lpf4_spice"))
     return "\n".join(text)
 
@@ -146,7 +210,9 @@ FILTER_KEYS = ("fc_hz", "q1", "q2", "gq1_over_gm", "gq2_over_gm", "c_side_f", "g
                "noise_predicted_uvrms", "width_scale", "gq1_scale", "gq2_scale", "damp_scale", "vcm_scale",
                "cm_loop_s1", "cm_loop_s2", "cm_loop_worst", "footer_r_max_ohm", "footer_drop_mv")
 NODE_KEYS = ("c_par_f", "c_side_f", "c_side_drawn_f", "c_float_f", "c_mim_f", "mim_um", "mim_drawn_f", "p", "pins")
-DEVICES = {"footer", "buf_n", "buf_p", "hold"}
+# the [device] entries: kit devices of the power-down path, the vcm switch, the keeper's strings
+DEVICES = {"footer", "buf_n", "buf_p", "hold", "vsw_n", "vsw_p", "keep_sig_n", "keep_sig_p", "keep_self_n", "keep_self_p"}
+STACKED = {key for pair in KEEPER_STACKS.values() for key in pair}   # these also name a stack length
 
 
 class SizesError(RuleError):
@@ -209,14 +275,20 @@ def _load_sizes(path):
     if set(doc["device"]) != DEVICES:
         raise SizesError(f"{path}: [device] holds {sorted(doc['device'])}; want {sorted(DEVICES)}")
     for name, table in doc["device"].items():
-        if set(table) != {"w_um", "l_um", "ng"}:
-            raise SizesError(f"{path}: [device.{name}] keys {sorted(table)}; want w_um, l_um, ng")
+        keys = ("w_um", "l_um", "ng", "stack") if name in STACKED else ("w_um", "l_um", "ng")
+        if set(table) != set(keys):
+            raise SizesError(f"{path}: [device.{name}] keys {sorted(table)}; want {', '.join(keys)}")
         ng = table["ng"]
         if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
             raise SizesError(f"{path}: [device.{name}] ng = {ng!r} is not a finger count")
+        stack = table.get("stack", 1)
+        if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
+            raise SizesError(f"{path}: [device.{name}] stack = {stack!r} is not a count of devices in series (>= 1)")
         w = tech.um_to_nm(_finite(table["w_um"], f"{path}: [device.{name}] w_um"), f"[device.{name}] w_um")
         l = tech.um_to_nm(_finite(table["l_um"], f"{path}: [device.{name}] l_um"), f"[device.{name}] l_um")
         if l < tech.rule("gate_l_min") or w < ng * (tech.rule("cont") + 2 * tech.rule("cont_act_enc")):
             raise SizesError(f"{path}: [device.{name}] w {w} nm, l {l} nm, {ng} fingers: under the rules")
         out["device"][name] = {"w_um": float(table["w_um"]), "l_um": float(table["l_um"]), "ng": ng}
+        if name in STACKED:
+            out["device"][name]["stack"] = stack
     return out
