@@ -11,13 +11,15 @@
 #                   size again from design/lpf4_design.toml (euclay.sizing); rerun `make schematic` after it
 #   make study      the tuning-window study on extracted gm_cell variants (docs/gm_cell.md)
 #   make study-cancel  the cancellation-length study of the filter (docs/lpf4.md)
+#   make study-keeper  the vcm keeper study (study/results/vcm_keeper.md; docs/lpf4.md §9)
+#   make steps      each transient bench against a run at a tenth of its step (benches/lpf4/steps.md)
 #   make datasheet  docs/gm_cell_table.md and docs/lpf4_table.md from the last sign-off runs of gm_cell and lpf4
 
 export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/gm_cell.toml signoff/lpf4.toml
 
-.PHONY: all deps build gds netlists test check signoff sizing study study-cancel datasheet clean
+.PHONY: all deps build gds netlists test check signoff sizing study study-cancel study-keeper steps datasheet clean
 
 all: build
 
@@ -54,7 +56,13 @@ study-cancel: deps
 study: build
 	$(PYTHON) study/window.py
 
-LPF4_ROWS := fc,vtune,butter_dev,noise,idd,att_2fc,att_4fc,ipd
+study-keeper: netlists
+	$(PYTHON) study/vcm_keeper.py
+
+steps: netlists
+	$(PYTHON) study/step_check.py
+
+LPF4_ROWS := fc,vtune,butter_dev,noise,idd,thd,startup,burst,att_2fc,att_4fc,ipd
 
 datasheet:
 	$(PYTHON) -m euclay.datasheet build/signoff/gm_cell/spec/values.csv docs/gm_cell_table.md --run "the sign-off run 'signoff run signoff/gm_cell.toml' (build/signoff/gm_cell/spec/values.csv)"

@@ -1,0 +1,40 @@
+lpf4 startup bench: power-down release to the differential output within 1 % of its .op value
+* Architecture Table 2 (startup); second review of the plan, case 4 (the permitted input network).
+* The filter is driven through the receiver's input network (input_network.inc: inputs biased from
+* the vcm pin through resistors, AC-coupled, 1 MHz corner; +50 mV differential DC as +-25 mV on the
+* two bias returns). vtune: locked by the receiver's loop with pd = 0 (tune.inc) and held over
+* power-down. Reference vd_op: a .op at pd = 0, same vtune, same input. Then a transient from the
+* power-down state (the .op of the transient's first point has pd = vdd: a power-down of any
+* length), pd falling at trel. The deck writes t, v(pd), v(outp,outn); the post
+* (benches/lpf4/startup_post.py, euclay/measure/settle.py) prints tsettle_ns.
+* Step: tmax 0.5 ns, compared once with 0.05 ns at tt 27 C (benches/lpf4/steps.md); at 1 ns the
+* settling instant read 15.3 ns against 10.0 ns (architecture Table 6 assumed 1 ns).
+.param cout=60f crep=10f
+.param trel=100n tedge=0.1n
+
+Vvdd vdd 0 {vdd}
+Vpd  pd  0 dc 0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
+Vvss vss 0 0
+vvt  vtune 0 1.15
+.include input_network.inc
+Vrp rep_inp vcm dc 0 ac 0.5
+Vrn rep_inn vcm dc 0 ac 0.5 180
+xdut inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune vdd pd vss lpf4
+Cop outp 0 {cout}
+Con outn 0 {cout}
+Crp rep_outp 0 {crep}
+Crn rep_outn 0 {crep}
+
+.control
+set num_threads=1
+.include tune.inc
+op
+let vd_op_mv = v(outp,outn)*1e3
+let vin_op_mv = v(inp,inn)*1e3
+let pd_high_v = v(vdd)
+print vd_op_mv vin_op_mv pd_high_v
+tran 0.1n 1.1u 0 0.5n
+let vd = v(outp,outn)
+wrdata lpf4_startup.txt v(pd) vd
+.endc
+.end

@@ -1,0 +1,44 @@
+lpf4 thd bench: 100 mVpp differential 20 MHz tone, coherent FFT of v(outp,outn), harmonics 2-7
+* Architecture Table 2 (thd, at most -40 dB); the figure thd_db is printed by the post
+* (benches/lpf4/thd_post.py, euclay/measure/fft.py) from the window this deck writes.
+* signoff supplies models, .temp, {vdd} and the lpf4 netlist; this deck holds none of them.
+* vtune: found by the receiver's loop (benches/lpf4/tune.inc) with the tone's sources at 0 V,
+* their ac parts as in ac.sp, so that the loop's small-signal runs are those of the ac bench.
+* Loads at the nominal of their ranges (architecture §2.3), as in ac.sp.
+.param cout=60f crep=10f
+
+Vvdd vdd 0 {vdd}
+Vpd  pd  0 0
+Vvss vss 0 0
+vvt  vtune 0 1.15
+* inputs biased from the vcm pin (the cell's trip point); +-0.5 V AC as in ac.sp; the tone is
+* 25 mV peak on each side in antiphase: 50 mV peak, 100 mVpp differential, at 20 MHz
+Vip inp vcm dc 0 ac 0.5 sin(0 25m 20meg)
+Vin inn vcm dc 0 ac 0.5 180 sin(0 -25m 20meg)
+Vrp rep_inp vcm dc 0 ac 0.5
+Vrn rep_inn vcm dc 0 ac 0.5 180
+xdut inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune vdd pd vss lpf4
+Cop outp 0 {cout}
+Con outn 0 {cout}
+Crp rep_outp 0 {crep}
+Crn rep_outn 0 {crep}
+
+.control
+set num_threads=1
+.include tune.inc
+* from the operating point at the loop's vtune; the first 200 ns settle (the tone starts at
+* t = 0 from its zero crossing; settled within 1e-3 dB after one period at tt 27 C), then a
+* window of 500 ns = 10 periods; step 0.1 ns (a tenth of it moves thd_db by less than 0.01 dB)
+tran 0.1n 0.7u 0.2u 0.1n
+* ngspice's own check: harmonics 0..7 over the last period; its THD of 2..7 (vector thd11, in %)
+* in dB; the post fails when it and the FFT's thd_db are more than 1 dB apart
+set nfreqs=8
+fourier 20e6 v(outp,outn)
+let thd_fourier_db = 20*log10(thd11/100)
+print thd_fourier_db
+* a uniform grid of 0.1 ns from 0.2 to 0.7 us (both ends) for the post's FFT
+linearize v(outp) v(outn)
+let vd = v(outp) - v(outn)
+wrdata lpf4_thd.txt vd
+.endc
+.end

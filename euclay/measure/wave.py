@@ -1,0 +1,54 @@
+"""Reading transient waveforms that an ngspice deck wrote with `wrdata FILE v1 v2 ...`.
+
+After `tran`, wrdata writes one line per time point and no header; each real vector adds two
+columns, its scale (time) and its value:
+
+     0.00000000e+00  1.20000000e+00  0.00000000e+00  8.17597763e-07
+     t (s)           v1              t (s)           v2
+
+(checked with ngspice-45 on the startup bench). read_wrdata refuses anything else: a missing or
+unreadable file, a blank line, a line with another number of fields, a field that is not a finite number, time
+columns that differ, time that does not increase strictly, or fewer than two points.
+"""
+
+import numpy as np
+
+from .values import FigureError, number, read_text
+
+
+def read_wrdata(path, nvec):
+    """(t, [v1, ..., v_nvec]) as numpy arrays from a wrdata file of nvec real vectors."""
+    if isinstance(nvec, bool) or not isinstance(nvec, int) or nvec < 1:
+        raise FigureError(f"{path}: asked for {nvec!r} vectors")
+    text = read_text(path)
+    rows = []
+    for n, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            raise FigureError(f"{path} line {n}: blank (wrdata writes none; two runs in one file?)")
+        if len(fields) != 2 * nvec:
+            raise FigureError(f"{path} line {n}: {len(fields)} fields, want {2 * nvec} (time and value of {nvec} vectors)")
+        rows.append([number(field, f"{path} line {n}") for field in fields])
+    if len(rows) < 2:
+        raise FigureError(f"{path}: {len(rows)} time points")
+    data = np.array(rows)
+    t = data[:, 0]
+    for k in range(1, nvec):
+        if not np.allclose(data[:, 2 * k], t, rtol=1e-9, atol=1e-18):
+            raise FigureError(f"{path}: the time column of vector {k + 1} differs from the first")
+    if not np.all(np.diff(t) > 0):
+        i = int(np.argmin(np.diff(t) > 0))
+        raise FigureError(f"{path}: time does not increase at line {i + 2} ({t[i]:g} then {t[i + 1]:g} s)")
+    return t, [data[:, 2 * k + 1] for k in range(nvec)]
+
+
+def write_wrdata(path, t, vectors):
+    """The same format, for test cases written by the project (tests/cases/)."""
+    t = np.asarray(t, dtype=float)
+    cols = []
+    for v in vectors:
+        cols += [t, np.asarray(v, dtype=float)]
+    data = np.column_stack(cols)
+    with open(path, "w") as out:
+        for row in data:
+            out.write(" " + " ".join(f"{x: .8e}" for x in row) + "\n")
