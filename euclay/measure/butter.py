@@ -30,6 +30,7 @@ import numpy as np
 from scipy import signal
 
 from .values import ErrorParser, FigureError, bench_figures, read_text, number
+from .wave import trace
 
 F_START = 1e3          # Hz: the grid starts here (Table 2's lower end)
 F_REF = 1e6            # Hz: the gain that fc and the attenuations are referred to
@@ -43,22 +44,9 @@ REL = 1e-6             # rounding allowance on grid ends and steps (wrdata print
 
 def _grid(f, h):
     """(log10 f, gain dB) of a checked response; refuses anything not a clean log grid."""
-    try:
-        f = np.asarray(f, dtype=float)
-        h = np.asarray(h, dtype=complex)
-    except (TypeError, ValueError) as err:
-        raise FigureError(f"response is not numeric: {err}") from None
-    if f.ndim != 1 or h.ndim != 1 or f.shape != h.shape:
-        raise FigureError(f"frequency {f.shape} and response {h.shape} are not two equal 1-D arrays")
-    if f.size < 2:
-        raise FigureError(f"response holds {f.size} points")
-    if not np.all(np.isfinite(f)) or not np.all(np.isfinite(h)):
-        raise FigureError("response holds a non-finite value")
+    f, h = trace(f, h, "response", xname="frequency", ydtype=complex)
     if f[0] <= 0:
         raise FigureError(f"grid starts at {f[0]:g} Hz, not a positive frequency")
-    if not np.all(np.diff(f) > 0):
-        i = int(np.argmin(np.diff(f) > 0))
-        raise FigureError(f"frequencies do not increase at point {i + 1} ({f[i]:g}, {f[i + 1]:g} Hz)")
     if f[0] > F_START * (1 + REL):
         raise FigureError(f"grid starts at {f[0]:g} Hz, above {F_START:g} Hz")
     mag = np.abs(h)

@@ -32,7 +32,7 @@ import sys
 import numpy as np
 
 from .values import ErrorParser, FigureError, bench_figures, number, read_text
-from .wave import read_wrdata
+from .wave import read_wrdata, trace
 
 REL_GRID = 1e-3        # a sample may sit this fraction of a step off the uniform grid (wrdata rounds)
 REL_BIN = 1e-6         # f·T may miss an integer by this much
@@ -43,21 +43,11 @@ FOURIER_AGREE_DB = 1.0  # the bench's FFT and ngspice's fourier agree within thi
 
 def _window(t, v):
     """(T, N, samples) of a checked closed window; see the module text."""
-    try:
-        t = np.asarray(t, dtype=float)
-        v = np.asarray(v, dtype=float)
-    except (TypeError, ValueError) as err:
-        raise FigureError(f"waveform is not numeric: {err}") from None
-    if t.ndim != 1 or v.ndim != 1 or t.shape != v.shape:
-        raise FigureError(f"time {t.shape} and values {v.shape} are not two equal 1-D arrays")
+    t, v = trace(t, v, "waveform")
     n = t.size - 1
     if n < MIN_SAMPLES:
         raise FigureError(f"the window holds {max(n, 0)} samples, fewer than {MIN_SAMPLES}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise FigureError("the waveform holds a non-finite value")
     span = t[-1] - t[0]
-    if not span > 0:
-        raise FigureError(f"the window spans {span:g} s")
     dt = span / n
     off = np.abs(t - (t[0] + dt * np.arange(n + 1))) / dt
     if off.max() > REL_GRID:

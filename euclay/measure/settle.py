@@ -33,7 +33,7 @@ import sys
 import numpy as np
 
 from .values import ErrorParser, FigureError, bench_figures, number, read_text
-from .wave import read_wrdata
+from .wave import read_wrdata, trace
 
 WINDOW = 950e-9      # s: searched up to release + 950 ns
 BAND = 0.01          # 1 % of abs(vd_op)
@@ -53,21 +53,7 @@ def _finite(value, what):
 
 def _trace(t, y, what):
     """t and y as two equal finite 1-D arrays, t increasing strictly, at least two points."""
-    try:
-        t = np.asarray(t, dtype=float)
-        y = np.asarray(y, dtype=float)
-    except (TypeError, ValueError) as err:
-        raise FigureError(f"{what} is not numeric: {err}") from None
-    if t.ndim != 1 or y.ndim != 1 or t.shape != y.shape:
-        raise FigureError(f"time {t.shape} and {what} {y.shape} are not two equal 1-D arrays")
-    if t.size < 2:
-        raise FigureError(f"{what} holds {t.size} points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise FigureError(f"{what} holds a non-finite value")
-    if not np.all(np.diff(t) > 0):
-        i = int(np.argmin(np.diff(t) > 0))
-        raise FigureError(f"time does not increase at point {i + 1} ({t[i]:g} then {t[i + 1]:g} s)")
-    return t, y
+    return trace(t, y, what)
 
 
 def _level(pd_high):

@@ -16,6 +16,27 @@ import numpy as np
 from .values import FigureError, number, read_text
 
 
+def trace(x, y, what, xname="time", ydtype=float, min_points=2):
+    """(x, y) as two equal finite 1-D numpy arrays, x increasing strictly, at least min_points
+    points; FigureError naming what otherwise. The one check of every measurement's input arrays
+    (settle, fft, butter)."""
+    try:
+        x = np.asarray(x, dtype=float)
+        y = np.asarray(y, dtype=ydtype)
+    except (TypeError, ValueError) as err:
+        raise FigureError(f"{what} is not numeric: {err}") from None
+    if x.ndim != 1 or y.ndim != 1 or x.shape != y.shape:
+        raise FigureError(f"{xname} {x.shape} and {what} {y.shape} are not two equal 1-D arrays")
+    if x.size < min_points:
+        raise FigureError(f"{what} holds {x.size} points, fewer than {min_points}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise FigureError(f"{what} holds a non-finite value")
+    if not np.all(np.diff(x) > 0):
+        i = int(np.argmin(np.diff(x) > 0))
+        raise FigureError(f"{xname} values do not increase at point {i + 1} ({x[i]:g} then {x[i + 1]:g})")
+    return x, y
+
+
 def read_wrdata(path, nvec):
     """(t, [v1, ..., v_nvec]) as numpy arrays from a wrdata file of nvec real vectors."""
     if isinstance(nvec, bool) or not isinstance(nvec, int) or nvec < 1:
