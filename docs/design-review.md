@@ -18,7 +18,7 @@ is marked covered only where that test or run exists in this repository now.
 | R7 | tuning window closed; clamp and lock point | covered at schematic level | the tuning-loop include `benches/lpf4/tune.inc` (12-step bisection in 1.0–1.3 V, resting at the clamp, `vtune_lock_v` printed) in every lpf4 bench; the window centred on the filter's fc at the clamps by sizing; the loop rests at its clamps at ss 125 °C (lock 1.315 V, fc −1.8 %) and ff 125 °C (lock 0.988 V, fc +1.9 %) in the lpf4 sign-off run, within Table 5's 4 % |
 | R8 | start-up rule passes wrong end states | covered at schematic level | `euclay/measure/settle.py` implements Table 2's rule (reference from a .op at pd = 0, no value below 40 mV, out of band at release + 950 ns, or no crossing; each burst in its own window). `tests/test_settle.py` runs it on waveform files in `tests/cases/settle/` (written by their generator): inverted pd, a railed output, flat zero, settling outside the band and a band entered after 950 ns all fail; cases just inside and outside 1 %; 100 ns ± one step (99.0 and 101.0 ns); an exponential with a known instant (τ ln 100, the second check); eight bursts with the worst first and last; missing and garbled files. In the lpf4 sign-off run of 2026-12-24, startup 9.11–14.90 ns and burst 9.11–14.90 ns at all nine points (docs/lpf4.md §9) |
 | R9 | geometry check trusted the generator's manifest | not built yet | the geometry check (architecture §3.3) is not written; pending `euclay:check:geometry`. The generators already write manifests (build/manifest/*.json) |
-| R10 | CI time | measured | `.ci/run` prints each stage's wall time; every configuration runs every corner and temperature of its file, and lpf4 every point of its locked file that has a bench. The lpf4 sign-off run of 2026-12-24 with the time-domain benches took 8 min wall on 8 cores (51 CPU-min); burst 64–71 s a point, thd 24–34 s, startup 11–19 s (docs/lpf4.md §9). Steps by accuracy: each transient bench against a tenth of its step (`benches/lpf4/steps.md`); startup and burst at 0.5 ns, not Table 6's 1 ns, which read the settling instant 5 ns late. The vcm keeper's gmin stepping made every operating point 10–15 times slower |
+| R10 | CI time | measured | `.ci/run` prints each stage's wall time; every configuration runs every corner and temperature of its file, and lpf4 every point of its locked file that has a bench. The lpf4 sign-off run of 2026-12-24 with the time-domain benches took 8 min wall on 8 cores (51 CPU-min); burst 64–71 s a point, thd 24–34 s, startup 11–19 s (docs/lpf4.md §9). Steps by accuracy: each transient bench against a tenth of its step (`benches/lpf4/steps.md`); startup and burst at 0.5 ns, not Table 6's 1 ns, which read the settling instant 5 ns late. The vcm keeper's gmin stepping made every operating point 10–15 times slower. `bash .ci/run` on a clean clone with an empty HOME, 2026-12-24, 8 cores: 9 min 21 s wall, 58 CPU-min (tests 61 s, lpf4 462 s) |
 | R11 | footer drop against leakage and window | covered at schematic level; the stretch bound missed | the footer sized by `euclay/sizing.py` from Table 5's 1 % drop (5.05 mV at the upper clamp, 2200 µm per device, stacked, L 0.13 µm), `vsl` printed by the op bench; ipd printed by the pd bench: 0.79–7.70 µA, over 2 µA at the three 125 °C points (7.70 µA at ff), footer leakage plus the vcm keeper's current (docs/lpf4.md, §6, §9) |
 | R12 | order of work | followed | the lpf4 schematic is step 2 of architecture §5 |
 

@@ -373,3 +373,10 @@ times:
 | ac, with the load and mismatch rows | 135 | 6–18 |
 
 The keeper's gmin stepping makes every operating point 10–15 times slower than before it.
+
+`bash .ci/run` on a clean clone of the commit "One check of a measurement's input arrays" with an
+empty HOME (2026-12-24, 8 cores) passed in 9 min 21 s wall (58 CPU-min). Its stages: install 3 s,
+build 4 s, tests 61 s (649 passed), check 11 s, primitives 6 s, gm_cell 14 s, lpf4 462 s. In that
+run's lpf4 stage a burst point took 70–78 s, startup 13–22 s, thd 21–31 s and im3 34–40 s. The
+architecture's budget of 60 minutes on 2 cores for the whole run is not measured here; 58 CPU-min
+on 2 cores would be about 30 min.
