@@ -29,7 +29,7 @@ import sys
 import numpy as np
 from scipy import signal
 
-from .values import ErrorParser, FigureError, bench_figures, read_text, number
+from .values import ErrorParser, FigureError, bench_figures, read_text, number, signoff_folder
 from .wave import trace
 
 F_START = 1e3          # Hz: the grid starts here (Table 2's lower end)
@@ -203,11 +203,7 @@ def main(argv=None):
 def post(signoff_dir):
     """The ac bench's post: SIGNOFF_DIR/lpf4_ac.txt, fc checked against SIGNOFF_DIR/run.log."""
     try:
-        if not signoff_dir:
-            raise FigureError("SIGNOFF_DIR is not set")
-        folder = pathlib.Path(signoff_dir)
-        if not folder.is_dir():
-            raise FigureError(f"SIGNOFF_DIR {folder} is not a folder")
+        folder = signoff_folder(signoff_dir)
         log = folder / "run.log"
         fc_deck = bench_figures(read_text(log), ["fc_mhz"])["fc_mhz"]
     except FigureError as err:

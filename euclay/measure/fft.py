@@ -26,12 +26,11 @@ more than FOURIER_AGREE_DB apart fail.
 """
 
 import math
-import pathlib
 import sys
 
 import numpy as np
 
-from .values import ErrorParser, FigureError, bench_figures, number, read_text
+from .values import ErrorParser, FigureError, bench_figures, number, read_text, signoff_folder
 from .wave import read_wrdata, trace
 
 REL_GRID = 1e-3        # a sample may sit this fraction of a step off the uniform grid (wrdata rounds)
@@ -159,20 +158,11 @@ def main(argv=None):
     return 0
 
 
-def _folder(signoff_dir):
-    if not signoff_dir:
-        raise FigureError("SIGNOFF_DIR is not set")
-    folder = pathlib.Path(signoff_dir)
-    if not folder.is_dir():
-        raise FigureError(f"SIGNOFF_DIR {folder} is not a folder")
-    return folder
-
-
 def post(signoff_dir, figure, *freqs):
     """A bench's post: thd from SIGNOFF_DIR/lpf4_thd.txt, checked against the deck's own
     'thd_fourier_db = ...' (ngspice's fourier) in SIGNOFF_DIR/run.log; im3 from SIGNOFF_DIR/lpf4_im3.txt."""
     try:
-        folder = _folder(signoff_dir)
+        folder = signoff_folder(signoff_dir)
         if figure == "thd":
             fourier_db = bench_figures(read_text(folder / "run.log"), ["thd_fourier_db"])["thd_fourier_db"]
     except FigureError as err:

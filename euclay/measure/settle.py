@@ -27,12 +27,11 @@ non-zero.
 """
 
 import math
-import pathlib
 import sys
 
 import numpy as np
 
-from .values import ErrorParser, FigureError, bench_figures, number, read_text
+from .values import ErrorParser, FigureError, bench_figures, number, read_text, signoff_folder
 from .wave import read_wrdata, trace
 
 WINDOW = 950e-9      # s: searched up to release + 950 ns
@@ -220,11 +219,7 @@ def post(signoff_dir, bursts=None, wave=None, ref="vd_op_mv", prefix=""):
     SIGNOFF_DIR/run.log, the waveform from SIGNOFF_DIR/lpf4_startup.txt (lpf4_burst.txt).
     wave, ref and prefix name another waveform, its reference and its printed names' prefix."""
     try:
-        if not signoff_dir:
-            raise FigureError("SIGNOFF_DIR is not set")
-        folder = pathlib.Path(signoff_dir)
-        if not folder.is_dir():
-            raise FigureError(f"SIGNOFF_DIR {folder} is not a folder")
+        folder = signoff_folder(signoff_dir)
         found = bench_figures(read_text(folder / "run.log"), [ref, "pd_high_v"])
     except FigureError as err:
         print(f"Error: {err}")

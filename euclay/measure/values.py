@@ -39,6 +39,18 @@ def read_text(path):
         raise FigureError(f"{path}: cannot read ({getattr(err, 'strerror', None) or err})") from None
 
 
+def signoff_folder(signoff_dir):
+    """The run folder a bench's post works in ($SIGNOFF_DIR), or FigureError when it is unset or
+    not a folder. The one check of every post (butter, settle, fft)."""
+    import pathlib
+    if not signoff_dir:
+        raise FigureError("SIGNOFF_DIR is not set")
+    folder = pathlib.Path(signoff_dir)
+    if not folder.is_dir():
+        raise FigureError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
 def parse_where(where):
     """'ss temp=-40 vtune=1.3' -> ('ss', {'temp': -40.0, 'vtune': 1.3})."""
     words = where.split()
