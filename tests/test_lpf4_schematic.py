@@ -7,7 +7,7 @@ the committed files (a sizes edit without `make schematic` fails here). The vcm 
 keeper are held to tables written out here: the transmission gate's nets and sizes, the keeper's
 two stacks (count, sizes, every gate on out, bulks, one series chain from vt to out to vss). A sizes table with one MIM changed,
 a netlist with an instance, a cell or its .ends missing, an ideal element, a missing or garbled
-input: each must fail. The netlist must run in ngspice with the lead's ac bench and give the
+input: each must fail. The netlist must run in ngspice with the project's ac bench and give the
 figures of lpf4_spice. Nothing is skipped: without xschem, the kit or ngspice these tests fail.
 """
 
@@ -434,7 +434,7 @@ def test_make_fails_on_a_bad_netlist(tmp_path, tmp_path_factory, case):
 # ---------------------------------------------------------------- it simulates as the device list does
 
 def test_netlist_simulates_as_lpf4_spice(netlist, sizes, tmp_path):
-    """The lead's ac bench on the xschem netlist and on lpf4_spice: the same figures to 4 digits."""
+    """The project's ac bench (benches/lpf4/ac.sp) on the xschem netlist and on lpf4_spice: the same figures to 4 digits."""
     from euclay import ngspice
     assert shutil.which("ngspice"), "ngspice is not installed"
     a = ngspice.run(tmp_path / "xschem", "ac", "tt", 27, netlist)

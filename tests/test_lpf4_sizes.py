@@ -34,7 +34,7 @@ def test_committed_table_loads():
 
 
 def test_committed_vcm_devices():
-    """The vcm switch and the keeper's strings as the lead decided them; the stack length only on the
+    """The vcm switch and the keeper's strings as the keeper study chose them (study/results/vcm_keeper.md); the stack length only on the
     keeper's devices."""
     dev = lpf4.load_sizes()["device"]
     assert set(dev) == {"footer", "buf_n", "buf_p", "hold"} | set(VCM_DEVICES)
