@@ -5,7 +5,9 @@
 #   make gds        build/tcl/*.tcl -> Magic -> build/gds/*.gds (primitives at three sets, gm_cell)
 #   make netlists   xschem/*.sch -> build/netlist/*.spice; primitives' schematics from their generators
 #   make test       pytest: generators, refusals, schematic sizes, bench parsing, sizing, measurement code
-#   make check      the project's own checks on the built views: the fc cross-check (architecture §2.3, eq. 4)
+#   make check      the project's own checks on the built views: the fc cross-check (architecture §2.3, eq. 4),
+#                   the gm_cell's p/n pin capacitances (make pincap)
+#   make pincap     gm_cell as signoff extracts it: p and n pin capacitances within 2 % (design review R17)
 #   make signoff    build, then `signoff run` on every configuration in signoff/
 #   make sizing     one pass of the lpf4 sizing: characterise design/lpf4_sizes.toml (euclay.char), then
 #                   size again from design/lpf4_design.toml (euclay.sizing); rerun `make schematic` after it
@@ -19,7 +21,7 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/gm_cell.toml signoff/lpf4.toml
 
-.PHONY: all deps build gds netlists test check signoff sizing study study-cancel study-keeper steps datasheet clean
+.PHONY: all deps build gds netlists test check pincap signoff sizing study study-cancel study-keeper steps datasheet clean
 
 all: build
 
@@ -40,8 +42,13 @@ gds:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: deps netlists
+check: deps netlists pincap
 	$(PYTHON) -m euclay.measure.fc_check --run --netlist build/netlist/lpf4.spice
+
+# the extraction signoff simulates (signoff help drawn: `signoff extract`), of the GDS `make gds` drew
+pincap: deps netlists
+	signoff extract signoff/gm_cell.toml gm_cell
+	$(PYTHON) -m euclay.measure.pincap build/extracted/gm_cell.spice --top gm_cell --ac
 
 signoff: build
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc

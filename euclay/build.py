@@ -16,11 +16,46 @@ from .cells import all_cells, PRIMITIVES
 MAGICRC = "{pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
 
-def magic(tcl_path, log_path):
+def magicrc():
+    """The kit's magicrc under $PDK_ROOT, or SystemExit naming what is wrong (design review R18: a
+    wrong PDK_ROOT must not give empty GDS files and exit 0)."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SystemExit("PDK_ROOT is not set: Magic needs the kit's magicrc")
-    rc = MAGICRC.format(pdk=pdk)
+    rc = pathlib.Path(MAGICRC.format(pdk=pdk))
+    try:
+        text = rc.read_text()
+    except OSError:
+        raise SystemExit(f"no magicrc at {rc}: PDK_ROOT={pdk} does not hold the ihp-sg13g2 kit") from None
+    if "ihp-sg13g2" not in text:
+        raise SystemExit(f"{rc} does not load the ihp-sg13g2 technology")
+    return rc
+
+
+def gds_problem(gds, name):
+    """Why the GDS at gds is not a drawing of cell name (missing, empty, unreadable, no top cell of
+    that name, nothing drawn), or None."""
+    gds = pathlib.Path(gds)
+    if not gds.exists():
+        return "no GDS was written"
+    if gds.stat().st_size == 0:
+        return "the GDS is empty (0 bytes)"
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        return f"the GDS cannot be read ({' '.join(str(error).split())[:120]})"
+    tops = [c.name for c in layout.top_cells()]
+    if tops != [name]:
+        return f"the GDS's top cells are {tops or 'none'}, not [{name!r}]"
+    if layout.cell(name).bbox().empty():
+        return "the GDS's top cell draws nothing"
+    return None
+
+
+def magic(tcl_path, log_path):
+    rc = magicrc()
     with open(log_path, "w") as log:
         done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(tcl_path)],
                               stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=600)
@@ -36,22 +71,42 @@ def draw(prim, gds, tcl, log):
     if gds.exists():
         gds.unlink()
     code, _ = magic(tcl, log)
-    return code if code or gds.exists() else -1
+    return code if code or not gds_problem(gds, prim.name) else -1
+
+
+def outputs(out, name):
+    """Every file that building cell name writes (a block's netlist is xschem's, `make netlists`)."""
+    files = [out / "tcl" / f"{name}.tcl", out / "gds" / f"{name}.gds", out / "mag" / f"{name}.log",
+             out / "manifest" / f"{name}.json"]
+    return files + ([out / "netlist" / f"{name}.spice"] if name in PRIMITIVES else [])
 
 
 def build(names, out):
+    """Draw each cell of names into out; a cell's old outputs are deleted before it is drawn, so a
+    failed drawing leaves none for signoff to pass. SystemExit on a failure, after the rest."""
+    magicrc()
     out = pathlib.Path(out)
     for sub in ("tcl", "gds", "netlist", "mag", "manifest"):
         (out / sub).mkdir(parents=True, exist_ok=True)
     cells = all_cells()
     failed = []
     for name in names:
-        prim = cells[name]()
+        for path in outputs(out, name):
+            path.unlink(missing_ok=True)
+        try:
+            prim = cells[name]()
+        except (ValueError, OSError) as error:
+            failed.append(name)
+            print(f"{name}: the generator refused: {error}", file=sys.stderr)
+            continue
         gds = (out / "gds" / f"{name}.gds").resolve()
         code = draw(prim, gds, out / "tcl" / f"{name}.tcl", out / "mag" / f"{name}.log")
         if code:
             failed.append(name)
-            print(f"{name}: Magic failed (exit {code}); see {out / 'mag' / (name + '.log')}", file=sys.stderr)
+            why = gds_problem(gds, name) if code == -1 else f"Magic exit {code}"
+            print(f"{name}: Magic failed ({why}); see {out / 'mag' / (name + '.log')}", file=sys.stderr)
+            if gds.exists():
+                gds.unlink()
             continue
         if name in PRIMITIVES:
             (out / "netlist" / f"{name}.spice").write_text(prim.spice)

@@ -8,34 +8,36 @@ and one gate length per inverter (the gm_cell's cancellation inverters may have 
 
 from .prims.guard_ring import guard_ring
 from .prims.inverter_array import inverter_array
-from .primitive import Primitive
+from .primitive import Builder
 from . import tech
 
 
-def ringed(name, ring_kind, ring_width_um, inside, margin_um=1.0, net=None, strap=None):
-    """A guard ring around another primitive: the ring's test cell (an analog LVS needs a device).
-    strap names a Metal1 port of the inside that a Metal1 strap joins to the ring's left side."""
+def ringed(name, ring_kind, ring_width_um, inside, margin_um=1.0, net=None, strap=None, kind="guard_ring"):
+    """A guard ring around another primitive, both placed as instances (design review R20): the
+    ring at the origin, its opening margin_um around the inside cell. strap names a Metal1 port of
+    the inside that a Metal1 strap joins to the ring's left side. Ports: the inside's, then the
+    ring's net where it is not one of them."""
     x0, y0, x1, y1 = inside.bbox
     m = tech.um_to_nm(margin_um, "margin_um")
     iw, ih = (x1 - x0) + 2 * m, (y1 - y0) + 2 * m
     ring = guard_ring(name + "_ring", ring_kind, iw / 1000, ih / 1000, ring_width_um, net=net)
-    dx, dy = m - x0, m - y0
-    shapes = [(layer, (a + dx, b + dy, c + dx, d + dy)) for layer, (a, b, c, d) in inside.shapes] + ring.shapes
-    labels = [(t, layer, (a + dx, b + dy, c + dx, d + dy)) for t, layer, (a, b, c, d) in inside.labels]
-    if strap:
-        (sx0, sy0, sx1, sy1), = [b for t, layer, b in labels if t == strap and layer == tech.M1]
-        shapes.append((tech.M1, (0, sy0, sx0 + 200, sy1)))
+    ring_net, = ring.ports
+    block = Builder(name)
+    core = block.place(inside, "core", m - x0, m - y0, {p: p for p in inside.ports})
+    ring_use = block.place(ring, "ring", 0, 0, {ring_net: ring_net})
+    for p in inside.ports:
+        block.pin(p, core, p)
     ports = list(inside.ports)
-    for text, layer, b in ring.labels:
-        if text not in ports:
-            labels.append((text, layer, b))
-            ports.append(text)
-    spice = inside.spice.replace(f".subckt {inside.name} ", f".subckt {name} ").replace(f".ends {inside.name}", f".ends {name}")
-    if ports != inside.ports:
-        spice = spice.replace(f".subckt {name} {' '.join(inside.ports)}", f".subckt {name} {' '.join(ports)}")
+    if ring_net not in ports:
+        block.pin(ring_net, ring_use, ring_net)
+        ports.append(ring_net)
+    if strap:
+        _, (sx0, sy0, sx1, sy1) = core.port(strap, tech.M1)
+        block.paint(tech.M1, (0, sy0, sx0 + 200, sy1))   # from the ring's inner edge (x = 0) to the rail
     manifest = dict(ring.manifest)
-    manifest.update({"inside": inside.manifest, "outer": tuple(v + 0 for v in ring.manifest["outer"])})
-    return Primitive(name, "guard_ring", ring.params | {"inside": inside.name}, shapes, labels, spice, ports, manifest)
+    manifest.update({"inside": inside.manifest, "outer": tuple(ring.manifest["outer"])})
+    spice = block.spice(ports, comment=f"{name}: {inside.name} inside a {ring_kind} guard ring, written by euclay.cells.ringed")
+    return block.primitive(kind, ring.params | {"inside": inside.name}, ports, manifest, spice)
 
 
 PRIMITIVES = {

@@ -1,4 +1,4 @@
-"""A small Magic Tcl writer: one flat cell of painted boxes and port labels, then GDS."""
+"""A small Magic Tcl writer: a cell of painted boxes, subcell uses and port labels, then GDS."""
 
 
 def um(nm):
@@ -12,9 +12,19 @@ def box(b):
     return f"box {um(x0)} {um(y0)} {um(x1)} {um(y1)}"
 
 
-def cell_tcl(name, shapes, labels):
-    """Tcl that draws the cell NAME from (layer, box) shapes and (text, layer, box) port labels."""
+def use_tcl(inst):
+    """A subcell use: the cell inst.cell (drawn and saved before) with its origin at (dx, dy), named
+    inst.name; 'h' mirrors it about its own x = 0 first (x -> -x)."""
+    orient = " h" if inst.mirror else ""
+    return [f"getcell {inst.cell.name}{orient} child 0um 0um parent {um(inst.dx)} {um(inst.dy)}", f"identify {inst.name}"]
+
+
+def cell_tcl(name, shapes, labels, instances=()):
+    """Tcl that draws the cell NAME from (layer, box) shapes, subcell uses (euclay.primitive.Instance,
+    their cells drawn before) and (text, layer, box) port labels."""
     lines = [f"# cell {name}: written by euclay.magic", f"cellname create {name}", f"load {name}", "snap internal"]
+    for inst in instances:
+        lines += ["box 0 0 0 0"] + use_tcl(inst)
     by_layer = {}
     for layer, b in shapes:
         by_layer.setdefault(layer, []).append(b)

@@ -5,6 +5,8 @@ KLayout deck and its main_rules table list them). Values the generators choose a
 say so.
 """
 
+import math
+
 GRID = 5  # nm: *SG13G2 Layout Rules* §3.1 (off-grid), Magic's internal unit for ihp-sg13g2
 
 RULES = {
@@ -56,9 +58,12 @@ def on_grid(nm):
 
 
 def um_to_nm(value_um, what):
-    """A parameter in um as nm on the grid, or a ValueError naming the parameter."""
+    """A parameter in um as nm on the grid, or a RuleError naming the parameter (also for a value
+    that is not a finite number)."""
     if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
         raise RuleError(f"{what} = {value_um!r} is not a number of um")
+    if not math.isfinite(value_um):
+        raise RuleError(f"{what} = {value_um!r} is not a finite number of um")
     nm = value_um * 1000.0
     rounded = round(nm)
     if abs(nm - rounded) > 1e-6 or rounded % GRID:
@@ -72,7 +77,7 @@ NDIFFC, PDIFFC, POLYC = "ndiffc", "pdiffc", "polycont"
 PTAP, PTAPC = "psubdiff", "psubdiffcont"
 NTAP, NTAPC = "nsubdiff", "nsubdiffcont"
 NWELL = "nwell"
-M1, M2, M3, M4 = "metal1", "metal2", "metal3", "metal4"
-VIA1, VIA2, VIA3 = "via1", "via2", "via3"
-METALS = [M1, M2, M3, M4]
-VIAS = {(M1, M2): VIA1, (M2, M3): VIA2, (M3, M4): VIA3}
+M1, M2, M3, M4, M5 = "metal1", "metal2", "metal3", "metal4", "metal5"
+VIA1, VIA2, VIA3, VIA4 = "via1", "via2", "via3", "via4"
+METALS = [M1, M2, M3, M4, M5]
+VIAS = {(M1, M2): VIA1, (M2, M3): VIA2, (M3, M4): VIA3, (M4, M5): VIA4}

@@ -291,13 +291,13 @@ def test_layout_draws_each_inverter_at_its_length(l_um, l_self_um, l_cross_um):
     assert arr["gate_l_nm"] == want
     assert arr["dummy_l_nm"] == [want[0], want[-1]]
     assert arr["fingers"] == [size[CELL[k][2]] for k in ORDER]
-    assert all(v % 5 == 0 for _, box in prim.shapes for v in box)
+    assert all(v % 5 == 0 for _, box in prim.flat_shapes() for v in box)
 
 
 # ---------------------------------------------------------------- Metal3 stripes at short gates
 
 def metal3_spaces(prim):
-    m3 = sorted(b for layer, b in prim.shapes if layer == "metal3")
+    m3 = sorted(b for layer, b in prim.flat_shapes() if layer == "metal3")
     return [b[0] - a[2] for a, b in zip(m3, m3[1:])]
 
 
@@ -309,18 +309,18 @@ def test_stripes_keep_m3_space_at_short_gates(l_self_um, l_cross_um):
     size = dict(GOOD, nf_signal=2, nf_self=2, nf_cross=2, l_self_um=l_self_um, l_cross_um=l_cross_um)
     prim = gm.gm_cell("t", size)
     assert min(metal3_spaces(prim)) >= 210
-    vias = [b for layer, b in prim.shapes if layer in ("via2", "via3")]
-    m3 = [b for layer, b in prim.shapes if layer == "metal3"]
+    vias = [b for layer, b in prim.flat_shapes() if layer in ("via2", "via3")]
+    m3 = [b for layer, b in prim.flat_shapes() if layer == "metal3"]
     for v in vias:
         assert any(s[0] <= v[0] and s[2] >= v[2] for s in m3), v
-    assert all(v % 5 == 0 for _, box in prim.shapes for v in box)
+    assert all(v % 5 == 0 for _, box in prim.flat_shapes() for v in box)
 
 
 def test_stripes_unchanged_where_space_suffices():
     """A two-finger cell at L 0.2 um everywhere (the earlier signed-off cell) keeps its 0.3 um stripes."""
     size = dict(GOOD, nf_signal=2, nf_self=2, nf_cross=2, l_um=0.2, l_self_um=0.2, l_cross_um=0.2)
     prim = gm.gm_cell("t", size)
-    assert {b[2] - b[0] for layer, b in prim.shapes if layer == "metal3"} == {300}
+    assert {b[2] - b[0] for layer, b in prim.flat_shapes() if layer == "metal3"} == {300}
 
 
 def test_design_cell_keeps_m3_space():
@@ -328,8 +328,8 @@ def test_design_cell_keeps_m3_space():
     stripes, still M3.b apart and over their vias."""
     prim = gm.gm_cell("t", gm.load_sizes())
     assert min(metal3_spaces(prim)) >= 210
-    vias = [b for layer, b in prim.shapes if layer in ("via2", "via3")]
-    m3 = [b for layer, b in prim.shapes if layer == "metal3"]
+    vias = [b for layer, b in prim.flat_shapes() if layer in ("via2", "via3")]
+    m3 = [b for layer, b in prim.flat_shapes() if layer == "metal3"]
     assert all(any(s[0] <= v[0] and s[2] >= v[2] for s in m3) for v in vias)
 
 

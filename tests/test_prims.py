@@ -94,7 +94,7 @@ def test_dummy_gates_at_both_ends_of_each_row():
 @pytest.mark.parametrize("name", sorted(PRIMITIVES))
 def test_every_primitive_on_grid(name):
     prim = PRIMITIVES[name]()
-    for layer, box in prim.shapes:
+    for layer, box in prim.flat_shapes():
         assert all(v % tech.GRID == 0 for v in box), (layer, box)
         assert box[2] > box[0] and box[3] > box[1]
 

@@ -224,19 +224,20 @@ def test_generator_refuses_missing_and_garbled_toml(tmp_path):
 # ---------------------------------------------------------------- the layout against the schematic
 
 def test_layout_devices_equal_schematic_netlist(netlist):
-    """For the tests' mixed-length sizes, the layout generator's subcircuit (what LVS would hold
-    the drawn cell to in the window study) and xschem's netlist agree device by device."""
+    """For the tests' mixed-length sizes, the layout generator's subcircuit, two levels deep
+    (gm_cell / core / the two arrays, X lines of subcircuits), flattened, and xschem's netlist
+    hold the same devices: model, nets and sizes, one for one (names differ: the arrays number
+    their inverters by slot)."""
     from euclay.blocks.gm_cell import gm_cell
+    from euclay.spice import flatten
     prim = gm_cell("gm_cell", dict(SIZES))
-    layout = check_sizes.parse_devices(prim.spice)
-    schem = check_sizes.parse_devices(netlist)
-    assert sorted(layout) == sorted(schem) == sorted(DEVICES)
-    for name in DEVICES:
-        a, b = layout[name], schem[name]
-        assert a["nets"] == b["nets"] and a["model"] == b["model"], (name, a, b)
-        for key in ("w", "l", "ng", "m"):
-            va, vb = (check_sizes.spice_number(d["params"][key]) for d in (a, b))
-            assert va == pytest.approx(vb, rel=1e-9, abs=0), (name, key, a["params"], b["params"])
+    flat = flatten(prim.spice, "gm_cell")
+    assert {path.count("/") for path, *_ in flat} == {2}, "the devices sit two levels down"
+    key = lambda model, nets, params: (model, tuple(nets), tuple(check_sizes.spice_number(params[k]) for k in ("w", "l", "ng", "m")))
+    layout = sorted(key(model, nets, params) for _, model, nets, params in flat)
+    schem = sorted(key(d["model"], d["nets"], d["params"]) for d in check_sizes.parse_devices(netlist).values())
+    assert len(layout) == len(DEVICES) == 12
+    assert layout == schem
 
 
 def test_drawn_array_has_the_schematic_lengths(netlist):

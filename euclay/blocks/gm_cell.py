@@ -26,8 +26,7 @@ import pathlib
 import tomllib
 
 from .. import tech
-from ..primitive import Primitive, RuleError
-from ..prims.guard_ring import guard_ring
+from ..primitive import Builder, RuleError
 from ..prims.inverter_array import inverter_array
 from ..spice import mos, subckt
 
@@ -60,6 +59,7 @@ INVERTERS = {1: ("inp", "outn", "signal"), 2: ("inn", "outp", "signal"), 3: ("ou
 ORDER = [3, 1, 4, 5, 2, 6]   # inverters along the array: mirror-symmetric with p and n exchanged
 BUSES = ["outp", "outn", "inp", "inn"]   # bottom to top
 BUS_H, BUS_PITCH, STRIPE = 400, 700, 300
+JOG = 510   # half-length of a bus swap: a bus end, over its 200 nm Via4, M4.b (0.21 um) from the other bus's step
 MIN_NF = 2                                                  # even and >= 2: the array shares source diffusion
 MIN_W = tech.rule("cont") + 2 * tech.rule("cont_act_enc")   # contacted finger: Cnt.a + 2 Cnt.c = 300 nm
 MIN_L = tech.rule("gate_l_min")                             # Gat.a1/Gat.a2: 130 nm
@@ -228,49 +228,129 @@ def stripe_spans(xs, width=STRIPE):
     return [tuple(s) for s in spans]
 
 
-def gm_cell(name="gm_cell", size=None, ring_margin_um=1.0):
-    s = check_sizes(load_sizes() if size is None else size, f"{name} size")
+def bus_tracks(side):
+    """Track (0 at the bottom) of each bus on the left or right of the centre line: each
+    differential pair swaps tracks there (design review R17), so that outp and outn, and inp and
+    inn, see the same wiring and coupling, mirrored."""
+    left = {net: i for i, net in enumerate(BUSES)}
+    if side == "left":
+        return left
+    return {"outp": left["outn"], "outn": left["outp"], "inp": left["inn"], "inn": left["inp"]}
+
+
+def half_array(name, kinds, devs):
+    """An inverter array of the inverters `kinds` (inverter numbers, left to right) at their sizes."""
+    n_devs, p_devs = [devs[k, "n"] for k in kinds], [devs[k, "p"] for k in kinds]
+    return inverter_array(name, [d.l_nm / 1000 for d in n_devs], [d.finger_nm / 1000 for d in n_devs],
+                          [d.finger_nm / 1000 for d in p_devs], [d.nf for d in n_devs])
+
+
+def gm_core(name, s):
+    """Two arrays (instances, their pins found by name) and their Metal3 stripes and Metal4 buses,
+    without the ring. The left array holds ORDER's first three inverters; the right one its last
+    three, drawn in the reverse order and mirrored, so that the cell is mirror-symmetric about its
+    centre line with p and n exchanged (design review R17). Returns (Primitive, [left, right])."""
     devs = {(d.inv, d.kind): d for d in devices(s, f"{name} size")}
-    n_devs, p_devs = [devs[k, "n"] for k in ORDER], [devs[k, "p"] for k in ORDER]
-    arr = inverter_array(name + "_arr", [d.l_nm / 1000 for d in n_devs], [d.finger_nm / 1000 for d in n_devs],
-                         [d.finger_nm / 1000 for d in p_devs], [d.nf for d in n_devs])
-    pins = arr.manifest["pins"]
-    ymid = pins["middle_y"]
-    shapes = list(arr.shapes)
-    labels = [(t, layer, b) for t, layer, b in arr.labels if t in ("vt", "vsl")]
-    # stripes: (x, net) for every pin
-    stripes = []
-    for slot, k in enumerate(ORDER):
-        net_in, net_out, _ = INVERTERS[k]
-        stripes.append((pins["in_x"][slot], net_in))
-        stripes.append((pins["out_x"][slot], net_out))
-    bus_y = {net: ymid + 600 + i * BUS_PITCH for i, net in enumerate(BUSES)}
-    spans = stripe_spans([x for x, _ in stripes])
-    for (x, net), (sx0, sx1) in zip(stripes, spans):
-        y_top = bus_y[net] + BUS_H
-        shapes.append((tech.VIA2, (x - 100, ymid - 100, x + 100, ymid + 100)))
-        shapes.append((tech.M3, (sx0, ymid - 200, sx1, y_top)))
-        shapes.append((tech.VIA3, (x - 100, bus_y[net] + BUS_H // 2 - 100, x + 100, bus_y[net] + BUS_H // 2 + 100)))
-    # every bus spans all stripes, so that p and n see the same bus capacitance
-    xs = [x for x, _ in stripes]
+    half = len(ORDER) // 2
+    left_kinds, right_kinds = ORDER[:half], ORDER[half:][::-1]
+    if [INVERTERS[k][2] for k in left_kinds] != [INVERTERS[k][2] for k in right_kinds]:
+        raise RuleError(f"{name}: ORDER {ORDER} is not mirror-symmetric in inverter kinds")
+    arrays = [half_array(name + "_arr" + side, kinds, devs) for side, kinds in (("l", left_kinds), ("r", right_kinds))]
+    block = Builder(name)
+    _, _, xr, _ = arrays[0].manifest["extent"]
+    x_out = arrays[0].bbox[2]                     # the left array's right edge (its n-well)
+    dx_right = 2 * x_out                          # the right array's mirror image abuts it there
+    stripes_k, kinds_k = [], []   # each stripe with the inverter whose pin it is
+    uses, stripes = [], []   # stripes: (x, net, y of the pin's middle), found by port name
+    centre = lambda b: (b[0] + b[2]) // 2
+    for side, arr, kinds in (("l", arrays[0], left_kinds), ("r", arrays[1], right_kinds)):
+        nets = {"vt": "vt", "vsl": "vsl", "vss": "vss"}
+        for slot, k in enumerate(kinds, start=1):
+            nets[f"in{slot}"], nets[f"out{slot}"] = INVERTERS[k][0], INVERTERS[k][1]
+        use = block.place(arr, "arr" + side, dx_right if side == "r" else 0, 0, nets, mirror=(side == "r"))
+        uses.append(use)
+        for slot, k in enumerate(kinds, start=1):
+            for port in (f"in{slot}", f"out{slot}"):
+                _, b = use.port(port, tech.M2)
+                stripes.append((centre(b), nets[port], (b[1] + b[3]) // 2))
+                stripes_k.append(stripes[-1])
+                kinds_k.append(k)
+    # the rails and the substrate strip run on across the joint, on Metal1; each is the port there,
+    # at the centre line, so that both arrays are fed alike
+    for p in ("vt", "vsl", "vss"):
+        _, (x0, y0, x1, y1) = uses[0].port(p, tech.M1)
+        _, (u0, _, u1, _) = uses[1].port(p, tech.M1)
+        block.label(p, tech.M1, (x1 - 200, y0, u0 + 200, y1))
+        if p != "vss":
+            # the supply rails carry the cell's current: Metal2 over their whole length, on a Via1 row,
+            # so that the rail between the signal inverters, which are far apart, does not
+            # degenerate them
+            block.paint(tech.M2, (x0, y0, u1, y1))
+            block.paint(tech.VIA1, (x0 + 100, (y0 + y1) // 2 - 100, u1 - 100, (y0 + y1) // 2 + 100))
+    stripes.sort()
+    ymid = stripes[0][2]
+    xs = [x for x, _, _ in stripes]
+    xj = x_out                                    # the centre line: the swap is there
+    track_y = lambda t: ymid + 600 + t * BUS_PITCH
+    x_lo, x_hi = min(xs) - STRIPE // 2, max(xs) + STRIPE // 2
+    left, right = bus_tracks("left"), bus_tracks("right")
+    segments = {}   # net -> its Metal4 boxes
+    for upper, lower in (("outp", "outn"), ("inp", "inn")):
+        # upper: left on the lower track of the pair, right on the upper; it crosses on Metal5.
+        # lower: left on the upper track, right on the lower; it steps on Metal4 at xj.
+        t0, t1 = left[upper], left[lower]
+        y0, y1 = track_y(t0), track_y(t1)
+        assert right[upper] == t1 and right[lower] == t0
+        segments[upper] = [(x_lo, y0, xj - JOG + 200, y0 + BUS_H), (xj + JOG - 200, y1, x_hi, y1 + BUS_H)]
+        segments[lower] = [(x_lo, y1, xj + 100, y1 + BUS_H), (xj - 100, y0, xj + 100, y1 + BUS_H),
+                           (xj - 100, y0, x_hi, y0 + BUS_H)]
+        for b in segments[upper] + segments[lower]:
+            block.paint(tech.M4, b)
+        block.paint(tech.VIA4, (xj - JOG, y0 + BUS_H // 2 - 100, xj - JOG + 200, y0 + BUS_H // 2 + 100))
+        block.paint(tech.VIA4, (xj + JOG - 200, y1 + BUS_H // 2 - 100, xj + JOG, y1 + BUS_H // 2 + 100))
+        block.paint(tech.M5, (xj - JOG, y0, xj + 100, y0 + BUS_H))
+        block.paint(tech.M5, (xj - 100, y0, xj + 100, y1 + BUS_H))
+        block.paint(tech.M5, (xj - 100, y1, xj + JOG, y1 + BUS_H))
+    # each bus's pin on its half of the signal inverter it feeds or is fed by, so that no signal
+    # current crosses the swap; the four pins are mirror images (p and n exchanged)
     for net in BUSES:
-        b = (min(xs) - STRIPE // 2, bus_y[net], max(xs) + STRIPE // 2, bus_y[net] + BUS_H)
-        shapes.append((tech.M4, b))
-        labels.append((net, tech.M4, b))
-    # ring around everything
-    bx0 = min(b[0] for _, b in shapes)
-    by0 = min(b[1] for _, b in shapes)
-    bx1 = max(b[2] for _, b in shapes)
-    by1 = max(b[3] for _, b in shapes)
-    m = tech.um_to_nm(ring_margin_um, "ring_margin_um")
-    ring = guard_ring(name + "_ring", "ptap", (bx1 - bx0 + 2 * m) / 1000, (by1 - by0 + 2 * m) / 1000, 0.40, net="vss")
-    dx, dy = bx0 - m, by0 - m
-    shapes += [(layer, (a + dx, b + dy, c + dx, d + dy)) for layer, (a, b, c, d) in ring.shapes]
-    (t, layer, (a, b, c, d)), = ring.labels
-    labels.append(("vss", layer, (a + dx, b + dy, c + dx, d + dy)))
-    order = {p: i for i, p in enumerate(PORTS)}
-    labels.sort(key=lambda lab: order[lab[0]])
-    manifest = {"kind": "gm_cell", "ring": "ptap", "rows": 2, "dummies_per_row": [2, 2],
-                "array": arr.manifest, "ring_outer": tuple(v + o for v, o in zip(ring.manifest["outer"], (dx, dy, dx, dy))),
-                "order": list(ORDER)}
-    return Primitive(name, "gm_cell", dict(s), shapes, labels, gm_cell_spice(s, name), PORTS, manifest)
+        (x, _, _), = [st for st, k in zip(stripes_k, kinds_k) if st[1] == net and INVERTERS[k][2] == "signal"]
+        seg = segments[net][0] if x < xj else segments[net][-1]
+        block.labels.append((net, tech.M4, seg))
+    spans = stripe_spans(xs)
+    for (x, net, _), (sx0, sx1) in zip(stripes, spans):
+        y = track_y(bus_tracks("left" if x < xj else "right")[net])
+        via = (x - 100, y + BUS_H // 2 - 100, x + 100, y + BUS_H // 2 + 100)
+        if not any(b[0] <= via[0] and via[2] <= b[2] and b[1] <= via[1] and via[3] <= b[3] for b in segments[net]):
+            raise RuleError(f"{name}: the {net} stripe at x = {x / 1000} um lands beside its bus, in the swap at "
+                            f"x = {xj / 1000} um (the stripes nearest the centre are too close to it)")
+        block.paint(tech.VIA2, (x - 100, ymid - 100, x + 100, ymid + 100))
+        block.paint(tech.M3, (sx0, ymid - 200, sx1, y + BUS_H))
+        block.paint(tech.VIA3, via)
+    spice = block.spice(PORTS, comment=f"{name}: two mirrored arrays and their buses, written by euclay.blocks.gm_cell.gm_core")
+    manifest = {"kind": "gm_core", "arrays": [a.manifest for a in arrays], "order": list(ORDER), "swap_x": xj}
+    return block.primitive("gm_core", {}, PORTS, manifest, spice), arrays
+
+
+def slots(arrays):
+    """The two arrays' manifests as one, slot by slot in ORDER (the right array's read from the
+    centre outwards, as it is mirrored): fingers, finger widths and gate lengths per slot, and the
+    outer dummies' lengths."""
+    left, right = (a.manifest for a in arrays)
+    joined = {key: list(left[key]) + list(right[key])[::-1] for key in ("fingers", "wn_nm", "wp_nm", "gate_l_nm")}
+    joined["dummy_l_nm"] = [left["dummy_l_nm"][0], right["dummy_l_nm"][0]]
+    return joined
+
+
+def gm_cell(name="gm_cell", size=None, ring_margin_um=1.0):
+    """The cell: gm_core inside a 0.4 um ptap ring on vss, both instances (cells.ringed): two levels
+    of hierarchy, gm_cell / core / arr."""
+    from ..cells import ringed
+    s = check_sizes(load_sizes() if size is None else size, f"{name} size")
+    core, arrays = gm_core(name + "_core", s)
+    cell = ringed(name, "ptap", 0.40, core, margin_um=ring_margin_um, net="vss", kind="gm_cell")
+    cell.params = dict(s)
+    cell.manifest.update({"kind": "gm_cell", "ring": "ptap", "rows": 4, "dummies_per_row": [2, 2, 2, 2],
+                          "array": slots(arrays), "arrays": [a.manifest for a in arrays],
+                          "ring_outer": cell.manifest["outer"], "order": list(ORDER), "swap_x": core.manifest["swap_x"]})
+    return cell
