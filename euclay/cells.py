@@ -6,6 +6,7 @@ range the blocks use: minimum gate length and widths, the gm_cell's own sizes, l
 and one gate length per inverter (the gm_cell's cancellation inverters may have their own).
 """
 
+from .prims.cmim_array import cmim_array
 from .prims.guard_ring import guard_ring
 from .prims.inverter_array import inverter_array
 from .primitive import Primitive
@@ -48,7 +49,17 @@ PRIMITIVES = {
     "guard_ring_b": lambda: ringed("guard_ring_b", "ntap", 0.50, inverter_array("gr_b_core", 0.20, 0.50, 1.00, [2]), net="vt",
                                  margin_um=1.5, strap="vt"),
     "guard_ring_c": lambda: ringed("guard_ring_c", "ptap", 1.00, inverter_array("gr_c_core", 0.20, 0.50, 1.00, [4, 2]), margin_um=2.0),
+    "cmim_array_a": lambda: cmim_array("cmim_array_a", 2.0, 2.0, 1, 2),
+    "cmim_array_b": lambda: cmim_array("cmim_array_b", 5.0, 3.0, 2, 3, dummy_ring=True),
+    "cmim_array_c": lambda: cmim_array("cmim_array_c", *[lpf4_mim_um("s1a")] * 2, 1, 1, dummy_ring=True),
 }
+
+
+def lpf4_mim_um(node):
+    """The side of a node's square MIM in the filter's sizes (design/lpf4_sizes.toml
+    [node.NODE] mim_um), read when the cell is built."""
+    from .blocks.lpf4 import load_sizes
+    return load_sizes()["node"][node]["mim_um"]
 
 
 def blocks():

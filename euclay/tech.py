@@ -40,6 +40,23 @@ RULES = {
     "nw_enc_ntap": (240, "§5.1 NW.e min. NWell enclosure of NWell tie"),
     "fet_tap_s": (300, "§5.10 pSD.i/pSD.j FET space to a tap of the other implant"),
     "latchup_tie": (20000, "§7.2 LU.b max. space from N+Activ in PWell to a pSD-PWell tie"),
+    "tv1": (420, "§5.21 TV1.a TopVia1 width (min. and max.)"),
+    "tv1_s": (420, "§5.21 TV1.b min. TopVia1 space"),
+    "tv1_m5_enc": (100, "§5.21 TV1.c min. Metal5 enclosure of TopVia1"),
+    "tv1_tm1_enc": (420, "§5.21 TV1.d min. TopMetal1 enclosure of TopVia1"),
+    "tm1_w": (1640, "§5.22 TM1.a min. TopMetal1 width"),
+    "tm1_s": (1640, "§5.22 TM1.b min. TopMetal1 space or notch"),
+    "mim_w": (1140, "§6.11 MIM.a min. MIM width"),
+    "mim_s": (600, "§6.11 MIM.b min. MIM space"),
+    "mim_m5_enc": (600, "§6.11 MIM.c min. Metal5 enclosure of MIM"),
+    "mim_tv1_enc": (360, "§6.11 MIM.d min. MIM enclosure of TopVia1 (Vmim)"),
+    "mim_tm1_s": (600, "§6.11 MIM.e min. TopMetal1 space to MIM"),
+    "mim_area_min": (1300000, "§6.11 MIM.f min. MIM area (nm2: 1.30 um2)"),
+    "mim_area_max": (5625000000, "§6.11 MIM.g max. MIM area (nm2: 5625 um2)"),
+    "mim_via": (1, "§6.11 MIM.h TopVia1 (Vmim) must be over MIM: at least 1 over each"),
+    "mimcc_w": (1140, "the kit's Magic rules: min. width of mimcc (the Vmim contact to TopMetal1), TV1.a + 2 MIM.d"),
+    "mimcc_via5_s": (1117, "the kit's Magic rules: min. space from mimcc to via5 (TopVia1), 1.117 um in its rule deck"),
+    "via5_magic": (620, "Magic draws a via5 as its TopVia1 cut plus Metal5 enclosure each side (TV1.a + 2 TV1.c)"),
 }
 
 
@@ -76,3 +93,8 @@ M1, M2, M3, M4 = "metal1", "metal2", "metal3", "metal4"
 VIA1, VIA2, VIA3 = "via1", "via2", "via3"
 METALS = [M1, M2, M3, M4]
 VIAS = {(M1, M2): VIA1, (M2, M3): VIA2, (M3, M4): VIA3}
+# MIM: Magic paints mimcap on the Metal5 plane (the GDS writes Metal5 under it) and extracts
+# cap_cmim (w, l) from *mimcap over metal5; mimcc is the Vmim contact from mimcap to metal6
+# (TopMetal1); via5 is TopVia1 from metal5 to metal6.
+M5, M6 = "metal5", "metal6"
+MIMCAP, MIMCC, VIA5 = "mimcap", "mimcc", "via5"

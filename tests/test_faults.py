@@ -11,7 +11,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
-PATCHES = ["halved_integrator_cap", "halved_signal_pmos", "swapped_signal_inputs"]
+PATCHES = ["halved_integrator_cap", "halved_signal_pmos", "swapped_signal_inputs", "mim_spacing_cut"]
 
 
 def generator():

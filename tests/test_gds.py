@@ -18,11 +18,11 @@ def built(tmp_path_factory):
     assert os.environ.get("PDK_ROOT") or os.path.isdir("/opt/pdk"), "no PDK_ROOT"
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     out = tmp_path_factory.mktemp("build")
-    build(["inverter_array_a", "guard_ring_a"], out)
+    build(["inverter_array_a", "guard_ring_a", "cmim_array_b"], out)
     return out
 
 
-@pytest.mark.parametrize("name", ["inverter_array_a", "guard_ring_a"])
+@pytest.mark.parametrize("name", ["inverter_array_a", "guard_ring_a", "cmim_array_b"])
 def test_gds_has_top_cell_and_port_labels(built, name):
     layout = kdb.Layout()
     layout.read(str(built / "gds" / f"{name}.gds"))

@@ -104,7 +104,7 @@ def test_three_sets_each():
     kinds = {}
     for name in PRIMITIVES:
         kinds.setdefault(PRIMITIVES[name]().kind, []).append(name)
-    assert {kind: len(names) for kind, names in kinds.items()} == {"inverter_array": 4, "guard_ring": 3}
+    assert {kind: len(names) for kind, names in kinds.items()} == {"inverter_array": 4, "guard_ring": 3, "cmim_array": 3}
     assert PRIMITIVES["inverter_array_d"]().manifest["gate_l_nm"] == [130, 200, 130]
 
 

@@ -41,6 +41,7 @@ import dataclasses
 
 from .. import tech
 from ..primitive import RuleError
+from ..prims.cmim_array import cmim_c, cmim_side_um
 from ..spice import fmt_um, subckt
 from .gm_cell import gm_cell_spice
 
@@ -152,20 +153,16 @@ def keeper_devices(sizes):
     return out
 
 
-def mim_side_um(c_f, cap_area=1.5e-15, cap_perim=40e-18):
-    """Side of a square cap_cmim of capacitance c_f (F) by the kit's model, C = CJ*w*l + CJSW*2*(w+l)
-    (SG13G2 Process Specification §2.12: 1.5 fF/um2), on the 5 nm grid."""
-    if not c_f > 0:
-        raise RuleError(f"c_mim = {c_f} F is not a positive capacitance")
-    # CJ s^2 + 4 CJSW s - c = 0, s in um
-    a, b = cap_area, 4 * cap_perim
-    s = (-b + (b * b + 4 * a * c_f) ** 0.5) / (2 * a)
-    nm = round(s * 1000 / tech.GRID) * tech.GRID
-    return nm / 1000
+def mim_side_um(c_f):
+    """Side (um, on the 5 nm grid) of a square cap_cmim of capacitance c_f (F) at the typical
+    corner: euclay.prims.cmim_array.cmim_side_um, the one capacitance function from geometry
+    (the kit's model, C = CJ w l + CJSW 2 (w + l); SG13G2 Process Specification §2.12: 1.5 fF/um2)."""
+    return cmim_side_um(c_f)
 
 
-def mim_c(side_um, cap_area=1.5e-15, cap_perim=40e-18):
-    return cap_area * side_um * side_um + cap_perim * 4 * side_um
+def mim_c(side_um):
+    """Capacitance (F) of a square cap_cmim of side side_um at the typical corner (cmim_c)."""
+    return cmim_c(side_um, side_um)
 
 
 def _device_line(name, model, nets, dev, key):
