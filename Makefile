@@ -5,7 +5,9 @@
 #   make gds        build/tcl/*.tcl -> Magic -> build/gds/*.gds (primitives at three sets, gm_cell)
 #   make netlists   xschem/*.sch -> build/netlist/*.spice; primitives' schematics from their generators
 #   make test       pytest: generators, refusals, schematic sizes, bench parsing, sizing, measurement code
-#   make check      the project's own checks on the built views: the fc cross-check (architecture §2.3, eq. 4),
+#   make geometry   build/gds + build/manifest -> euclay.geometry: guard rings, dummy gates, MIM grids held to
+#                   tests/cases/geometry_expectations.toml (architecture §3.3)
+#   make check      the project's own checks on the built views: geometry, the fc cross-check (architecture §2.3, eq. 4),
 #                   the gm_cell's p/n pin capacitances (make pincap)
 #   make pincap     gm_cell as signoff extracts it: p and n pin capacitances within 2 % (design review R17)
 #   make signoff    build, then `signoff run` on every configuration in signoff/
@@ -21,7 +23,7 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/gm_cell.toml signoff/lpf4.toml
 
-.PHONY: all deps build gds netlists test check pincap signoff sizing study study-cancel study-keeper steps datasheet clean
+.PHONY: all deps build gds geometry netlists test check pincap signoff sizing study study-cancel study-keeper steps datasheet clean
 
 all: build
 
@@ -39,10 +41,13 @@ build: deps gds netlists
 gds:
 	$(PYTHON) -m euclay.build
 
+geometry: deps gds
+	$(PYTHON) -m euclay.geometry --expect tests/cases/geometry_expectations.toml --build build
+
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: deps netlists pincap
+check: deps netlists geometry pincap
 	$(PYTHON) -m euclay.measure.fc_check --run --netlist build/netlist/lpf4.spice
 
 # the extraction signoff simulates (signoff help drawn: `signoff extract`), of the GDS `make gds` drew

@@ -1,0 +1,485 @@
+"""Geometry check (architecture §3.3, design review R9): what extraction cannot see.
+
+    python3 -m euclay.geometry --expect tests/cases/geometry_expectations.toml --build build [--only NAME ...]
+
+For every cell that `make gds` builds (euclay.cells.all_cells) the check reads the generator's
+manifest (BUILD/manifest/NAME.json, written by euclay.build) and the layout (BUILD/gds/NAME.gds,
+written by Magic) and holds both to the hand-written expectations, which are keyed by primitive
+kind and parameter set (the cell's name). It prints one line per cell, "geometry NAME: pass (...)"
+or "geometry NAME: FAIL <reason>; <reason> ...", and exits 1 on any failure. What cannot be
+decided fails: a missing, empty or garbled manifest, expectation file or GDS, a GDS whose one top
+cell is not NAME, a cell with no expectation and an expectation with no cell.
+
+The GDS is read through klayout.db's recursive shape iterator from its one top cell, so a
+hierarchical layout (subcell instances) is judged as drawn, flattened. Layers are the kit's GDS
+numbers as its KLayout DRC deck defines them (LAYERS). Magic writes psubdiff as Activ under pSD and
+nsubdiff as Activ alone in the NWell of the tap (its GDS output for the kit defines pSD and no
+nSD), so:
+
+  gate   GatPoly over Activ, one polygon a gate
+  ptap   Activ under pSD, outside NWell, not under GatPoly
+  ntap   Activ in NWell, not under pSD, not under GatPoly
+
+(a) guard ring, expectation ring = "ptap" or "ntap": the ring is the polygon of merged tap of that
+    kind with a hole that holds gates (the one that holds most; of equal ones the smallest, so an
+    outer second ring does not stand in for the inner one). It must have exactly one hole, the
+    hole must hold every gate, and each of its four sides (the strips beside the hole's bounding
+    box) must carry Cont lying wholly on the ring's tap, with no stretch of the hole's side longer
+    than CONT_GAP_MAX_NM without one (a contact covers the stretch it spans). With no such polygon
+    the ring is open if a tap polygon of that kind spans every gate, else left out. ring = "none"
+    asks nothing of the GDS: a ring drawn where none is expected is not a failure.
+(b) rows and dummies: a diffusion row is a merged Activ polygon that holds gates; their number must
+    equal `rows`. In each row (along x, or along y where its gates spread more in y) the outermost
+    gate at each end must be a dummy: a GatPoly polygon of its own (it holds no other gate of the
+    cell, so it is joined on poly to no signal gate), with the row's diffusion beyond it carrying a
+    Cont lying wholly on it.
+(c) cap_cmim array, kind cmim_array: every MIM polygon a rectangle inside Metal5, their centres
+    on a full grid of (rows + 2) x (cols + 2) with a dummy ring, rows x cols without: every
+    column (distinct centre x) x every row (distinct centre y) taken by exactly one MIM. Which MIMs
+    are dummies is not read from the GDS (that needs connectivity): only their places.
+"""
+
+import argparse
+import dataclasses
+import json
+import pathlib
+import sys
+import tomllib
+
+# the kit's GDS layer/datatype pairs (its KLayout DRC deck: activ_drw, gatpoly_drw, ...)
+LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+          "mim": (36, 0), "metal5": (67, 0)}
+# The check's own bound, not a kit rule: the longest stretch of a ring side without a contact.
+# About three contact pitches (Cnt.a + Cnt.b = 0.34 um, SG13G2 Layout Rules §5.14); the generators
+# leave at most 0.37 um at the ends of a side and 0.18 um between contacts.
+CONT_GAP_MAX_NM = 1000
+KINDS = ("inverter_array", "guard_ring", "gm_cell", "cmim_array")
+RINGS = ("ptap", "ntap", "none")
+# expectation keys: every kind needs BASE_KEYS; cmim_array needs MIM_KEYS too, the others refuse them
+BASE_KEYS = ("ring", "rows", "dummies_per_row")
+MIM_KEYS = ("mim_grid", "dummy_ring")
+
+
+class GeometryError(Exception):
+    """Input that the check cannot read or decide on: always a failure."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Expectation:
+    kind: str
+    ring: str                    # "ptap", "ntap" or "none"
+    rows: int                    # diffusion rows with gates
+    dummies_per_row: tuple       # 2 each: a dummy gate at each end
+    mim_grid: tuple = None       # (rows, cols) of the capacitor's own units (cmim_array)
+    dummy_ring: bool = None      # a ring of dummy MIMs around them (cmim_array)
+
+    def mim_shape(self):
+        r, c = self.mim_grid
+        return (r + 2, c + 2) if self.dummy_ring else (r, c)
+
+
+def _is_int(v):
+    return isinstance(v, int) and not isinstance(v, bool)
+
+
+# ---------------------------------------------------------------- expectations
+
+def load_expectations(path):
+    """{cell name: Expectation} from the hand-written TOML file, or GeometryError."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise GeometryError(f"expectations {path}: cannot read ({e.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        raise GeometryError(f"expectations {path}: not valid TOML ({e})") from None
+    if not data:
+        raise GeometryError(f"expectations {path}: holds no expectation")
+    out = {}
+    for kind, sets in data.items():
+        if kind not in KINDS:
+            raise GeometryError(f"expectations {path}: unknown kind [{kind}] (known: {', '.join(KINDS)})")
+        if not isinstance(sets, dict) or not sets or not all(isinstance(v, dict) for v in sets.values()):
+            raise GeometryError(f"expectations {path}: [{kind}] must hold one table a parameter set, [{kind}.NAME]")
+        for name, table in sets.items():
+            if name in out:
+                raise GeometryError(f"expectations {path}: {name} is named under [{out[name].kind}] and [{kind}]")
+            out[name] = _expectation(f"expectations {path} [{kind}.{name}]", kind, table)
+    return out
+
+
+def _expectation(where, kind, t):
+    need = BASE_KEYS + (MIM_KEYS if kind == "cmim_array" else ())
+    missing = [k for k in need if k not in t]
+    unknown = sorted(set(t) - set(need))
+    if missing or unknown:
+        raise GeometryError(f"{where}: " + "; ".join(
+            ([f"lacks {', '.join(missing)}"] if missing else []) + ([f"unknown key(s) {', '.join(unknown)}"] if unknown else [])))
+    ring, rows, dpr = t["ring"], t["rows"], t["dummies_per_row"]
+    if ring not in RINGS:
+        raise GeometryError(f"{where}: ring = {ring!r}, not one of {', '.join(RINGS)}")
+    if not _is_int(rows) or rows < 0:
+        raise GeometryError(f"{where}: rows = {rows!r}, not a count")
+    if not isinstance(dpr, list) or not all(_is_int(v) for v in dpr) or len(dpr) != rows:
+        raise GeometryError(f"{where}: dummies_per_row = {dpr!r}, not a list of {rows} counts (one a row)")
+    if any(v != 2 for v in dpr):
+        raise GeometryError(f"{where}: dummies_per_row = {dpr!r}: the check decides only 2 a row (a dummy at each end)")
+    grid = dummy_ring = None
+    if kind == "cmim_array":
+        grid, dummy_ring = t["mim_grid"], t["dummy_ring"]
+        if not isinstance(grid, list) or len(grid) != 2 or not all(_is_int(v) and v >= 1 for v in grid):
+            raise GeometryError(f"{where}: mim_grid = {grid!r}, not [rows, cols] of counts >= 1")
+        if not isinstance(dummy_ring, bool):
+            raise GeometryError(f"{where}: dummy_ring = {dummy_ring!r}, not true or false")
+        grid = tuple(grid)
+    return Expectation(kind, ring, rows, tuple(dpr), grid, dummy_ring)
+
+
+# ---------------------------------------------------------------- manifests
+
+def _get(m, key, where, check, what):
+    if key not in m:
+        raise GeometryError(f"manifest {where} lacks {key!r}")
+    v = m[key]
+    if not check(v):
+        raise GeometryError(f"manifest {where}: {key} = {v!r} is not {what}")
+    return v
+
+
+def _dummies(v):
+    return isinstance(v, list) and all(_is_int(x) for x in v)
+
+
+def read_manifest(path, kind):
+    """The facts a manifest declares, as an Expectation of its own, or GeometryError (missing,
+    empty, garbled, another kind, a key the check needs missing or of the wrong type). Keys the
+    check does not need are left alone."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise GeometryError(f"manifest {path} is missing") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise GeometryError(f"manifest {path} cannot be read ({e})") from None
+    if not text.strip():
+        raise GeometryError(f"manifest {path} is empty")
+    try:
+        m = json.loads(text)
+    except json.JSONDecodeError as e:
+        raise GeometryError(f"manifest {path} is garbled (not JSON: {e.msg} at line {e.lineno})") from None
+    if not isinstance(m, dict):
+        raise GeometryError(f"manifest {path} is garbled (a JSON {type(m).__name__}, not an object)")
+    where = str(path)
+    got = _get(m, "kind", where, lambda v: isinstance(v, str), "a string")
+    if got != kind:
+        raise GeometryError(f"manifest {path} declares kind {got!r}, expected {kind!r}")
+    ring_ok = lambda v: v is None or v in ("ptap", "ntap")
+    if kind == "cmim_array":
+        rows = _get(m, "rows", where, lambda v: _is_int(v) and v >= 1, "a count >= 1")
+        cols = _get(m, "cols", where, lambda v: _is_int(v) and v >= 1, "a count >= 1")
+        dummy_ring = _get(m, "dummy_ring", where, lambda v: isinstance(v, bool), "true or false")
+        count = _get(m, "mim_count", where, _is_int, "an integer")
+        ring = _get(m, "ring", where, ring_ok, "null, 'ptap' or 'ntap'") if "ring" in m else None
+        e = Expectation(kind, ring or "none", 0, (), (rows, cols), dummy_ring)
+        return e, count
+    ring = _get(m, "ring", where, ring_ok, "null, 'ptap' or 'ntap'")
+    if kind == "guard_ring":
+        if _get(m, "closed", where, lambda v: isinstance(v, bool), "true or false") is not True:
+            raise GeometryError(f"manifest {path} declares its ring not closed")
+        inside = _get(m, "inside", where, lambda v: isinstance(v, dict), "an object (the inner primitive's manifest)")
+        holder, hwhere = inside, f"{where} (inside)"
+    else:
+        holder, hwhere = m, where
+    rows = _get(holder, "rows", hwhere, lambda v: _is_int(v) and v >= 0, "a count")
+    dpr = _get(holder, "dummies_per_row", hwhere, _dummies, "a list of counts")
+    return Expectation(kind, ring or "none", rows, tuple(dpr)), None
+
+
+def manifest_faults(path, exp):
+    """Reasons the manifest at path contradicts the expectation (or cannot be read)."""
+    try:
+        got, count = read_manifest(path, exp.kind)
+    except GeometryError as e:
+        return [str(e)]
+    out = []
+    for key in ("ring", "rows", "dummies_per_row", "mim_grid", "dummy_ring"):
+        a, b = getattr(got, key), getattr(exp, key)
+        if key in ("dummies_per_row", "mim_grid") and b is not None:
+            a, b = list(a), list(b)
+        if a != b:
+            out.append(f"manifest declares {key} {_show(a)}, expected {_show(b)}")
+    if exp.kind == "cmim_array" and not out:
+        r, c = exp.mim_shape()
+        if count != r * c:
+            out.append(f"manifest declares mim_count {count}, expected {r * c} ({r} x {c})")
+    return out
+
+
+def _show(v):
+    return "none" if v is None else json.dumps(v) if isinstance(v, (list, bool)) else str(v)
+
+
+# ---------------------------------------------------------------- GDS
+
+class Gds:
+    """One GDS, flattened from its one top cell, as klayout.db regions in database units."""
+
+    def __init__(self, path, name):
+        import klayout.db as kdb
+        self.kdb = kdb
+        path = pathlib.Path(path)
+        if not path.is_file():
+            raise GeometryError(f"GDS {path} is missing")
+        if path.stat().st_size == 0:
+            raise GeometryError(f"GDS {path} is empty")
+        layout = kdb.Layout()
+        try:
+            layout.read(str(path))
+        except RuntimeError as e:
+            raise GeometryError(f"GDS {path} is garbled ({str(e).splitlines()[0]})") from None
+        tops = [c.name for c in layout.top_cells()]
+        if tops != [name]:
+            raise GeometryError(f"GDS {path} has top cell(s) {tops or 'none'}, not the one top cell {name}")
+        self.layout, self.top = layout, layout.cell(name)
+        if self.top.bbox().empty():
+            raise GeometryError(f"GDS {path} has no shapes")
+        self.nm = layout.dbu * 1000.0          # nm per database unit
+        r = {key: self.region(*ld) for key, ld in LAYERS.items()}
+        self.activ, self.poly, self.cont = r["activ"].merged(), r["gatpoly"].merged(), r["cont"]
+        self.mim, self.metal5 = r["mim"].merged(), r["metal5"].merged()
+        self.gates = (self.activ & self.poly).merged()
+        self.taps = {"ptap": ((self.activ & r["psd"]) - r["nwell"] - self.poly).merged(),
+                     "ntap": ((self.activ & r["nwell"]) - r["psd"] - self.poly).merged()}
+
+    def region(self, layer, datatype):
+        kdb = self.kdb
+        index = self.layout.find_layer(kdb.LayerInfo(layer, datatype))
+        return kdb.Region() if index is None else kdb.Region(self.top.begin_shapes_rec(index))
+
+    def um(self, dbu):
+        return f"{dbu * self.nm / 1000:.3f}".rstrip("0").rstrip(".")
+
+    def dbu(self, nm):
+        return round(nm / self.nm)
+
+
+def _encloses(outer, inner):
+    return outer.left <= inner.left and outer.bottom <= inner.bottom and outer.right >= inner.right and outer.top >= inner.top
+
+
+def _longest_gap(spans, lo, hi):
+    """The longest stretch of [lo, hi] that no (a, b) of spans covers."""
+    worst, at = 0, lo
+    for a, b in sorted(spans):
+        worst = max(worst, min(a, hi) - at)
+        at = max(at, b)
+        if at >= hi:
+            break
+    return max(worst, hi - at)
+
+
+def _and_list(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def ring_faults(geo, kind):
+    """(a): reasons the ring of tap `kind` is not closed around every gate and contacted on every side."""
+    kdb = geo.kdb
+    gates = geo.gates
+    if gates.is_empty():
+        return [f"no transistor gates for a {kind} ring to enclose"]
+    taps = list(geo.taps[kind].each())
+    # a closed ring: a tap polygon with a hole that holds gates (the one that holds most)
+    held = {}
+    for i, p in enumerate(taps):
+        for h in range(p.holes()):
+            n = gates.inside(kdb.Region(kdb.Polygon(list(p.each_point_hole(h))))).count()
+            held[i] = held.get(i, 0) + n
+    if not any(held.values()):
+        gb = gates.bbox()
+        if any(_encloses(p.bbox(), gb) for p in taps):
+            return [f"{kind} ring around the gates is open (its tap has no hole)"]
+        return [f"no {kind} ring around the gates"]
+    ring = taps[max(held, key=lambda i: (held[i], -taps[i].bbox().area()))]
+    holes = ring.holes()
+    if holes > 1:
+        return [f"{kind} ring has {holes} holes, not one"]
+    hole = kdb.Polygon(list(ring.each_point_hole(0)))
+    left_out = (gates - kdb.Region(hole)).merged()
+    if not left_out.is_empty():
+        return [f"{kind} ring's hole leaves out {left_out.count()} of {gates.count()} gates"]
+    hb = hole.bbox()
+    conts = [c.bbox() for c in geo.cont.inside(kdb.Region(ring)).each()]
+    sides = {"bottom": ([(b.left, b.right) for b in conts if b.top <= hb.bottom], hb.left, hb.right),
+             "top": ([(b.left, b.right) for b in conts if b.bottom >= hb.top], hb.left, hb.right),
+             "left": ([(b.bottom, b.top) for b in conts if b.right <= hb.left], hb.bottom, hb.top),
+             "right": ([(b.bottom, b.top) for b in conts if b.left >= hb.right], hb.bottom, hb.top)}
+    bare, out = [], []
+    for side, (spans, lo, hi) in sides.items():
+        spans = [(a, b) for a, b in spans if b > lo and a < hi]
+        if not spans:
+            bare.append(side)
+            continue
+        gap = _longest_gap(spans, lo, hi)
+        if gap > geo.dbu(CONT_GAP_MAX_NM):
+            out.append(f"{kind} ring's {side} side has {geo.um(gap)} um without a contact "
+                       f"(over {CONT_GAP_MAX_NM / 1000:g} um)")
+    if bare:
+        out.insert(0, f"{kind} ring has no contacts along its {_and_list(bare)} side{'s' if len(bare) > 1 else ''}")
+    return out
+
+
+def row_faults(geo, exp):
+    """(b): reasons the diffusion rows are not as many as expected, or a row's end gate is no dummy."""
+    kdb = geo.kdb
+    rows = sorted(geo.activ.interacting(geo.gates).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+    n = len(rows)
+    out = []
+    if n != exp.rows:
+        out.append(f"{n} diffusion row{'s' if n != 1 else ''} with gates, expected {exp.rows}")
+    for i, row in enumerate(rows, start=1):
+        rr = kdb.Region(row)
+        gates = [g.bbox() for g in (geo.gates & rr).merged().each()]
+        name = f"diffusion row {i} of {n}"
+        if len(gates) < 3:
+            out.append(f"{name} has {len(gates)} gate{'s' if len(gates) != 1 else ''}: no room for a dummy at each end and a device between")
+            continue
+        spread = lambda f: max(map(f, gates)) - min(map(f, gates))
+        along_x = spread(lambda b: b.center().x) >= spread(lambda b: b.center().y)
+        rb = row.bbox()
+        if along_x:
+            lo, hi = min(gates, key=lambda b: b.left), max(gates, key=lambda b: b.right)
+            ends = [("left", lo, kdb.Box(rb.left, rb.bottom, lo.left, rb.top)),
+                    ("right", hi, kdb.Box(hi.right, rb.bottom, rb.right, rb.top))]
+        else:
+            lo, hi = min(gates, key=lambda b: b.bottom), max(gates, key=lambda b: b.top)
+            ends = [("bottom", lo, kdb.Box(rb.left, rb.bottom, rb.right, lo.bottom)),
+                    ("top", hi, kdb.Box(rb.left, hi.top, rb.right, rb.top))]
+        for end, gate, beyond_box in ends:
+            poly = geo.poly.interacting(kdb.Region(gate))
+            others = geo.gates.interacting(poly).count() - 1
+            why = []
+            if others:
+                why.append(f"its outermost gate is joined on poly to {others} other gate{'s' if others > 1 else ''}")
+            beyond = rr & kdb.Region(beyond_box) if not beyond_box.empty() else kdb.Region()
+            if beyond.is_empty():
+                why.append("its outermost gate has no diffusion beyond it")
+            elif geo.cont.inside(beyond).is_empty():
+                why.append("the diffusion beyond its outermost gate has no contact")
+            if why:
+                out.append(f"{name} has no dummy gate at its {end} end: {', '.join(why)}")
+    return out
+
+
+def mim_faults(geo, exp):
+    """(c): reasons the MIMs do not fill the expected grid (with or without the dummy ring)."""
+    r, c = exp.mim_grid
+    want_r, want_c = exp.mim_shape()
+    mims = list(geo.mim.each())
+    if not mims:
+        return ["no MIM (36/0) in the layout"]
+    out = []
+    odd = sum(1 for p in mims if not p.is_box())
+    if odd:
+        out.append(f"{odd} MIM polygon{'s are' if odd > 1 else ' is'} not a rectangle")
+    bare = (geo.mim - geo.metal5).merged()
+    if not bare.is_empty():
+        out.append(f"{bare.count()} MIM area{'s' if bare.count() > 1 else ''} not over Metal5")
+    centres = [(p.bbox().left + p.bbox().right, p.bbox().bottom + p.bbox().top) for p in mims]   # doubled
+    xs, ys = sorted({x for x, _ in centres}), sorted({y for _, y in centres})
+    places = set(centres)
+    full = lambda nr, nc: len(ys) == nr and len(xs) == nc and len(places) == nr * nc == len(centres)
+    if full(want_r, want_c):
+        return out
+    if exp.dummy_ring and full(r, c):
+        out.append(f"cap_cmim array has no dummy ring: its {len(mims)} MIMs form a full {r} x {c} grid, "
+                   f"expected {want_r} x {want_c} with the dummy ring")
+    elif not exp.dummy_ring and full(r + 2, c + 2):
+        out.append(f"cap_cmim array has a dummy ring that its parameters do not ask for: its {len(mims)} MIMs "
+                   f"form a full {r + 2} x {c + 2} grid, expected {r} x {c}")
+    else:
+        out.append(f"cap_cmim array's {len(mims)} MIMs do not form a full {want_r} x {want_c} grid"
+                   f"{' (with the dummy ring)' if exp.dummy_ring else ''}: centres in {len(ys)} rows x {len(xs)} "
+                   f"columns, {len(places)} places taken, {len(centres) - len(places)} twice")
+    return out
+
+
+def gds_faults(path, name, exp):
+    """Reasons the GDS at path misses what exp asks for (or cannot be read), and the facts it shows."""
+    try:
+        geo = Gds(path, name)
+    except GeometryError as e:
+        return [str(e)], ""
+    out = []
+    if exp.ring != "none":
+        out += ring_faults(geo, exp.ring)
+    out += row_faults(geo, exp)
+    if exp.kind == "cmim_array":
+        out += mim_faults(geo, exp)
+    facts = []
+    if exp.ring != "none":
+        facts.append(f"{exp.ring} ring closed around {geo.gates.count()} gates, contacted on 4 sides")
+    if exp.rows:
+        facts.append(f"{exp.rows} rows, a dummy at each end")
+    if exp.kind == "cmim_array":
+        facts.append("MIMs on a full {} x {} grid{}".format(*exp.mim_shape(), " with the dummy ring" if exp.dummy_ring else ""))
+    return out, "; ".join(facts)
+
+
+def check_cell(name, exp, build):
+    """(reasons, facts) of one cell: its manifest and its GDS held to exp. No reasons: it passes."""
+    build = pathlib.Path(build)
+    try:
+        reasons = manifest_faults(build / "manifest" / f"{name}.json", exp)
+        more, facts = gds_faults(build / "gds" / f"{name}.gds", name, exp)
+    except Exception as e:      # a check that crashes has not passed
+        return [f"check crashed: {type(e).__name__}: {e}"], ""
+    return reasons + more, facts
+
+
+def run(expect, build, only=None, cells=None):
+    """[(name, reasons, facts)] for the cells (default: every cell `make gds` builds), or only those
+    named. Raises GeometryError if the expectations cannot be read."""
+    if cells is None:
+        from .cells import all_cells
+        cells = list(all_cells())
+    cells = list(cells)
+    exps = load_expectations(expect)
+    names = list(dict.fromkeys(only)) if only else cells + [n for n in exps if n not in cells]
+    results = []
+    for name in names:
+        if name not in cells:
+            results.append((name, ["an expectation with no cell: `make gds` builds no such cell (euclay.cells)"
+                                   if name in exps else "not a cell that `make gds` builds (euclay.cells)"], ""))
+        elif name not in exps:
+            results.append((name, [f"a cell with no expectation in {expect}"], ""))
+        else:
+            results.append((name, *check_cell(name, exps[name], build)))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--expect", required=True, help="the hand-written expectations (TOML)")
+    parser.add_argument("--build", default="build", help="the build folder (manifest/, gds/)")
+    parser.add_argument("--only", nargs="+", metavar="NAME")
+    args = parser.parse_args(argv)
+    try:
+        results = run(args.expect, args.build, args.only)
+    except GeometryError as e:
+        print(f"geometry: FAIL {e}")
+        return 1
+    failed = 0
+    for name, reasons, facts in results:
+        if reasons:
+            failed += 1
+            print(f"geometry {name}: FAIL {'; '.join(reasons)}")
+        else:
+            print(f"geometry {name}: pass" + (f" ({facts})" if facts else ""))
+    return 1 if failed or not results else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+# Geometry expectations: what each cell that `make gds` builds must have (architecture §3.3, design
+# review R9). Written by hand, apart from the generators and their manifests; euclay.geometry holds
+# both the manifest and the GDS of each cell to its entry. One table a primitive kind, one
+# sub-table a parameter set, named as the cell in euclay/cells.py.
+#
+#   ring             "ptap", "ntap" or "none": a closed ring of that tap, contacted on all four
+#                    sides, around every transistor gate of the cell
+#   rows             diffusion rows (Activ that holds gates)
+#   dummies_per_row  dummy gates a row: 2, one at each end (the only count the check decides)
+#   mim_grid         cmim_array only: [rows, cols] of the capacitor's own MIM units
+#   dummy_ring       cmim_array only: a ring of dummy MIMs around them
+#
+# A cell with no entry here, or an entry with no cell, fails the check.
+
+[inverter_array.inverter_array_a]      # L 0.13 um, wn 0.30, wp 0.60, one inverter of 2 fingers
+ring = "none"
+rows = 2                               # the NMOS row and the PMOS row
+dummies_per_row = [2, 2]
+
+[inverter_array.inverter_array_b]      # L 0.20 um, wn 0.50, wp 1.20, fingers 2, 4, 6
+ring = "none"
+rows = 2
+dummies_per_row = [2, 2]
+
+[inverter_array.inverter_array_c]      # L 0.30 um, finger widths per inverter, fingers 8, 4
+ring = "none"
+rows = 2
+dummies_per_row = [2, 2]
+
+[inverter_array.inverter_array_d]      # a gate length per inverter: 0.13, 0.20, 0.13 um
+ring = "none"
+rows = 2
+dummies_per_row = [2, 2]
+
+[guard_ring.guard_ring_a]              # ptap ring 0.30 um wide around a one-inverter array
+ring = "ptap"
+rows = 2
+dummies_per_row = [2, 2]
+
+[guard_ring.guard_ring_b]              # ntap ring 0.50 um wide (on vt) around a one-inverter array
+ring = "ntap"
+rows = 2
+dummies_per_row = [2, 2]
+
+[guard_ring.guard_ring_c]              # ptap ring 1.00 um wide around a two-inverter array
+ring = "ptap"
+rows = 2
+dummies_per_row = [2, 2]
+
+[gm_cell.gm_cell]                      # six inverters in two mirrored arrays of three inside a ptap ring on vss (architecture §2.1, design review R17)
+ring = "ptap"
+rows = 4                               # each array's NMOS row and PMOS row
+dummies_per_row = [2, 2, 2, 2]
+
+# cap_cmim arrays: no transistors, so no ring and no diffusion rows.
+[cmim_array.cmim_array_a]              # 1 x 2 units, no dummy ring: 2 MIMs
+ring = "none"
+rows = 0
+dummies_per_row = []
+mim_grid = [1, 2]
+dummy_ring = false
+
+[cmim_array.cmim_array_b]              # 2 x 3 units in a ring of dummies: 4 x 5 MIMs
+ring = "none"
+rows = 0
+dummies_per_row = []
+mim_grid = [2, 3]
+dummy_ring = true
+
+[cmim_array.cmim_array_c]              # 1 x 1 unit in a ring of dummies: 3 x 3 MIMs
+ring = "none"
+rows = 0
+dummies_per_row = []
+mim_grid = [1, 1]
+dummy_ring = true
