@@ -65,8 +65,8 @@ steps: netlists
 LPF4_ROWS := fc,vtune,butter_dev,noise,idd,thd,startup,burst,att_2fc,att_4fc,ipd
 
 datasheet:
-	$(PYTHON) -m euclay.datasheet build/signoff/gm_cell/spec/values.csv docs/gm_cell_table.md --run "the sign-off run 'signoff run signoff/gm_cell.toml' (build/signoff/gm_cell/spec/values.csv)"
-	$(PYTHON) -m euclay.datasheet build/signoff/lpf4/spec/values.csv docs/lpf4_table.md --netlist schematic --rows $(LPF4_ROWS) --run "the sign-off run 'signoff run signoff/lpf4.toml' on the schematic (build/signoff/lpf4/spec/values.csv)"
+	$(PYTHON) -m euclay.datasheet build/signoff/gm_cell/spec/values.csv docs/gm_cell_table.md --config signoff/gm_cell.toml --run "the sign-off run 'signoff run signoff/gm_cell.toml' (build/signoff/gm_cell/spec/values.csv)"
+	$(PYTHON) -m euclay.datasheet build/signoff/lpf4/spec/values.csv docs/lpf4_table.md --config signoff/lpf4.toml --netlist schematic --rows $(LPF4_ROWS) --run "the sign-off run 'signoff run signoff/lpf4.toml' on the schematic (build/signoff/lpf4/spec/values.csv)"
 
 clean:
 	rm -rf build

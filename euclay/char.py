@@ -14,7 +14,8 @@ composes them, euclay.ngspice) and writes what euclay.sizing needs:
 - the common-mode loop gain of each section at each of the nine points (char.sp at the vtune where
   the noise bench's loop settled there): the worst of the eighteen, and where.
 - [reference]: the width scales, c_side and footer width of the table it measured.
-Every run must give every figure, or it stops with the run's folder named.
+Every run must give every figure, at every point, each a whole number printed once (euclay.ngspice.run
+refuses a garbled, cut or repeated figure line), or it stops with the run's folder named.
 """
 
 import argparse
@@ -60,8 +61,10 @@ def characterise(sizes, work):
     cm_jobs = [((c, t), dict(folder=work / f"cm_{c}_{t}", bench="char", corner=c, temp=t, cells_text=text,
                              params={"vtune": locks[c, t]})) for c, t in ngspice.POINTS]
     loops = {}
-    for (c, t), values in ngspice.run_many(cm_jobs).items():
-        v = ngspice.need(values, ("gcm_ms", "gmcm_ms", "gq1cm_ms", "gq2cm_ms"), f"char at {c} {t} C")
+    cm = ngspice.run_many(cm_jobs)
+    for c, t in ngspice.POINTS:   # every point, each by its key: a run missing from the pool's answer fails
+        v = ngspice.need(cm.get((c, t), FigureError("no run")), ("gcm_ms", "gmcm_ms", "gq1cm_ms", "gq2cm_ms"),
+                         f"char at {c} {t} C")
         for sec in (1, 2):
             loops[sec, c, t] = cm_loop(v, sec)
     worst_loop = max(loops, key=loops.get)

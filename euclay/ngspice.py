@@ -5,7 +5,9 @@ by the studies, which try sizes that have no schematic view yet. One thread a ru
 goes to a pool of workers, each in its own folder.
 
 A run fails (FigureError) on an ngspice error line, a failed measure, a non-zero exit or a time-out;
-its figures are every 'name = value' line that ngspice printed.
+its figures are every 'name = value' line that ngspice printed; a garbled one (a number cut short
+too) or a cut last line fails it, and a name printed more than once is no figure: need() refuses it
+(design review R18).
 """
 
 import concurrent.futures
@@ -14,7 +16,7 @@ import pathlib
 import re
 import subprocess
 
-from .measure.values import FigureError, number
+from .measure.values import FigureError, printed_figures
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -79,7 +81,8 @@ def compose(bench, corner, temp, cells_text, params=None, mismatch=False, force_
 
 
 def run(folder, bench, corner, temp, cells_text, params=None, timeout=900, force_vtune=None, mismatch=False):
-    """{name: value} of every 'name = value' line; fails on an ngspice error or a failed measure."""
+    """{name: value} of every 'name = value' line; fails on an ngspice error, a failed measure, or a
+    garbled or cut figure line; a repeated name is left out (euclay.measure.values.printed_figures)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells_text)
@@ -97,23 +100,18 @@ def run(folder, bench, corner, temp, cells_text, params=None, timeout=900, force
     bad = [l for l in (done.stdout + done.stderr).split("\n") if BAD.search(l) and "r3_cmc" not in l]
     if bad or done.returncode:
         raise FigureError(f"{folder}: ngspice: {bad[:2] or done.returncode}")
-    values = {}
-    for line in done.stdout.split("\n"):
-        m = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
-        if m:
-            try:
-                values[m[1]] = number(m[2], m[1])
-            except FigureError:
-                pass
-    return values
+    return printed_figures(done.stdout, f"{folder}: ngspice")
 
 
 def need(values, names, what):
     """A run's figures (values, or the FigureError run_many returned) holding every one of names as a
-    finite number; FigureError naming what otherwise."""
+    finite number printed once; FigureError naming what otherwise."""
     import math
     if isinstance(values, Exception):
         raise FigureError(f"{what}: {values}")
+    twice = [name for name in names if name in getattr(values, "repeated", ())]
+    if twice:
+        raise FigureError(f"{what}: printed more than once: {', '.join(twice)}")
     missing = [name for name in names if name not in values or not math.isfinite(values[name])]
     if missing:
         raise FigureError(f"{what}: not printed: {', '.join(missing)}")

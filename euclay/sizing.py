@@ -32,7 +32,8 @@ sizing is a Newton step; the table converges in two or three passes (docs/lpf4.m
 7. Every other kit device (the pd buffer, the hold switches, the vcm switch, the keeper's strings
    with their stack lengths) goes from the design file's [device] table to the sizes as given,
    in the design file's order.
-Any bound missed, any width under the rule, any missing or unknown input stops it (SizingError).
+Any bound missed, any width under the rule, any missing or unknown input, a file whose last line
+was cut (no end of line) stops it (SizingError).
 """
 
 import argparse
@@ -45,6 +46,7 @@ import tomllib
 from . import tech
 from .blocks import gm_cell as gmc
 from .blocks.lpf4 import DEVICES, NODE_MULT, NODES, STACKED, mim_c, mim_side_um
+from .measure.values import complete
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "lpf4_design.toml"
@@ -70,7 +72,7 @@ def q_values(order):
 def _load(path, what):
     path = pathlib.Path(path)
     try:
-        return tomllib.loads(path.read_text())
+        return tomllib.loads(complete(path.read_text(), f"{path} ({what})", SizingError))
     except FileNotFoundError:
         raise SizingError(f"{path}: no such file ({what})") from None
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:

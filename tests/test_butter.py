@@ -370,6 +370,10 @@ def ac_post(signoff_dir):
     ("fc_mhz = FC\nfc_mhz = FC\n", 1, "printed twice"),
     ("fc_mhz = abc\n", 1, "not a number"),
     (None, 1, "run.log"),
+    # cut short (design review R18)
+    ("vtune_v = 1.15\nfc_mhz = FC", 1, "has no end of line: cut short"),
+    ("fc_mhz = 1.98e+0\n", 1, "exponent is cut short"),
+    ("fc_mhz = 198.\n", 1, "'198.' is not a number"),
 ])
 def test_ac_post(ideal_file, log, status, words):
     folder = ideal_file.parent

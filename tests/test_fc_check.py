@@ -77,6 +77,7 @@ def test_read_node():
     ("sizes.toml", "extra_key", "unknown key c_parr_f"),
     ("sizes_garbled.toml", "int1", "not TOML"),
     ("no_such.toml", "int1", "cannot read"),
+    ("sizes_cut.toml", "int1", "cut short"),
 ])
 def test_read_node_refuses(path, node, words):
     with pytest.raises(FigureError, match=words):
@@ -117,6 +118,10 @@ def test_cli_window(tmp_path, capsys, fc_mhz, status):
     ("bench_ok.out", "sizes.toml", "c_zero", "not a positive"),
     ("bench_ok.out", "sizes_garbled.toml", "int1", "not TOML"),
     ("bench_ok.out", "no_such.toml", "int1", "cannot read"),
+    # cut short (design review R18): the last line without its end of line, a number cut after its point
+    ("bench_cut.out", "sizes.toml", "int1", "its last line 'gm_op_ms = 1' has no end of line: cut short"),
+    ("bench_cut_point.out", "sizes.toml", "int1", "gm_op_ms: '1.' is not a number"),
+    ("bench_ok.out", "sizes_cut.toml", "int1", "its last line 'p = 0' has no end of line: cut short"),
 ])
 def test_cli_refuses(capsys, bench, sizes, node, words):
     status, out = run_cli(CASES / bench, sizes, node, capsys=capsys)

@@ -221,6 +221,10 @@ def run_post(script, signoff_dir):
     (fourier_log(-40) + fourier_log(-40), 1, "printed twice"),
     ("thd_fourier_db = nan\n", 1, "not a number"),
     (None, 1, "run.log: cannot read"),
+    # cut short (design review R18)
+    (fourier_log(-40.05)[:-5], 1, "has no end of line: cut short"),
+    ("thd_fourier_db = -4.005e+0\n", 1, "exponent is cut short"),
+    ("thd_fourier_db = -40.\n", 1, "'-40.' is not a number"),
 ])
 def test_thd_post(tmp_path, log, status, words):
     shutil.copy(CASES / "thd_inside.txt", tmp_path / "lpf4_thd.txt")

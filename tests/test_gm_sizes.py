@@ -134,6 +134,21 @@ def test_bad_toml(tmp_path):
     refused(path, "cells.gm", "not valid TOML")
 
 
+def test_file_cut_mid_number(tmp_path):
+    """Design review R18: the last value cut, 'wp_cross_um = 1.105' to 'wp_cross_um = 1.1', is still
+    TOML, on the grid and over the rule; its last line has no end of line, and it fails. Whole (the
+    case just inside) it loads; cut after the point it is no TOML."""
+    path = write(tmp_path, GOOD)
+    text = path.read_text()
+    assert text.endswith("wp_cross_um = 1.105\n")
+    path.write_text(text[:-3])
+    refused(path, "cells.gm", "its last line 'wp_cross_um = 1.1' has no end of line: cut short")
+    path.write_text(text[:-3] + "\n")
+    assert gm.load_sizes(path)["wp_cross_um"] == 1.1
+    path.write_text(text[:-4] + "\n")
+    refused(path, "cells.gm", "not valid TOML")
+
+
 @pytest.mark.parametrize("text, words", [
     ("[cells]\ngm = 3\n", "cells.gm is not a table"),           # the leaf is a number
     ("cells = 3\n", "cells is not a table, so no \\[cells.gm\\] table"),   # a step of the path is not a table

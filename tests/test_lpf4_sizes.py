@@ -55,6 +55,18 @@ def test_truncated_file_fails(tmp_path):
         lpf4.load_sizes(write(tmp_path, text=text[: len(text) // 2]))
 
 
+def test_file_cut_mid_number_fails(tmp_path):
+    """Design review R18: the table cut in its last value, 'stack = 16' to 'stack = 1', is still TOML
+    and within the rules; its last line has no end of line, and it fails. The same line whole (the
+    case just inside) loads; cut after the point it is no TOML."""
+    assert TEXT.endswith("stack = 16\n")
+    with pytest.raises(lpf4.SizesError, match="its last line 'stack = 1' has no end of line: cut short"):
+        lpf4.load_sizes(write(tmp_path, text=TEXT[:-2]))
+    assert lpf4.load_sizes(write(tmp_path, text=TEXT[:-2] + "\n"))["device"]["keep_self_p"]["stack"] == 1
+    with pytest.raises(lpf4.SizesError, match="unreadable"):
+        lpf4.load_sizes(write(tmp_path, P, "p = 0."))
+
+
 def test_garbled_file_fails(tmp_path):
     with pytest.raises(lpf4.SizesError, match="unreadable"):
         lpf4.load_sizes(write(tmp_path, "[filter]", "[filter"))
@@ -63,6 +75,7 @@ def test_garbled_file_fails(tmp_path):
 TEXT = SIZES.read_text()
 MIM = re.search(r"(?m)^mim_um = .*$", TEXT)[0]                                   # the first node's MIM side
 P = re.search(r"(?m)^p = .*$", TEXT)[0]                                          # the first node's p
+PINS = re.search(r"(?m)^pins = .*$", TEXT)[0]                                    # the first node's pins
 NG = re.search(r"(?m)^\[device.footer\]\n(?:.*\n)*?(ng = .*)$", TEXT)[1]      # the footer's fingers
 KEEP = "[device.keep_self_p]\nw_um = 1.085\nl_um = 0.135\nng = 1\nstack = 16\n"   # one keeper string, whole
 
@@ -77,6 +90,8 @@ KEEP = "[device.keep_self_p]\nw_um = 1.085\nl_um = 0.135\nng = 1\nstack = 16\n" 
     (MIM, MIM + "2", "off the 5 nm grid"),
     (MIM, "mim_um = nan", "not a finite number"),
     (P, "p = 1.2", "not a drawable node"),
+    (PINS, "pins = 3", "pins = 3 is not a list of pins in words"),
+    (PINS, 'pins = ""', "pins = '' is not a list of pins in words"),
     (NG, "ng = 0", "not a finger count"),
     (NG, "ng = 100000", "under the rules"),   # 100000 contacted fingers need 30000 um
     # the vcm switch and the keeper

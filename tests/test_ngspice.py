@@ -42,3 +42,32 @@ def test_a_deck_error_fails(tmp_path):
     deck.write_text("bad deck\nR1 a 0 1k\n.control\nrun\nnosuchcommand\n.endc\n.end\n")
     with pytest.raises(FigureError):
         ngspice.run(tmp_path / "run", str(deck), "tt", 27, "")
+
+
+def deck_printing(tmp_path, *lines):
+    deck = tmp_path / "figures.sp"
+    deck.write_text("figures of a resistor\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet gm_ms = 1.25\n"
+                    + "".join(f"{line}\n" for line in lines) + ".endc\n.end\n")
+    return str(deck)
+
+
+def test_run_reads_whole_figures(tmp_path):
+    values = ngspice.run(tmp_path / "run", deck_printing(tmp_path, "print gm_ms"), "tt", 27, "")
+    assert ngspice.need(values, ["gm_ms"], "figures")["gm_ms"] == 1.25
+
+
+@pytest.mark.parametrize("line, words", [
+    ('echo "acm = 0."', "acm: '0.' is not a number"),                       # cut after the point
+    ('echo "acm = 1e-"', "acm: '1e-' is not a number"),                     # cut in the exponent
+    ('echo "acm = 9.84e-0"', "acm: '9.84e-0' is not a number as printed"),
+])
+def test_run_refuses_a_figure_cut_short(tmp_path, line, words):
+    """Design review R18: any figure line of ngspice's output cut mid-number voids the run."""
+    with pytest.raises(FigureError, match=words):
+        ngspice.run(tmp_path / "run", deck_printing(tmp_path, "print gm_ms", line), "tt", 27, "")
+
+
+def test_a_figure_printed_twice_is_no_figure(tmp_path):
+    values = ngspice.run(tmp_path / "run", deck_printing(tmp_path, "print gm_ms", "print gm_ms"), "tt", 27, "")
+    with pytest.raises(FigureError, match="printed more than once: gm_ms"):
+        ngspice.need(values, ["gm_ms"], "figures")

@@ -393,6 +393,10 @@ def test_post_burst(tmp_path, capsys):
     (LOG, None, None, "lpf4_startup.txt: cannot read"),
     (LOG, "settle_99ns", "lpf4_burst.txt", "lpf4_startup.txt: cannot read"),
     ("vd_op_mv = 3.9e+01\npd_high_v = 1.2\n", "settle_99ns", "lpf4_startup.txt", "below 40 mV"),
+    # cut short (design review R18)
+    ("vd_op_mv = 5.0267e+01\npd_high_v = 1.2", "settle_99ns", "lpf4_startup.txt", "has no end of line: cut short"),
+    ("vd_op_mv = 5.0267e+0\npd_high_v = 1.2\n", "settle_99ns", "lpf4_startup.txt", "exponent is cut short"),
+    ("vd_op_mv = 50.\npd_high_v = 1.2\n", "settle_99ns", "lpf4_startup.txt", "'50.' is not a number"),
 ])
 def test_post_failures(tmp_path, capsys, log, source, target, words):
     assert settle.post(str(signoff_dir(tmp_path, log, source, target))) == 1

@@ -195,6 +195,33 @@ def test_missing_char_file_fails(tmp_path):
         sizing.read_char(tmp_path / "none.toml")
 
 
+def test_cut_char_or_design_fails(tmp_path):
+    """Design review R18: the characterisation cut in its last value ('cm_loop_worst = 0.3' to
+    'cm_loop_worst = 0', still TOML) or the design inputs cut ('stack = 16' to 'stack = 1') fail for
+    the missing end of line; whole, the same last lines are read (just inside); cut after the point,
+    no TOML."""
+    text = char_text(CHAR)
+    assert text.endswith("cm_loop_worst = 0.3\n")
+    path = tmp_path / "char.toml"
+    path.write_text(text[:-3])
+    with pytest.raises(sizing.SizingError, match="its last line 'cm_loop_worst = 0' has no end of line: cut short"):
+        sizing.read_char(path)
+    path.write_text(text[:-3] + "\n")
+    with pytest.raises(sizing.SizingError, match="cm_loop_worst = 0 is not positive"):
+        sizing.read_char(path)
+    path.write_text(text[:-2] + "\n")
+    with pytest.raises(sizing.SizingError, match="unreadable"):
+        sizing.read_char(path)
+    design = DESIGN.read_text()
+    assert design.endswith("stack = 16\n")
+    path = tmp_path / "design.toml"
+    path.write_text(design[:-2])
+    with pytest.raises(sizing.SizingError, match="its last line 'stack = 1' has no end of line: cut short"):
+        sizing.read_design(path)
+    path.write_text(design[:-2] + "\n")
+    assert sizing.read_design(path)["device"]["keep_self_p"]["stack"] == 1
+
+
 def test_garbled_char_fails(tmp_path):
     path = tmp_path / "char.toml"
     path.write_text(char_text(CHAR).replace("gm_ms = 1.0", "gm_ms = 1.0.0"))

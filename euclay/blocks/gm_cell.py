@@ -122,13 +122,15 @@ def check_sizes(size, where="gm_cell size"):
 def load_sizes(path=SIZES, table=TABLE):
     """The [table] of the sizes file at path, checked (check_sizes); the one loader of gm_cell sizes.
     table is a dotted path of TOML tables: "cells.gm" is [cells.gm] (default: the filter's unit cell
-    in design/lpf4_sizes.toml), "gm_cell" a top-level [gm_cell]."""
+    in design/lpf4_sizes.toml), "gm_cell" a top-level [gm_cell]. A file whose last line has no end of
+    line was cut short and fails (design review R18): a value cut mid-number may still be TOML."""
+    from ..measure.values import complete
     path = pathlib.Path(path)
     parts = table.split(".") if isinstance(table, str) else []
     if not parts or not all(parts):
         raise SizeError(f"{path}: table {table!r}: want a dotted path of table names, such as cells.gm")
     try:
-        doc = tomllib.loads(path.read_text())
+        doc = tomllib.loads(complete(path.read_text(), f"{path}: the [{table}] sizes", SizeError))
     except FileNotFoundError:
         raise SizeError(f"{path}: no such file: the [{table}] sizes are missing") from None
     except (OSError, UnicodeDecodeError) as error:

@@ -227,8 +227,9 @@ def _finite(value, where):
 
 
 def load_sizes(path=SIZES):
-    """The sizes table, checked: every table and key present, none unknown, numbers finite, each cell
-    through gm_cell's own check, each MIM side and device size on the grid and above the rules."""
+    """The sizes table, checked: the last line whole (a file cut short fails, design review R18), every
+    table and key present, none unknown, numbers finite, each cell through gm_cell's own check, each
+    MIM side and device size on the grid and above the rules."""
     try:
         return _load_sizes(path)
     except SizesError:
@@ -241,9 +242,10 @@ def _load_sizes(path):
     import pathlib
     import tomllib
     from .gm_cell import check_sizes
+    from ..measure.values import complete
     path = pathlib.Path(path)
     try:
-        doc = tomllib.loads(path.read_text())
+        doc = tomllib.loads(complete(path.read_text(), str(path), SizesError))
     except FileNotFoundError:
         raise SizesError(f"{path}: no such file (python3 -m euclay.sizing writes it)") from None
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
@@ -267,7 +269,9 @@ def _load_sizes(path):
             raise SizesError(f"{path}: [node.{node}] keys differ: missing {sorted(set(NODE_KEYS) - set(table))}, "
                              f"unknown {sorted(set(table) - set(NODE_KEYS))}")
         entry = {key: _finite(table[key], f"{path}: [node.{node}] {key}") for key in NODE_KEYS if key != "pins"}
-        entry["pins"] = str(table["pins"])
+        if not isinstance(table["pins"], str) or not table["pins"].strip():
+            raise SizesError(f"{path}: [node.{node}] pins = {table['pins']!r} is not a list of pins in words")
+        entry["pins"] = table["pins"]
         tech.um_to_nm(entry["mim_um"], f"{path}: [node.{node}] mim_um")
         if entry["c_side_drawn_f"] <= 0 or not 0 <= entry["p"] < 1:
             raise SizesError(f"{path}: [node.{node}]: c_side_drawn {entry['c_side_drawn_f']} F, p {entry['p']}: not a drawable node")

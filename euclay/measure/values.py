@@ -2,6 +2,11 @@
 
 - signoff's spec/values.csv: row,where,value,unit,netlist; 'where' is 'CORNER temp=T vtune=V ...'
 - a bench's own output: lines 'name = value' (ngspice print), as signoff reads them.
+
+Every reader here needs complete lines (design review R18, architecture §3.2): a text whose last
+line has no end of line was cut short; a number cut after its point ('0.') or in its exponent
+('1e-', '1.26e+0': printf, as ngspice and Python print, writes a sign and two digits) is no
+number; a blank line, a line of another number of fields, an unknown column, netlist or key fails.
 """
 
 import argparse
@@ -16,7 +21,13 @@ class FigureError(ValueError):
     """A figure that is missing, unparsed or not a finite number."""
 
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# digits on both sides of a point (a number cut after its point, '0.', is refused), an exponent whole
+NUMBER = r"[-+]?(?:\d+(?:\.\d+)?|\.\d+)(?:[eE][-+]?\d+)?"
+# a figure as a program printed it (ngspice's print and wrdata, signoff's values.csv, Python): as NUMBER,
+# and an exponent, if any, with its sign and at least two digits, as printf writes it
+PRINTED = r"[-+]?(?:\d+(?:\.\d+)?|\.\d+)(?:[eE][-+]\d{2,})?"
+COLUMNS = ["row", "where", "value", "unit", "netlist"]   # signoff's values.csv, in its order
+NETLISTS = ("layout", "schematic")                     # the netlists signoff judges a row on
 
 
 def number(text, what):
@@ -29,14 +40,32 @@ def number(text, what):
     return value
 
 
+def printed(text, what):
+    """A figure that a program printed: number(), and an exponent cut short ('1.26e+0') is refused."""
+    value = number(text, what)
+    if not re.fullmatch(PRINTED, text.strip()):
+        raise FigureError(f"{what}: {text.strip()!r} is not a number as printed (its exponent is cut short)")
+    return value
+
+
+def complete(text, what, error=FigureError):
+    """text, or error when its last line has no end of line (the file or output was cut mid-line)."""
+    if text and not text.endswith("\n"):
+        last = text.rsplit("\n", 1)[-1]
+        raise error(f"{what}: its last line {last[-60:]!r} has no end of line: cut short")
+    return text
+
+
 def read_text(path):
-    """The text of a file of figures, or FigureError naming it (a missing or unreadable file)."""
+    """The text of a file of figures, or FigureError naming it (a missing or unreadable file, or one
+    whose last line was cut)."""
     import pathlib
     path = pathlib.Path(path)
     try:
-        return path.read_text()
+        text = path.read_text()
     except (OSError, UnicodeDecodeError) as err:
         raise FigureError(f"{path}: cannot read ({getattr(err, 'strerror', None) or err})") from None
+    return complete(text, str(path))
 
 
 def signoff_folder(signoff_dir):
@@ -67,25 +96,35 @@ def parse_where(where):
 
 def read_values(text, netlist=None, rows=None):
     """{(row, corner, (sorted params)): value} from a values.csv text; optionally only one netlist kind
-    and only the named rows (others, such as rows of mismatch samples, are passed over unread)."""
+    and only the named rows (others, such as rows of mismatch samples, are passed over, though their
+    lines must be whole). Refused: a cut last line, a header other than signoff's, a blank line, a line
+    of another number of fields, an unknown netlist, a value that is not a whole number, a figure twice,
+    one row whose points name different parameters, no figure, a named row with no figure."""
+    complete(text, "values.csv")
     reader = csv.reader(io.StringIO(text))
     head = next(reader, None)
-    if head is None or head[:3] != ["row", "where", "value"]:
-        raise FigureError(f"values.csv: header {head!r} is not row,where,value,...")
+    if head != COLUMNS:
+        raise FigureError(f"values.csv: header {head!r} is not {','.join(COLUMNS)}")
     found = {}
+    names = {}
     for n, line in enumerate(reader, start=2):
         if not line or not any(cell.strip() for cell in line):
-            continue
+            raise FigureError(f"values.csv line {n}: blank (signoff writes none)")
         if len(line) != len(head):
             raise FigureError(f"values.csv line {n}: {len(line)} fields, the header has {len(head)}")
         record = dict(zip(head, line))
-        if netlist and record.get("netlist") != netlist or rows is not None and record["row"] not in rows:
+        if record["netlist"] not in NETLISTS:
+            raise FigureError(f"values.csv line {n}: netlist {record['netlist']!r} is not one of {', '.join(NETLISTS)}")
+        if netlist and record["netlist"] != netlist or rows is not None and record["row"] not in rows:
             continue
         corner, params = parse_where(record["where"])
         key = (record["row"], corner, tuple(sorted(params.items())))
         if key in found:
             raise FigureError(f"values.csv line {n}: {record['row']} at {record['where']} appears twice")
-        found[key] = number(record["value"], f"values.csv line {n} ({record['row']})")
+        if names.setdefault(record["row"], sorted(params)) != sorted(params):
+            raise FigureError(f"values.csv line {n}: {record['row']} at {record['where']} names {sorted(params)}, "
+                              f"its other points {names[record['row']]}")
+        found[key] = printed(record["value"], f"values.csv line {n} ({record['row']})")
     if not found:
         raise FigureError("values.csv holds no figure" + (f" of the {netlist} netlist" if netlist else ""))
     if rows is not None and (absent := [row for row in rows if row not in {key[0] for key in found}]):
@@ -100,19 +139,63 @@ def lookup(values, row, corner, **params):
     return values[key]
 
 
+FIGURE_LINE = r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$"   # 'name = value', as ngspice's print writes it
+# what ngspice's meas writes after the value: 'ipd_k = 8.786804e-07 from= 2.000000e-06 to= 2.100000e-06'
+MEASURE_TAIL = r"(?:\s+(?:from|to|at|targ|trig)=\s*(\S+))*"
+
+
+def figure(text, what):
+    """The value of a figure line's right-hand side: one printed number, with the interval or instants
+    that ngspice's meas writes after it, each a printed number too; anything else fails."""
+    match = re.fullmatch(r"(\S+)(" + MEASURE_TAIL + ")", text.strip())
+    if not match:
+        raise FigureError(f"{what}: {text.strip()!r} is not a number")
+    for word in re.findall(r"=\s*(\S+)", match[2]):
+        printed(word, f"{what} ({text.strip()!r})")
+    return printed(match[1], what)
+
+
 def bench_figures(text, names):
-    """{name: value} of 'name = value' lines for each wanted name; a missing, repeated or garbled one fails."""
+    """{name: value} of 'name = value' lines for each wanted name; a missing, repeated or garbled one
+    (a number cut short too), or a text whose last line was cut, fails. Other lines are passed over."""
+    complete(text, "bench output")
     found = {}
     for line in text.splitlines():
-        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$", line)
+        match = re.match(FIGURE_LINE, line)
         if not match or match[1] not in names:
             continue
         if match[1] in found:
             raise FigureError(f"{match[1]} is printed twice")
-        found[match[1]] = number(match[2], match[1])
+        found[match[1]] = figure(match[2], match[1])
     missing = [name for name in names if name not in found]
     if missing:
         raise FigureError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+class Figures(dict):
+    """{name: value} of a run's output; repeated: the names printed more than once (a deck's loop of
+    meas), kept out of the dict, since no one of their values is the figure."""
+    repeated = frozenset()
+
+
+def printed_figures(text, what):
+    """Figures of every 'name = value' line of ngspice's output; FigureError naming what when one is
+    garbled (a number cut short too) or the last line was cut. A name printed more than once is in
+    .repeated, not in the dict: asking for it fails (euclay.ngspice.need)."""
+    complete(text, what)
+    found, repeated = Figures(), set()
+    for line in text.splitlines():
+        match = re.match(FIGURE_LINE, line)
+        if not match:
+            continue
+        value = figure(match[2], f"{what}: {match[1]}")
+        if match[1] in found or match[1] in repeated:
+            repeated.add(match[1])
+            found.pop(match[1], None)
+        else:
+            found[match[1]] = value
+    found.repeated = frozenset(repeated)
     return found
 
 

@@ -7,7 +7,8 @@ columns, its scale (time) and its value:
      t (s)           v1              t (s)           v2
 
 (checked with ngspice-45 on the startup bench). read_wrdata refuses anything else: a missing or
-unreadable file, a blank line, a line with another number of fields, a field that is not a finite number, time
+unreadable file, a last line without its end of line (a file cut short), a blank line, a line with
+another number of fields, a field that is not a finite number (or is cut short: '0.', '1e-'), time
 columns that differ, time that does not increase strictly, or fewer than two points.
 """
 

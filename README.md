@@ -43,6 +43,7 @@ each stage's wall time and the open items.
 | `benches/lpf4/` | the filter's benches: the tuning loop (`tune.inc`), the receiver's input network (`input_network.inc`), `ac`, `noise`, `op`, `pd`, `startup`, `burst`, `thd`, `im3` (each with its post where it has one), `fc_check`, `char`; `steps.md` (generated: each transient bench against a tenth of its step) |
 | `signoff/` | configurations (`primitives.toml`, `gm_cell.toml`, `lpf4.toml`), the locked limits, the open items |
 | `tests/faults/` | the planted faults, their generator (`make_fault_patches.py`) and hand calculations |
+| `tests/cases/`, `tests/fixtures/` | the tests' hand-written inputs, and files copied from real runs (signoff's values.csv) |
 | `study/` | the cell study, the tuning-window study, the cancellation-length study of the filter, the mismatch and P/N scans, the review cases, the vcm keeper study, the step check |
 | `docs/` | `lpf4.md` (the filter, its sizing and figures), `lpf4_datasheet.md` (the datasheet's draft: pins, the tuning interface rule, the permitted input network), `gm_cell.md`, the generated tables, `design-review.md` |
 
