@@ -17,7 +17,7 @@ is marked covered only where that test or run exists in this repository now.
 | R6 | one vtune cannot hold the cancellation over PVT | covered at schematic level | the cancellation inverters' own lengths (docs/lpf4.md, §2; `study/cancel_study.py`): the filter's butter_dev is 0.34 dB at worst over the nine points; the replica carries its damping cell (0.10 Gm). Q control was not needed. The cell row `gres` misses at 1 of 27 points (open, with its figure) |
 | R7 | tuning window closed; clamp and lock point | covered at schematic level | the tuning-loop include `benches/lpf4/tune.inc` (12-step bisection in 1.0–1.3 V, resting at the clamp, `vtune_lock_v` printed) in every lpf4 bench; the window centred on the filter's fc at the clamps by sizing; the loop rests at its clamps at ss 125 °C (lock 1.315 V, fc −1.8 %) and ff 125 °C (lock 0.988 V, fc +1.9 %) in the lpf4 sign-off run, within Table 5's 4 % |
 | R8 | start-up rule passes wrong end states | covered at schematic level | `euclay/measure/settle.py` implements Table 2's rule (reference from a .op at pd = 0, no value below 40 mV, out of band at release + 950 ns, or no crossing; each burst in its own window). `tests/test_settle.py` runs it on waveform files in `tests/cases/settle/` (written by their generator): inverted pd, a railed output, flat zero, settling outside the band and a band entered after 950 ns all fail; cases just inside and outside 1 %; 100 ns ± one step (99.0 and 101.0 ns); an exponential with a known instant (τ ln 100, the second check); eight bursts with the worst first and last; missing and garbled files. In the lpf4 sign-off run of 2026-12-24, startup 9.11–14.90 ns and burst 9.11–14.90 ns at all nine points (docs/lpf4.md §9) |
-| R9 | geometry check trusted the generator's manifest | not built yet | the geometry check (architecture §3.3) is not written; pending `euclay:check:geometry`. The generators already write manifests (build/manifest/*.json) |
+| R9 | geometry check trusted the generator's manifest | covered | `euclay/geometry.py` (`make geometry`, part of `make check`) reads each cell's GDS with klayout.db and holds it and the generator's manifest to the hand-written `tests/cases/geometry_expectations.toml` (keyed by kind and parameter set): a closed tap ring contacted on four sides around every gate, a dummy gate at each end of each diffusion row, the cap_cmim grid with its dummy ring; a missing, empty or garbled manifest, GDS or expectation fails (`tests/test_geometry.py`, on edited GDS copies and 5 nm past each limit). Five omissions planted as generator patches (ring left out, ring opened, ring contacts dropped, one dummy dropped, the MIM dummy ring dropped) are caught as own faults of `signoff run signoff/primitives.toml` (run of 2026-12-24: faults 6 of 6) |
 | R10 | CI time | measured | `.ci/run` prints each stage's wall time; every configuration runs every corner and temperature of its file, and lpf4 every point of its locked file that has a bench. The lpf4 sign-off run of 2026-12-24 with the time-domain benches took 8 min wall on 8 cores (51 CPU-min); burst 64–71 s a point, thd 24–34 s, startup 11–19 s (docs/lpf4.md §9). Steps by accuracy: each transient bench against a tenth of its step (`benches/lpf4/steps.md`); startup and burst at 0.5 ns, not Table 6's 1 ns, which read the settling instant 5 ns late. The vcm keeper's gmin stepping made every operating point 10–15 times slower. `bash .ci/run` on a clean clone with an empty HOME, 2026-12-24, 8 cores: 9 min 21 s wall, 58 CPU-min (tests 61 s, lpf4 462 s) |
 | R11 | footer drop against leakage and window | covered at schematic level; the stretch bound missed | the footer sized by `euclay/sizing.py` from Table 5's 1 % drop (5.05 mV at the upper clamp, 2200 µm per device, stacked, L 0.13 µm), `vsl` printed by the op bench; ipd printed by the pd bench: 0.79–7.70 µA, over 2 µA at the three 125 °C points (7.70 µA at ff), footer leakage plus the vcm keeper's current (docs/lpf4.md, §6, §9) |
 | R12 | order of work | followed | the lpf4 schematic is step 2 of architecture §5 |
@@ -46,7 +46,7 @@ written into the reason of the pending row that the part will close.
 | R14 | the window is centred on the cell's fu, not the filter's fc | covered | `euclay/sizing.py` step 2 scales Gm/c_side from the filter's fc at vtune 1.0 V (ff, worst T) and 1.3 V (ss, worst T), measured by `euclay/char.py` with the ac bench; hand check in `tests/test_sizing.py::test_c_side_from_noise_and_centring_by_hand`; the clamps sit at +1.9 / −1.8 % |
 | R15 | an exact replica lock still lets fc drift | measured | at the seven points where the loop locks inside its range, fc lies within 199.7–201.6 MHz (lpf4 sign-off run): tracking within 0.8 % against Table 5's 2 %; at tt fc runs 200.9 / 200.3 / 199.7 MHz over −40 / 27 / 125 °C (R15's 200.2 → 187.1 MHz is gone) |
 | R16 | noise has little margin | covered at schematic level | c_side from the noise row at the worst of the nine points with a target of 560 µVrms (`euclay/sizing.py` step 1; bound tested just past in `tests/test_sizing.py`); 559.4 µVrms at worst (ss 125 °C) in the lpf4 sign-off run. After extraction: the extraction step |
-| R17 | the cell's p and n halves see unequal wiring | not built yet | the instances step (architecture §5, step 4: buses swap tracks at the centre line, a test of the extracted pin capacitances within 2 %) |
-| R18 | bad set-up and truncated inputs pass silently | partly covered | the new readers fail on a missing, truncated or garbled input, a missing or unknown key: the sizes loaders (`tests/test_lpf4_sizes.py`, `tests/test_gm_sizes.py`), the design and characterisation readers (`tests/test_sizing.py`), the wrdata reader and the fc check (`tests/test_butter.py`, `tests/test_fc_check.py`), the datasheet's row choice (`tests/test_datasheet.py`); the netlist rule of lpf4 checks the netlist's form and fails otherwise (`tests/test_lpf4_schematic.py`). The build's magicrc and empty-GDS checks: the instances step (step 4) |
-| R19 | sizes and topology have two readers and two netlisters | covered for gm_cell and lpf4 | one loader and one device list each: `euclay.blocks.gm_cell.load_sizes`/`devices` (read by the layout, `gm_cell_spice`, `xschem/gen_gm_cell.py`, `xschem/check_sizes.py` and the studies), `euclay.blocks.lpf4.load_sizes`/`INSTANCES` (read by the SPICE writer, `xschem/gen_lpf4.py`, `xschem/check_lpf4.py`, sizing and the studies); the unit cell's sizes live only in `design/lpf4_sizes.toml` `[cells.gm]`; the xschem netlists are held equal to the SPICE writers device by device |
-| R20 | blocks are composed by copying flat shape lists | not built yet | the instances step (architecture §5, step 4) |
+| R17 | the cell's p and n halves see unequal wiring | covered | gm_cell is drawn as two arrays, the right one mirrored, and each pair of buses swaps tracks at the centre line (docs/gm_cell.md, "Layout"); `make pincap` (part of `make check`) holds the extracted pin capacitances within 2 %: outp/outn 0.62 %, inp/inn 1.37 % (run of 2026-12-24), where the cell before issue 8 gave 9.2 % and 28 %; `tests/test_pincap.py` puts 1.95 % and 2.05 % on either side in both orders and cross-checks the sum with ngspice's .ac; the docs' claim of equal bus capacitance is corrected |
+| R18 | bad set-up and truncated inputs pass silently | covered | the build checks the kit's magicrc before it starts, deletes a cell's outputs before drawing it and fails on a missing, empty, unreadable or wrong-cell GDS (`tests/test_build.py`); generators refuse non-finite values and names that are not plain identifiers (`tests/test_instances.py`); every reader of bench output, values.csv, a sizes, design or characterisation table refuses a cut last line, a number cut short, a missing row at any point and an unknown key (`tests/test_measure_values.py`, `tests/test_ngspice.py`, `tests/test_sizing.py`, `tests/test_lpf4_sizes.py`, `tests/test_gm_sizes.py`, `tests/test_fc_check.py`, the wave and post tests); the datasheet holds each row of the configuration, stretch rows too, at each of its points (`tests/test_datasheet.py`). Not caught: a value cut inside a file that keeps its end of line and still reads as a number |
+| R19 | sizes and topology have two readers and two netlisters | covered for gm_cell and lpf4 | one loader and one device list each: `euclay.blocks.gm_cell.load_sizes`/`devices` (read by the layout, `gm_cell_spice`, `xschem/gen_gm_cell.py`, `xschem/check_sizes.py` and the studies), `euclay.blocks.lpf4.load_sizes`/`INSTANCES` (read by the SPICE writer, `xschem/gen_lpf4.py`, `xschem/check_lpf4.py`, sizing and the studies); the unit cell's sizes live only in `design/lpf4_sizes.toml` `[cells.gm]`; the xschem netlists are held equal to the SPICE writers device by device; the MIM capacitance from geometry is one function, `euclay.prims.cmim_array.cmim_c`, read by the cap_cmim array (its subcircuit comment and manifest) and by the sizing (`lpf4.mim_c`, `mim_side_um`), and checked against a .ac of the kit's cap_cmim (`tests/test_cmim.py`) |
+| R20 | blocks are composed by copying flat shape lists | covered | `euclay/primitive.py`: a block places a cell as an instance (a Magic subcell use, a SPICE X line), finds its ports by name and may not overlap two instances; the ringed primitives and gm_cell are built on it, gm_cell two levels deep (`tests/test_instances.py`: an unknown port name fails, overlapping instances fail in both orders, one grid step of overlap fails, the flattened two-level netlist equals the schematic's devices, the GDS's metal equals the instances' model); drc, lvs and pex pass on the rebuilt cells (`signoff run signoff/primitives.toml`, `signoff run signoff/gm_cell.toml`, 2026-12-24) |
