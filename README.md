@@ -61,10 +61,12 @@ committed.
   caught by drc) pass drc, lvs and pex (`signoff run signoff/primitives.toml`). The constant-gm
   bias cell and the other primitives are open items.
 - The geometry check (`make geometry`, part of `make check`) passes on the primitive cells and
-  gm_cell, and its four planted omissions (ring left out, ring opened, ring contacts dropped,
-  dummy gate dropped) are caught as faults of `signoff run signoff/primitives.toml`.
-- `gm_cell`, redesigned for the filter (cancellation inverters at 0.135/0.13 µm): drc, lvs, pex and
-  its planted fault pass; g_res/Gm misses ±0.03 at 1 of 27 points and the lone cell's CM gain
+  gm_cell, and its five planted omissions (ring left out, ring opened, ring contacts dropped,
+  dummy gate dropped, the MIM dummy ring dropped) are caught as faults of
+  `signoff run signoff/primitives.toml`.
+- `gm_cell`, redesigned for the filter (cancellation inverters at 0.135/0.13 µm) and laid out as
+  instances two levels deep, mirror-symmetric with its buses swapped at the centre line: drc, lvs,
+  pex and its planted fault pass, and its p and n pin capacitances agree within 2 % (`make pincap`); g_res/Gm misses ±0.03 at 1 of 27 points and the lone cell's CM gain
   misses 0.7 at 24 of 27 (open items with their figures; the filter rows they stand for are met).
 - `lpf4` at schematic level: fc, vtune, butter_dev, thd, noise, idd, startup and burst are met at
   all nine points on the schematic, with the project's own rows (attenuation, load range,
