@@ -1,6 +1,7 @@
-"""The planted faults of lpf4 (architecture §1): each patch says in its first lines that it is a
-deliberate test bug, applies cleanly to the committed tree, and is what its generator writes from
-the committed files now (so a sizes change without new patches fails here)."""
+"""The planted faults (architecture §1; the primitives' own and the geometry check's): each patch
+says in its first lines that it is a deliberate test bug and applies cleanly to the committed tree;
+those that a generator writes are what it writes from the committed files now (so a sizes change
+without new patches fails here)."""
 
 import importlib.util
 import pathlib
@@ -11,7 +12,13 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
-PATCHES = ["halved_integrator_cap", "halved_signal_pmos", "swapped_signal_inputs", "mim_spacing_cut"]
+PATCHES = ["halved_integrator_cap", "halved_signal_pmos", "swapped_signal_inputs", "mim_spacing_cut",
+           "geometry_ring_left_out", "geometry_ring_opened", "geometry_ring_contacts_dropped", "geometry_dummy_dropped",
+           "geometry_mim_dummy_ring_dropped"]
+
+
+def test_every_patch_is_listed():
+    assert sorted(p.stem for p in FAULTS.glob("*.patch")) == sorted(PATCHES)
 
 
 def generator():
