@@ -243,3 +243,14 @@ def test_values_missing_point_fails_at_lookup():
     cut = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("gm,ss temp=-40 vtune=1.3,"))
     with pytest.raises(FigureError, match="no gm at ss"):
         lookup(read_values(cut), "gm", "ss", temp=-40, vtune=1.3)
+
+
+def test_report_prints_figures_or_the_error(capsys):
+    from euclay.measure.values import report
+    assert report(lambda: {"fc_mhz": 200.04}) == 0
+    assert capsys.readouterr().out == "fc_mhz = 200.04\n"
+
+    def bad():
+        raise FigureError("lpf4_ac.txt: cut short")
+    assert report(bad) == 1
+    assert capsys.readouterr().out == "Error: lpf4_ac.txt: cut short\n"

@@ -29,7 +29,7 @@ import sys
 import numpy as np
 from scipy import signal
 
-from .values import ErrorParser, FigureError, bench_figures, read_text, number, signoff_folder
+from .values import ErrorParser, FigureError, bench_figures, read_text, number, report, signoff_folder
 from .wave import trace
 
 F_START = 1e3          # Hz: the grid starts here (Table 2's lower end)
@@ -188,16 +188,13 @@ def main(argv=None):
     parser.add_argument("file", help="wrdata output of the complex ac vector h")
     parser.add_argument("--fc-deck", metavar="MHZ", help="fc printed by the deck's own .meas, MHz")
     args = parser.parse_args(argv)
-    try:
+
+    def compute():
         found = figures(*read_wrdata(args.file))
         if args.fc_deck is not None:
             agree(found["fc_post_mhz"], number(args.fc_deck, "--fc-deck"))
-    except FigureError as err:
-        print(f"Error: {err}")
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return found
+    return report(compute)
 
 
 def post(signoff_dir):

@@ -30,7 +30,7 @@ import sys
 
 import numpy as np
 
-from .values import ErrorParser, FigureError, bench_figures, number, read_text, signoff_folder
+from .values import ErrorParser, FigureError, bench_figures, number, read_text, report, signoff_folder
 from .wave import read_wrdata, trace
 
 REL_GRID = 1e-3        # a sample may sit this fraction of a step off the uniform grid (wrdata rounds)
@@ -142,20 +142,16 @@ def main(argv=None):
     p_im3.add_argument("--f1", required=True, help="tone 1, Hz")
     p_im3.add_argument("--f2", required=True, help="tone 2, Hz")
     args = parser.parse_args(argv)
-    try:
+
+    def compute():
         t, (v,) = read_wrdata(args.file, 1)
-        if args.figure == "thd":
-            found = {"thd_db": thd_db(t, v, number(args.f0, "--f0"))}
-            if args.fourier_db is not None:
-                agree(found["thd_db"], number(args.fourier_db, "--fourier-db"))
-        else:
-            found = two_tone(t, v, number(args.f1, "--f1"), number(args.f2, "--f2"))
-    except FigureError as err:
-        print(f"Error: {err}")
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        if args.figure != "thd":
+            return two_tone(t, v, number(args.f1, "--f1"), number(args.f2, "--f2"))
+        found = {"thd_db": thd_db(t, v, number(args.f0, "--f0"))}
+        if args.fourier_db is not None:
+            agree(found["thd_db"], number(args.fourier_db, "--fourier-db"))
+        return found
+    return report(compute)
 
 
 def post(signoff_dir, figure, *freqs):

@@ -199,6 +199,19 @@ def printed_figures(text, what):
     return found
 
 
+def report(compute):
+    """A measurement CLI's ending: the figures compute() returns, one 'name = value' line each, and
+    0; or 'Error: ...' for the FigureError it raises, and 1."""
+    try:
+        found = compute()
+    except FigureError as err:
+        print(f"Error: {err}")
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 class ErrorParser(argparse.ArgumentParser):
     """A command line's parser whose errors print 'Error: ...' on stdout and exit 2, as the benches'
     post scripts report every other failure (a run log keeps stdout)."""
