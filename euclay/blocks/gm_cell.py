@@ -262,8 +262,7 @@ def gm_core(name, s):
     _, _, xr, _ = arrays[0].manifest["extent"]
     x_out = arrays[0].bbox[2]                     # the left array's right edge (its n-well)
     dx_right = 2 * x_out                          # the right array's mirror image abuts it there
-    stripes_k, kinds_k = [], []   # each stripe with the inverter whose pin it is
-    uses, stripes = [], []   # stripes: (x, net, y of the pin's middle), found by port name
+    uses, stripes = [], []   # stripes: (x, net, y of the pin's middle, inverter), found by port name
     centre = lambda b: (b[0] + b[2]) // 2
     for side, arr, kinds in (("l", arrays[0], left_kinds), ("r", arrays[1], right_kinds)):
         nets = {"vt": "vt", "vsl": "vsl", "vss": "vss"}
@@ -274,9 +273,7 @@ def gm_core(name, s):
         for slot, k in enumerate(kinds, start=1):
             for port in (f"in{slot}", f"out{slot}"):
                 _, b = use.port(port, tech.M2)
-                stripes.append((centre(b), nets[port], (b[1] + b[3]) // 2))
-                stripes_k.append(stripes[-1])
-                kinds_k.append(k)
+                stripes.append((centre(b), nets[port], (b[1] + b[3]) // 2, k))
     # the rails and the substrate strip run on across the joint, on Metal1; each is the port there,
     # at the centre line, so that both arrays are fed alike
     for p in ("vt", "vsl", "vss"):
@@ -291,7 +288,7 @@ def gm_core(name, s):
             block.paint(tech.VIA1, (x0 + 100, (y0 + y1) // 2 - 100, u1 - 100, (y0 + y1) // 2 + 100))
     stripes.sort()
     ymid = stripes[0][2]
-    xs = [x for x, _, _ in stripes]
+    xs = [x for x, _, _, _ in stripes]
     xj = x_out                                    # the centre line: the swap is there
     track_y = lambda t: ymid + 600 + t * BUS_PITCH
     x_lo, x_hi = min(xs) - STRIPE // 2, max(xs) + STRIPE // 2
@@ -316,11 +313,11 @@ def gm_core(name, s):
     # each bus's pin on its half of the signal inverter it feeds or is fed by, so that no signal
     # current crosses the swap; the four pins are mirror images (p and n exchanged)
     for net in BUSES:
-        (x, _, _), = [st for st, k in zip(stripes_k, kinds_k) if st[1] == net and INVERTERS[k][2] == "signal"]
+        x, = [x for x, n, _, k in stripes if n == net and INVERTERS[k][2] == "signal"]
         seg = segments[net][0] if x < xj else segments[net][-1]
         block.labels.append((net, tech.M4, seg))
     spans = stripe_spans(xs)
-    for (x, net, _), (sx0, sx1) in zip(stripes, spans):
+    for (x, net, _, _), (sx0, sx1) in zip(stripes, spans):
         y = track_y(bus_tracks("left" if x < xj else "right")[net])
         via = (x - 100, y + BUS_H // 2 - 100, x + 100, y + BUS_H // 2 + 100)
         if not any(b[0] <= via[0] and via[2] <= b[2] and b[1] <= via[1] and via[3] <= b[3] for b in segments[net]):
