@@ -1,46 +1,12 @@
-"""The cells that `make gds` builds: every primitive at three parameter sets (the inverter array
-at a fourth with mixed gate lengths), and the blocks.
-
-Each entry is a function of no arguments that returns a Primitive. The primitive sets span the
-range the blocks use: minimum gate length and widths, the gm_cell's own sizes, long and wide,
-and one gate length per inverter (the gm_cell's cancellation inverters may have their own).
-"""
+"""The cells that `make gds` builds: each primitive at three or four parameter sets, and the blocks."""
 
 from .prims.cmim_array import cmim_array
-from .prims.guard_ring import guard_ring
+from .prims.guard_ring import ringed
 from .prims.inverter_array import inverter_array
-from .primitive import Builder
-from . import tech
 
 
-def ringed(name, ring_kind, ring_width_um, inside, margin_um=1.0, net=None, strap=None, kind="guard_ring"):
-    """A guard ring around another primitive, both placed as instances (design review R20): the
-    ring at the origin, its opening margin_um around the inside cell. strap names a Metal1 port of
-    the inside that a Metal1 strap joins to the ring's left side. Ports: the inside's, then the
-    ring's net where it is not one of them."""
-    x0, y0, x1, y1 = inside.bbox
-    m = tech.um_to_nm(margin_um, "margin_um")
-    iw, ih = (x1 - x0) + 2 * m, (y1 - y0) + 2 * m
-    ring = guard_ring(name + "_ring", ring_kind, iw / 1000, ih / 1000, ring_width_um, net=net)
-    ring_net, = ring.ports
-    block = Builder(name)
-    core = block.place(inside, "core", m - x0, m - y0, {p: p for p in inside.ports})
-    ring_use = block.place(ring, "ring", 0, 0, {ring_net: ring_net})
-    for p in inside.ports:
-        block.pin(p, core, p)
-    ports = list(inside.ports)
-    if ring_net not in ports:
-        block.pin(ring_net, ring_use, ring_net)
-        ports.append(ring_net)
-    if strap:
-        _, (sx0, sy0, sx1, sy1) = core.port(strap, tech.M1)
-        block.paint(tech.M1, (0, sy0, sx0 + 200, sy1))   # from the ring's inner edge (x = 0) to the rail
-    manifest = dict(ring.manifest)
-    manifest.update({"inside": inside.manifest, "outer": tuple(ring.manifest["outer"])})
-    spice = block.spice(ports, comment=f"{name}: {inside.name} inside a {ring_kind} guard ring, written by euclay.cells.ringed")
-    return block.primitive(kind, ring.params | {"inside": inside.name}, ports, manifest, spice)
-
-
+# each a function of no arguments that returns the Primitive; the sets span what the blocks use
+# (minimum sizes, the gm_cell's own, long and wide, a gate length per inverter)
 PRIMITIVES = {
     "inverter_array_a": lambda: inverter_array("inverter_array_a", 0.13, 0.30, 0.60, [2]),
     "inverter_array_b": lambda: inverter_array("inverter_array_b", 0.20, 0.50, 1.20, [2, 4, 6]),
@@ -58,9 +24,9 @@ PRIMITIVES = {
 
 
 def lpf4_mim_um(node):
-    """The side of a node's square MIM in the filter's sizes (design/lpf4_sizes.toml
-    [node.NODE] mim_um), read when the cell is built."""
-    from .blocks.lpf4 import load_sizes
+    """The side of a node's square MIM in the filter's sizes ([node.NODE] mim_um), read when the
+    cell is built."""
+    from .blocks.lpf4.sizes import load_sizes
     return load_sizes()["node"][node]["mim_um"]
 
 

@@ -1,4 +1,6 @@
-"""SPICE subcircuit writer for the kit's sg13_lv devices."""
+"""SPICE subcircuit writer for the kit's sg13_lv devices, and a reader and flattener of subcircuits."""
+
+from . import tech
 
 
 def fmt_um(nm):
@@ -6,8 +8,15 @@ def fmt_um(nm):
 
 
 def mos(name, kind, d, g, s, b, w_nm, l_nm, ng):
-    model = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}[kind]
+    model = tech.MODELS[{"n": "nmos", "p": "pmos"}[kind]]
     return f"X{name} {d} {g} {s} {b} {model} w={fmt_um(w_nm)} l={fmt_um(l_nm)} ng={ng} m=1"
+
+
+def fet(name, kind, nets, size, where):
+    """The X line of a kit transistor, kind "nmos" or "pmos", nets d g s b, from sizes in um
+    ({"w_um", "l_um", "ng"}); where names the sizes in a RuleError for a value off the grid."""
+    w, l = tech.um_to_nm(size["w_um"], f"{where}.w_um"), tech.um_to_nm(size["l_um"], f"{where}.l_um")
+    return mos(name, kind[0], *nets, w, l, size["ng"])
 
 
 def subckt(name, ports, lines, comment=""):

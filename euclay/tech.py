@@ -62,6 +62,10 @@ RULES = {
 }
 
 
+# the kit's device models, the one table every netlist writer reads
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "mim": "cap_cmim"}
+
+
 class RuleError(ValueError):
     """A parameter that is off the grid or under a layout rule."""
 

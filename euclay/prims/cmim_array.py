@@ -1,33 +1,7 @@
-"""cap_cmim unit array: rows x cols MIM units of W x L um on one shared Metal5 bottom plate, each
-unit's top plate reached through mimcc (Vmim) and joined on TopMetal1; optionally one ring of
-dummy units of the same W x L around it, each a shorted dummy (top tied to the bottom plate).
+"""cap_cmim unit array on one Metal5 bottom plate, tops joined on TopMetal1, with an optional ring of
+shorted dummies; cmim_c, the one capacitance function from geometry."""
 
-Geometry (nm, y up; the lower left MIM of the grid at the origin):
-- units on a pitch of (W + MIM.b, L + MIM.b); with a dummy ring the grid is (rows + 2) x (cols + 2)
-  and the active units are the inner rows x cols;
-- Metal5 under the whole grid, enclosing every MIM by MIM.c (more where the dummies' TopVia1 sit);
-- TopMetal1: one sheet over the active units (port `top`), and with a dummy ring a second sheet,
-  a frame over the dummies, joined to the Metal5 plate by a frame of TopVia1 outside the grid;
-  the two sheets are TM1.b apart: the active sheet stops `a` inside the active block's edge and
-  the frame `d` inside the dummies' inner edges, a + MIM.b + d = TM1.b, which also keeps each
-  sheet MIM.e from the other net's MIMs. Without a ring a = 0, and the sheet grows to TM1.a
-  where the block is narrower;
-- each unit's mimcc is the unit less `a` on every side (the dummies': less `d`), so it lies inside
-  its sheet; Magic writes it as Vmim squares MIM.d inside (MIM.h: a Vmim over each MIM);
-- the TopVia1 frame stands the mimcc-to-via5 space of Magic's rules off the dummies' mimcc;
-- port `bot` is labelled on Metal5 under the grid's lower edge, `top` on the active sheet.
-
-Ports: top (TopMetal1, the kit's PLUS) then bot (Metal5, MINUS): a MIM's top plate first. With
-the ports free, an array is one of the two anti-parallel MIMs of a node (architecture eq. 2).
-
-The capacitance (cmim_c) is the kit's model of cap_cmim, cmim_core: C = CJ w l + CJSW 2 (w + l),
-w and l in um, CJ = cap_carea per um2 (1.5e-15 at the typical corner, 0.9 times that at bcs, 1.1
-times at wcs) and CJSW = 40e-18 per um; a test compares it with an .ac of the kit's cap_cmim.
-"""
-
-import math
-
-from .. import tech
+from .. import tables, tech
 from ..primitive import Primitive, RuleError
 from ..spice import fmt_um, subckt
 from .guard_ring import ring_boxes
@@ -40,17 +14,12 @@ CAP_AREA = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
 CAP_PERIM = 40e-18
 
 
-def _finite(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise RuleError(f"{what} = {value!r} is not a finite number")
-    return value
-
-
 def cmim_c(w_um, l_um, corner="typ"):
-    """Capacitance (F) of one cap_cmim of w x l um at a cap corner ('typ', 'bcs', 'wcs')."""
+    """Capacitance (F) of one cap_cmim of w x l um at a cap corner ('typ', 'bcs', 'wcs'): the kit's
+    cmim_core, C = CJ w l + CJSW 2 (w + l), w and l in um."""
     if corner not in CAP_AREA:
         raise RuleError(f"corner = {corner!r}: the kit's cap corners are {', '.join(CAP_AREA)}")
-    w, l = _finite(w_um, "w_um"), _finite(l_um, "l_um")
+    w, l = tables.finite(w_um, "w_um", RuleError), tables.finite(l_um, "l_um", RuleError)
     if w <= 0 or l <= 0:
         raise RuleError(f"w_um = {w_um}, l_um = {l_um}: a MIM has a positive size")
     return CAP_AREA[corner] * w * l + CAP_PERIM * 2 * (w + l)
@@ -61,7 +30,7 @@ def cmim_side_um(c_f, corner="typ"):
     CJ s^2 + 4 CJSW s - c = 0."""
     if corner not in CAP_AREA:
         raise RuleError(f"corner = {corner!r}: the kit's cap corners are {', '.join(CAP_AREA)}")
-    _finite(c_f, "c_mim")
+    tables.finite(c_f, "c_mim", RuleError)
     if not c_f > 0:
         raise RuleError(f"c_mim = {c_f} F is not a positive capacitance")
     a, b = CAP_AREA[corner], 4 * CAP_PERIM
@@ -97,13 +66,21 @@ def grow(box, dx, dy=None):
 
 
 def cmim_array(name, w_um, l_um, rows, cols, dummy_ring=False):
-    """rows x cols cap_cmim units of w_um x l_um (x by y), MIM.b apart; dummy_ring: one ring of
-    shorted dummy units of the same size around them. Ports: top, bot."""
+    """rows x cols cap_cmim units of w_um x l_um (x by y) on a pitch of w + MIM.b, l + MIM.b, the
+    lower left unit at the origin; dummy_ring: one ring of shorted dummy units of the same size
+    around them (top tied to the bottom plate). Ports: top (TopMetal1, the kit's PLUS), then bot
+    (Metal5, MINUS), so that an array is one of the two anti-parallel MIMs of a node.
+
+    The active TopMetal1 sheet stops a inside the active block's edge and the dummies' frame d
+    inside their inner edges, a + MIM.b + d = TM1.b, which also keeps each sheet MIM.e from the
+    other net's MIMs; each mimcc is its unit less a (a dummy's less d). The frame reaches the
+    Metal5 plate through a ring of TopVia1 outside the grid, the mimcc-to-via5 space off the
+    dummies' mimcc."""
     rows, cols = _count(rows, "rows"), _count(cols, "cols")
     if not isinstance(dummy_ring, bool):
         raise RuleError(f"dummy_ring = {dummy_ring!r} is not True or False")
-    W = tech.um_to_nm(_finite(w_um, "w_um"), "w_um")
-    L = tech.um_to_nm(_finite(l_um, "l_um"), "l_um")
+    W = tech.um_to_nm(tables.finite(w_um, "w_um", RuleError), "w_um")
+    L = tech.um_to_nm(tables.finite(l_um, "l_um", RuleError), "l_um")
     for what, v in (("w_um", W), ("l_um", L)):
         if v < R("mim_w"):
             raise RuleError(f"{what} = {v / 1000} um is under {R('mim_w') / 1000} um "
@@ -179,7 +156,7 @@ def cmim_array(name, w_um, l_um, rows, cols, dummy_ring=False):
 
     c_unit = cmim_c(W / 1000, L / 1000, "typ")
     c_f = c_unit * rows * cols
-    lines = [f"XC{r}_{c} top bot cap_cmim w={fmt_um(W)} l={fmt_um(L)}" for (r, c), _ in units]
+    lines = [f"XC{r}_{c} top bot {tech.MODELS['mim']} w={fmt_um(W)} l={fmt_um(L)}" for (r, c), _ in units]
     ring_note = f", {len(dummies)} shorted dummies around them (not listed)" if ring else ""
     comment = (f"{name}: {rows} x {cols} cap_cmim units of {W / 1000:g} x {L / 1000:g} um{ring_note}; "
                f"C = {c_f * 1e15:.3f} fF at typ (euclay.prims.cmim_array.cmim_c); "

@@ -1,19 +1,16 @@
-"""Guard ring: a closed ring of tap diffusion (ptap on the substrate or ntap in an n-well), contacted
-along its whole length and covered by Metal1.
-
-The ring is drawn as four sides that overlap at the corners, so it is closed by construction;
-the contact strips run the full length of each side.
-"""
+"""Guard ring primitive: a closed ring of ptap or ntap, contacted along its whole length and
+covered by Metal1, and a cell placed inside such a ring."""
 
 from .. import tech
-from ..primitive import Primitive, RuleError
+from ..primitive import Builder, Primitive, RuleError
 from ..spice import subckt
 
 R = tech.rule
 
 
 def ring_boxes(x0, y0, x1, y1, w):
-    """Four sides of a ring whose outer edge is (x0, y0, x1, y1) and width w."""
+    """Four sides of a ring whose outer edge is (x0, y0, x1, y1) and width w; overlapping at the
+    corners, they close the ring by construction."""
     return [(x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)]
 
 
@@ -52,3 +49,31 @@ def guard_ring(name, kind, inner_w_um, inner_h_um, width_um=0.30, net=None):
                 "outer": (x0, y0, x1, y1), "inner": (0, 0, iw, ih), "width": w}
     return Primitive(name, "guard_ring", {"kind": kind, "inner_w_um": inner_w_um, "inner_h_um": inner_h_um,
                                           "width_um": width_um}, shapes, labels, spice, [net], manifest)
+
+
+def ringed(name, ring_kind, ring_width_um, inside, margin_um=1.0, net=None, strap=None, kind="guard_ring"):
+    """A guard ring around another primitive, both placed as instances: the ring at the origin, its
+    opening margin_um around the inside cell. strap names a Metal1 port of the inside that a Metal1
+    strap joins to the ring's left side. Ports: the inside's, then the ring's net where it is not
+    one of them."""
+    x0, y0, x1, y1 = inside.bbox
+    m = tech.um_to_nm(margin_um, "margin_um")
+    iw, ih = (x1 - x0) + 2 * m, (y1 - y0) + 2 * m
+    ring = guard_ring(name + "_ring", ring_kind, iw / 1000, ih / 1000, ring_width_um, net=net)
+    ring_net, = ring.ports
+    block = Builder(name)
+    core = block.place(inside, "core", m - x0, m - y0, {p: p for p in inside.ports})
+    ring_use = block.place(ring, "ring", 0, 0, {ring_net: ring_net})
+    for p in inside.ports:
+        block.pin(p, core, p)
+    ports = list(inside.ports)
+    if ring_net not in ports:
+        block.pin(ring_net, ring_use, ring_net)
+        ports.append(ring_net)
+    if strap:
+        _, (sx0, sy0, sx1, sy1) = core.port(strap, tech.M1)
+        block.paint(tech.M1, (0, sy0, sx0 + 200, sy1))   # from the ring's inner edge (x = 0) to the rail
+    manifest = dict(ring.manifest)
+    manifest.update({"inside": inside.manifest, "outer": tuple(ring.manifest["outer"])})
+    spice = block.spice(ports, comment=f"{name}: {inside.name} inside a {ring_kind} guard ring, written by euclay.cells.ringed")
+    return block.primitive(kind, ring.params | {"inside": inside.name}, ports, manifest, spice)

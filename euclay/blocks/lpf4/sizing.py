@@ -1,57 +1,21 @@
-"""Sizing of lpf4 (architecture §2.3, eqs. 2-4): design/lpf4_design.toml and the measured
-characterisation design/lpf4_char.toml -> design/lpf4_sizes.toml.
-
-    python3 -m euclay.sizing [--design D] [--char C] [--out O]
-
-The characterisation (python3 -m euclay.char) measures a reference: the sizes table of the last
-pass. Every quantity here is that reference scaled linearly in width, so one pass of char and
-sizing is a Newton step; the table converges in two or three passes (docs/lpf4.md).
-
-1. c_side from the noise row (R16): the filter's integrated output noise goes as
-   1/sqrt(node capacitance), every node being sized to c_side, so
-       c_side = c_side_ref * (noise_worst_ref / noise_target)^2,
-   noise_worst_ref the worst of the nine points of the reference, noise_target <= the row's limit.
-2. The window centred on the filter's fc at the two clamp ends (R14): the reference's fc at
-   vtune 1.0 V at ff (the greatest over temperature) and at 1.3 V at ss (the least) sit
-   geometrically about fc when Gm/c_side is scaled by s = fc / sqrt(fc_ff * fc_ss), so the unit
-   cell's width scale is k = k_ref * (c_side / c_side_ref) * s. Gm = 2 pi fc c_side is the
-   transconductance at the middle of the window.
-3. Gq from the two Qs (eq. 3): Gq1/Gm = 1/Q1 = 2 cos(pi/8) = 1.848, Gq2/Gm = 2 cos(3 pi/8) =
-   0.765, each cell's width scale set from its measured conductance in the damping wiring; the
-   replica's damping cell likewise to damping_ratio * Gm (§2.4).
-4. c_par of each node: the pins on it (cell inputs, outputs, damping-wired cells) at the
-   operating point, scaled from the reference, plus the nominal load and the wiring estimate;
-   c_side_drawn = c_side - c_par, c_float = c_side_drawn/2, c_mim = c_side_drawn/4 (eq. 2),
-   p = c_par/c_side (eq. 4's reference is 1 - p).
-5. The common-mode loop gain of each section (§2.2): two inversions around V1 -> Gm2 -> V2 ->
-   Gm3 -> V1, T = (Gm_cm/G_cm(V2)) (Gm_cm/G_cm(V1)), held to cm_loop_max at the nominal point and,
-   as the characterisation measured it, at the worst of the nine points.
-6. The footer (§2.5, Table 5): its drop at the upper clamp may cost footer_drop_pct of fc, so
-   R <= (drop/100) / (d ln fc / d vtune) / I, with the reference's slope and current at ss at 1.3 V;
-   its width from the reference's measured resistance.
-7. Every other kit device (the pd buffer, the hold switches, the vcm switch, the keeper's strings
-   with their stack lengths) goes from the design file's [device] table to the sizes as given,
-   in the design file's order.
-Any bound missed, any width under the rule, any missing or unknown input, a file whose last line
-was cut (no end of line) stops it (SizingError).
-"""
+"""Sizing of lpf4 (architecture §2.3, eqs. 2-4) from its design inputs and a measured characterisation."""
 
 import argparse
 import datetime
 import math
 import pathlib
 import sys
-import tomllib
 
-from . import tech
-from .blocks import gm_cell as gmc
-from .blocks.lpf4 import DEVICES, NODE_MULT, NODES, STACKED, mim_c, mim_side_um
-from .measure.values import complete
+from ... import tables, tech
+from .. import gm_cell as gmc
+from . import netlist
+from .netlist import NODES, mim_c, mim_side_um
+from .sizes import DEVICE_KEYS, DEVICES, SIZES, STACKED
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+ROOT = pathlib.Path(__file__).resolve().parents[3]
 DESIGN = ROOT / "design" / "lpf4_design.toml"
 CHAR = ROOT / "design" / "lpf4_char.toml"
-OUT = ROOT / "design" / "lpf4_sizes.toml"
+OUT = SIZES
 WIDTH_KEYS = ("wn_um", "wp_um", "wn_self_um", "wp_self_um", "wn_cross_um", "wp_cross_um")
 CELL_KEYS = ("l_um", "l_self_um", "l_cross_um", "nf_signal", "nf_self", "nf_cross") + WIDTH_KEYS
 
@@ -67,37 +31,24 @@ def q_values(order):
     return [1 / (2 * math.cos((2 * k - 1) * math.pi / (2 * order))) for k in (1, 2)]
 
 
-# --- reading, strictly ---------------------------------------------------------------------------
-
-def _load(path, what):
-    path = pathlib.Path(path)
-    try:
-        return tomllib.loads(complete(path.read_text(), f"{path} ({what})", SizingError))
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no such file ({what})") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: unreadable ({what}): {' '.join(str(error).split())}") from None
+def _read(path, what):
+    return tables.read(path, what, SizingError)
 
 
 def _number(table, key, where, positive=True):
     if key not in table:
         raise SizingError(f"{where}: lacks {key}")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"{where}: {key} = {value!r} is not a finite number")
+    value = tables.finite(table[key], f"{where}: {key}", SizingError)
     if positive and value <= 0:
-        raise SizingError(f"{where}: {key} = {value} is not positive")
-    return float(value)
+        raise SizingError(f"{where}: {key} = {table[key]} is not positive")
+    return value
 
 
-def _table(doc, name, keys, where, optional=()):
-    table = doc.get(name)
-    if not isinstance(table, dict):
-        raise SizingError(f"{where}: no [{name}] table")
-    unknown = [key for key in table if key not in keys and key not in optional]
-    if unknown:
-        raise SizingError(f"{where}: [{name}] has unknown key {', '.join(unknown)}")
-    return table
+def _count(table, key, where, what):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SizingError(f"{where} {key} = {value!r} is not {what}")
+    return value
 
 
 SPEC_KEYS = ("fc_hz", "order", "noise_max_uvrms", "noise_target_uvrms", "cm_loop_max", "damping_ratio", "vcm_scale",
@@ -107,20 +58,16 @@ CHAR_CELL = ("vtune_nom_v", "cin_ff", "cout_ff", "cq1_ff", "cq2_ff", "cqd_ff", "
 CHAR_FILTER = ("noise_worst_uvrms", "fc_ff_1v0_mhz", "fc_ss_1v3_mhz", "fc_slope_ss_1v3_per_v", "idd_ss_1v3_ma",
                "footer_r_ohm", "cm_loop_worst")
 CHAR_REF = ("width_scale", "gq1_scale", "gq2_scale", "damp_scale", "c_side_f", "footer_w_um")
-DEVICE_KEYS = ("w_um", "l_um", "ng")
 
 
 def read_design(path=DESIGN):
-    doc = _load(path, "the design inputs")
     where = str(path)
-    unknown = [key for key in doc if key not in ("spec", "cell", "damp", "device")]
-    if unknown:
-        raise SizingError(f"{where}: unknown table {', '.join(unknown)}")
-    spec = _table(doc, "spec", SPEC_KEYS, where)
+    doc = tables.keys(_read(path, "the design inputs"), ("spec", "cell", "damp", "device"), where, SizingError, noun="table")
+    spec = tables.keys(doc["spec"], SPEC_KEYS, f"{where}: [spec]", SizingError)
     out = {"spec": {}}
     for key in SPEC_KEYS:
         if key in ("load_out_ff", "load_rep_ff"):
-            pair = spec.get(key)
+            pair = spec[key]
             if not (isinstance(pair, list) and len(pair) == 2):
                 raise SizingError(f"{where}: [spec] {key} = {pair!r} is not [least, greatest]")
             lo = _number({"v": pair[0]}, "v", f"{where}: [spec] {key}", positive=False)
@@ -129,7 +76,7 @@ def read_design(path=DESIGN):
                 raise SizingError(f"{where}: [spec] {key} = {pair}: not 0 <= least <= greatest")
             out["spec"][key] = (lo, hi)
         elif key == "order":
-            value = spec.get(key)
+            value = spec[key]
             if isinstance(value, bool) or not isinstance(value, int):
                 raise SizingError(f"{where}: [spec] order = {value!r} is not an integer")
             out["spec"][key] = value
@@ -141,28 +88,21 @@ def read_design(path=DESIGN):
         raise SizingError(f"{where}: the noise target {out['spec']['noise_target_uvrms']} uVrms is over the row's "
                           f"limit {out['spec']['noise_max_uvrms']} uVrms: the noise budget leaves no margin")
     for name in ("cell", "damp"):
-        table = _table(doc, name, CELL_KEYS, where)
-        out[name] = gmc.check_sizes(dict(table), f"{where}: [{name}]")
-    devices = doc.get("device")
-    if not isinstance(devices, dict) or set(devices) != DEVICES:
-        raise SizingError(f"{where}: [device] needs exactly {', '.join(sorted(DEVICES))}")
+        out[name] = gmc.check_sizes(doc[name], f"{where}: [{name}]")
     out["device"] = {}
-    for name, table in devices.items():
+    for name, table in tables.keys(doc["device"], DEVICES, f"{where}: [device]", SizingError, noun="table").items():
+        at = f"{where}: [device.{name}]"
         if name == "footer":
             keys = ("l_um", "finger_um")
         else:
             keys = DEVICE_KEYS + ("stack",) if name in STACKED else DEVICE_KEYS
-        table = _table(devices, name, keys, f"{where}: [device]")
+        tables.keys(table, keys, at, SizingError)
         entry = {}
         for key in keys:
             if key in ("ng", "stack"):
-                value = table.get(key)
-                if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                    what = "a finger count" if key == "ng" else "a count of devices in series (>= 1)"
-                    raise SizingError(f"{where}: [device.{name}] {key} = {value!r} is not {what}")
-                entry[key] = value
+                entry[key] = _count(table, key, at, "a finger count" if key == "ng" else "a count of devices in series (>= 1)")
             else:
-                entry[key] = _number(table, key, f"{where}: [device.{name}]")
+                entry[key] = _number(table, key, at)
                 _on_rule(entry[key], key, f"[device.{name}]")
         out["device"][name] = entry
     return out
@@ -176,14 +116,12 @@ def _on_rule(value_um, key, where):
 
 
 def read_char(path=CHAR):
-    doc = _load(path, "the characterisation (python3 -m euclay.char)")
     where = str(path)
-    unknown = [key for key in doc if key not in ("reference", "cell", "filter")]
-    if unknown:
-        raise SizingError(f"{where}: unknown table {', '.join(unknown)}")
+    doc = tables.keys(_read(path, "the characterisation (python3 -m euclay.blocks.lpf4.char)"),
+                      ("reference", "cell", "filter"), where, SizingError, noun="table")
     out = {}
     for name, keys in (("reference", CHAR_REF), ("cell", CHAR_CELL), ("filter", CHAR_FILTER)):
-        table = _table(doc, name, keys, where, optional=("where", "run"))
+        table = tables.keys(doc[name], keys, f"{where}: [{name}]", SizingError, optional=("where", "run"))
         out[name] = {key: _number(table, key, f"{where}: [{name}]", positive=key not in ("gres_ms", "gmcm_ms"))
                      for key in keys}
         if "where" in table:
@@ -193,8 +131,6 @@ def read_char(path=CHAR):
                           "is negative (it inverts); a positive value is a wrong sign")
     return out
 
-
-# --- the sizing -------------------------------------------------------------------------------------
 
 def scale_cell(style, k, where):
     """The style's widths times k on the 5 nm grid; lengths and fingers kept; checked against the rules."""
@@ -212,10 +148,9 @@ def scale_cell(style, k, where):
 def node_pins(nodes=NODES):
     """For each integrator node, the cell pins on it: a list of (what, cell key), what in
     'in' (a cell's input pair), 'out' (its output pair), 'q' (a cell in the damping wiring)."""
-    from .blocks.lpf4 import INSTANCES
     pins = {node: [] for node in nodes}
     net_node = {net: node for node, pair in nodes.items() for net in pair}
-    for inst in INSTANCES:
+    for inst in netlist.INSTANCES:
         if inst.cell in ("mim", "nmos", "pmos", "keeper") or inst.cell == "vcm":
             continue
         inp, inn, outp, outn = inst.nets[:4]
@@ -307,8 +242,6 @@ def size(design, char):
                      "footer_r_max_ohm": r_max, "footer_drop_mv": drop_v * 1e3}
     return out
 
-
-# --- writing ------------------------------------------------------------------------------------------
 
 def _value(v):
     if isinstance(v, bool):

@@ -1,0 +1,80 @@
+"""The one loader of lpf4's sizes table (design/lpf4_sizes.toml), which every view is written from."""
+
+import pathlib
+
+from ... import tables, tech
+from ...primitive import RuleError
+from ..gm_cell import check_sizes
+from .keeper import KEEPER_STACKS
+from .netlist import CELLS, NODES
+
+SIZES = pathlib.Path(__file__).resolve().parents[3] / "design" / "lpf4_sizes.toml"
+TABLES = ("filter", "cells", "node", "device")
+FILTER_KEYS = ("fc_hz", "q1", "q2", "gq1_over_gm", "gq2_over_gm", "c_side_f", "gm_s", "centre_factor",
+               "noise_predicted_uvrms", "width_scale", "gq1_scale", "gq2_scale", "damp_scale", "vcm_scale",
+               "cm_loop_s1", "cm_loop_s2", "cm_loop_worst", "footer_r_max_ohm", "footer_drop_mv")
+NODE_KEYS = ("c_par_f", "c_side_f", "c_side_drawn_f", "c_float_f", "c_mim_f", "mim_um", "mim_drawn_f", "p", "pins")
+# the [device] entries: kit devices of the power-down path, the vcm switch, the keeper's strings
+DEVICES = ("footer", "buf_n", "buf_p", "hold", "vsw_n", "vsw_p", "keep_sig_n", "keep_sig_p", "keep_self_n", "keep_self_p")
+STACKED = {key for pair in KEEPER_STACKS.values() for key in pair}   # these also name a stack length
+DEVICE_KEYS = ("w_um", "l_um", "ng")
+
+
+class SizesError(RuleError):
+    """A sizes table that is missing, garbled, incomplete, or holds an unknown key or a value off the rules."""
+
+
+def load_sizes(path=SIZES):
+    """The sizes table, checked: read whole, every table and key present and none unknown, numbers
+    finite, each cell through gm_cell's own check, each MIM side and device size on the grid and
+    above the rules."""
+    try:
+        return _load_sizes(pathlib.Path(path))
+    except SizesError:
+        raise
+    except RuleError as error:   # gm_cell's SizeError, tech's grid check: one kind of error for the caller
+        raise SizesError(str(error)) from None
+
+
+def _count(value, where, what):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SizesError(f"{where} = {value!r} is not {what}")
+    return value
+
+
+def _load_sizes(path):
+    doc = tables.keys(tables.read(path, "the lpf4 sizes", SizesError), TABLES, str(path), SizesError, noun="table")
+    out = {"filter": {}, "cells": {}, "node": {}, "device": {}}
+
+    f = tables.keys(doc["filter"], FILTER_KEYS, f"{path}: [filter]", SizesError)
+    out["filter"] = {key: tables.finite(f[key], f"{path}: [filter] {key}", SizesError) for key in FILTER_KEYS}
+
+    tables.keys(doc["cells"], CELLS, f"{path}: [cells]", SizesError, noun="table")
+    for key in CELLS:
+        out["cells"][key] = check_sizes(doc["cells"][key], f"{path}: [cells.{key}]")
+
+    for node, table in tables.keys(doc["node"], NODES, f"{path}: [node]", SizesError, noun="table").items():
+        where = f"{path}: [node.{node}]"
+        tables.keys(table, NODE_KEYS, where, SizesError)
+        entry = {key: tables.finite(table[key], f"{where} {key}", SizesError) for key in NODE_KEYS if key != "pins"}
+        if not isinstance(table["pins"], str) or not table["pins"].strip():
+            raise SizesError(f"{where} pins = {table['pins']!r} is not a list of pins in words")
+        entry["pins"] = table["pins"]
+        tech.um_to_nm(entry["mim_um"], f"{where} mim_um")
+        if entry["c_side_drawn_f"] <= 0 or not 0 <= entry["p"] < 1:
+            raise SizesError(f"{where}: c_side_drawn {entry['c_side_drawn_f']} F, p {entry['p']}: not a drawable node")
+        out["node"][node] = entry
+
+    for name, table in tables.keys(doc["device"], DEVICES, f"{path}: [device]", SizesError, noun="table").items():
+        where = f"{path}: [device.{name}]"
+        tables.keys(table, DEVICE_KEYS + ("stack",) if name in STACKED else DEVICE_KEYS, where, SizesError)
+        ng = _count(table["ng"], f"{where} ng", "a finger count")
+        stack = _count(table.get("stack", 1), f"{where} stack", "a count of devices in series (>= 1)")
+        w = tech.um_to_nm(tables.finite(table["w_um"], f"{where} w_um", SizesError), f"[device.{name}] w_um")
+        l = tech.um_to_nm(tables.finite(table["l_um"], f"{where} l_um", SizesError), f"[device.{name}] l_um")
+        if l < tech.rule("gate_l_min") or w < ng * (tech.rule("cont") + 2 * tech.rule("cont_act_enc")):
+            raise SizesError(f"{where} w {w} nm, l {l} nm, {ng} fingers: under the rules")
+        out["device"][name] = {"w_um": float(table["w_um"]), "l_um": float(table["l_um"]), "ng": ng}
+        if name in STACKED:
+            out["device"][name]["stack"] = stack
+    return out
