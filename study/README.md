@@ -1,10 +1,28 @@
-# Gm cell study (architecture §2.1, §2.2; design review R1, R2, R6, R7)
+# Studies
 
-> This study came first, at schematic level, with one finger width for every inverter. Its
-> chosen sizing (Ns 8, Na 7, Nb 8 at 0.465/0.93 um) is not the signed-off one: the layout's
-> inverter array later took a finger width per inverter kind, and the window study on the
-> extracted cell (docs/gm_cell.md) chose two wide fingers a kind. Its findings on the window's
-> dependence on finger width led there.
+Each study answers one design question with its own runs, outside signoff's configurations. Its
+script writes a generated result, which names its runs, and the reference documents in doc/ name
+that result's rows. Run folders go to `study/work/` and are not committed. How the choices were
+reached is recorded in `study/results/gm_cell_history.md` and `study/results/lpf4_history.md`.
+
+| study | question | command | result |
+|---|---|---|---|
+| `gm_study.py`, `window_scan.py`, `run_bench.py` | the first sizing of the Gm cell at schematic level (below) | `python3 study/gm_study.py all` (and `points L0.20_r2.0_ns8`), `python3 study/window_scan.py` | `results/verify.md`, `results/sizes.md`, `results/chosen_points.md`, `results/window_scan.csv` |
+| `window.py` | the tuning window on extracted cell variants, against gate length, P/N ratio and finger width | `make study` | `window_results.md` |
+| `cancel_study.py` | the gate lengths of the cancellation inverters and the number of cells in Gm2, judged on the filter | `make study-cancel` | `results/cancel_study.md` |
+| `cancel_pn_scan.py` | whether the P/N ratio of the cancellation inverters narrows the g_res spread | `python3 study/cancel_pn_scan.py` | `results/cancel_pn_scan.md` |
+| `mismatch_groups.py` | which groups of instances carry the filter's gain and fc spread under mismatch | `python3 study/mismatch_groups.py` | `results/mismatch_groups.md` |
+| `vcm_keeper.py` | which keeper holds the vcm pin nearest the vcm cell's output, at what current and simulation cost | `make study-keeper` | `results/vcm_keeper.md` |
+| `review_cases.py` | cases 2, 3 and 5 of the second review of the plan on the ideal filter | `python3 study/review_cases.py` | printed figures |
+| `step_check.py` | each transient bench's step against a run at a tenth of it | `make steps` | `benches/lpf4/steps.md` |
+
+## The first Gm cell study (architecture §2.1, §2.2; design review R1, R2, R6, R7)
+
+This study came first, at schematic level, with one finger width for every inverter. Its chosen
+sizing (Ns 8, Na 7, Nb 8 at 0.465/0.93 µm) is not the one signed off. The layout's inverter array
+later took a finger width per inverter kind, and the window study on the extracted cell chose two
+wide fingers a kind (doc/gm_cell.md). Its findings on the window's dependence on finger width led
+there.
 
 Schematic-level study of Nauta's six-inverter transconductor and its bench
 `benches/gm_cell/gm.sp`. Every figure below was printed by that bench (ngspice-45, IHP SG13G2
@@ -12,7 +30,7 @@ models, one `ngspice -b` per run, at most 4 at once) on a stand-in `gm_cell` wri
 template of architecture §2.1 by `study/run_bench.py`. Stand-in = schematic level, no layout
 parasitics.
 
-## Files and commands
+### Files and commands
 
 | file | what |
 |---|---|
@@ -24,12 +42,10 @@ parasitics.
 | `study/sign_check.sp` | DC check of eq. 1's sign (+10 mV vid, outputs held) |
 | `study/work/verify_L0.20_r2.0_ns8/*/` | deck and log of each of the 27 runs of the chosen sizing |
 
-(`study/window.py`, `review_cases.py` and `window_results.md` belong to the window study on extracted
-variants and to the second review; they are described in docs/gm_cell.md and docs/design-review.md.
 The raw results `results/char.json`, `sizes.json` and `verify.json` are written by the commands
-above and are not committed; their tables are.)
+above and are not committed, while their tables are.
 
-## Part A: the bench `benches/gm_cell/gm.sp`
+### Part A: the bench `benches/gm_cell/gm.sp`
 
 One `op` and one `.ac` at 1 MHz on separate instances, all biased at the trip point by `Ebias`
 (a copy of `xtrip`, whose four signal pins are tied). Output pins are held by 0 V sources with
@@ -57,13 +73,13 @@ Checks (tt, 27 °C, 1.15 V, chosen sizing):
 - broken stand-in (INV1/INV2 inputs swapped): gm_ms −0.28 … −2.44 and gq_ms −0.29 … −2.45 at
   all 27 points (`results/broken.json`), as design review R1 says.
 
-## Part B: results
+### Part B: results
 
 Corners: Table 1 (tt/typ, ss/wcs, ff/bcs) × −40, 27, 125 °C × vtune 1.0, 1.15, 1.3 V = 27 points.
 Gm target 1.2566 mS = 2π·200 MHz·1.0 pF at tt 27 °C 1.15 V.
 Window = min over ss temps of Gm(ss, 1.3 V) / max over ff temps of Gm(ff, 1.0 V).
 
-### 1. The window depends on the finger width (made by `python3 study/window_scan.py`)
+#### 1. The window depends on the finger width (made by `python3 study/window_scan.py`)
 
 Signal-only cell, 2 fingers, window is a per-finger figure:
 
@@ -84,7 +100,7 @@ Gm = 1.26 mS the finger count fixes the finger width (Ns·wn ≈ 3.7 µm at L 0.
 the window trades against the g_res resolution (≈ 1/Ns). L = 0.20 µm is best for Ns ≤ 12,
 L = 0.30 µm for Ns ≥ 14 (both then below 1.03). No L of the set reaches 1.128 with Ns ≥ 4.
 
-### 2. Per (L, wp/wn): chosen (Na, Nb) for each Ns, bench at 27 points (made by `python3 study/gm_study.py all`)
+#### 2. Per (L, wp/wn): chosen (Na, Nb) for each Ns, bench at 27 points (made by `python3 study/gm_study.py all`)
 
 (Na, Nb) chosen by `choose()`: |acm| ≤ 0.7 at all points, then most points with
 |g_res/Gm| ≤ 0.03, then smallest worst |g_res/Gm|. wn from the Gm target, 5 nm grid.
@@ -139,7 +155,7 @@ The g_res spread over PVT is (1 + (Na+Nb)/Ns)·Δ(go/gm), independent of Ns; the
 vtune-independent cancellation (the points that miss are ss −40 °C 1.0 V and ff 125 °C
 1.15/1.3 V, points the loop does not settle to).
 
-### 3. Chosen sizing
+#### 3. Chosen sizing
 
 L = 0.20 µm, wp/wn = 2, wn = 0.465 µm, wp = 0.930 µm, Ns = 8, Na = 7, Nb = 8
 (`study/gm_cell_standin.spice`), c_side = 1.0 pF kept (cell current 394 µA at tt 27 °C 1.15 V,
@@ -185,7 +201,7 @@ Summary: window 1.075; g_res/Gm −0.036 … +0.042 (24/27 within ±0.03, nomina
 fu at the clamps: ss 1.3 V ≥ 193.3 MHz (−3.4 %), ff 1.0 V ≤ 219.5 MHz (+9.8 %) when centred at
 1.15 V; centred optimally the residual is ±6.6 % at both clamps.
 
-### 4. Findings against the architecture
+#### 4. Findings against the architecture
 
 - §2.1 / Table 5 / R7: the window 1.14 at L 0.20 holds for ≥ 2 µm fingers only. The cell at
   Gm = 1.26 mS has 1.075 (Ns 8) … 1.104 (Ns 6); Table 5 needs ≈ 1.128: it does not close.
@@ -201,4 +217,4 @@ fu at the clamps: ss 1.3 V ≥ 193.3 MHz (−3.4 %), ff 1.0 V ≤ 219.5 MHz (+9.
   window 1.075 (ff 125 °C gives 219.5 MHz); gres ±0.03 at all 27 points fails at 3 points. The
   provisional sizes of that time, (8, 4, 6), gave g_res/Gm ≈ −0.16 (over-cancelled): (8, 7, 8)
   centres it. (The signed-off cell answers the first point with two 1.85 µm fingers a kind:
-  docs/gm_cell.md.)
+  doc/gm_cell.md.)
