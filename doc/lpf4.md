@@ -1,0 +1,283 @@
+# lpf4
+
+lpf4 is a fully differential fourth-order Butterworth Gm-C low-pass with fc = 200 MHz, built in IHP
+SG13G2 1.2 V CMOS from Nauta's six-inverter transconductor (`gm_cell`, doc/gm_cell.md) and delivered
+as a hard block. It follows the shared *euclay — architecture of the IF channel filter*, §2.2–2.5.
+Its specification is the locked `signoff/lpf4.limits.toml`, and the project's own rows are in
+`signoff/lpf4.toml`. The block exists as a schematic (`xschem/lpf4.sch`, generated from the sizes),
+and every row is judged on it until the layout is drawn.
+
+## Signal path
+
+The filter is two biquad sections in cascade, the low-Q section first. Each section is a
+two-integrator loop of Gm cells (architecture §2.2, eq. 3):
+
+    C1·dV1/dt = Gm1·Vin − Gm3·V2 − Gq·V1
+    C2·dV2/dt = Gm2·V1
+
+Both sections sit at ω0 = 2π·fc, with Q1 = 1/(2 cos(π/8)) and Q2 = 1/(2 cos(3π/8)). The damping
+cells are therefore Gq1 = Gm/Q1 and Gq2 = Gm/Q2. Gm3 is a unit cell with its inputs swapped, which
+makes the minus sign. Gq is a cell wired as a resistor (inp to the node's n side, inn to its p side,
+outp to p, outn to n), so that eq. 1 of the cell gives a positive conductance. Wired the other way,
+INV1 and INV2 would cross-couple and the section would latch.
+
+Gm2 of each section is two unit cells in parallel, and its V2 node is sized to twice c_side. This
+keeps ω0, Q and the DC gain Gm1/Gm3 of eq. 3, while the error that the V2 node's g_res adds to the
+DC gain rests on two cells. It lowers the gain's spread under mismatch and the supply current.
+
+The instances are listed once, in `INSTANCES` of `euclay/blocks/lpf4/netlist.py`:
+
+| instance | cell | input | output node |
+|---|---|---|---|
+| s1g1 | gm_cell | inp, inn | s1a |
+| s1g3 | gm_cell, inputs swapped | s1b | s1a |
+| s1q | gm_cell_gq1, damping wiring | s1a | s1a |
+| s1g2a, s1g2b | gm_cell | s1a | s1b |
+| s2g1 | gm_cell | s1b | s2a |
+| s2g3 | gm_cell, inputs swapped | outp, outn | s2a |
+| s2q | gm_cell_gq2, damping wiring | s2a | s2a |
+| s2g2a, s2g2b | gm_cell | s2a | outp, outn |
+| rg | gm_cell | rep_inp, rep_inn | rep_outp, rep_outn |
+| rd | gm_cell_damp, damping wiring | rep | rep |
+| vc | gm_cell_vcm | vcmi | vcmi |
+
+Node s1a is V1 of section 1 and s1b its V2. Node s2a is V1 of section 2, whose V2 is the output
+pair.
+
+## Cell variants
+
+Every cell is a gm_cell: six inverters between the local rail `vt` (on vtune) and the local ground
+`vsl`, with NMOS bulks on `vss`. The variants differ only in their sizes, each a table of
+`design/lpf4_sizes.toml`.
+
+| cell | sizes | use |
+|---|---|---|
+| gm_cell | `[cells.gm]` | the unit cell (Gm1, Gm2, Gm3 of each section, the replica's integrator) |
+| gm_cell_gq1 | `[cells.gq1]` | damping of section 1 |
+| gm_cell_gq2 | `[cells.gq2]` | damping of section 2 |
+| gm_cell_damp | `[cells.damp]` | damping of the replica, about a tenth of Gm |
+| gm_cell_vcm | `[cells.vcm]` | source of the input common mode |
+
+The unit cell has its signal inverters at a longer gate length than its cancellation inverters, and
+the self-loaded pair slightly longer than the cross-coupled pair. The temperature trend of g_res
+changes sign with the difference between those two lengths, and this choice leaves the least spread
+of g_res over the nine lock points (`study/results/cancel_study.md`, row L135_130). The damping
+cells Gq1 and Gq2 are the unit cell at other widths. The replica's damping cell is drawn at a long
+gate length for every inverter, so that its small conductance needs no finger under the contacted
+minimum.
+
+## Integrator capacitors
+
+Each integrator node carries two equal cap_cmim in anti-parallel between its p and n nets, so that
+both sides see the same bottom-plate parasitic. By eq. 2 of the architecture, the two MIMs give
+c_side = 4·c_mim per side. The drawn share is c_side_drawn = c_side − c_par, where c_par is the
+node's pin, load and wiring capacitance, and c_mim = c_side_drawn/4. Each MIM is square, with its
+side from the one capacitance function `cmim_c` of the cap_cmim array. The C2 nodes s1b and s2b are
+sized to 2·c_side. The per-node values are the `[node.*]` tables of the sizes file (c_par_f,
+c_side_drawn_f, c_mim_f, mim_um, p).
+
+## Tuning replica and loop
+
+The replica is one unit cell (rg) integrating onto its own node (rep_outp, rep_outn), with the
+damping cell rd in the Gq wiring and the same two-MIM integrator. Its node is sized to c_side like a
+C1 node. Because all cells share vtune, a receiver's loop that locks the replica's unity-gain
+frequency to a reference at fc also sets the filter's fc. The damping keeps the lone replica
+integrator from latching where its g_res turns negative. The filter is never tuned on its own
+response, and a change in one of its capacitors moves fc.
+
+Every bench emulates the receiver's loop with the loop include of `benches/lpf4/`. The loop is a
+bisection of 12 steps over vtune between its clamps for the replica's 0 dB point at fref. Where no
+vtune in range reaches it, the loop rests at the clamp, like the supply it drives, and 12 more steps
+outside the range find the unclamped lock point. The bench prints the settled supply as `vtune_v`
+and the lock point as `vtune_lock_v`.
+
+The replica's node matches a filter node in capacitance but not in its set of pins (`pins` of
+`[node.rep]`). How well the replica tracks the filter shows in row fc at the points where the loop
+locks inside its range.
+
+## Common mode and the vcm pin
+
+Every inverter inverts the common mode and no pair swap changes that. The loop V1 → Gm2 → V2 → Gm3 →
+V1 of each section therefore passes two inversions and is positive CM feedback. Sizing holds its
+gain under `cm_loop_max` of `design/lpf4_design.toml` and writes the gains as `cm_loop_s1`,
+`cm_loop_s2` and `cm_loop_worst` of `[filter]`. The damping cell on each V1 node adds CM
+conductance, which is why the filter's loop stays under its bound while the lone cell's CM gain (row
+acm of doc/gm_cell_table.md) is over its target at most points.
+
+The input common mode comes from the `vcm` pin, not from vtune/2. The vcm cell vc is the unit cell's
+six inverters at reduced widths with every signal pin on the internal net `vcmi`, and it sits at the
+cell's own trip point. A single inverter would not, because INV3–INV6 have other gate lengths than
+INV1 and INV2. While pd = 0 a transmission gate joins `vcmi` to the pin (msn, an NMOS gated by
+`pdb`, and msp, a PMOS gated by `pd`). The op bench prints each integrator node's CM minus the `vcm`
+pin.
+
+## Ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| inp, inn | input | analog | differential signal input, biased from vcm through the permitted input network |
+| outp, outn | output | analog | differential signal output (V2 of section 2), held at vtune in power-down |
+| rep_inp, rep_inn | input | analog | input of the tuning replica, the receiver's reference |
+| rep_outp, rep_outn | output | analog | output of the tuning replica, to the receiver's tuning loop |
+| vcm | output | analog | the cells' trip level, the DC bias of the input network |
+| vtune | supply | analog | supply of every cell, set by the receiver's tuning loop |
+| vdd | supply | logic | 1.2 V supply of the power-down buffer |
+| pd | input | logic (vdd) | power-down, asserted high |
+| vss | ground | analog, logic | ground, NMOS bulks, substrate and guard-ring taps, the footer's source |
+
+The loads, ranges and the permitted input network are stated in the datasheet draft
+(doc/lpf4_datasheet.md).
+
+## Power-down
+
+`pd` drives an inverter on `vdd` (mbn, mbp) whose output `pdb` gates the footer, two stacked NMOS
+(mf1, mf2) between the cells' local ground `vsl` and `vss`. When pd is asserted, the footer opens
+and every cell stops. The footer is sized from the drop entry of Table 5 (architecture §2.1): its
+drop at the upper clamp may cost at most `footer_drop_pct` of fc, and sizing writes the drop as
+`footer_drop_mv` of `[filter]`. The stack leaks less than one device of the same width. The replica
+shares the footer, and the tuning loop absorbs its drop.
+
+While off, `vsl` floats and every inverter pulls its output towards vtune through its PMOS. Two PMOS
+(mhp, mhn) gated by `pdb` hold outp and outn at vtune, where the cells leave them. A switch to
+ground would instead draw the PMOS current of the self-loaded inverter on that node. In the active
+state their gates sit at `vdd`, which lies under vtune at the upper clamp, and they leak in weak
+inversion. That leakage is part of the measured idd.
+
+NMOS sources of every cell go to `vsl`, and NMOS bulks, guard rings and latch-up taps to `vss` only.
+The cell and the inverter array have separate pins for the two, because two grounds that both tap
+the substrate are shorted in extraction and the footer would vanish.
+
+With `vsl` floating, the vcm cell's output would rise towards vtune and the coupling capacitors of
+the input network would follow it. After release they would return only with the network's time
+constant, much slower than the startup row allows, because the filter's DC gain moves with its input
+CM. To avoid this, the transmission gate cuts the vcm cell from the pin while pd = 1, and an
+always-on keeper (instance kp, subcircuit `vcm_keeper`) holds `vcm` near the trip level. The keeper
+draws from vtune, and its current is part of ipd.
+
+KEEPER-DESIGN
+
+## Tuning interface
+
+The replica is powered down with the filter. A receiver loop that kept locking while pd = 1 would
+see no replica output and drive vtune to its clamp, and the filter would restart mistuned. The
+receiver must lock with pd = 0 and hold vtune from pd rising until the replica has settled after
+release. The rule and its hold time are stated once, in the datasheet draft (doc/lpf4_datasheet.md,
+"The tuning interface rule"). The burst bench emulates a loop that obeys it and holds vtune at its
+lock.
+
+## Special cases
+
+Each output pair drives a load range per side (`load_out_ff`, `load_rep_ff` of
+`design/lpf4_design.toml`). The nominal load is included in c_par, and every bench loads the pins
+with it. The own rows fc_load and butter_dev_load judge the four combinations of the range ends.
+
+The DC gain is Gm1/Gm3 / (1 + (Gq/Gm)·g_res(V2)/Gm). It carries the mismatch of Gm1 against Gm3 and
+of the cancellation inverters on V2, weighted by Gq1/Gm in section 1.
+`study/results/mismatch_groups.md` gives the share of each group of instances (row "all" for the
+block). The own rows fc_mc and butter_dev_mc at tt 27 °C, and fc_mc_clamped and
+butter_dev_mc_clamped at ss and ff 125 °C where the loop rests at its clamps, hold every one of 30
+fixed-seed samples to Table 2's limits. Note that the spread of fc under mismatch (row "all", sigma
+of fc) is larger than the g_res and mismatch entry of Table 5, while the fc rows still hold at every
+sample.
+
+At ss 125 °C and ff 125 °C the loop rests at a clamp, and fc carries the residual that Table 5's
+first entry allows (rows vtune and fc of doc/lpf4_table.md).
+
+On the schematic the two halves are exactly equal, so the thd bench sees no even harmonics. Mismatch
+and layout will add a second harmonic, and thd under mismatch is not simulated.
+
+## Sizing
+
+`python3 -m euclay.blocks.lpf4.sizing` turns `design/lpf4_design.toml` (the hand-written inputs) and
+`design/lpf4_char.toml` into `design/lpf4_sizes.toml`. The characterisation is written by
+`python3 -m euclay.blocks.lpf4.char` from the previous sizes, with the project's own benches at
+tt 27 °C and at the nine points. `make sizing` runs one pass, and after an edit a pass or two converge. The sizes
+table is read by the schematic writer, the SPICE writer and the layout, and a test holds the netlist
+to it.
+
+| step | rule | result |
+|---|---|---|
+| c_side | from the noise row, c_side = c_side_ref·(noise_worst_ref/noise_target)², with the target under the row at the worst of the nine points | `c_side_f`, `noise_predicted_uvrms` |
+| window | Gm/c_side scaled so that fc(ff, 1.0 V) and fc(ss, 1.3 V) at their worst temperatures sit geometrically about fc | `centre_factor` |
+| Gm | 2π·fc·c_side | `gm_s`, `width_scale` |
+| Gq | Gq1/Gm = 1/Q1 and Gq2/Gm = 1/Q2, each damping cell scaled from its measured conductance in the damping wiring | `gq1_scale`, `gq2_scale`, `damp_scale` |
+| c_par | per node, the pins on it at tt 27 °C and the nominal vtune, the nominal load and the wiring (`wire_ff`) | `[node.*]` c_par_f, pins |
+| MIMs | c_side_drawn = c_side (twice on s1b and s2b) − c_par, c_mim = c_side_drawn/4 | `[node.*]` c_mim_f, mim_um |
+| p | c_par/c_side, the reference 1 − p of eq. 4 | `[node.*]` p |
+| CM loop | each section under `cm_loop_max`, at tt 27 °C and at the worst of the nine points | `cm_loop_s1`, `cm_loop_s2`, `cm_loop_worst` |
+| footer | drop at the upper clamp within `footer_drop_pct` of fc | `footer_drop_mv`, `[device.footer]` |
+
+In the cell style, the cross-coupled NMOS finger is chosen and the self-loaded finger centres
+g_res/Gm over the nine lock points at the filter level. Sizing then scales every width by
+`width_scale`. Less cancellation conductance lowers the noise, since the cancellation inverters'
+channel noise adds to that of the signal inverters, and raises the lone cell's CM gain.
+
+The wiring estimate `wire_ff` is zero on the schematic. Once the layout exists, the wiring of each
+node is taken from the extracted nets and one sizing pass is run on the extraction (design review
+R21).
+
+The hand checks are in `tests/test_sizing.py`.
+
+The fc cross-check of eq. 4 (`euclay/blocks/lpf4/fc_check.py`, run by `make check`) measures fc at
+the loop's vtune on the schematic at tt 27 °C with `benches/lpf4/fc_check.sp`, and gm_op of the two
+cells of section 1's Gm2, which integrate onto s1b. The ratio
+fc / (gm_op/(2π·c_side_drawn)) / (1 − p) must lie within 1/1.4 and 1.4.
+
+## Benches
+
+The benches in `benches/lpf4/` are plain ngspice decks. signoff supplies the models, `.temp`,
+`{vdd}` and the netlist. Each deck includes the block under test and the tuning loop, and loads
+outp/outn and rep_outp/rep_outn with the nominal of their ranges. The load rows set `cout` and
+`crep`.
+
+| bench | prints | method |
+|---|---|---|
+| ac | fc_mhz, then (post) fc_post_mhz, butter_dev_db, att_2fc_db, att_4fc_db | .ac of v(outp,outn)/v(inp,inn), `euclay/measure/butter.py` |
+| noise | vn_uvrms | .noise of v(outp,outn) |
+| op | idd_ma, each node's CM minus vcm, vsl_mv, vcm_v | .op at the loop's vtune |
+| pd | ipd_ua | .op with pd at vdd, vtune where the loop left it |
+| startup | vd_op_mv, then (post) tsettle_ns | transient from power-down through the input network, `euclay/measure/settle.py` |
+| burst | vd_op_mv, rep_op_mv, ipd_ua, then (post) tsettle_worst_ns, worst_burst, rep_tsettle_worst_ns | eight bursts with vtune held, each judged in its own window |
+| thd | thd_fourier_db, then (post) thd_db | coherent FFT (`euclay/measure/fft.py`), refused if it differs from ngspice's `fourier` by more than 1 dB |
+| im3 | (post) im3_dbc | two tones, coherent FFT |
+| fc_check | fc_mhz, gm_op_ms | `make check` only |
+| char | pin capacitances and conductances of every cell kind | the characterisation only |
+
+The step of each transient bench is compared once with a run at a tenth of it
+(`benches/lpf4/steps.md`, `make steps`).
+
+## Results
+
+`signoff run signoff/lpf4.toml` judges every row on the schematic. The figures at each point are in
+doc/lpf4_table.md, which `make datasheet` writes from that run's values.csv and which names the run.
+Rows that the table cannot carry (their points name load values or mismatch samples) are printed in
+the run's values.csv.
+
+| row | kind | status on the schematic | figures |
+|---|---|---|---|
+| fc, vtune, butter_dev, noise, idd, thd, startup, burst | binding | met at the nine points | doc/lpf4_table.md |
+| att_2fc, att_4fc | own | met at the nine points | doc/lpf4_table.md |
+| fc_load, butter_dev_load | own | met | values.csv of the run |
+| fc_mc, butter_dev_mc, fc_mc_clamped, butter_dev_mc_clamped | own | met at every sample | values.csv of the run |
+| ipd | stretch | missed at 125 °C | doc/lpf4_table.md |
+| im3 | stretch | met | values.csv of the run |
+| va_fc, va_gain | binding | open, no Verilog-A model yet | |
+| area, offset | stretch | not measured yet | |
+
+The ipd row misses its stretch bound at the three 125 °C points. The current is the leakage of the
+footer stack, whose size the drop entry of Table 5 sets, plus the keeper's current. A longer-channel
+or high-threshold footer, or a smaller drop budget traded elsewhere in Table 5, would lower it, and
+none of them has been tried.
+
+The planted faults, each patch generated by `tests/faults/make_fault_patches.py` with its hand
+calculation beside it:
+
+| fault | site | must fail | hand calculation |
+|---|---|---|---|
+| halved_integrator_cap | both MIMs of node s1b (C2 of section 1), in the sizes table and the schematic | fc | `tests/faults/halved_integrator_cap.md` |
+| halved_signal_pmos | XMP1 of Xs1g1 at half width, as a copy of the cell (gm_cell_hp) | butter_dev | `tests/faults/halved_signal_pmos.md` |
+| shorted_cell_outputs | outp and outn of a unit cell of a section, on the layout | lvs | open, with the layout |
+| mim_spacing_cut | MIM.b spacing in the filter's cap_cmim arrays | drc | open, with the layout |
+
+Note that halved_signal_pmos is caught with little margin, as architecture §1 expects. The layout,
+its extraction, the LEF and the Verilog-A model are open items (`signoff/pending`).
