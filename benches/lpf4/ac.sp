@@ -2,24 +2,13 @@ lpf4 ac bench: tuning loop, fc, butter_dev, attenuation at 2 fc and 4 fc
 * Architecture Table 2 (fc, vtune, butter_dev), §2.4 (the tuning loop); own rows att_2fc, att_4fc.
 * signoff supplies models, .temp, {vdd} and the lpf4 netlist; this deck holds none of them.
 * vdd: the 1.2 V logic supply (pd buffer); vtune: found by the loop (benches/lpf4/tune.inc).
-* Loads at the nominal of their ranges (architecture §2.3): outp/outn 20-100 fF per side,
-* rep_outp/rep_outn 0-20 fF per side; the rows at the range ends set cout and crep.
-.param cout=60f crep=10f
+* The block, its supplies and loads are in dut.inc.
 
-Vvdd vdd 0 {vdd}
+.include dut.inc
 Vpd  pd  0 0
-Vvss vss 0 0
-vvt  vtune 0 1.15
 * inputs biased from the vcm pin (the cell's trip point), +-0.5 V AC: 1 V differential
 Vip inp vcm dc 0 ac 0.5
 Vin inn vcm dc 0 ac 0.5 180
-Vrp rep_inp vcm dc 0 ac 0.5
-Vrn rep_inn vcm dc 0 ac 0.5 180
-xdut inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune vdd pd vss lpf4
-Cop outp 0 {cout}
-Con outn 0 {cout}
-Crp rep_outp 0 {crep}
-Crn rep_outn 0 {crep}
 
 .control
 set num_threads=1

@@ -17,21 +17,11 @@ lpf4 burst bench: eight bursts, pd toggled every 1 us; start-up of each burst an
 * power-downs between bursts, the largest of the seven.
 * Step: tmax 0.5 ns, compared once with 0.05 ns at tt 27 C (benches/lpf4/steps.md); at 1 ns the
 * settling instant read 15.3 ns against 10.0 ns (architecture Table 6 assumed 1 ns).
-.param cout=60f crep=10f
 .param tedge=0.1n
 
-Vvdd vdd 0 {vdd}
+.include dut.inc
 Vpd  pd  0 dc 0 pwl(0 {vdd} 100n {vdd} {100n+tedge} 0 1100n 0 {1100n+tedge} {vdd} 2100n {vdd} {2100n+tedge} 0 3100n 0 {3100n+tedge} {vdd} 4100n {vdd} {4100n+tedge} 0 5100n 0 {5100n+tedge} {vdd} 6100n {vdd} {6100n+tedge} 0 7100n 0 {7100n+tedge} {vdd} 8100n {vdd} {8100n+tedge} 0 9100n 0 {9100n+tedge} {vdd} 10100n {vdd} {10100n+tedge} 0 11100n 0 {11100n+tedge} {vdd} 12100n {vdd} {12100n+tedge} 0 13100n 0 {13100n+tedge} {vdd} 14100n {vdd} {14100n+tedge} 0 15100n 0 {15100n+tedge} {vdd})
-Vvss vss 0 0
-vvt  vtune 0 1.15
 .include input_network.inc
-Vrp rep_inp vcm dc 0 ac 0.5
-Vrn rep_inn vcm dc 0 ac 0.5 180
-xdut inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune vdd pd vss lpf4
-Cop outp 0 {cout}
-Con outn 0 {cout}
-Crp rep_outp 0 {crep}
-Crn rep_outn 0 {crep}
 
 .control
 set num_threads=1

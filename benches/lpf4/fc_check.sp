@@ -1,24 +1,14 @@
 lpf4 fc cross-check bench: fc at the tuning loop's vtune and the operating-point Gm of one cell
 * Architecture §2.3, eq. 4: fc_meas ~ (1 - p) gm_op / (2 pi c_side_drawn). Run by
-* `python3 -m euclay.measure.fc_check --run` (make check) on the schematic at tt, 27 C, not by
+* `python3 -m euclay.blocks.lpf4.fc_check --run` (make check) on the schematic at tt, 27 C, not by
 * signoff (devices are probed by their schematic names). gm_op_ms is the Gm that integrates onto
 * node s1b: Gm2 of section 1, two unit cells in parallel (xs1g2a, xs1g2b); each cell's Gm is the
 * mean of its two signal inverters' gm (NMOS + PMOS), eq. 1.
-.param cout=60f crep=10f
 
-Vvdd vdd 0 {vdd}
+.include dut.inc
 Vpd  pd  0 0
-Vvss vss 0 0
-vvt  vtune 0 1.15
 Vip inp vcm dc 0 ac 0.5
 Vin inn vcm dc 0 ac 0.5 180
-Vrp rep_inp vcm dc 0 ac 0.5
-Vrn rep_inn vcm dc 0 ac 0.5 180
-xdut inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune vdd pd vss lpf4
-Cop outp 0 {cout}
-Con outn 0 {cout}
-Crp rep_outp 0 {crep}
-Crn rep_outn 0 {crep}
 
 .control
 set num_threads=1

@@ -6,26 +6,16 @@ lpf4 im3 bench: two tones at 100 MHz - 2 and - 4 channel steps, IM3 on the 100 M
 * signoff supplies models, .temp, {vdd} and the lpf4 netlist; this deck holds none of them.
 * vtune: found by the receiver's loop (benches/lpf4/tune.inc) with the tones' sources at 0 V,
 * their ac parts as in ac.sp, so that the loop's small-signal runs are those of the ac bench.
-* Loads at the nominal of their ranges (architecture §2.3), as in ac.sp.
-.param cout=60f crep=10f
+* The block, its supplies and loads are in dut.inc, as in ac.sp.
 
-Vvdd vdd 0 {vdd}
+.include dut.inc
 Vpd  pd  0 0
-Vvss vss 0 0
-vvt  vtune 0 1.15
 * inputs biased from the vcm pin; +-0.5 V AC as in ac.sp; two sources in series on each side,
 * 12.5 mV peak each in antiphase: 25 mV peak, 50 mVpp differential per tone
 Vip  inp ip2 dc 0 ac 0.5 sin(0 12.5m 91.25meg)
 Vip2 ip2 vcm dc 0 sin(0 12.5m 82.5meg)
 Vin  inn in2 dc 0 ac 0.5 180 sin(0 -12.5m 91.25meg)
 Vin2 in2 vcm dc 0 sin(0 -12.5m 82.5meg)
-Vrp rep_inp vcm dc 0 ac 0.5
-Vrn rep_inn vcm dc 0 ac 0.5 180
-xdut inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune vdd pd vss lpf4
-Cop outp 0 {cout}
-Con outn 0 {cout}
-Crp rep_outp 0 {crep}
-Crn rep_outn 0 {crep}
 
 .control
 set num_threads=1

@@ -2,21 +2,11 @@ lpf4 op bench: supply current and each integrator node's common mode against the
 * Architecture Table 2 (idd: total current from every supply, active, no signal); §2.2 (the
 * benches print each integrator node's CM minus the trip point, taken here as the vcm pin, a copy
 * of the cell's inverters with every signal pin on one net). The op runs at the tuning loop's vtune.
-.param cout=60f crep=10f
 
-Vvdd vdd 0 {vdd}
+.include dut.inc
 Vpd  pd  0 0
-Vvss vss 0 0
-vvt  vtune 0 1.15
 Vip inp vcm dc 0 ac 0.5
 Vin inn vcm dc 0 ac 0.5 180
-Vrp rep_inp vcm dc 0 ac 0.5
-Vrn rep_inn vcm dc 0 ac 0.5 180
-xdut inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune vdd pd vss lpf4
-Cop outp 0 {cout}
-Con outn 0 {cout}
-Crp rep_outp 0 {crep}
-Crn rep_outn 0 {crep}
 
 .control
 set num_threads=1

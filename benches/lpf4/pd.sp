@@ -1,21 +1,11 @@
 lpf4 pd bench: current from every supply in power-down (pd = 1)
 * Architecture Table 3 (ipd, stretch), §2.5. vtune held where the tuning loop left it with pd = 0
 * (the receiver locks with pd = 0 and holds vtune over power-down); then pd = vdd and an op.
-.param cout=60f crep=10f
 
-Vvdd vdd 0 {vdd}
+.include dut.inc
 Vpd  pd  0 0
-Vvss vss 0 0
-vvt  vtune 0 1.15
 Vip inp vcm dc 0 ac 0.5
 Vin inn vcm dc 0 ac 0.5 180
-Vrp rep_inp vcm dc 0 ac 0.5
-Vrn rep_inn vcm dc 0 ac 0.5 180
-xdut inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune vdd pd vss lpf4
-Cop outp 0 {cout}
-Con outn 0 {cout}
-Crp rep_outp 0 {crep}
-Crn rep_outn 0 {crep}
 
 .control
 set num_threads=1

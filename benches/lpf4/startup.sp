@@ -9,21 +9,11 @@ lpf4 startup bench: power-down release to the differential output within 1 % of 
 * (benches/lpf4/startup_post.py, euclay/measure/settle.py) prints tsettle_ns.
 * Step: tmax 0.5 ns, compared once with 0.05 ns at tt 27 C (benches/lpf4/steps.md); at 1 ns the
 * settling instant read 15.3 ns against 10.0 ns (architecture Table 6 assumed 1 ns).
-.param cout=60f crep=10f
 .param trel=100n tedge=0.1n
 
-Vvdd vdd 0 {vdd}
+.include dut.inc
 Vpd  pd  0 dc 0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
-Vvss vss 0 0
-vvt  vtune 0 1.15
 .include input_network.inc
-Vrp rep_inp vcm dc 0 ac 0.5
-Vrn rep_inn vcm dc 0 ac 0.5 180
-xdut inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune vdd pd vss lpf4
-Cop outp 0 {cout}
-Con outn 0 {cout}
-Crp rep_outp 0 {crep}
-Crn rep_outn 0 {crep}
 
 .control
 set num_threads=1

@@ -4,24 +4,14 @@ lpf4 thd bench: 100 mVpp differential 20 MHz tone, coherent FFT of v(outp,outn),
 * signoff supplies models, .temp, {vdd} and the lpf4 netlist; this deck holds none of them.
 * vtune: found by the receiver's loop (benches/lpf4/tune.inc) with the tone's sources at 0 V,
 * their ac parts as in ac.sp, so that the loop's small-signal runs are those of the ac bench.
-* Loads at the nominal of their ranges (architecture §2.3), as in ac.sp.
-.param cout=60f crep=10f
+* The block, its supplies and loads are in dut.inc, as in ac.sp.
 
-Vvdd vdd 0 {vdd}
+.include dut.inc
 Vpd  pd  0 0
-Vvss vss 0 0
-vvt  vtune 0 1.15
 * inputs biased from the vcm pin (the cell's trip point); +-0.5 V AC as in ac.sp; the tone is
 * 25 mV peak on each side in antiphase: 50 mV peak, 100 mVpp differential, at 20 MHz
 Vip inp vcm dc 0 ac 0.5 sin(0 25m 20meg)
 Vin inn vcm dc 0 ac 0.5 180 sin(0 -25m 20meg)
-Vrp rep_inp vcm dc 0 ac 0.5
-Vrn rep_inn vcm dc 0 ac 0.5 180
-xdut inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune vdd pd vss lpf4
-Cop outp 0 {cout}
-Con outn 0 {cout}
-Crp rep_outp 0 {crep}
-Crn rep_outn 0 {crep}
 
 .control
 set num_threads=1

@@ -1,19 +1,20 @@
 * The receiver's tuning loop (architecture §2.4), included in the .control block of every lpf4 bench.
 * Expects: a dc source vvt driving the vtune pin, the replica driven by AC sources of +-0.5 V on
 * rep_inp/rep_inn (1 V differential), so that mag(v(rep_outp,rep_outn)) is the replica's gain.
-* A 12-step bisection of vtune in [1.0, 1.3] V for the replica's 0 dB point at fref = 200 MHz; a
-* loop that cannot reach it rests at the bound (clamped like the supply it drives). Where it rests
-* at a bound, 12 more steps in [0.7, 1.0] or [1.3, 1.8] V find the unclamped lock point.
-* Prints vtune_v (the settled supply) and vtune_lock_v; leaves vvt at vtune_v.
-set tn_lo = 1.0
-set tn_hi = 1.3
+* A 12-step bisection of vtune between the clamps of loop.inc for the replica's 0 dB point at
+* fref; a loop that cannot reach it rests at the clamp, like the supply it drives. Where it rests
+* at a clamp, 12 more steps between that clamp and the search bound beyond it find the unclamped
+* lock point. Prints vtune_v (the settled supply) and vtune_lock_v; leaves vvt at vtune_v.
+.include loop.inc
+set tn_lo = $tn_clamp_lo
+set tn_hi = $tn_clamp_hi
 set tn_low_moved = 0
 set tn_high_moved = 0
 repeat 12
   let tn_mid = ($tn_lo + $tn_hi)/2
   set tn_m = "$&tn_mid"
   alter vvt dc = $tn_m
-  ac lin 1 200e6 200e6
+  ac lin 1 $tn_fref $tn_fref
   let tn_g = mag(v(rep_outp,rep_outn))
   if tn_g > 1
     set tn_hi = "$tn_m"
@@ -29,19 +30,19 @@ set tn_vset = "$&tn_set"
 set tn_xlo = "$tn_lo"
 set tn_xhi = "$tn_hi"
 if $tn_high_moved = 0
-  set tn_xlo = 1.3
-  set tn_xhi = 1.8
+  set tn_xlo = $tn_clamp_hi
+  set tn_xhi = $tn_search_hi
 end
 if $tn_low_moved = 0
-  set tn_xlo = 0.7
-  set tn_xhi = 1.0
+  set tn_xlo = $tn_search_lo
+  set tn_xhi = $tn_clamp_lo
 end
 if $tn_high_moved = 0 | $tn_low_moved = 0
   repeat 12
     let tn_mid = ($tn_xlo + $tn_xhi)/2
     set tn_m = "$&tn_mid"
     alter vvt dc = $tn_m
-    ac lin 1 200e6 200e6
+    ac lin 1 $tn_fref $tn_fref
     let tn_g = mag(v(rep_outp,rep_outn))
     if tn_g > 1
       set tn_xhi = "$tn_m"
