@@ -48,7 +48,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 check: deps netlists geometry pincap
-	$(PYTHON) -m euclay.measure.fc_check --run --netlist build/netlist/lpf4.spice
+	$(PYTHON) -m euclay.blocks.lpf4.fc_check --run --netlist build/netlist/lpf4.spice
 
 # the extraction signoff simulates (signoff help drawn: `signoff extract`), of the GDS `make gds` drew
 pincap: deps netlists
@@ -59,8 +59,8 @@ signoff: build
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
 sizing: deps
-	$(PYTHON) -m euclay.char --sizes design/lpf4_sizes.toml --out design/lpf4_char.toml --work build/char
-	$(PYTHON) -m euclay.sizing --design design/lpf4_design.toml --char design/lpf4_char.toml --out design/lpf4_sizes.toml
+	$(PYTHON) -m euclay.blocks.lpf4.char --sizes design/lpf4_sizes.toml --out design/lpf4_char.toml --work build/char
+	$(PYTHON) -m euclay.blocks.lpf4.sizing --design design/lpf4_design.toml --char design/lpf4_char.toml --out design/lpf4_sizes.toml
 
 study-cancel: deps
 	$(PYTHON) study/cancel_study.py

@@ -9,14 +9,14 @@ from .measure.values import complete
 
 def read(path, what, error):
     """The TOML document at path, or error for a missing or unreadable file, one whose last line
-    has no end of line, or text that is not TOML. A file cut short must fail although a value cut
+    has no end of line, or text that is not TOML. The end of line is demanded because a value cut
     mid-number ('stack = 1' for 'stack = 16') may still be valid TOML."""
     path = pathlib.Path(path)
     where = f"{path} ({what})"
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise error(f"{where}: no such file") from None
+        raise error(f"{where}: cannot read (no such file)") from None
     except (OSError, UnicodeDecodeError) as err:
         raise error(f"{where}: cannot read ({getattr(err, 'strerror', None) or err})") from None
     try:

@@ -56,12 +56,15 @@ from scipy import stats
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from euclay import char as echar                      # noqa: E402
-from euclay import ngspice                            # noqa: E402
-from euclay import sizing, tech                       # noqa: E402
-from euclay.blocks import lpf4                        # noqa: E402
+from euclay import tech                               # noqa: E402
 from euclay.blocks.gm_cell import gm_cell_spice       # noqa: E402
-from euclay.blocks.lpf4 import load_sizes, lpf4_spice  # noqa: E402
+from euclay.blocks.lpf4 import char as echar          # noqa: E402
+from euclay.blocks.lpf4 import netlist as lpf4        # noqa: E402
+from euclay.blocks.lpf4 import sizing                 # noqa: E402
+from euclay.blocks.lpf4.bench import runner           # noqa: E402
+from euclay.blocks.lpf4.netlist import lpf4_spice     # noqa: E402
+from euclay.blocks.lpf4.sizes import load_sizes       # noqa: E402
+from euclay.ngspice import need as need_figures       # noqa: E402
 from euclay.measure import butter                     # noqa: E402
 from euclay.measure.values import FigureError         # noqa: E402
 
@@ -97,16 +100,18 @@ M2_OTHERS = [{1: 1, 2: 1}, {1: 2, 2: 1}]
 # (style, m2): every style at the design's M2, then the chosen style and L220_200 at the others
 RUNS = [(tag, M2_DESIGN) for tag, *_ in STYLES] + [(tag, m2) for tag in (CHOSEN, "L220_200") for m2 in M2_OTHERS]
 
+BENCH = runner()
 _slots = threading.BoundedSemaphore(MAX_RUNS)
-_ngspice_run = ngspice.run
+_unbounded_run = BENCH.run
 
 
 def _bounded_run(*args, **kwargs):
     with _slots:
-        return _ngspice_run(*args, **kwargs)
+        return _unbounded_run(*args, **kwargs)
 
 
-ngspice.run = _bounded_run      # run_many and euclay.char look it up in the module at call time
+# the characterisation shares this runner, and run_many looks its run up on the instance
+BENCH.run = _bounded_run
 
 
 class Refused(Exception):
@@ -132,13 +137,12 @@ def m2_dir(m2):
 @contextlib.contextmanager
 def with_m2(m2):
     """Gm2 of section k as m2[k] unit cells, its V2 node m2[k] c_side: in this process only, put back after."""
-    saved = (lpf4.INSTANCES, lpf4.NODE_MULT, sizing.NODE_MULT)
-    mult = {"s1b": m2[1], "s2b": m2[2]}
-    lpf4.INSTANCES, lpf4.NODE_MULT, sizing.NODE_MULT = lpf4.instances(m2), dict(mult), dict(mult)
+    saved = (lpf4.INSTANCES, lpf4.NODE_MULT)
+    lpf4.INSTANCES, lpf4.NODE_MULT = lpf4.instances(m2), {"s1b": m2[1], "s2b": m2[2]}
     try:
         yield
     finally:
-        lpf4.INSTANCES, lpf4.NODE_MULT, sizing.NODE_MULT = saved
+        lpf4.INSTANCES, lpf4.NODE_MULT = saved
 
 
 def check_m2(text, sizes, m2, what):
@@ -154,7 +158,7 @@ def check_m2(text, sizes, m2, what):
 
 def need(res, key, names, folder):
     """The run's figures, or FigureError naming its folder."""
-    return ngspice.need(res[key], names, rel(folder))
+    return need_figures(res[key], names, rel(folder))
 
 
 def style(l_self, l_cross, ws, wc):
@@ -168,9 +172,9 @@ def gm_nine(cell, folder, vt):
     """gm bench on one cell at the nine points, each at its vtune: {point: {gres_rel, acm, ...}}."""
     text = gm_cell_spice(cell)
     jobs = [(p, dict(folder=folder / f"{p[0]}_{p[1]}", bench=GM_BENCH, corner=p[0], temp=p[1], cells_text=text,
-                     params={"vtune": vt[p]})) for p in ngspice.POINTS]
-    res = ngspice.run_many(jobs, MAX_RUNS)
-    return {p: need(res, p, ("gres_rel", "acm", "gm_ms"), folder / f"{p[0]}_{p[1]}") for p in ngspice.POINTS}
+                     params={"vtune": vt[p]})) for p in BENCH.points]
+    res = BENCH.run_many(jobs, MAX_RUNS)
+    return {p: need(res, p, ("gres_rel", "acm", "gm_ms"), folder / f"{p[0]}_{p[1]}") for p in BENCH.points}
 
 
 def solve_ws(ws_a, ra, ws_b, rb):
@@ -178,7 +182,7 @@ def solve_ws(ws_a, ra, ws_b, rb):
     best = None
     for i in range(741):                          # 0.300 .. 4.000 um in 5 nm steps
         ws = round(0.3 + i * 0.005, 3)
-        r = [ra[p] + (rb[p] - ra[p]) * (ws - ws_a) / (ws_b - ws_a) for p in ngspice.POINTS]
+        r = [ra[p] + (rb[p] - ra[p]) * (ws - ws_a) / (ws_b - ws_a) for p in BENCH.points]
         mid = (max(r) + min(r)) / 2
         if best is None or abs(mid) < abs(best[1]):
             best = (ws, mid)
@@ -291,19 +295,19 @@ def filter_nine(folder, sizes_path, m2):
     text = lpf4_spice(sizes)
     check_m2(text, sizes, m2, rel(sizes_path))
     jobs = [((b, p), dict(folder=folder / f"{b}_{p[0]}_{p[1]}", bench=b, corner=p[0], temp=p[1], cells_text=text))
-            for b in ("ac", "noise", "op") for p in ngspice.POINTS]
-    res = ngspice.run_many(jobs, MAX_RUNS)
+            for b in ("ac", "noise", "op") for p in BENCH.points]
+    res = BENCH.run_many(jobs, MAX_RUNS)
     names = {"ac": ("vtune_v", "vtune_lock_v", "fc_mhz"), "noise": ("vn_uvrms",), "op": ("idd_ma",)}
     out = {key: need(res, key, names[key[0]], kw["folder"]) for key, kw in jobs}
-    for p in ngspice.POINTS:
+    for p in BENCH.points:
         out["ac", p] = ac_post(folder / f"ac_{p[0]}_{p[1]}", out["ac", p])
-    ac = {p: out["ac", p] for p in ngspice.POINTS}
+    ac = {p: out["ac", p] for p in BENCH.points}
     at = lambda p: f"{p[0]} {p[1]}"                                          # noqa: E731
     worst = max(ac, key=lambda p: ac[p]["butter_dev_db"])
     fc = {p: v["fc_mhz"] for p, v in ac.items()}
     g1k = {p: v["gain_1k_db"] for p, v in ac.items()}
-    noise = {p: out["noise", p]["vn_uvrms"] for p in ngspice.POINTS}
-    idd = {p: out["op", p]["idd_ma"] for p in ngspice.POINTS}
+    noise = {p: out["noise", p]["vn_uvrms"] for p in BENCH.points}
+    idd = {p: out["op", p]["idd_ma"] for p in BENCH.points}
     vt = [v["vtune_v"] for v in ac.values()]
     lock = [v["vtune_lock_v"] for v in ac.values()]
     pn, pi = max(noise, key=noise.get), max(idd, key=idd.get)
@@ -336,7 +340,7 @@ def mismatch(folder, sizes_path, m2, point):
     c, t = point
     jobs = [(s, dict(folder=folder / f"mc_{c}_{t}_s{s}", bench="ac", corner=c, temp=t, cells_text=text, mismatch=s))
             for s in SEEDS]
-    res = ngspice.run_many(jobs, MAX_RUNS)
+    res = BENCH.run_many(jobs, MAX_RUNS)
     got = {s: ac_post(kw["folder"], need(res, s, ("vtune_v", "vtune_lock_v", "fc_mhz"), kw["folder"])) for s, kw in jobs}
     dev = np.array([v["butter_dev_db"] for v in got.values()])
     g1k = np.array([v["gain_1k_db"] for v in got.values()])
@@ -376,8 +380,8 @@ def main():
         logf.write(line + "\n")
         logf.flush()
 
-    if dict(lpf4.M2) != M2_DESIGN or sizing.NODE_MULT != lpf4.NODE_MULT:
-        print(f"cancel_study: the design's M2 is {lpf4.M2} (sizing's NODE_MULT {sizing.NODE_MULT}); this study "
+    if dict(lpf4.M2) != M2_DESIGN:
+        print(f"cancel_study: the design's M2 is {lpf4.M2}; this study "
               f"was written for {M2_DESIGN}", file=sys.stderr)
         return 1
     shutil.copyfile(CHAR_SRC, CHAR0)
@@ -398,8 +402,8 @@ def main():
                        ws=size_cur["wn_self_um"])
             folder = WORK / "current" / m2_dir(M2_DESIGN)
             fig, ac = filter_nine(folder, CURRENT, M2_DESIGN)
-            vt = {p: ac[p]["vtune_v"] for p in ngspice.POINTS}
-            log("lock vtune of the current sizes: " + ", ".join(f"{c} {t}: {vt[c, t]:.3f}" for c, t in ngspice.POINTS))
+            vt = {p: ac[p]["vtune_v"] for p in BENCH.points}
+            log("lock vtune of the current sizes: " + ", ".join(f"{c} {t}: {vt[c, t]:.3f}" for c, t in BENCH.points))
             gm_cur = tomllib.loads(CURRENT.read_text())["cells"]["gm"]
             cur.update(cell_figures(gm_nine(gm_cur, WORK / "current" / "gm_cells.gm", vt), WORK / "current" / "gm_cells.gm"))
             cur.update(fig)

@@ -18,8 +18,9 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from euclay import ngspice  # noqa: E402
-from euclay.blocks.lpf4 import INSTANCES, load_sizes, lpf4_spice  # noqa: E402
+from euclay.blocks.lpf4.bench import runner  # noqa: E402
+from euclay.blocks.lpf4.netlist import INSTANCES, lpf4_spice  # noqa: E402
+from euclay.blocks.lpf4.sizes import load_sizes  # noqa: E402
 from euclay.measure.butter import figures, read_wrdata  # noqa: E402
 
 SEEDS = range(1, 41)
@@ -59,7 +60,7 @@ def main():
         tag = re.sub(r"\W+", "_", name).strip("_")
         jobs = [(seed, dict(folder=WORK / tag / str(seed), bench="ac", corner="tt", temp=27, cells_text=variant(text, keep),
                             mismatch=seed)) for seed in SEEDS]
-        res = ngspice.run_many(jobs, workers=6)
+        res = runner().run_many(jobs, workers=6)
         gain, fc, dev = [], [], []
         for seed, values in sorted(res.items()):
             if isinstance(values, Exception):

@@ -18,7 +18,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from euclay import ngspice  # noqa: E402
+from euclay.blocks.lpf4.bench import runner  # noqa: E402
 from euclay.measure import fft, settle  # noqa: E402
 from euclay.measure.wave import read_wrdata  # noqa: E402
 from euclay.measure.values import FigureError, number  # noqa: E402
@@ -83,7 +83,7 @@ def main():
             (deck_dir / f"{bench}.sp").write_text(deck_text)
             jobs.append(((bench, kind), dict(folder=folder / "run", bench=str(deck_dir / f"{bench}.sp"),
                                              corner="tt", temp=27, cells_text=cells)))
-    runs = ngspice.run_many(jobs, workers=min(len(jobs), 6))
+    runs = runner().run_many(jobs, workers=min(len(jobs), 6))
     rows = []
     for bench, measure in CHECKS.items():
         got = {}

@@ -22,8 +22,11 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from euclay import ngspice  # noqa: E402
-from euclay.blocks.lpf4 import load_sizes, lpf4_spice  # noqa: E402
+from euclay import tech  # noqa: E402
+from euclay.blocks.lpf4.bench import runner  # noqa: E402
+from euclay.blocks.lpf4.netlist import lpf4_spice  # noqa: E402
+from euclay.blocks.lpf4.sizes import load_sizes  # noqa: E402
+from euclay.ngspice import need  # noqa: E402
 from euclay.measure.values import FigureError  # noqa: E402
 
 WORK = ROOT / "study" / "work" / "vcm_keeper"
@@ -61,8 +64,8 @@ def keeper_subckt(name, stacks):
         nn = ["out"] + [f"n{s}_{j}" for j in range(1, k)] + ["vss"]
         pp = ["vt"] + [f"p{s}_{j}" for j in range(1, k)] + ["out"]
         for j in range(k):
-            lines.append(f"Xn{s}_{j} {nn[j]} out {nn[j + 1]} vss sg13_lv_nmos w={wn:g}u l={l:g}u ng=1 m=1")
-            lines.append(f"Xp{s}_{j} {pp[j + 1]} out {pp[j]} vt sg13_lv_pmos w={wp:g}u l={l:g}u ng=1 m=1")
+            lines.append(f"Xn{s}_{j} {nn[j]} out {nn[j + 1]} vss {tech.MODELS['nmos']} w={wn:g}u l={l:g}u ng=1 m=1")
+            lines.append(f"Xp{s}_{j} {pp[j + 1]} out {pp[j]} vt {tech.MODELS['pmos']} w={wp:g}u l={l:g}u ng=1 m=1")
     return lines + [".ends"]
 
 
@@ -85,10 +88,10 @@ def main():
         path.write_text("\n".join(deck).replace("VTUNE", repr(vt)) + "\n")
         jobs.append(((corner, temp), dict(folder=WORK / f"{corner}_{temp}", bench=str(path), corner=corner, temp=temp,
                                           cells_text="\n".join(cells) + "\n")))
-    runs = ngspice.run_many(jobs, workers=min(len(jobs), 6))
+    runs = runner().run_many(jobs, workers=min(len(jobs), 6))
     names = [f"d{i}_mv" for i in range(len(cands))] + [f"i{i}_na" for i in range(len(cands))]
     for key, values in runs.items():
-        ngspice.need(values, names, f"keeper study at {key}")
+        need(values, names, f"keeper study at {key}")
     # does ngspice's first Newton solve converge? the keeper alone, per candidate, at tt 27 C
     conv = {}
     for i, (name, stacks) in enumerate(cands.items()):
@@ -96,7 +99,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         bench = folder / "k.sp"
         bench.write_text(f"keeper alone\nVvt vt 0 1.15\nXk out vt 0 kp{i}\n.control\nop\nlet vo = v(out)\nprint vo\n.endc\n.end\n")
-        ngspice.need(ngspice.run(folder / "run", str(bench), "tt", 27, "\n".join(keeper_subckt(f"kp{i}", stacks)) + "\n"), ["vo"], name)
+        need(runner().run(folder / "run", str(bench), "tt", 27, "\n".join(keeper_subckt(f"kp{i}", stacks)) + "\n"), ["vo"], name)
         conv[name] = "gmin stepping" if "gmin stepping" in (folder / "run" / "run.log").read_text() else "Newton"
     points = list(VTUNE)
     head = " | ".join(f"{c} {t}" for c, t in points)

@@ -8,7 +8,8 @@ import math
 import pytest
 
 from euclay import tech
-from euclay.blocks import lpf4
+from euclay.blocks.lpf4.netlist import mim_c, mim_side_um
+from euclay.blocks.lpf4.sizes import load_sizes
 from euclay.cells import PRIMITIVES, lpf4_mim_um
 from euclay.measure import cmim_ac
 from euclay.measure.values import FigureError
@@ -126,10 +127,10 @@ def test_capacitance_function_refuses(call, words):
 
 
 def test_lpf4_sizing_uses_the_one_function():
-    """The filter's sizing (lpf4.mim_c, mim_side_um) is this function, not a copy."""
+    """The filter's sizing (mim_c, mim_side_um of its netlist module) is this function, not a copy."""
     for side in (4.0, 12.96, 19.555):
-        assert lpf4.mim_c(side) == cmim_c(side, side)
-        assert lpf4.mim_side_um(cmim_c(side, side)) == side
+        assert mim_c(side) == cmim_c(side, side)
+        assert mim_side_um(cmim_c(side, side)) == side
 
 
 # ---------------------------------------------------------------- against the kit's model (.ac)
@@ -139,8 +140,7 @@ def test_ac_of_the_kits_cap_cmim(tmp_path, corner, w, l):
     """C = Im(I)/(2 pi f V) of the kit's cap_cmim (benches/cmim/cmim_ac.sp, one ngspice run) equals
     cmim_c at the corner's cap section within 0.5 %. At 12.96 um, half or twice the function, or the
     area term alone (the perimeter is 2.07 of 254.02 fF, 0.82 %), would be past the limit."""
-    from euclay import ngspice
-    cap = ngspice.CORNERS[corner][2]
+    cap = cmim_ac.runner().corners[corner][2]
     c_sim = cmim_ac.simulate(tmp_path, w, l, corner)
     model = cmim_c(w, l, cap)
     assert abs(cmim_ac.check(c_sim, model)) <= cmim_ac.LIMIT
@@ -161,14 +161,13 @@ def test_ac_check_limit():
 
 @pytest.mark.parametrize("c_sim", [None, float("nan"), float("inf"), 0.0, -1e-15, "2.5e-13", True])
 def test_ac_check_refuses_garbled_figures(c_sim):
-    with pytest.raises(FigureError, match="not a positive finite capacitance"):
+    with pytest.raises(FigureError, match="is not a (finite number|positive capacitance)"):
         cmim_ac.check(c_sim, 254e-15)
 
 
 def test_ac_run_fails_on_a_missing_figure(tmp_path, monkeypatch):
     """A run whose figures hold no c_ff fails (the ngspice runner stubbed to return another figure)."""
-    from euclay import ngspice
-    monkeypatch.setattr(ngspice, "run", lambda *a, **k: {"other": 1.0})
+    monkeypatch.setattr(cmim_ac.runner(), "run", lambda *a, **k: {"other": 1.0})
     with pytest.raises(FigureError, match="not printed: c_ff"):
         cmim_ac.simulate(tmp_path, 12.96, 12.96)
 
@@ -247,7 +246,7 @@ def test_the_three_sets():
     assert (a.manifest["rows"], a.manifest["cols"], a.manifest["dummy_ring"], a.manifest["mim_count"]) == (1, 2, False, 2)
     assert (b.manifest["rows"], b.manifest["cols"], b.manifest["dummy_ring"], b.manifest["mim_count"]) == (2, 3, True, 20)
     assert b.manifest["unit_nm"][0] != b.manifest["unit_nm"][1]
-    side = lpf4.load_sizes()["node"]["s1a"]["mim_um"]
+    side = load_sizes()["node"]["s1a"]["mim_um"]
     assert lpf4_mim_um("s1a") == side
     assert c.manifest["unit_nm"] == [round(side * 1000)] * 2 and c.manifest["mim_count"] == 9
-    assert c.manifest["c_f"] == pytest.approx(lpf4.mim_c(side))
+    assert c.manifest["c_f"] == pytest.approx(mim_c(side))

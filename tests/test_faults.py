@@ -54,7 +54,8 @@ def test_patch_is_the_generators(name):
 
 def test_halved_cap_halves_the_node_capacitance():
     """The patched MIM side gives half the drawn capacitance of node s1b, within 0.1 %."""
-    from euclay.blocks.lpf4 import load_sizes, mim_c
+    from euclay.blocks.lpf4.netlist import mim_c
+    from euclay.blocks.lpf4.sizes import load_sizes
     import re
     text = (FAULTS / "halved_integrator_cap.patch").read_text()
     old = float(re.search(r"(?m)^-mim_um = (\S+)$", text)[1])

@@ -7,8 +7,8 @@ import sys
 
 import pytest
 
-from euclay.measure import fc_check
-from euclay.measure.fc_check import FigureError, check, predicted_fc_hz, ratio, read_node
+from euclay.blocks.lpf4 import fc_check
+from euclay.blocks.lpf4.fc_check import FigureError, check, predicted_fc_hz, ratio, read_node
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "fc_check"
@@ -72,10 +72,10 @@ def test_read_node():
 
 @pytest.mark.parametrize("path, node, words", [
     ("sizes.toml", "int9", r"no table \[node.int9\]"),
-    ("sizes.toml", "no_p", "missing p"),
+    ("sizes.toml", "no_p", "lacks p"),
     ("sizes.toml", "p_as_text", "not a finite number"),
     ("sizes.toml", "extra_key", "unknown key c_parr_f"),
-    ("sizes_garbled.toml", "int1", "not TOML"),
+    ("sizes_garbled.toml", "int1", "not valid TOML"),
     ("no_such.toml", "int1", "cannot read"),
     ("sizes_cut.toml", "int1", "cut short"),
 ])
@@ -116,7 +116,7 @@ def test_cli_window(tmp_path, capsys, fc_mhz, status):
     ("bench_ok.out", "sizes.toml", "int9", "no table"),
     ("bench_ok.out", "sizes.toml", "p_one", "not a number in"),
     ("bench_ok.out", "sizes.toml", "c_zero", "not a positive"),
-    ("bench_ok.out", "sizes_garbled.toml", "int1", "not TOML"),
+    ("bench_ok.out", "sizes_garbled.toml", "int1", "not valid TOML"),
     ("bench_ok.out", "no_such.toml", "int1", "cannot read"),
     # cut short (design review R18): the last line without its end of line, a number cut after its point
     ("bench_cut.out", "sizes.toml", "int1", "its last line 'gm_op_ms = 1' has no end of line: cut short"),
@@ -131,7 +131,7 @@ def test_cli_refuses(capsys, bench, sizes, node, words):
 
 def test_module_exit_status(tmp_path):
     """The real process, inside and outside the window, and with an argument missing."""
-    run = [sys.executable, "-m", "euclay.measure.fc_check", "--sizes", str(CASES / "sizes.toml"),
+    run = [sys.executable, "-m", "euclay.blocks.lpf4.fc_check", "--sizes", str(CASES / "sizes.toml"),
            "--node", "int1", "--bench-out"]
     ok = subprocess.run(run + [str(CASES / "bench_ok.out")], cwd=ROOT, capture_output=True,
                         text=True, timeout=120)
@@ -147,13 +147,12 @@ def test_module_exit_status(tmp_path):
 def test_run_on_the_committed_sizes(tmp_path):
     """The cross-check as `make check` runs it (ngspice at tt 27 C), on a netlist written from the
     committed sizes table: eq. 4 holds within 1/1.4..1.4 (a second simulation of fc and gm_op)."""
-    from euclay.blocks.lpf4 import load_sizes, lpf4_spice
-    from euclay.measure import fc_check
+    from euclay.blocks.lpf4.netlist import lpf4_spice
+    from euclay.blocks.lpf4.sizes import load_sizes
     netlist = tmp_path / "lpf4.spice"
     netlist.write_text(lpf4_spice(load_sizes()))
     assert fc_check.main(["--run", "--netlist", str(netlist)]) == 0
 
 
 def test_run_without_a_netlist_fails(tmp_path):
-    from euclay.measure import fc_check
     assert fc_check.main(["--run", "--netlist", str(tmp_path / "none.spice")]) == 1

@@ -99,10 +99,10 @@ def test_self_and_cross_lengths_are_optional(tmp_path):
 def test_design_sizes_load_and_sizes_is_its_alias():
     """The default is the filter's unit cell: [cells.gm] of design/lpf4_sizes.toml, the table the
     block's own loader reads as its cells["gm"]."""
-    from euclay.blocks import lpf4
+    from euclay.blocks.lpf4.sizes import load_sizes
     assert gm.SIZES.name == "lpf4_sizes.toml" and gm.TABLE == "cells.gm"
     assert gm.sizes() == gm.load_sizes() == gm.load_sizes(gm.SIZES, "cells.gm")
-    assert gm.load_sizes() == lpf4.load_sizes()["cells"]["gm"]
+    assert gm.load_sizes() == load_sizes()["cells"]["gm"]
 
 
 def test_other_table(tmp_path):

@@ -26,7 +26,9 @@ sys.path.insert(0, str(REPO / "xschem"))
 
 import check_lpf4  # noqa: E402
 import gen_lpf4  # noqa: E402
-from euclay.blocks import lpf4  # noqa: E402
+from euclay.blocks.lpf4.netlist import INSTANCES, NODES, lpf4_spice  # noqa: E402
+from euclay.blocks.lpf4.sizes import SIZES, load_sizes  # noqa: E402
+from euclay.blocks.lpf4.bench import runner  # noqa: E402
 
 # the block's ports in the order the benches instantiate it (xdut inp inn ... vss lpf4), written
 # out here so that the test does not trust the generator's list
@@ -69,7 +71,7 @@ def netlist(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def sizes():
-    return lpf4.load_sizes()
+    return load_sizes()
 
 
 def element_lines(text):
@@ -97,7 +99,7 @@ def test_every_instance_once(netlist):
     """One X line per INSTANCES entry in the top subcircuit (X + its name), nothing more."""
     subs, errs = check_lpf4.subckts(netlist)
     assert errs == []
-    assert sorted(subs["lpf4"]["devices"]) == sorted(f"x{i.name}".lower() for i in lpf4.INSTANCES)
+    assert sorted(subs["lpf4"]["devices"]) == sorted(f"x{i.name}".lower() for i in INSTANCES)
     for cell in CELLS:
         assert sorted(subs[cell]["devices"]) == sorted(f"x{t}{k}" for t in "mn mp".split() for k in range(1, 7))
 
@@ -108,7 +110,7 @@ def test_devices_by_hand(netlist, sizes):
     subs, _ = check_lpf4.subckts(netlist)
     top = subs["lpf4"]["devices"]
     num = check_lpf4.spice_number
-    for node, (p, n) in lpf4.NODES.items():
+    for node, (p, n) in NODES.items():
         side = sizes["node"][node]["mim_um"] * 1e-6
         a, b = top[f"xc{node}a"], top[f"xc{node}b"]
         assert (a["nets"], b["nets"]) == ([p, n], [n, p]), (node, a, b)
@@ -176,7 +178,7 @@ def test_keeper_stacks_by_hand(netlist, sizes, source):
     """vcm_keeper (ports out vt vss): per stack of KEEPER_STACKS, KEEPER_STACK NMOS in one series string
     from out down to vss and KEEPER_STACK PMOS in one from vt down to out, at the stack's sizes, ng 1,
     every gate on out, NMOS bulks on vss, PMOS bulks on vt; the strings' inner nets touch nothing else."""
-    text = netlist if source == "xschem" else lpf4.lpf4_spice(sizes)
+    text = netlist if source == "xschem" else lpf4_spice(sizes)
     subs, errs = check_lpf4.subckts(text)
     assert errs == []
     kp = subs[KEEPER]
@@ -347,7 +349,7 @@ def test_schematic_uses_kit_symbols_only(sizes):
 def test_every_pin_labelled(sizes):
     """Every instance's every pin has a wire to a lab_pin of its net (as many labels as pins)."""
     sch = gen_lpf4.schematic(sizes)
-    pins = sum(len(i.nets) for i in lpf4.INSTANCES)
+    pins = sum(len(i.nets) for i in INSTANCES)
     assert len(re.findall(r"^C \{lab_pin\.sym\}", sch, re.M)) == pins
     assert len(re.findall(r"^N ", sch, re.M)) == pins
 
@@ -368,7 +370,7 @@ def test_symbol_pin_order():
 
 def test_generator_refuses_bad_sizes(tmp_path):
     """A missing, garbled or incomplete sizes file: exit 2, one line naming the file, nothing written."""
-    text = lpf4.SIZES.read_text()
+    text = SIZES.read_text()
     cases = {"none.toml": None,
              "garbled.toml": text.replace("[node.s1a]", "[node.s1a"),
              "no_node.toml": re.sub(r"\[node\.rep\][^\[]*", "", text),
@@ -396,7 +398,7 @@ def test_checker_fails_on_missing_or_garbled_inputs(tmp_path, netlist):
     assert check_lpf4.main([str(tmp_path / "none.spice"), "--form"]) == 2
     assert check_lpf4.main([str(good), "--sizes", str(tmp_path / "none.toml")]) == 2
     garbled = tmp_path / "garbled.toml"
-    garbled.write_text(lpf4.SIZES.read_text().replace("mim_um = ", "mim_um = = ", 1))
+    garbled.write_text(SIZES.read_text().replace("mim_um = ", "mim_um = = ", 1))
     assert check_lpf4.main([str(good), "--sizes", str(garbled)]) == 2
     empty = tmp_path / "empty.spice"
     empty.write_text("")
@@ -435,10 +437,9 @@ def test_make_fails_on_a_bad_netlist(tmp_path, tmp_path_factory, case):
 
 def test_netlist_simulates_as_lpf4_spice(netlist, sizes, tmp_path):
     """The project's ac bench (benches/lpf4/ac.sp) on the xschem netlist and on lpf4_spice: the same figures to 4 digits."""
-    from euclay import ngspice
     assert shutil.which("ngspice"), "ngspice is not installed"
-    a = ngspice.run(tmp_path / "xschem", "ac", "tt", 27, netlist)
-    b = ngspice.run(tmp_path / "spice", "ac", "tt", 27, lpf4.lpf4_spice(sizes))
+    a = runner().run(tmp_path / "xschem", "ac", "tt", 27, netlist)
+    b = runner().run(tmp_path / "spice", "ac", "tt", 27, lpf4_spice(sizes))
     assert "fc_mhz" in a and "vtune_v" in a, a
     assert set(a) == set(b)
     for key in a:

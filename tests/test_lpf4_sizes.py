@@ -7,7 +7,9 @@ import re
 
 import pytest
 
-from euclay.blocks import lpf4
+from euclay.blocks.lpf4.keeper import keeper_devices
+from euclay.blocks.lpf4.netlist import CELLS, INSTANCES, NODES, PORTS, lpf4_spice, mim_c, mim_side_um
+from euclay.blocks.lpf4.sizes import SizesError, load_sizes
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "lpf4_sizes.toml"
@@ -28,15 +30,15 @@ def write(tmp_path, old=None, new=None, text=None):
 
 
 def test_committed_table_loads():
-    s = lpf4.load_sizes()
-    assert set(s["cells"]) == set(lpf4.CELLS) and set(s["node"]) == set(lpf4.NODES)
+    s = load_sizes()
+    assert set(s["cells"]) == set(CELLS) and set(s["node"]) == set(NODES)
     assert s["cells"]["gm"]["l_self_um"] == 0.135 and s["cells"]["gm"]["l_cross_um"] == 0.13
 
 
 def test_committed_vcm_devices():
     """The vcm switch and the keeper's strings as the keeper study chose them (study/results/vcm_keeper.md); the stack length only on the
     keeper's devices."""
-    dev = lpf4.load_sizes()["device"]
+    dev = load_sizes()["device"]
     assert set(dev) == {"footer", "buf_n", "buf_p", "hold"} | set(VCM_DEVICES)
     for key, (w, l, ng, stack) in VCM_DEVICES.items():
         want = {"w_um": w, "l_um": l, "ng": ng} | ({"stack": stack} if stack else {})
@@ -45,14 +47,14 @@ def test_committed_vcm_devices():
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(lpf4.SizesError, match="no such file"):
-        lpf4.load_sizes(tmp_path / "none.toml")
+    with pytest.raises(SizesError, match="no such file"):
+        load_sizes(tmp_path / "none.toml")
 
 
 def test_truncated_file_fails(tmp_path):
     text = SIZES.read_text()
-    with pytest.raises(lpf4.SizesError):
-        lpf4.load_sizes(write(tmp_path, text=text[: len(text) // 2]))
+    with pytest.raises(SizesError):
+        load_sizes(write(tmp_path, text=text[: len(text) // 2]))
 
 
 def test_file_cut_mid_number_fails(tmp_path):
@@ -60,16 +62,16 @@ def test_file_cut_mid_number_fails(tmp_path):
     and within the rules; its last line has no end of line, and it fails. The same line whole (the
     case just inside) loads; cut after the point it is no TOML."""
     assert TEXT.endswith("stack = 16\n")
-    with pytest.raises(lpf4.SizesError, match="its last line 'stack = 1' has no end of line: cut short"):
-        lpf4.load_sizes(write(tmp_path, text=TEXT[:-2]))
-    assert lpf4.load_sizes(write(tmp_path, text=TEXT[:-2] + "\n"))["device"]["keep_self_p"]["stack"] == 1
-    with pytest.raises(lpf4.SizesError, match="unreadable"):
-        lpf4.load_sizes(write(tmp_path, P, "p = 0."))
+    with pytest.raises(SizesError, match="its last line 'stack = 1' has no end of line: cut short"):
+        load_sizes(write(tmp_path, text=TEXT[:-2]))
+    assert load_sizes(write(tmp_path, text=TEXT[:-2] + "\n"))["device"]["keep_self_p"]["stack"] == 1
+    with pytest.raises(SizesError, match="not valid TOML"):
+        load_sizes(write(tmp_path, P, "p = 0."))
 
 
 def test_garbled_file_fails(tmp_path):
-    with pytest.raises(lpf4.SizesError, match="unreadable"):
-        lpf4.load_sizes(write(tmp_path, "[filter]", "[filter"))
+    with pytest.raises(SizesError, match="not valid TOML"):
+        load_sizes(write(tmp_path, "[filter]", "[filter"))
 
 
 TEXT = SIZES.read_text()
@@ -81,10 +83,10 @@ KEEP = "[device.keep_self_p]\nw_um = 1.085\nl_um = 0.135\nng = 1\nstack = 16\n" 
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ("cm_loop_s2 = ", "cm_loop_s9 = ", r"\[filter\] keys differ"),
-    ("[node.rep]", "[node.rap]", r"\[node\] holds"),
-    ("[cells.vcm]", "[cells.vcn]", r"\[cells\] holds"),
-    ("[device.hold]", "[device.held]", r"\[device\] holds"),
+    ("cm_loop_s2 = ", "cm_loop_s9 = ", r"\[filter\]: unknown key cm_loop_s9"),
+    ("[node.rep]", "[node.rap]", r"\[node\]: unknown table rap"),
+    ("[cells.vcm]", "[cells.vcn]", r"\[cells\]: unknown table vcn"),
+    ("[device.hold]", "[device.held]", r"\[device\]: unknown table held"),
     ("[cells.gm]\nl_um = 0.2", "[cells.gm]\nl_um = 0.2\nl_cancel_um = 0.13", "unknown key l_cancel_um"),
     ("[cells.gm]\nl_um = 0.2", "[cells.gm]\nl_um = 0.125", "l_um = 0.125: below 0.13"),
     (MIM, MIM + "2", "off the 5 nm grid"),
@@ -95,12 +97,12 @@ KEEP = "[device.keep_self_p]\nw_um = 1.085\nl_um = 0.135\nng = 1\nstack = 16\n" 
     (NG, "ng = 0", "not a finger count"),
     (NG, "ng = 100000", "under the rules"),   # 100000 contacted fingers need 30000 um
     # the vcm switch and the keeper
-    ("[device.vsw_n]", "[device.vsw_m]", r"\[device\] holds"),
-    (KEEP, "", r"\[device\] holds .*; want .*keep_self_p"),
-    (KEEP, KEEP.replace("stack = 16\n", ""), r"\[device.keep_self_p\] keys .*; want w_um, l_um, ng, stack"),
-    (KEEP, KEEP + "stack_n = 32\n", r"\[device.keep_self_p\] keys .*stack_n"),
+    ("[device.vsw_n]", "[device.vsw_m]", r"\[device\]: unknown table vsw_m"),
+    (KEEP, "", r"\[device\]: lacks keep_self_p"),
+    (KEEP, KEEP.replace("stack = 16\n", ""), r"\[device.keep_self_p\]: lacks stack$"),
+    (KEEP, KEEP + "stack_n = 32\n", r"\[device.keep_self_p\]: unknown key stack_n$"),
     ("[device.vsw_p]\nw_um = 2.0\nl_um = 0.13\nng = 1\n", "[device.vsw_p]\nw_um = 2.0\nl_um = 0.13\nng = 1\nstack = 1\n",
-     r"\[device.vsw_p\] keys .*; want w_um, l_um, ng$"),
+     r"\[device.vsw_p\]: unknown key stack$"),
     (KEEP, KEEP.replace("stack = 16", "stack = 0"), r"stack = 0 is not a count"),
     (KEEP, KEEP.replace("stack = 16", "stack = -16"), r"stack = -16 is not a count"),
     (KEEP, KEEP.replace("stack = 16", "stack = 16.0"), r"stack = 16.0 is not a count"),
@@ -112,47 +114,47 @@ KEEP = "[device.keep_self_p]\nw_um = 1.085\nl_um = 0.135\nng = 1\nstack = 16\n" 
     (KEEP, KEEP.replace("w_um = 1.085", "w_um = nan"), r"not a finite number"),
 ])
 def test_bad_table_fails(tmp_path, old, new, says):
-    with pytest.raises(lpf4.SizesError, match=says):
-        lpf4.load_sizes(write(tmp_path, old, new))
+    with pytest.raises(SizesError, match=says):
+        load_sizes(write(tmp_path, old, new))
 
 
 def test_stack_of_one_loads(tmp_path):
     """stack = 1, just inside: each string one device, out to vss and vt to out directly."""
     path = write(tmp_path, text=TEXT.replace("stack = 16", "stack = 1"))
-    s = lpf4.load_sizes(path)
+    s = load_sizes(path)
     assert all(s["device"][k]["stack"] == 1 for k in ("keep_sig_n", "keep_sig_p", "keep_self_n", "keep_self_p"))
-    nets = sorted(d.nets for d in lpf4.keeper_devices(s))
+    nets = sorted(d.nets for d in keeper_devices(s))
     assert nets == sorted([("out", "out", "vss", "vss"), ("out", "out", "vt", "vt")] * 2)
 
 
 def test_mim_side_by_hand():
     """C = 1.5 fF/um2 s^2 + 0.04 fF/um x 4 s (the kit's cmim_core: CJ 1.5e-15, CJSW 40e-18):
     s = 14.64 um gives 321.49 + 2.34 = 323.84 fF."""
-    assert lpf4.mim_c(14.64) == pytest.approx(323.84e-15, rel=1e-4)
-    assert lpf4.mim_side_um(323.84e-15) == pytest.approx(14.64)
+    assert mim_c(14.64) == pytest.approx(323.84e-15, rel=1e-4)
+    assert mim_side_um(323.84e-15) == pytest.approx(14.64)
     with pytest.raises(ValueError):
-        lpf4.mim_side_um(0.0)
+        mim_side_um(0.0)
 
 
 def test_spice_ports_and_no_ideal_element():
-    text = lpf4.lpf4_spice(lpf4.load_sizes())
+    text = lpf4_spice(load_sizes())
     head = re.search(r"(?m)^\.subckt lpf4 (.*)$", text)[1].split()
-    assert head == lpf4.PORTS == ["inp", "inn", "outp", "outn", "rep_inp", "rep_inn", "rep_outp", "rep_outn",
+    assert head == PORTS == ["inp", "inn", "outp", "outn", "rep_inp", "rep_inn", "rep_outp", "rep_outn",
                                   "vcm", "vtune", "vdd", "pd", "vss"]
     body = [line for line in text.split("\n") if line and not line.startswith(("*", "."))]
     assert body and all(line[0] in "X" for line in body), [line for line in body if line[0] != "X"]
 
 
 def test_each_node_has_two_antiparallel_mims():
-    mims = [inst for inst in lpf4.INSTANCES if inst.cell == "mim"]
-    for node, (p, n) in lpf4.NODES.items():
+    mims = [inst for inst in INSTANCES if inst.cell == "mim"]
+    for node, (p, n) in NODES.items():
         mine = [inst.nets for inst in mims if inst.node == node]
         assert sorted(mine) == sorted([(p, n), (n, p)]), node
 
 
 def test_damping_cells_are_wired_as_resistors():
     """Architecture §2.2: inp to the node's n side, inn to its p side, outp to p, outn to n."""
-    for inst in lpf4.INSTANCES:
+    for inst in INSTANCES:
         if inst.cell in ("gq1", "gq2", "damp"):
             inp, inn, outp, outn = inst.nets[:4]
             assert (inp, inn) == (outn, outp), inst
@@ -163,4 +165,4 @@ def test_gm_cell_bench_uses_the_filters_c_side():
     text = (ROOT / "benches" / "gm_cell" / "gm.sp").read_text()
     value = re.search(r"(?m)^\.param c_side=([\d.]+)p\s*$", text)
     assert value, "gm.sp has no '.param c_side=...p' line"
-    assert float(value[1]) * 1e-12 == pytest.approx(lpf4.load_sizes()["filter"]["c_side_f"], rel=1e-4)
+    assert float(value[1]) * 1e-12 == pytest.approx(load_sizes()["filter"]["c_side_f"], rel=1e-4)

@@ -25,12 +25,14 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from check_sizes import logical_lines, spice_number                 # noqa: E402
-from euclay.blocks.lpf4 import (CELLS, INSTANCES, KEEPER, KEEPER_STACKS, MODELS, PORTS,   # noqa: E402
-                                SIZES, SizesError, load_sizes, lpf4_spice)
+from euclay import tech                                             # noqa: E402
+from euclay.blocks.lpf4.keeper import KEEPER, KEEPER_STACKS         # noqa: E402
+from euclay.blocks.lpf4.netlist import CELLS, INSTANCES, MODELS, PORTS, lpf4_spice   # noqa: E402
+from euclay.blocks.lpf4.sizes import SIZES, SizesError, load_sizes  # noqa: E402
 from euclay.tech import RuleError                                   # noqa: E402
 
 TOP = "lpf4"
-KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}     # the kit devices a block may hold
+KIT = set(tech.MODELS.values())     # the kit devices a block may hold
 RTOL = 1e-9
 
 

@@ -36,8 +36,9 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from euclay import tech                                             # noqa: E402
-from euclay.blocks.lpf4 import (CELLS, INSTANCES, KEEPER, KEEPER_PORTS, KEEPER_STACKS, MODELS,   # noqa: E402
-                                NODES, PORTS, SIZES, SizesError, keeper_devices, load_sizes)
+from euclay.blocks.lpf4.keeper import KEEPER, KEEPER_PORTS, KEEPER_STACKS, keeper_devices   # noqa: E402
+from euclay.blocks.lpf4.netlist import CELLS, INSTANCES, MODELS, NODES, PORTS              # noqa: E402
+from euclay.blocks.lpf4.sizes import SIZES, SizesError, load_sizes                         # noqa: E402
 from gen_gm_cell import (XSCHEM_HEAD, SizeError, check_sizes, fmt_um, sym_pin_xy, symbol_text,   # noqa: E402
                          write_views)
 from gen_gm_cell import PORTS as CELL_PORTS                        # noqa: E402
@@ -209,8 +210,9 @@ def schematic(sizes, source="design/lpf4_sizes.toml"):
                 s.pin_label(x + px, y + py, dx, dy, length, net)
         elif inst.cell == "mim":
             side = fmt_um(sizes["node"][inst.node]["mim_um"])
-            s.comp("sg13g2_pr/cap_cmim.sym", x, y, 0,
-                   f"name=X{inst.name}\nmodel=cap_cmim\nw={side}\nl={side}\nm=1\nspiceprefix=\"\"\n")
+            model = tech.MODELS["mim"]
+            s.comp(f"sg13g2_pr/{model}.sym", x, y, 0,
+                   f"name=X{inst.name}\nmodel={model}\nw={side}\nl={side}\nm=1\nspiceprefix=\"\"\n")
             for (_, px, py, dx, dy, length), net in zip(KIT_PINS["mim"], inst.nets, strict=True):
                 s.pin_label(x + px, y + py, dx, dy, length, net)
         elif inst.cell in MODELS:

@@ -23,7 +23,8 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from euclay.blocks.lpf4 import load_sizes, mim_c, mim_side_um  # noqa: E402
+from euclay.blocks.lpf4.netlist import mim_c, mim_side_um  # noqa: E402
+from euclay.blocks.lpf4.sizes import load_sizes  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 SIZES = "design/lpf4_sizes.toml"
