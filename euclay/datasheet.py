@@ -23,9 +23,9 @@ import itertools
 import pathlib
 import sys
 import time
-import tomllib
 
-from .measure.values import FigureError, complete, number, read_values
+from . import tables
+from .measure.values import FigureError, number, read_values
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNER_ORDER = {"tt": 0, "ss": 1, "ff": 2}
@@ -33,19 +33,10 @@ PARAM_UNITS = {"temp": "C", "vtune": "V", "vdd": "V"}
 NOT_A_POINT = "n/a"
 
 
-def _toml(path):
-    try:
-        return tomllib.loads(complete(pathlib.Path(path).read_text(), str(path)))
-    except (OSError, UnicodeDecodeError) as err:
-        raise FigureError(f"{path}: cannot read ({getattr(err, 'strerror', None) or err})") from None
-    except tomllib.TOMLDecodeError as err:
-        raise FigureError(f"{path}: not TOML ({' '.join(str(err).split())})") from None
-
-
 def read_config(path, root=ROOT):
     """([[corner]] tables, [[spec]] tables) of a signoff configuration and the files it includes
     (paths relative to the project's root, as signoff reads them); included files add up."""
-    doc = _toml(path)
+    doc = tables.read(path, "a signoff configuration", FigureError)
     corners, specs = list(doc.get("corner", [])), list(doc.get("spec", []))
     includes = doc.get("include", [])
     for inc in [includes] if isinstance(includes, str) else includes:

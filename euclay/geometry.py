@@ -44,7 +44,8 @@ import dataclasses
 import json
 import pathlib
 import sys
-import tomllib
+
+from . import tables
 
 # the kit's GDS layer/datatype pairs (its KLayout DRC deck: activ_drw, gatpoly_drw, ...)
 LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -88,13 +89,9 @@ def load_expectations(path):
     """{cell name: Expectation} from the hand-written TOML file, or GeometryError."""
     path = pathlib.Path(path)
     try:
-        text = path.read_text()
-    except OSError as e:
-        raise GeometryError(f"expectations {path}: cannot read ({e.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as e:
-        raise GeometryError(f"expectations {path}: not valid TOML ({e})") from None
+        data = tables.read(path, "hand-written", GeometryError)
+    except GeometryError as error:
+        raise GeometryError(f"expectations {error}") from None
     if not data:
         raise GeometryError(f"expectations {path}: holds no expectation")
     out = {}

@@ -23,10 +23,10 @@ cross-coupled INV4/INV5 l_cross_um where the sizes name them, else l_um.
 import dataclasses
 import math
 import pathlib
-import tomllib
 
-from .. import tech
+from .. import tables, tech
 from ..primitive import Builder, RuleError
+from ..prims.guard_ring import ringed
 from ..prims.inverter_array import inverter_array
 from ..spice import mos, subckt
 
@@ -63,7 +63,6 @@ JOG = 510   # half-length of a bus swap: a bus end, over its 200 nm Via4, M4.b (
 MIN_NF = 2                                                  # even and >= 2: the array shares source diffusion
 MIN_W = tech.rule("cont") + 2 * tech.rule("cont_act_enc")   # contacted finger: Cnt.a + 2 Cnt.c = 300 nm
 MIN_L = tech.rule("gate_l_min")                             # Gat.a1/Gat.a2: 130 nm
-MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
 
 class SizeError(tech.RuleError):
@@ -122,22 +121,12 @@ def check_sizes(size, where="gm_cell size"):
 def load_sizes(path=SIZES, table=TABLE):
     """The [table] of the sizes file at path, checked (check_sizes); the one loader of gm_cell sizes.
     table is a dotted path of TOML tables: "cells.gm" is [cells.gm] (default: the filter's unit cell
-    in design/lpf4_sizes.toml), "gm_cell" a top-level [gm_cell]. A file whose last line has no end of
-    line was cut short and fails (design review R18): a value cut mid-number may still be TOML."""
-    from ..measure.values import complete
+    in design/lpf4_sizes.toml), "gm_cell" a top-level [gm_cell]."""
     path = pathlib.Path(path)
     parts = table.split(".") if isinstance(table, str) else []
     if not parts or not all(parts):
         raise SizeError(f"{path}: table {table!r}: want a dotted path of table names, such as cells.gm")
-    try:
-        doc = tomllib.loads(complete(path.read_text(), f"{path}: the [{table}] sizes", SizeError))
-    except FileNotFoundError:
-        raise SizeError(f"{path}: no such file: the [{table}] sizes are missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SizeError(f"{path}: cannot read the [{table}] sizes ({error})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{path}: not valid TOML, so no [{table}] sizes ({' '.join(str(error).split())})") from None
-    node = doc
+    node = tables.read(path, f"the [{table}] sizes", SizeError)
     for i, part in enumerate(parts):
         if i and not isinstance(node, dict):
             raise SizeError(f"{path}: {'.'.join(parts[:i])} is not a table, so no [{table}] table")
@@ -174,7 +163,7 @@ class Device:
 
     @property
     def model(self):
-        return MODELS[self.kind]
+        return tech.MODELS[self.kind + "mos"]
 
     @property
     def finger_nm(self):
@@ -344,7 +333,6 @@ def slots(arrays):
 def gm_cell(name="gm_cell", size=None, ring_margin_um=1.0):
     """The cell: gm_core inside a 0.4 um ptap ring on vss, both instances (cells.ringed): two levels
     of hierarchy, gm_cell / core / arr."""
-    from ..cells import ringed
     s = check_sizes(load_sizes() if size is None else size, f"{name} size")
     core, arrays = gm_core(name + "_core", s)
     cell = ringed(name, "ptap", 0.40, core, margin_um=ring_margin_um, net="vss", kind="gm_cell")
