@@ -5,7 +5,7 @@ KLayout deck and its main_rules table list them). Values the generators choose a
 say so.
 """
 
-import math
+from . import tables
 
 GRID = 5  # nm: *SG13G2 Layout Rules* §3.1 (off-grid), Magic's internal unit for ihp-sg13g2
 
@@ -81,10 +81,7 @@ def on_grid(nm):
 def um_to_nm(value_um, what):
     """A parameter in um as nm on the grid, or a RuleError naming the parameter (also for a value
     that is not a finite number)."""
-    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
-        raise RuleError(f"{what} = {value_um!r} is not a number of um")
-    if not math.isfinite(value_um):
-        raise RuleError(f"{what} = {value_um!r} is not a finite number of um")
+    tables.finite(value_um, what, RuleError)
     nm = value_um * 1000.0
     rounded = round(nm)
     if abs(nm - rounded) > 1e-6 or rounded % GRID:

@@ -189,13 +189,13 @@ def test_unknown_key(tmp_path, key):
 
 
 @pytest.mark.parametrize("key, value, words", [
-    ("wn_um", True, "want a number"),           # a bool is not a number
-    ("l_self_um", False, "want a number"),
-    ("l_cross_um", "0.2", "want a number"),
+    ("wn_um", True, "is not a finite number"),          # a bool is not a number
+    ("l_self_um", False, "is not a finite number"),
+    ("l_cross_um", "0.2", "is not a finite number"),
     ("nf_signal", True, "want an integer"),
     ("nf_self", 2.0, "want an integer"),        # finger counts are integers
-    ("wp_um", "1.2", "want a number"),
-    ("l_um", [0.15], "want a number"),
+    ("wp_um", "1.2", "is not a finite number"),
+    ("l_um", [0.15], "is not a finite number"),
     ("nf_cross", "6", "want an integer"),
 ])
 def test_wrong_type(tmp_path, key, value, words):

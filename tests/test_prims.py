@@ -157,7 +157,7 @@ def test_gm_cell_sizes_refuse_missing_and_garbled(tmp_path):
 @pytest.mark.parametrize("kwargs, words", [
     ({"inner_h_um": 5.0001}, "inner_h_um = 5.0001 um is off the 5 nm grid"),
     ({"width_um": 0.3002}, "width_um = 0.3002 um is off the 5 nm grid"),
-    ({"inner_w_um": "5"}, "is not a number"),
+    ({"inner_w_um": "5"}, "is not a finite number"),
 ])
 def test_guard_ring_refuses_more(kwargs, words):
     args = {"kind": "ptap", "inner_w_um": 5, "inner_h_um": 5, "width_um": 0.3} | kwargs
@@ -183,8 +183,8 @@ def test_inverter_array_refuses_under_rule_width_in_a_list():
     ([0.2, 0.125], "l_um[2] = 0.125 um is under 0.13"),      # one grid step under Gat.a1
     ([0.125, 0.2], "l_um[1] = 0.125 um is under 0.13"),
     ([0.2023, 0.2], "l_um[1] = 0.2023 um is off the 5 nm grid"),
-    ([0.2, True], "l_um[2] = True is not a number"),
-    ([0.2, "0.2"], "l_um[2] = '0.2' is not a number"),
+    ([0.2, True], "l_um[2] = True is not a finite number"),
+    ([0.2, "0.2"], "l_um[2] = '0.2' is not a finite number"),
 ])
 def test_inverter_array_refuses_bad_length_list(l_um, words):
     with pytest.raises(RuleError, match=re.escape(words)):

@@ -21,7 +21,6 @@ cross-coupled INV4/INV5 l_cross_um where the sizes name them, else l_um.
 """
 
 import dataclasses
-import math
 import pathlib
 
 from .. import tables, tech
@@ -101,10 +100,7 @@ def check_sizes(size, where="gm_cell size"):
                                 "(the inverter array shares source diffusion between inverters)")
             out[key] = v
             continue
-        if isinstance(v, bool) or not isinstance(v, (int, float)):
-            raise SizeError(f"{where}: {key} = {v!r}: want a number of um ({meaning})")
-        if not math.isfinite(v):
-            raise SizeError(f"{where}: {key} = {v!r}: not a finite number ({meaning})")
+        tables.finite(v, f"{where}: {key}", SizeError)
         nm = v * 1000.0
         if abs(nm - round(nm)) > 1e-6 or round(nm) % tech.GRID:
             raise SizeError(f"{where}: {key} = {v}: not on the {tech.GRID / 1000} um grid "
