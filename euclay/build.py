@@ -1,8 +1,4 @@
-"""Build the layout views: build/tcl/NAME.tcl, then Magic writes build/gds/NAME.gds; primitives'
-schematic netlists go to build/netlist/NAME.spice (written by the generator, apart from the layout).
-
-    python3 -m euclay.build [--only NAME ...] [--out build]
-"""
+"""The layout build: Tcl for each cell, GDS from Magic, and the primitives' schematic netlists."""
 
 import argparse
 import json
@@ -17,8 +13,8 @@ MAGICRC = "{pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
 
 def magicrc():
-    """The kit's magicrc under $PDK_ROOT, or SystemExit naming what is wrong (design review R18: a
-    wrong PDK_ROOT must not give empty GDS files and exit 0)."""
+    """The kit's magicrc under $PDK_ROOT, or SystemExit naming what is wrong. Magic started with a
+    wrong PDK_ROOT writes empty GDS files and exits 0, so the rc file is checked first."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SystemExit("PDK_ROOT is not set: Magic needs the kit's magicrc")

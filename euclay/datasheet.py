@@ -1,20 +1,4 @@
-"""Datasheet tables from a sign-off run's spec/values.csv.
-
-    python3 -m euclay.datasheet VALUES_CSV OUT_MD --config signoff/NAME.toml [--run NAME]
-                                [--netlist layout|schematic] [--rows A,B,...]
-
-One table row per point (corner, temperature, vtune ...); one column per specification row; each
-value is the extracted netlist's ('layout'), or the schematic's with --netlist schematic (a block
-with no layout yet). The rows and the points of each are the configuration's (and its include's):
-every [[spec]] row, stretch rows included, at each of its corners ('corners', else every
-[[corner]]) and each combination of its 'at' (the corner alone for a row without 'at', as signoff
-writes it). --rows takes only those rows, each of which must be a row of the configuration. Every
-row taken must have a figure at every one of its points and none elsewhere (design review R18); a
-values.csv cut short, garbled, holding a row the configuration does not name, or a unit other than
-its row's fails (euclay.measure.values.read_values). A cell at a point that is not one of its row's
-reads 'n/a'; rows whose points name other parameters (im3 at each corner alone) get a table of
-their own. The tables name the run that made them.
-"""
+"""Datasheet tables of a sign-off run's values.csv, one row per point and one column per specification row."""
 
 import argparse
 import csv
@@ -133,8 +117,10 @@ def _order(point):
 
 def table(values, run, units=None, points=None):
     """The markdown tables. points: {row: set of (corner, params)} that each row must hold (from
-    spec_points); without it every row must hold every point that any row has. Any gap fails. Rows
-    whose points name the same parameters share a table (most parameters first)."""
+    spec_points); without it every row must hold every point that any row has. Any gap fails,
+    because a datasheet cell left empty would read as met. Rows whose points name the same
+    parameters share a table (most parameters first), and a cell at a point that is not its row's
+    reads 'n/a'."""
     units = units or {}
     if points is None:
         every = {(corner, params) for _, corner, params in values}

@@ -1,43 +1,4 @@
-"""Geometry check (architecture §3.3, design review R9): what extraction cannot see.
-
-    python3 -m euclay.geometry --expect tests/cases/geometry_expectations.toml --build build [--only NAME ...]
-
-For every cell that `make gds` builds (euclay.cells.all_cells) the check reads the generator's
-manifest (BUILD/manifest/NAME.json, written by euclay.build) and the layout (BUILD/gds/NAME.gds,
-written by Magic) and holds both to the hand-written expectations, which are keyed by primitive
-kind and parameter set (the cell's name). It prints one line per cell, "geometry NAME: pass (...)"
-or "geometry NAME: FAIL <reason>; <reason> ...", and exits 1 on any failure. What cannot be
-decided fails: a missing, empty or garbled manifest, expectation file or GDS, a GDS whose one top
-cell is not NAME, a cell with no expectation and an expectation with no cell.
-
-The GDS is read through klayout.db's recursive shape iterator from its one top cell, so a
-hierarchical layout (subcell instances) is judged as drawn, flattened. Layers are the kit's GDS
-numbers as its KLayout DRC deck defines them (LAYERS). Magic writes psubdiff as Activ under pSD and
-nsubdiff as Activ alone in the NWell of the tap (its GDS output for the kit defines pSD and no
-nSD), so:
-
-  gate   GatPoly over Activ, one polygon a gate
-  ptap   Activ under pSD, outside NWell, not under GatPoly
-  ntap   Activ in NWell, not under pSD, not under GatPoly
-
-(a) guard ring, expectation ring = "ptap" or "ntap": the ring is the polygon of merged tap of that
-    kind with a hole that holds gates (the one that holds most; of equal ones the smallest, so an
-    outer second ring does not stand in for the inner one). It must have exactly one hole, the
-    hole must hold every gate, and each of its four sides (the strips beside the hole's bounding
-    box) must carry Cont lying wholly on the ring's tap, with no stretch of the hole's side longer
-    than CONT_GAP_MAX_NM without one (a contact covers the stretch it spans). With no such polygon
-    the ring is open if a tap polygon of that kind spans every gate, else left out. ring = "none"
-    asks nothing of the GDS: a ring drawn where none is expected is not a failure.
-(b) rows and dummies: a diffusion row is a merged Activ polygon that holds gates; their number must
-    equal `rows`. In each row (along x, or along y where its gates spread more in y) the outermost
-    gate at each end must be a dummy: a GatPoly polygon of its own (it holds no other gate of the
-    cell, so it is joined on poly to no signal gate), with the row's diffusion beyond it carrying a
-    Cont lying wholly on it.
-(c) cap_cmim array, kind cmim_array: every MIM polygon a rectangle inside Metal5, their centres
-    on a full grid of (rows + 2) x (cols + 2) with a dummy ring, rows x cols without: every
-    column (distinct centre x) x every row (distinct centre y) taken by exactly one MIM. Which MIMs
-    are dummies is not read from the GDS (that needs connectivity): only their places.
-"""
+"""The geometry check of what extraction cannot see: guard rings, dummy gates and the cap_cmim dummy ring."""
 
 import argparse
 import dataclasses
@@ -83,7 +44,7 @@ def _is_int(v):
     return isinstance(v, int) and not isinstance(v, bool)
 
 
-# ---------------------------------------------------------------- expectations
+# expectations
 
 def load_expectations(path):
     """{cell name: Expectation} from the hand-written TOML file, or GeometryError."""
@@ -134,7 +95,7 @@ def _expectation(where, kind, t):
     return Expectation(kind, ring, rows, tuple(dpr), grid, dummy_ring)
 
 
-# ---------------------------------------------------------------- manifests
+# manifests
 
 def _get(m, key, where, check, what):
     if key not in m:
@@ -218,10 +179,12 @@ def _show(v):
     return "none" if v is None else json.dumps(v) if isinstance(v, (list, bool)) else str(v)
 
 
-# ---------------------------------------------------------------- GDS
-
 class Gds:
-    """One GDS, flattened from its one top cell, as klayout.db regions in database units."""
+    """One GDS, flattened from its one top cell through klayout.db's recursive shape iterator, as
+    regions in database units, so a hierarchical layout is judged as drawn. Magic writes psubdiff
+    as Activ under pSD and nsubdiff as Activ alone in the n-well of the tap (its GDS output for the
+    kit defines pSD and no nSD), so a gate is GatPoly over Activ, a ptap Activ under pSD outside
+    NWell, and an ntap Activ in NWell outside pSD, neither under GatPoly."""
 
     def __init__(self, path, name):
         import klayout.db as kdb
@@ -282,7 +245,12 @@ def _and_list(words):
 
 
 def ring_faults(geo, kind):
-    """(a): reasons the ring of tap `kind` is not closed around every gate and contacted on every side."""
+    """Reasons the ring of tap kind is not closed around every gate and contacted on every side.
+    The ring is the tap polygon with a hole that holds most gates (of equal ones the smallest, so
+    an outer second ring does not stand in for the inner one). It must have one hole holding every
+    gate, and each side must carry Cont on the ring's tap with no stretch longer than
+    CONT_GAP_MAX_NM without one. Without such a polygon the ring is open where a tap polygon of
+    that kind spans every gate, else left out."""
     kdb = geo.kdb
     gates = geo.gates
     if gates.is_empty():
@@ -329,7 +297,9 @@ def ring_faults(geo, kind):
 
 
 def row_faults(geo, exp):
-    """(b): reasons the diffusion rows are not as many as expected, or a row's end gate is no dummy."""
+    """Reasons the diffusion rows (merged Activ that holds gates) are not as many as expected, or a
+    row's outermost gate is no dummy. A dummy is a GatPoly polygon that holds no other gate, so it
+    is joined on poly to no signal gate, with the row's diffusion beyond it contacted."""
     kdb = geo.kdb
     rows = sorted(geo.activ.interacting(geo.gates).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
     n = len(rows)
@@ -371,7 +341,9 @@ def row_faults(geo, exp):
 
 
 def mim_faults(geo, exp):
-    """(c): reasons the MIMs do not fill the expected grid (with or without the dummy ring)."""
+    """Reasons the MIMs are not rectangles inside Metal5 whose centres fill the expected grid, one
+    MIM to each place: (rows + 2) x (cols + 2) with the dummy ring, rows x cols without. Which MIMs
+    are dummies would need connectivity, so only their places are judged."""
     r, c = exp.mim_grid
     want_r, want_c = exp.mim_shape()
     mims = list(geo.mim.each())

@@ -1,4 +1,4 @@
-"""A runner of bench decks outside signoff, composed as signoff composes them, at the corners of a limits file."""
+"""A runner of bench decks outside signoff, composed as signoff composes them at the corners of a limits file."""
 
 import concurrent.futures
 import math

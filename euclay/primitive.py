@@ -1,10 +1,4 @@
-"""The Primitive record that every generator returns, and the instances a block places.
-
-A block places a primitive as an instance (design review R20): a Magic subcell use in the Tcl
-(euclay.magic) and an X line in the SPICE subcircuit (euclay.spice). The block finds an
-instance's ports by name (Instance.port), never by searching label text or shifting shape lists
-by hand; placing two instances whose drawn shapes overlap is refused.
-"""
+"""The Primitive record that every generator returns, and the instances a block places."""
 
 import dataclasses
 import re

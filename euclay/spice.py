@@ -1,4 +1,4 @@
-"""SPICE subcircuit writer for the kit's sg13_lv devices, and a reader and flattener of subcircuits."""
+"""SPICE subcircuit writer for the kit's devices, and a reader and flattener of subcircuits."""
 
 from . import tech
 

@@ -1,4 +1,4 @@
-"""Strict reading of the project's TOML files: the whole file, known keys and finite numbers."""
+"""Strict readers of the project's TOML files, and the finite-number check."""
 
 import math
 import pathlib

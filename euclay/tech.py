@@ -1,9 +1,4 @@
-"""SG13G2 rules used by the generators, in nm on the 5 nm grid.
-
-Each value names its rule in *SG13G2 Layout Rules* (section and rule name, as the kit's
-KLayout deck and its main_rules table list them). Values the generators choose above a rule
-say so.
-"""
+"""SG13G2 layout rules used by the generators, in nm on the 5 nm grid, and the kit's device models."""
 
 from . import tables
 

@@ -1,24 +1,4 @@
-"""gm_cell: Nauta's six-inverter transconductor (architecture §2.1), drawn from the primitives.
-
-One inverter array, in the order INV3 INV1 INV4 | INV5 INV2 INV6 (mirror-symmetric with p and n
-exchanged), inside a ptap guard ring on vss. NMOS sources are on vsl (the array's vsl rail), NMOS
-bulks, the array's substrate strip and the ring on vss (design review R3). Each inverter pin
-rises on a Metal3 stripe to one of four Metal4 buses over the array: outp, outn, inp, inn.
-
-    INV1: inp -> outn   INV2: inn -> outp          signal
-    INV3: outp -> outp  INV6: outn -> outn         self-loaded
-    INV4: outp -> outn  INV5: outn -> outp         cross-coupled
-
-The unit cell's sizes are the [cells.gm] table of design/lpf4_sizes.toml (written by
-`python3 -m euclay.sizing`); the filter's other cells ([cells.gq1], [cells.gq2], [cells.damp],
-[cells.vcm]) are the same six inverters at their own sizes. The schematics are generated from
-those tables (xschem/gen_gm_cell.py, xschem/gen_lpf4.py). This module is the cell's one source
-(design review R19): load_sizes() reads and checks a sizes table ("cells.gm" by default, a dotted
-path of TOML tables), devices() turns sizes into the twelve devices, which gm_cell_spice(), the
-layout below, the xschem writer (xschem/gen_gm_cell.py), the size check (xschem/check_sizes.py)
-and the studies read. The signal inverters have gate length l_um; the self-loaded INV3/INV6 have l_self_um and the
-cross-coupled INV4/INV5 l_cross_um where the sizes name them, else l_um.
-"""
+"""gm_cell, Nauta's six-inverter transconductor: its sizes loader, device list, subcircuit and layout."""
 
 import dataclasses
 import pathlib
@@ -217,7 +197,7 @@ def stripe_spans(xs, width=STRIPE):
 
 def bus_tracks(side):
     """Track (0 at the bottom) of each bus on the left or right of the centre line: each
-    differential pair swaps tracks there (design review R17), so that outp and outn, and inp and
+    differential pair swaps tracks there, so that outp and outn, and inp and
     inn, see the same wiring and coupling, mirrored."""
     left = {net: i for i, net in enumerate(BUSES)}
     if side == "left":
@@ -236,7 +216,7 @@ def gm_core(name, s):
     """Two arrays (instances, their pins found by name) and their Metal3 stripes and Metal4 buses,
     without the ring. The left array holds ORDER's first three inverters; the right one its last
     three, drawn in the reverse order and mirrored, so that the cell is mirror-symmetric about its
-    centre line with p and n exchanged (design review R17). Returns (Primitive, [left, right])."""
+    centre line with p and n exchanged, and the p and n pins load the filter alike. Returns (Primitive, [left, right])."""
     devs = {(d.inv, d.kind): d for d in devices(s, f"{name} size")}
     half = len(ORDER) // 2
     left_kinds, right_kinds = ORDER[:half], ORDER[half:][::-1]
@@ -327,8 +307,10 @@ def slots(arrays):
 
 
 def gm_cell(name="gm_cell", size=None, ring_margin_um=1.0):
-    """The cell: gm_core inside a 0.4 um ptap ring on vss, both instances (cells.ringed): two levels
-    of hierarchy, gm_cell / core / arr."""
+    """The cell: gm_core inside a 0.4 um ptap ring on vss, both instances (ringed): two levels of
+    hierarchy, gm_cell / core / arr. The NMOS sources sit on vsl while their bulks, the substrate
+    strip and the ring are on vss, because a vsl that tapped the substrate would merge with vss in
+    extraction, and the footer could then never power the cell down."""
     s = check_sizes(load_sizes() if size is None else size, f"{name} size")
     core, arrays = gm_core(name + "_core", s)
     cell = ringed(name, "ptap", 0.40, core, margin_um=ring_margin_um, net="vss", kind="gm_cell")

@@ -1,26 +1,4 @@
-"""Figures of the lpf4 ac bench (architecture Table 2) from the filter's frequency response.
-
-The bench writes H(f) = v(outp,outn)/v(inp,inn) with ngspice's `wrdata FILE h` after
-`ac dec 100 1k 2g`. That file holds one line per frequency and no header:
-
-     1.00000000e+03  9.99960523e-01 -6.28293727e-03
-     f (Hz)          Re(h)           Im(h)
-
-(checked with ngspice-45; a second vector on the same wrdata line would add three more columns,
-so a line with other than three fields is refused.)
-
-Figures, gain G(f) = 20 log10 |H| interpolated linearly in dB against log10 f:
-- fc_post_mhz: first downward crossing above 1 MHz of G(1 MHz) - 3 dB;
-- butter_dev_db: max over 1 kHz..0.8 fc of |G(f) - Gideal(f)|, G absolute (not referred to
-  1 MHz), Gideal the 0 dB fourth-order Butterworth at the measured fc;
-- att_2fc_db, att_4fc_db: G(1 MHz) - G(2 fc), G(1 MHz) - G(4 fc).
-
-The grid must start at or below 1 kHz, end at or above 4 fc, increase strictly and hold at least
-50 points a decade everywhere from 1 kHz to the highest frequency a figure is taken at (4 fc for
-fc itself, 0.8 fc for butter_dev); anything else is refused with FigureError.
-
-    python3 -m euclay.measure.butter FILE [--fc-deck MHZ]
-"""
+"""Figures of the lpf4 ac bench from the filter's frequency response: fc, butter_dev and the attenuations."""
 
 import math
 import pathlib
@@ -43,7 +21,8 @@ REL = 1e-6             # rounding allowance on grid ends and steps (wrdata print
 
 
 def _grid(f, h):
-    """(log10 f, gain dB) of a checked response; refuses anything not a clean log grid."""
+    """(log10 f, gain dB) of a checked response: a grid from at most 1 kHz, increasing strictly,
+    dense enough for the figures taken on it."""
     f, h = trace(f, h, "response", xname="frequency", ydtype=complex)
     if f[0] <= 0:
         raise FigureError(f"grid starts at {f[0]:g} Hz, not a positive frequency")

@@ -1,29 +1,4 @@
-"""Coherent FFT figures of the lpf4 time-domain benches: thd (architecture Table 2) and im3 (Table 3).
-
-The bench writes v(outp,outn) with `linearize` and `wrdata FILE vd` after `tran`: a uniform grid
-over the window, both ends included (linearize writes t0, t0 + dt, ..., t0 + T), one line per
-point, 't v' (euclay.measure.wave.read_wrdata). The last point repeats the first a whole number
-of periods later and is dropped: the N = len(t) - 1 samples t0 .. t0 + T - dt are one period of the
-periodic extension, and the rectangular window is exact when every tone has an integer number of
-periods in T (coherent sampling: each tone on a bin of width 1/T, no leakage, no window needed).
-
-Refused with FigureError: a sample more than REL_GRID of a step off the uniform grid, a tone or
-product with f·T more than REL_BIN from an integer (not on a bin), a frequency at or above
-Nyquist (fs/2 = N/(2T)), fewer than MIN_SAMPLES samples, a missing or garbled file (wave.py).
-
-Figures, X(f) the amplitude of the bin at f (peak volts, 2|FFT|/N):
-- thd_db = 10 log10( sum over h = 2..7 of X(h f0)^2 / X(f0)^2 );
-- im3_dbc = 20 log10( X(2 f1 - f2) / min(X(f1), X(f2)) ), the product relative to the smaller of
-  the two tones' outputs (the conservative choice when they differ);
-- tone levels in dBV are of the rms value: 20 log10( X / sqrt 2 / 1 V ).
-
-The second check of thd: the deck's own `fourier 20e6 v(outp,outn)` with nfreqs = 8 (harmonics
-0..7 over the last period, ngspice's vector thd11 in per cent) printed as thd_fourier_db; the two
-more than FOURIER_AGREE_DB apart fail.
-
-    python3 -m euclay.measure.fft thd FILE --f0 20e6 [--fourier-db DB]
-    python3 -m euclay.measure.fft im3 FILE --f1 91.25e6 --f2 82.5e6
-"""
+"""Coherent FFT figures of the lpf4 time-domain benches: thd and im3."""
 
 import math
 import sys
@@ -41,7 +16,11 @@ FOURIER_AGREE_DB = 1.0  # the bench's FFT and ngspice's fourier agree within thi
 
 
 def _window(t, v):
-    """(T, N, samples) of a checked closed window; see the module text."""
+    """(T, N, samples) of a closed window as linearize writes it, t0 .. t0 + T with both ends. The
+    last point repeats the first a whole number of periods later and is dropped, so the N samples
+    are one period of the periodic extension and the rectangular window is exact for tones on a
+    bin. Refused: a sample more than REL_GRID of a step off the uniform grid, fewer than
+    MIN_SAMPLES samples."""
     t, v = trace(t, v, "waveform")
     n = t.size - 1
     if n < MIN_SAMPLES:
@@ -84,7 +63,8 @@ def _positive(x, what):
 
 
 def thd_db(t, v, f0, harmonics=HARMONICS):
-    """10 log10 of the summed power of harmonics 2..7 of f0 over the fundamental's; see the module."""
+    """10 log10 of the summed power of harmonics 2..7 of f0 over the fundamental's, amplitudes
+    taken at their bins (peak volts, 2|FFT|/N)."""
     span, n, amp = spectrum(t, v)
     k0 = _bin(f0, span, n, "fundamental")
     power = sum(amp[_bin(h * f0, span, n, f"harmonic {h}")] ** 2 for h in harmonics)

@@ -1,16 +1,4 @@
-"""Pin capacitance of an extracted cell, and the p/n symmetry check of design review R17.
-
-The wiring capacitance of a net is the sum of every capacitor in the extracted subcircuit with
-exactly one terminal on that net (to ground or to another net; a capacitor inside the net does not
-load it). Magic names the nodes of a net split by resistance extraction NET__labelNxtM, so a node
-belongs to the net before '__'. The check holds each differential pair (outp/outn, inp/inn) equal
-within 2 %: |Cp - Cn| / min(Cp, Cn) <= 0.02.
-
-Second computation: ngspice drives one pin of the wiring (devices removed) with 1 V at 1 MHz, every
-other pin at ground, and reads C = Im(-I)/(2 pi f); the sum must agree within 0.5 %.
-
-    python3 -m euclay.measure.pincap build/extracted/gm_cell.spice [--top gm_cell] [--ac]
-"""
+"""Pin capacitances of an extracted cell, and the check that its p and n pins match."""
 
 import argparse
 import math
@@ -23,7 +11,7 @@ import tempfile
 from .values import FigureError, read_text
 
 PAIRS = [("outp", "outn"), ("inp", "inn")]
-TOLERANCE = 0.02          # design review R17: p and n pin capacitances equal within 2 %
+TOLERANCE = 0.02          # p and n pin capacitances equal within 2 %
 AC_AGREE = 0.005          # the summation against ngspice's .ac
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "": 1.0}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnua]?)F?\Z", re.I)

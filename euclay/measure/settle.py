@@ -1,30 +1,4 @@
-"""Start-up settling of lpf4 after power-down release (architecture Table 2, rows startup and burst).
-
-Table 2, startup: "with a +50 mV differential DC input: vd_op is v(outp,outn) of a .op at pd = 0
-at the same vtune and input; from pd's 50 % falling edge to the last instant
-abs(vd - vd_op) > 1 % of abs(vd_op), searched up to release + 950 ns; the run fails (no value)
-when abs(vd_op) < 40 mV, when vd at release + 950 ns is outside the band, or when no crossing is
-found". Table 2, burst: pd toggled every 1 us over eight bursts; each burst judged by the
-startup rule within its own window (release to release + 950 ns); the worst of the eight.
-
-The benches write `wrdata FILE v(pd) vd` after `tran` (vd = v(outp,outn)): 't pd t vd' per line,
-no header, non-uniform steps, read with euclay.measure.wave.read_wrdata. Here:
-
-- a release is a falling crossing of pd through pd_high/2, interpolated linearly; pd must start
-  high (a pd that starts at or below its 50 % level, an inverted pd, fails);
-- pd must stay below its 50 % level over each window (a pd that rises again inside one fails),
-  and in a burst a window must end before the next release;
-- the waveform between samples is taken as linear (as ngspice's own .meas does); the window's
-  ends at release and release + 950 ns are interpolated, vd outside the band means
-  abs(vd - vd_op) > 1 % abs(vd_op) strictly, and the settling instant is where the segment from
-  the last out-of-band point to the next one crosses the band's edge.
-
-    python3 -m euclay.measure.settle FILE --vd-op-mv X --pd-high-v Y [--bursts N]
-
-prints `tsettle_ns = ...`, or with --bursts one `tsettle_bK_ns = ...` a burst and
-`tsettle_worst_ns`, `worst_burst` (1-based); anything that fails prints `Error: ...` and exits
-non-zero.
-"""
+"""Settling of lpf4 after power-down release, for the startup and burst benches."""
 
 import math
 import sys

@@ -1,13 +1,4 @@
-"""Reading figures that signoff and ngspice print, failing on anything missing or garbled.
-
-- signoff's spec/values.csv: row,where,value,unit,netlist; 'where' is 'CORNER temp=T vtune=V ...'
-- a bench's own output: lines 'name = value' (ngspice print), as signoff reads them.
-
-Every reader here needs complete lines (design review R18, architecture §3.2): a text whose last
-line has no end of line was cut short; a number cut after its point ('0.') or in its exponent
-('1e-', '1.26e+0': printf, as ngspice and Python print, writes a sign and two digits) is no
-number; a blank line, a line of another number of fields, an unknown column, netlist or key fails.
-"""
+"""Readers of the figures that signoff and ngspice print, which refuse anything missing, cut short or garbled."""
 
 import argparse
 import csv

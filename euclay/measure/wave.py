@@ -1,16 +1,4 @@
-"""Reading transient waveforms that an ngspice deck wrote with `wrdata FILE v1 v2 ...`.
-
-After `tran`, wrdata writes one line per time point and no header; each real vector adds two
-columns, its scale (time) and its value:
-
-     0.00000000e+00  1.20000000e+00  0.00000000e+00  8.17597763e-07
-     t (s)           v1              t (s)           v2
-
-(checked with ngspice-45 on the startup bench). read_wrdata refuses anything else: a missing or
-unreadable file, a last line without its end of line (a file cut short), a blank line, a line with
-another number of fields, a field that is not a finite number (or is cut short: '0.', '1e-'), time
-columns that differ, time that does not increase strictly, or fewer than two points.
-"""
+"""The reader of transient waveforms that ngspice's wrdata writes."""
 
 import numpy as np
 

@@ -1,15 +1,4 @@
-"""The tuning window of architecture §2.1 and Table 5.
-
-The tuning loop is clamped to vtune 1.0-1.3 V. With the MIM pairing of Table 1 (ss with the
-high-capacitance corner, 1.1x; ff with the low one, 0.9x), fc ~ Gm/C is lowest at ss with
-vtune = 1.3 V and highest at ff with vtune = 1.0 V. The bare ratio
-
-    r = min over ss temperatures of Gm(ss, 1.3 V) / max over ff temperatures of Gm(ff, 1.0 V)
-
-must reach 1.1/0.9 * 0.9/1.1 = 1.0 for fc within +-10 % at both clamps when centred (architecture
-§2.1); what lies above 1.0 is the margin that Table 5 spends (it budgets 10 % of fc at each
-end: 4 % residual, 2 % tracking, 2 % extraction, 1 % footer, 1 % g_res and mismatch).
-"""
+"""The tuning window of architecture §2.1 and Table 5: the bare Gm ratio at the clamps and the fc error it leaves."""
 
 from .values import FigureError, lookup
 
@@ -19,7 +8,10 @@ NEEDED = (0.9 / 1.1) * (CAP["ss"] / CAP["ff"])   # = 1.0: fc at +-10 % with the 
 
 
 def window(values, row="gm", temps=TEMPS, low=1.0, high=1.3):
-    """(ratio, worst_high, worst_low, where_high, where_low) from {(row, corner, params): Gm}."""
+    """(ratio, worst_high, worst_low, where_high, where_low) from {(row, corner, params): Gm}. The
+    ratio is the least Gm at ss on the upper clamp over the greatest at ff on the lower, because
+    with the MIM pairing of Table 1 fc ~ Gm/C is lowest there and highest there. It must reach
+    NEEDED for fc within 10 % at both clamps when centred, and what lies above is Table 5's margin."""
     highs = [(lookup(values, row, "ss", temp=t, vtune=high), t) for t in temps]
     lows = [(lookup(values, row, "ff", temp=t, vtune=low), t) for t in temps]
     for value, t in highs + lows:

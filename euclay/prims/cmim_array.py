@@ -1,5 +1,4 @@
-"""cap_cmim unit array on one Metal5 bottom plate, tops joined on TopMetal1, with an optional ring of
-shorted dummies; cmim_c, the one capacitance function from geometry."""
+"""cap_cmim unit array primitive with an optional dummy ring, and cmim_c, the one capacitance function from geometry."""
 
 from .. import tables, tech
 from ..primitive import Primitive, RuleError

@@ -1,5 +1,4 @@
-"""Guard ring primitive: a closed ring of ptap or ntap, contacted along its whole length and
-covered by Metal1, and a cell placed inside such a ring."""
+"""Guard ring primitive, and a cell placed inside a guard ring."""
 
 from .. import tech
 from ..primitive import Builder, Primitive, RuleError

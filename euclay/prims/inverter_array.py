@@ -1,19 +1,4 @@
-"""Inverter array: a row of CMOS inverters on shared diffusion, a dummy gate at each end of each row.
-
-Geometry (y up): a ptap strip (vss) at the bottom, the vsl rail (NMOS sources), the NMOS row,
-the middle channel (gate bars and contacts, drain straps, the Metal2 pins), the PMOS row in the
-n-well, the vt rail over an n-well tie strip. Each inverter may have its own finger widths: the
-NMOS diffusions share their top edge and the PMOS diffusions their bottom edge (the middle
-channel), and the diffusion steps in the middle of the source column that two inverters share,
-so that width can be trimmed in 5 nm steps where finger counts are too coarse. Each inverter
-may have its own gate length too: every gate of inverter k has its length, and each dummy gate
-the length of the inverter next to it (columns keep their widths, so Cnt.f and Gat.b hold
-whatever the lengths). Every inverter has an even number of fingers so that both of its outer columns are sources and neighbours
-share them; its gate is contacted
-above its left source column, its drains are joined on Metal2 in the middle channel.
-Dummy gates: NMOS ones tied to vsl, PMOS ones to vt; the diffusion beyond each is contacted to
-the same rail, so every dummy is a shorted device.
-"""
+"""Inverter array primitive: a row of CMOS inverters on shared diffusion, a dummy gate at each end of each row."""
 
 from .. import tech
 from ..primitive import Primitive, RuleError
@@ -46,8 +31,14 @@ def _snap_down(nm):
 
 
 def inverter_array(name, l_um, wn_um, wp_um, fingers):
-    """fingers: one even finger count per inverter; l_um (gate length), wn_um, wp_um (finger
-    widths): one value for all, or one per inverter. Ports: in1..inN out1..outN vt vsl vss."""
+    """fingers: one even finger count per inverter, so that both outer columns are sources that
+    neighbours share; l_um (gate length), wn_um, wp_um (finger widths): one value for all, or one
+    per inverter. From the bottom: a ptap strip on vss, the vsl rail, the NMOS row, the middle
+    channel (gate contacts, drain straps, Metal2 pins), the PMOS row in the n-well, the vt rail over
+    an n-well tie. The NMOS diffusions share their top edge and the PMOS ones their bottom edge, and
+    a width step falls in the middle of a shared source column, so widths can be trimmed in 5 nm
+    steps. Each dummy gate takes the length of its neighbour and is shorted to vsl or vt with the
+    diffusion beyond it. Ports: in1..inN out1..outN vt vsl vss."""
     if not fingers:
         raise RuleError("fingers is empty: an inverter array needs at least one inverter")
     for k, nf in enumerate(fingers, start=1):

@@ -1,1 +1,1 @@
-"""lpf4: the fully differential fourth-order Butterworth Gm-C low-pass of the IF channel (architecture §2.2-2.5)."""
+"""lpf4, the fully differential fourth-order Butterworth Gm-C low-pass of the IF channel."""

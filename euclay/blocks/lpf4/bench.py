@@ -1,4 +1,4 @@
-"""lpf4's benches outside signoff: the runner at the corners of its limits file, and the tuning loop's settings."""
+"""lpf4's runner outside signoff and the tuning loop's settings."""
 
 import dataclasses
 import functools

@@ -1,4 +1,4 @@
-"""Characterisation of an lpf4 sizes table: what the next sizing pass needs, simulated with the project's own benches."""
+"""Characterisation of an lpf4 sizes table for the next sizing pass."""
 
 import argparse
 import datetime

@@ -1,4 +1,4 @@
-"""The fc cross-check of eq. 4 (architecture §2.3): fc against (1 - p) gm_op / (2 pi c_side_drawn) of a node."""
+"""The fc cross-check of eq. 4 (architecture §2.3) on one integrator node."""
 
 import math
 import pathlib

@@ -1,4 +1,4 @@
-"""The keeper of lpf4's vcm pin: its device list and its subcircuit."""
+"""The keeper of lpf4's vcm pin: its devices and its subcircuit."""
 
 import dataclasses
 
@@ -12,7 +12,7 @@ from ...spice import fet, subckt
 # every gate on out, at the signal inverter's length ("sig") and the self-loaded one's ("self").
 # Longer strings draw less current but slow every operating point: at 16, ngspice falls back to
 # gmin stepping (an op at tt 27 C takes 14 s against 0.9 s without the keeper); 32 halves the
-# current and doubles that time (doc/lpf4.md, section 9).
+# current and doubles that time (doc/lpf4.md, "Power-down").
 KEEPER = "vcm_keeper"
 KEEPER_PORTS = ["out", "vt", "vss"]
 KEEPER_STACKS = {"sig": ("keep_sig_n", "keep_sig_p"), "self": ("keep_self_n", "keep_self_p")}

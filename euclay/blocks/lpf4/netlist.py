@@ -1,4 +1,4 @@
-"""lpf4's one device list (INSTANCES), read by its SPICE writer here and by the xschem writer."""
+"""lpf4's one device list and its SPICE writer."""
 
 import dataclasses
 
@@ -40,7 +40,7 @@ def _mims(node):
 
 # Gm2 of each section is M2 unit cells in parallel and its V2 node M2 times c_side. Eq. 3 keeps w0,
 # Q and the DC gain Gm1/Gm3, while the DC gain's error from g_res of the V2 node then rests on M2
-# cells, and the worst supply current falls (doc/lpf4.md, section 5).
+# cells, and the worst supply current falls (doc/lpf4.md, "Signal path").
 M2 = {1: 2, 2: 2}
 NODE_MULT = {"s1b": M2[1], "s2b": M2[2]}
 

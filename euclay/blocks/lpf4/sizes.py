@@ -1,4 +1,4 @@
-"""The one loader of lpf4's sizes table (design/lpf4_sizes.toml), which every view is written from."""
+"""The loader of lpf4's sizes table, from which every view is written."""
 
 import pathlib
 

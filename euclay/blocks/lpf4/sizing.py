@@ -1,4 +1,4 @@
-"""Sizing of lpf4 (architecture §2.3, eqs. 2-4) from its design inputs and a measured characterisation."""
+"""Sizing of lpf4 (architecture §2.3) from its design inputs and a measured characterisation."""
 
 import argparse
 import datetime
