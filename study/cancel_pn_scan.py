@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Does the P/N ratio of the cancellation inverters narrow the g_res spread further? (docs/lpf4.md,
-"The cell for the filter".) The gm bench (benches/gm_cell/gm.sp) on the unit cell at width scale 1
-(signal inverters 1.85/3.70 um at L 0.20 um; self-loaded L 0.135 um, cross-coupled L 0.13 um, NMOS
-finger 1.05 um) at the nine points, each at the vtune where the filter's loop settles there in the
-committed design (the ac bench first); for each pair of P/N ratios (self, cross) two self-loaded
-widths, interpolated per point, the width that centres g_res/Gm over the nine points, and the
-spread (max - min) that remains.
-
-    python3 study/cancel_pn_scan.py      # writes study/results/cancel_pn_scan.md; runs in study/work/pn_scan/
-"""
+"""Scan of the P/N ratios of the cancellation inverters for the g_res spread that remains."""
 
 import datetime
 import pathlib

@@ -1,41 +1,5 @@
 #!/usr/bin/env python3
-"""The gate length of the cancellation inverters INV3-INV6, judged on the filter (architecture §2.1;
-design review R13, R14), and the number M2 of unit cells that make Gm2 of each section.
-
-    python3 study/cancel_study.py
-
-Each candidate style keeps the signal inverters INV1/INV2 at L = 0.20 um, wn 1.85 / wp 3.70 um
-(width scale 1, two fingers a kind, P/N = 2 for every kind), sets the gate lengths of the self-loaded
-INV3/INV6 and the cross-coupled INV4/INV5 and the cross-coupled NMOS finger wc, and solves the
-self-loaded NMOS finger ws:
-
-1. Cell: the gm bench (benches/gm_cell/gm.sp) on the unit cell at width scale 1, at the nine points,
-   each at the vtune the tuning loop settles to at that point in the design's current sizes table
-   (one ac run of it, step 0). Two ws values; g_res/Gm interpolated linearly in ws at each point; ws
-   on the 5 nm grid that centres g_res/Gm over the nine points ((max + min)/2 = 0). Where the
-   solution lies outside the pair, a new pair around it (at most three pairs). The chosen ws is then
-   run itself: its spread (max - min) and acm at tt 27 C are measured, not interpolated. The cell
-   does not depend on M2: one cell step a style, shared by its M2 rows.
-2. Filter, at an M2 (unit cells of Gm2 in section 1, section 2): a copy of the design file with that
-   style, three passes of euclay.sizing and euclay.char (the first from a copy of
-   design/lpf4_char.toml taken at the start), the final sizing, then the ac, noise and op benches at
-   the nine points with the tuning loop. A sizing that refuses (SizingError or a rule) is the
-   candidate's result. The M2 is set in this process only: euclay.blocks.lpf4.INSTANCES =
-   instances(m2), euclay.blocks.lpf4.NODE_MULT and euclay.sizing.NODE_MULT to the candidate's, put
-   back afterwards; each netlist is checked for m2 Gm2 cells a section, each sizes table for
-   c_side(V2) = m2 c_side.
-3. Mismatch: the ac bench with the kit's mismatch models, seeds 1..30, at tt 27 C for every row and
-   also at ss 125 C and ff 125 C (where the tuning loop rests at its clamps) for the chosen style and
-   the current sizes.
-
-The design's current sizes table (design/lpf4_sizes.toml, copied at the start) is run through steps
-2 (benches only) and 3 as the reference row "current", at the design's M2.
-
-At most MAX_RUNS ngspice runs at once (a semaphore around euclay.ngspice.run, which run_many and the
-characterisation both call); one thread a run; every loop is bounded by a count. A run that gives no
-figure voids its candidate: the tables say so and the script exits 1.
-Writes study/results/cancel_study.csv and .md; runs in study/work/cancel/ (git-ignored).
-"""
+"""Study of the cancellation inverters' gate length and of the cells in each Gm2, judged on the filter."""
 
 import contextlib
 import csv
@@ -166,7 +130,7 @@ def style(l_self, l_cross, ws, wc):
                 nf_cross=2, wn_cross_um=wc, wp_cross_um=grid(2 * wc))
 
 
-# --- step 1: the cell --------------------------------------------------------------------------------
+# the cell
 
 def gm_nine(cell, folder, vt):
     """gm bench on one cell at the nine points, each at its vtune: {point: {gres_rel, acm, ...}}."""
@@ -218,7 +182,7 @@ def cell_figures(got, folder):
             "gm_runs": rel(folder)}
 
 
-# --- step 2: the filter ------------------------------------------------------------------------------
+# the filter
 
 def design_copy(folder, tag, l_self, l_cross, ws, wc):
     """The design file with the candidate's [cell] style; every other table unchanged."""
@@ -363,13 +327,17 @@ def mc_points(tag):
     return [MC_POINT] + (MC_CLAMP_POINTS if tag in (CHOSEN, "current") else [])
 
 
-# --- the study ----------------------------------------------------------------------------------------
+# the study
 
 def sha(path):
     return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()[:12]
 
 
 def main():
+    """For each style the cell step centres g_res/Gm over the nine points by the self-loaded finger;
+    the filter step sizes the filter in three passes of characterisation and sizing and runs the
+    ac, noise and op benches; the chosen style and the current sizes also get 30 mismatch samples.
+    Writes study/results/cancel_study.csv and .md, and exits 1 where a run gave no figure."""
     t0 = time.time()
     (WORK / "inputs").mkdir(parents=True, exist_ok=True)
     logf = (WORK / "study.log").open("w")

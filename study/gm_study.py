@@ -1,23 +1,6 @@
 #!/usr/bin/env python3
-"""Schematic-level study of the Nauta Gm cell (architecture 2.1) with benches/gm_cell/gm.sp.
+"""Schematic-level study of the Nauta Gm cell with its own bench."""
 
-Every figure comes from the bench deck itself, run by study/run_bench.py on a stand-in gm_cell
-(one ngspice -b per run, one thread, at most 4 at once). The stand-in is the cell's own
-subcircuit (euclay.blocks.gm_cell.gm_cell_spice), and the inverters of each kind are counted
-from its topology (INVERTERS): a size the generators refuse is refused here. That includes the
-signal-only cell of the char stage (Na = Nb = 0: every inverter has at least 2 fingers), odd
-finger counts, and fingers under 0.30 um: the stages below were run, and their tables made,
-with the earlier stand-in that allowed them (study/README.md, part B). Stages:
-
-  char    per (L, wp/wn): wn for Gm = GM_TARGET at tt/27 C/1.15 V with NS_REF signal fingers,
-          then a signal-only cell (Na = Nb = 0) at the 27 points: per-finger gm, go
-          (gm/go = 1/gres_rel of that cell), trip point, current; the bare window ratio.
-  size    per (L, wp/wn): Ns, wn, (Na, Nb) chosen from the per-finger data (see choose()).
-  verify  the bench on each chosen sizing at all 27 points.
-  report  markdown tables (study/results/tables.md).
-
-    python3 study/gm_study.py all        # char + size + verify + report (about 2 min on 4 runs)
-"""
 import csv
 import itertools
 import json

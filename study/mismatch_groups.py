@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Where the filter's mismatch comes from (docs/lpf4.md, "Mismatch"; second review of the plan,
-case 5): 40 fixed-seed samples of the ac bench at tt 27 C with the kit's mismatch models on one
-group of cell instances only (each instance of the group gets a private copy of its cell; every
-other device has mm_ok=0), for each group in turn and for all together, on the committed sizes.
-
-    python3 study/mismatch_groups.py      # writes study/results/mismatch_groups.md; runs in study/work/mm_groups/
-
-One thread per ngspice run, at most 6 at once; seeds 1..40; every run must give its figures.
-"""
+"""Study of where the filter's mismatch comes from, one group of cell instances at a time."""
 
 import datetime
 import pathlib

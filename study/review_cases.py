@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Numerical checks of the second review's cases 2, 3 and 5 (docs/design-review.md, part 2).
-
-Each case is computed on the ideal filter of architecture §2.2 (two biquads at w0 = 2 pi fc,
-Q 0.5412 then 1.3066, DC gain 1), not on a circuit: the filter is not built yet.
-
-    python3 study/review_cases.py
-prints each figure as 'name = value' in its unit.
-"""
+"""Ideal-filter checks: fc with one C2 25 % high, a second-order filter against the fourth, and the DC gain spread."""
 
 import numpy as np
 from scipy import signal

@@ -1,16 +1,6 @@
 #!/usr/bin/env python3
-"""Runner for benches/gm_cell/gm.sp outside signoff.
+"""Runner of the gm_cell bench outside signoff, on a stand-in cell of given sizes."""
 
-Writes a copy of the deck with what signoff would supply (models of the corner, .temp, the
-vtune/vdd parameters) and a stand-in gm_cell, runs ngspice -b (one thread) and returns the
-printed 'name = value' figures. The stand-in is the cell's own subcircuit
-(euclay.blocks.gm_cell.gm_cell_spice, from its one device list): a size the generators refuse
-(an odd finger count or one under 2, a finger under 0.30 um, a length under 0.13 um, off grid)
-is refused here too.
-
-    python3 study/run_bench.py --corner tt --temp 27 --vtune 1.15 \
-        --L 0.2 [--L_self 0.135] [--L_cross 0.13] --wn 0.5 --wp 1.0 --ns 20 --na 14 --nb 16 [--broken]
-"""
 import argparse
 import dataclasses
 import os
@@ -52,8 +42,8 @@ def standin_size(L, wn, wp, ns, na, nb, l_self=None, l_cross=None):
 
 def standin(L, wn, wp, ns, na, nb, broken=False, l_self=None, l_cross=None):
     """gm_cell of these sizes (um), written from euclay.blocks.gm_cell's device list; a size the
-    generators refuse raises euclay.blocks.gm_cell.SizeError. broken: INV1/INV2 inputs swapped
-    (the planted fault of design review R1)."""
+    generators refuse raises euclay.blocks.gm_cell.SizeError. broken: INV1/INV2 inputs swapped,
+    which gives -Gm and makes a damping cell cross-couple the signal inverters."""
     size = standin_size(L, wn, wp, ns, na, nb, l_self, l_cross)
     if not broken:
         return gm_cell_spice(size, "gm_cell")

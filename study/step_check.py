@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Step sizes of the transient benches (architecture Table 6 and §4.4): each bench's time step is
-compared once, at tt 27 C on the schematic, with a run at a tenth of it (a second simulation).
-
-    python3 study/step_check.py      # writes benches/lpf4/steps.md; runs in study/work/steps/
-
-Each bench deck is run as signoff composes it (euclay.ngspice: the corner's models, .temp, {vdd},
-the netlist build/netlist/lpf4.spice), once as committed and once with the step of its `tran`
-line divided by ten (the maximum step, or the print step where the deck gives no maximum); the
-figures come from the same measurement code as the benches' posts. One thread a run.
-"""
+"""Check of each transient bench's time step against a run at a tenth of it."""
 
 import datetime
 import pathlib

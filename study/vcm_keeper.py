@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""The vcm keeper of lpf4 (docs/lpf4.md §9; second review of the plan, case 4): which diode-connected
-stack holds the vcm pin nearest the vcm cell's output over the nine points, at what current, and
-whether ngspice's first Newton solve converges with it.
-
-    python3 study/vcm_keeper.py      # writes study/results/vcm_keeper.md; runs in study/work/vcm_keeper/
-
-At each of the nine points (Table 1 corners x -40/27/125 C, read from the locked limits file) one
-deck holds the vcm cell of the committed sizes (gm_cell_vcm, vsl on ground, at the vtune the
-filter's tuning loop settles to in the ac bench) and every candidate keeper on a supply of its
-own; it prints each keeper's output minus the vcm cell's output and its current. Candidates: a
-stack of `k` NMOS from out to vss and `k` PMOS from vt to out per kind, every gate on out; kinds
-at the vcm cell's finger sizes ("sig": L 0.2 um, "self": L 0.135 um) or narrower. The committed
-keeper is the row marked 'committed', read from design/lpf4_sizes.toml. One thread a run.
-"""
+"""Study of the vcm keeper: which diode-connected stack holds the pin nearest the vcm cell's output."""
 
 import datetime
 import pathlib

@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
-"""Bare window ratio Gm(ss, 1.3 V, worst T) / Gm(ff, 1.0 V, worst T) of a signal-only cell
-(Ns = 2 fingers, Na = Nb = 0) against finger width wn, L and wp/wn, from benches/gm_cell/gm.sp.
-The window is a per-finger figure (independent of the finger count).
+"""Scan of the bare window ratio of a signal-only cell against finger width, L and wp/wn."""
 
-    python3 study/window_scan.py   -> study/results/window_scan.csv
-"""
 import csv
 import itertools
 import sys

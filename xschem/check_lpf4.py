@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Check the lpf4 netlist that xschem writes from xschem/lpf4.sch (mk/xschem.mk, top_is_subckt).
-
-    python3 xschem/check_lpf4.py build/netlist/lpf4.spice --form          # its form only
-    python3 xschem/check_lpf4.py build/netlist/lpf4.spice [--sizes design/lpf4_sizes.toml]
-
-form(text): `.subckt lpf4` has the 13 ports of euclay.blocks.lpf4.PORTS
-in order; every cell of CELLS (gm_cell, gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm) and
-the keeper (KEEPER, vcm_keeper) is defined once and nothing is defined twice; every .subckt is closed; the last line is `.ends`;
-no line stands outside a subcircuit (no .end, .lib, .include: the benches include this file);
-no ideal element (ideal_elements).
-compare(text, sizes): form(text), then the netlist against euclay.blocks.lpf4.lpf4_spice(sizes)
-subcircuit by subcircuit and device by device (ports, instance names, nets, models, w/l/ng/m,
-cap_cmim w/l), after normalising case and spacing; numbers compared as numbers (1e-9
-relative). A mismatch names the instance and what it comes from (the node of a MIM, the
-[device.*] of a kit device or of a keeper device, the [cells.*] of a cell's device).
-Exit status: 0 equal, 1 mismatches, 2 an input that cannot be read (missing file, sizes refused).
-"""
+"""Check of the lpf4 netlist that xschem writes, against the block's subcircuit."""
 
 import argparse
 import sys
@@ -96,7 +80,10 @@ def ideal_elements(text):
 
 
 def form(text):
-    """Mismatches of the netlist's form (see the module's docstring); [] when it is usable."""
+    """Mismatches of the netlist's form; [] when it is usable. `.subckt lpf4` must have the ports of
+    PORTS in order, every cell of CELLS and the keeper a subcircuit of its own, nothing defined
+    twice, every .subckt closed and .ends last. No line may stand outside a subcircuit (no .end,
+    .lib or .include, since the benches include this file), and no ideal element is allowed."""
     lines = logical_lines(text)
     if not lines:
         return ["the netlist is empty"]
@@ -147,7 +134,9 @@ def _same(a, b):
 
 
 def compare(text, sizes):
-    """Mismatches between a netlist text and lpf4_spice(sizes), device by device; [] when equal."""
+    """Mismatches between a netlist text and lpf4_spice(sizes), subcircuit by subcircuit and device
+    by device after normalising case and spacing, numbers compared as numbers; [] when equal. Each
+    mismatch names the instance and the sizes entry it comes from."""
     errs = form(text)
     got, _ = subckts(text)
     want, werrs = subckts(lpf4_spice(sizes))

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Hold the gm_cell netlist (from xschem/gm_cell.sch) equal to its sizes, design/lpf4_sizes.toml [cells.gm].
-
-    python3 xschem/check_sizes.py build/netlist/gm_cell.spice [--toml design/lpf4_sizes.toml] [--table cells.gm --cell C]
-
-compare(text, sizes) returns a list of mismatches (empty = equal) against the cell's one device
-list, euclay.blocks.gm_cell.devices(sizes): every XMN*/XMP* line's w (= nf x the finger width of
-its inverter's kind: wn_um/wp_um, wn_self_um/wp_self_um or wn_cross_um/wp_cross_um), l (l_um for
-INV1/INV2, l_self_um for INV3/INV6, l_cross_um for INV4/INV5, else l_um), ng (within 1e-9 relative), m, model and d/g/s/b
-nets, the .subckt port order, no .param/.lib/.include, plain numeric sizes, .ends last.
-check_symbol(sym_text) checks the symbol's pin order.  The sizes are read by
-euclay.blocks.gm_cell.load_sizes, which refuses a missing, unknown or bad key.
-"""
+"""Check of the gm_cell netlist that xschem writes, against the cell's sizes."""
 
 import argparse
 import re

@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""Write the xschem view of the Nauta Gm cell from its sizes.
-
-    python3 xschem/gen_gm_cell.py     # design/lpf4_sizes.toml [cells.gm] -> xschem/gm_cell.sch, gm_cell.sym
-    python3 xschem/gen_gm_cell.py --toml F --table cells.gq1 --cell gm_cell_gq1 --out-dir D
-
-The unit cell's sizes live in one place, the [cells.gm] table of design/lpf4_sizes.toml (written by
-`python3 -m euclay.sizing`; design review R19); xschem/gm_cell.sch and gm_cell.sym are this
-script's output (committed).  `make -f mk/xschem.mk schematic` runs it.  write_views(size, cell,
-out_dir) writes CELL.sch and CELL.sym for any size dict: xschem/gen_lpf4.py writes the filter's
-other cells (gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm) through it.
-
-The sizes are read and checked by euclay.blocks.gm_cell.load_sizes, and the devices come from
-euclay.blocks.gm_cell.devices (the cell's one device list, design review R19): six inverters,
-inverter k = XMNk/XMPk, NMOS d=out g=in s=vsl b=vss, PMOS d=out g=in s=vt b=vt, w = nf x finger
-width of the inverter's kind, l = l_um for INV1/INV2, l_self_um for INV3/INV6, l_cross_um for INV4/INV5 (else l_um),
-ng = nf, m = 1.  A size the loader refuses (missing or unknown key, wrong type, odd finger count
-or one below 2, width or length off the 5 nm grid or under its rule) stops the script with a
-one-line error naming the file and the key, and nothing is written.
-"""
+"""Writer of the xschem views of a gm_cell from its sizes."""
 
 import argparse
 import re
@@ -46,7 +28,7 @@ def fmt_um(x):
     return s + "u"
 
 
-# ---------------------------------------------------------------- schematic text
+# schematic text
 
 def _wire(x1, y1, x2, y2, lab):
     return f"N {x1} {y1} {x2} {y2} {{lab={lab}}}"

@@ -1,32 +1,5 @@
 #!/usr/bin/env python3
-"""Write the xschem views of lpf4 (architecture §2.2-2.5) from its one device list and its sizes.
-
-    python3 xschem/gen_lpf4.py [--sizes design/lpf4_sizes.toml] [--out-dir xschem]
-
-From euclay.blocks.lpf4 (INSTANCES, CELLS, PORTS, NODES, MODELS) and the sizes its loader reads
-(euclay.blocks.lpf4.load_sizes: design/lpf4_sizes.toml, written by `python3 -m euclay.sizing`):
-
-  - gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm (.sch and .sym): the six-inverter cell at the
-    sizes of [cells.gq1], [cells.gq2], [cells.damp], [cells.vcm], through gen_gm_cell.write_views
-    (the unit cell, [cells.gm], is xschem/gm_cell.sch/.sym, written by xschem/gen_gm_cell.py);
-  - vcm_keeper.sch and .sym: the keeper of the vcm pin from euclay.blocks.lpf4.keeper_devices and
-    the [device.keep_*] sizes: one column per stack, its PMOS string from vt down to out above its
-    NMOS string from out down to vss, each device joined to the next by a wire with the net's
-    label on a stub, a wire and a label on every gate (out) and bulk; ipin/opin/iopin for out, vt,
-    vss; the symbol through gen_gm_cell.symbol_text;
-  - lpf4.sch: one instance per INSTANCES entry, named X + its name: the cell's symbol for a cell,
-    vcm_keeper.sym for the keeper, sg13g2_pr/cap_cmim.sym for a MIM (w = l = the node's mim_um,
-    m = 1, pin c0 = PLUS = nets[0]), sg13g2_pr/sg13_lv_nmos.sym or sg13_lv_pmos.sym for a kit
-    device (w, l, ng of [device.*]); a short wire and a net label on every pin; ipin/opin/iopin
-    for the 13 ports; the two sections left to right, the replica, the vcm cell with its switch
-    and keeper, and the power-down devices below; a text block that says what each part is;
-  - lpf4.sym: pins in the port order inp inn outp outn rep_inp rep_inn rep_outp rep_outn vcm vtune
-    vdd pd vss.
-
-Kit devices only: no ideal element is written. Every file says it is generated and by what.
-A sizes file the loader refuses (missing, garbled, a missing or unknown key, a size off the rules)
-stops the script with a one-line error, and nothing is written.
-"""
+"""Writer of the xschem views of lpf4: its variant cells, the keeper, lpf4.sch and lpf4.sym."""
 
 import argparse
 import sys
@@ -190,7 +163,7 @@ class Sch:
 
 
 def schematic(sizes, source="design/lpf4_sizes.toml"):
-    """The text of lpf4.sch for a checked sizes table (euclay.blocks.lpf4.load_sizes)."""
+    """The text of lpf4.sch for a checked sizes table (euclay.blocks.lpf4.sizes.load_sizes)."""
     s = Sch()
     xy, origin, groups = place()
     # ports, in .subckt order, down the left edge
@@ -280,7 +253,7 @@ def symbol(source="design/lpf4_sizes.toml"):
                         "T {4th-order Butterworth Gm-C} -90 20 0 0 0.2 0.2 {}"])
 
 
-# ---------------------------------------------------------------- the keeper of the vcm pin
+# the keeper of the vcm pin
 
 # vcm_keeper.sym: pin -> (dir, side, position along the side); box -60..60 as gm_cell.sym
 KEEPER_SYM = {"out": ("out", "right", 0), "vt": ("inout", "top", 0), "vss": ("inout", "bottom", 0)}
@@ -305,7 +278,7 @@ def _keeper_pins():
 def keeper_schematic(sizes, source="design/lpf4_sizes.toml"):
     """The text of vcm_keeper.sch for a checked sizes table: one column per stack of KEEPER_STACKS,
     its PMOS string (from vt down) above its NMOS string (down to vss), in the order of
-    euclay.blocks.lpf4.keeper_devices; the net between two devices of a column is the upper one's
+    euclay.blocks.lpf4.keeper.keeper_devices; the net between two devices of a column is the upper one's
     lower pin (PMOS D, NMOS S) and the lower one's upper pin (PMOS S, NMOS D)."""
     devs = keeper_devices(sizes)
     s = Sch()

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Post of the lpf4 ac bench: Table 2 figures from $SIGNOFF_DIR/lpf4_ac.txt (wrdata of h), fc
-checked against the deck's own 'fc_mhz = ...' in $SIGNOFF_DIR/run.log. Run from the repository root."""
+"""Post of the lpf4 ac bench: the Table 2 figures from its wrdata file, fc checked against the deck's own."""
+
 import os
 import pathlib
 import sys

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-"""Post of the lpf4 burst bench: tsettle_worst_ns (architecture Table 2) and each burst's tsettle from
-$SIGNOFF_DIR/lpf4_burst.txt; then the replica's settling after each release, rep_tsettle_worst_ns,
-from $SIGNOFF_DIR/lpf4_burst_rep.txt by the same rule (reference rep_op_mv, the replica's .op),
-the hold time that the tuning interface rule asks of the receiver. Run from the repository root."""
+"""Post of the lpf4 burst bench: the settling of each burst, and of the replica after each release."""
+
 import os
 import pathlib
 import sys

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-"""Post of the lpf4 im3 bench: im3_dbc (Table 3) from $SIGNOFF_DIR/lpf4_im3.txt (the linearized
-window of v(outp,outn)), the product 2 f1 - f2 against the smaller tone's output, and the levels
-tone1_dbv, tone2_dbv, im3_dbv (rms). The tones are the deck's (benches/lpf4/im3.sp). Run from the
-repository root."""
+"""Post of the lpf4 im3 bench: the two-tone product against the smaller tone, and the levels."""
+
 import os
 import pathlib
 import sys

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Post of the lpf4 startup bench: tsettle_ns (architecture Table 2) from $SIGNOFF_DIR/lpf4_startup.txt
-(wrdata of v(pd) and v(outp,outn)), with vd_op_mv and pd_high_v from $SIGNOFF_DIR/run.log. Run from
-the repository root."""
+"""Post of the lpf4 startup bench: the settling time after power-down release."""
+
 import os
 import pathlib
 import sys

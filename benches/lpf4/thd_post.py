@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-"""Post of the lpf4 thd bench: thd_db (Table 2) from $SIGNOFF_DIR/lpf4_thd.txt (the linearized
-window of v(outp,outn)), checked against the deck's own 'thd_fourier_db = ...' (ngspice's fourier)
-in $SIGNOFF_DIR/run.log: more than 1 dB apart fails. The tone is the deck's (benches/lpf4/thd.sp).
-Run from the repository root."""
+"""Post of the lpf4 thd bench: thd by coherent FFT, checked against ngspice's fourier."""
+
 import os
 import pathlib
 import sys
