@@ -1,5 +1,4 @@
-"""The build's own guards (design review R18): it checks the kit's magicrc before it starts,
-deletes a cell's outputs before drawing it, and fails on a missing or empty GDS."""
+"""The build's own guards: the kit's magicrc, stale outputs and a missing or empty GDS."""
 
 import os
 import pathlib

@@ -1,5 +1,4 @@
-"""The ac bench's figures (architecture Table 2): fc, butter_dev, attenuation at 2 fc and 4 fc,
-the wrdata reader, the post's exit status and the lpf4 ac post wrapper."""
+"""The ac bench's figures, the wrdata reader and the ac post."""
 
 import math
 import os
@@ -48,7 +47,7 @@ def write_wrdata(path, f, h):
     return path
 
 
-# ---- figures on hand-checked responses ----
+# figures on hand-checked responses
 
 def test_ideal_fourth_order():
     """Hand values: 10 log10(1 + 2^8) = 24.10 dB and 10 log10(1 + 4^8) = 48.17 dB at the true fc.
@@ -69,8 +68,9 @@ def test_ideal_fourth_order():
 
 
 def test_second_order_design_review_case_3():
-    """Design review, case 3: a second-order Butterworth at 200 MHz deviates 0.82 dB up to
-    0.8 fc; its attenuation at 2 fc is 12.3 dB (10 log10(1 + 2^4)) against 24.1 dB."""
+    """A second-order Butterworth at 200 MHz, the filter half built, deviates 0.82 dB up to 0.8 fc,
+    and its attenuation at 2 fc is 12.3 dB (10 log10(1 + 2^4)) against 24.1 dB, so butter_dev and
+    att_2fc tell the two orders apart."""
     f = grid()
     h = butterworth(f, order=2)
     fc = fc_hz(f, h)
@@ -132,7 +132,7 @@ def test_fc_hand_interpolation():
     assert butter._fc(np.log10(f), g) == pytest.approx(10 ** 8.5, rel=1e-12)
 
 
-# ---- refusals ----
+# refusals
 
 @pytest.mark.parametrize("per_decade", [40, 49])
 def test_fewer_than_fifty_points_a_decade_refused(per_decade):
@@ -257,7 +257,7 @@ def test_attenuation_outside_the_grid_refused(at):
         attenuation_db(f, butterworth(f), at)
 
 
-# ---- the wrdata reader ----
+# the wrdata reader
 
 def test_read_wrdata_layout():
     """ngspice-45 `wrdata FILE h` of the RC low-pass (R 1 k, C 0.8 p): f, Re h, Im h."""
@@ -295,7 +295,7 @@ def test_read_wrdata_refuses_synthesised(tmp_path, line):
         read_wrdata(path)
 
 
-# ---- main: what the bench's post prints and its exit status ----
+# main and its exit status
 
 @pytest.fixture
 def ideal_file(tmp_path):
@@ -352,7 +352,7 @@ def test_module_exit_status(ideal_file, tmp_path):
     assert no_file.returncode != 0 and no_file.stdout.startswith("Error: ")
 
 
-# ---- the post wrapper benches/lpf4/ac_post.py ----
+# the ac post
 
 def ac_post(signoff_dir):
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
@@ -370,7 +370,7 @@ def ac_post(signoff_dir):
     ("fc_mhz = FC\nfc_mhz = FC\n", 1, "printed twice"),
     ("fc_mhz = abc\n", 1, "not a number"),
     (None, 1, "run.log"),
-    # cut short (design review R18)
+    # cut short
     ("vtune_v = 1.15\nfc_mhz = FC", 1, "has no end of line: cut short"),
     ("fc_mhz = 1.98e+0\n", 1, "exponent is cut short"),
     ("fc_mhz = 198.\n", 1, "'198.' is not a number"),
@@ -399,7 +399,7 @@ def test_ac_post_without_its_folder_or_file(tmp_path):
     assert empty.returncode != 0 and "lpf4_ac.txt: cannot read" in empty.stdout
 
 
-# ---- the real ngspice ----
+# the real ngspice
 
 def ngspice(deck, folder):
     """Runs a deck of tests/cases/butter in folder (its wrdata lands there); stdout is run.log."""

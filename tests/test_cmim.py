@@ -1,6 +1,4 @@
-"""The cap_cmim unit array (euclay.prims.cmim_array): refusals, the capacitance function from
-geometry against hand values and against an .ac of the kit's cap_cmim, manifest counts with and
-without the dummy ring, the subcircuit, the grid and the spacings the generator promises."""
+"""The cap_cmim unit array and its capacitance function."""
 
 import itertools
 import math
@@ -35,7 +33,7 @@ def inside(a, b, margin=0):
     return a[0] >= b[0] + margin and a[1] >= b[1] + margin and a[2] <= b[2] - margin and a[3] <= b[3] - margin
 
 
-# ---------------------------------------------------------------- refusals
+# refusals
 
 @pytest.mark.parametrize("args, words", [
     ((1.135, 2.0, 1, 1), "w_um = 1.135 um is under 1.14 um"),             # one grid step under MIM.a
@@ -90,7 +88,7 @@ def test_just_at_the_limits(args, ring):
     assert sheet[2] - sheet[0] >= R("tm1_w") and sheet[3] - sheet[1] >= R("tm1_w")
 
 
-# ---------------------------------------------------------------- the capacitance function
+# the capacitance function
 
 def test_cmim_c_by_hand():
     """C = 1.5e-15 w l + 40e-18 * 2 (w + l), w and l in um (the kit's cmim_core, cap_carea of the
@@ -133,7 +131,7 @@ def test_lpf4_sizing_uses_the_one_function():
         assert mim_side_um(cmim_c(side, side)) == side
 
 
-# ---------------------------------------------------------------- against the kit's model (.ac)
+# against the kit's model
 
 @pytest.mark.parametrize("corner, w, l", [("tt", 12.96, 12.96), ("tt", 2.0, 2.0), ("ss", 5.0, 3.0), ("ff", 12.96, 12.96)])
 def test_ac_of_the_kits_cap_cmim(tmp_path, corner, w, l):
@@ -172,7 +170,7 @@ def test_ac_run_fails_on_a_missing_figure(tmp_path, monkeypatch):
         cmim_ac.simulate(tmp_path, 12.96, 12.96)
 
 
-# ---------------------------------------------------------------- manifest, subcircuit, geometry
+# manifest, subcircuit, geometry
 
 KEYS = {"kind", "rows", "cols", "dummy_ring", "unit_nm", "pitch_nm", "mim_count", "c_f", "extent"}
 

@@ -1,7 +1,4 @@
-"""The datasheet tables (euclay.datasheet): each row of the configuration at each of its points, or
-no table (design review R18): a values.csv cut short or cut at a line, a row (stretch rows too)
-missing at one point or at all, a figure at a point that is not its row's, an unknown row, a unit
-other than the row's, a row asked for that the configuration does not name."""
+"""The datasheet tables and their refusals."""
 
 import pathlib
 import re
@@ -72,7 +69,7 @@ def test_schematic_netlist_and_chosen_rows(tmp_path):
         main([str(src), str(out), "--netlist", "schematic"] + config)   # the sample rows cannot be tabulated by point
 
 
-# ---- a real run: signoff's values.csv of gm_cell against the configuration's rows and points ----
+# a real gm_cell run
 
 def gm_table(tmp_path, text=None, extra=()):
     src = GM_VALUES
@@ -177,7 +174,7 @@ def test_config_is_needed(tmp_path, capsys):
         main([str(GM_VALUES), str(tmp_path / "out.md"), "--config", str(bad)])
 
 
-# ---- a real run of lpf4 on the schematic (tests/fixtures), against the locked rows of signoff/lpf4.toml ----
+# a real lpf4 run
 
 LPF4_VALUES = FIXTURES / "lpf4_values.csv"
 LPF4_CONFIG = ROOT / "signoff" / "lpf4.toml"

@@ -1,7 +1,4 @@
-"""The planted faults (architecture §1; the primitives' own and the geometry check's): each patch
-says in its first lines that it is a deliberate test bug and applies cleanly to the committed tree;
-those that a generator writes are what it writes from the committed files now (so a sizes change
-without new patches fails here)."""
+"""The planted faults: each says it is deliberate and applies cleanly to the committed tree."""
 
 import importlib.util
 import pathlib

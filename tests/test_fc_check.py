@@ -1,4 +1,4 @@
-"""The fc cross-check of architecture §2.3, eq. 4: fc against (1 - p) gm/(2 pi c_side_drawn)."""
+"""The fc cross-check of eq. 4."""
 
 import math
 import pathlib
@@ -118,7 +118,7 @@ def test_cli_window(tmp_path, capsys, fc_mhz, status):
     ("bench_ok.out", "sizes.toml", "c_zero", "not a positive"),
     ("bench_ok.out", "sizes_garbled.toml", "int1", "not valid TOML"),
     ("bench_ok.out", "no_such.toml", "int1", "cannot read"),
-    # cut short (design review R18): the last line without its end of line, a number cut after its point
+    # cut short: no end of line, or a number cut after its point
     ("bench_cut.out", "sizes.toml", "int1", "its last line 'gm_op_ms = 1' has no end of line: cut short"),
     ("bench_cut_point.out", "sizes.toml", "int1", "gm_op_ms: '1.' is not a number"),
     ("bench_ok.out", "sizes_cut.toml", "int1", "its last line 'p = 0' has no end of line: cut short"),

@@ -1,6 +1,4 @@
-"""The coherent FFT figures of the lpf4 time-domain benches: thd (Table 2) and im3 (Table 3), the
-refusals of euclay/measure/fft.py, the posts benches/lpf4/thd_post.py and im3_post.py, and the
-benches' mechanics on ngspice. Cases: tests/cases/fft/, written by its make_cases.py."""
+"""The coherent FFT figures, their refusals, the thd and im3 posts and the benches' mechanics."""
 
 import importlib.util
 import math
@@ -48,7 +46,7 @@ def test_cases_are_those_the_generator_writes(tmp_path):
         assert (CASES / name).read_text() == text
 
 
-# ---- thd on constructed tones ----
+# thd on constructed tones
 
 @pytest.mark.parametrize("name, meets", [("thd_inside", True), ("thd_outside", False)])
 def test_thd_either_side_of_the_limit(name, meets):
@@ -77,7 +75,7 @@ def test_thd_counts_only_harmonics_2_to_7():
     assert fft.thd_db(t, base + 0.01 * np.sin(14 * np.pi * F0 * t), F0) == pytest.approx(ref + 10 * math.log10(2), abs=1e-9)
 
 
-# ---- refusals ----
+# refusals
 
 @pytest.mark.parametrize("name", ["thd_incoherent", "thd_open_window", "thd_nonuniform", "thd_nyquist", "thd_few"])
 def test_thd_refuses(name):
@@ -142,7 +140,7 @@ def test_bad_input_refused(bad):
         fft.thd_db(t, v, f0)
 
 
-# ---- im3 on constructed two-tones ----
+# im3 on constructed two-tones
 
 @pytest.mark.parametrize("name, big", [("two_tone_1big", 1), ("two_tone_2big", 2)])
 def test_im3_against_the_smaller_tone_either_order(name, big):
@@ -182,7 +180,7 @@ def test_im3_refuses():
         fft.two_tone(t, v, 91.3e6, F2)
 
 
-# ---- ngspice's fourier, the command line and the posts ----
+# fourier, command line, posts
 
 def test_the_deck_takes_ngspice_fourier_over_harmonics_2_to_7():
     """benches/lpf4/thd.sp: nfreqs = 8 (harmonics 0..7) set before its one fourier of the output,
@@ -221,7 +219,7 @@ def run_post(script, signoff_dir):
     (fourier_log(-40) + fourier_log(-40), 1, "printed twice"),
     ("thd_fourier_db = nan\n", 1, "not a number"),
     (None, 1, "run.log: cannot read"),
-    # cut short (design review R18)
+    # cut short
     (fourier_log(-40.05)[:-5], 1, "has no end of line: cut short"),
     ("thd_fourier_db = -4.005e+0\n", 1, "exponent is cut short"),
     ("thd_fourier_db = -40.\n", 1, "'-40.' is not a number"),
@@ -281,7 +279,7 @@ def test_module_command_line(tmp_path):
         assert bad.returncode != 0 and bad.stdout.startswith("Error: "), args
 
 
-# ---- the benches' mechanics on the real ngspice ----
+# the benches' mechanics
 
 def ngspice(deck, folder):
     exe = shutil.which("ngspice")

@@ -1,5 +1,4 @@
-"""The GDS that Magic writes from a generator's Tcl: one top cell named as the primitive, every
-port labelled on a drawn shape of its own layer in the top cell (signoff's lvs and pex need it)."""
+"""The GDS that Magic writes from a generator's Tcl: its top cell and its port labels."""
 
 import os
 import shutil

@@ -1,10 +1,4 @@
-"""The geometry check (euclay.geometry; architecture §3.3, design review R9): guard rings, dummy
-gates and cap_cmim dummy rings, held to the hand-written expectations in the manifest and the GDS.
-
-Ring and dummy cases edit copies of GDS files that euclay.build (Magic) writes into a tmp folder;
-the cap_cmim cases run on GDS files drawn here with klayout.db (MIM 36/0 over a Metal5 67/0 plate),
-as the cap_cmim array is not built in this tree yet. Each omission must fail with its reason, the
-clean cells pass, and what cannot be read fails."""
+"""The geometry check on built cells, on edited copies of their GDS and on drawn cap_cmim arrays."""
 
 import json
 import os
@@ -92,7 +86,7 @@ def reasons(build, name, exp):
     return "; ".join(got)
 
 
-# ---------------------------------------------------------------- clean cells
+# clean cells
 
 @pytest.mark.parametrize("name", BUILT)
 def test_clean_cell_passes(built, exps, name):
@@ -139,7 +133,7 @@ def test_hierarchical_gds_is_judged_flattened(built, exps, tmp_path):
     assert reasons(out, name, exps[name]) == ""
 
 
-# ---------------------------------------------------------------- (a) the guard ring
+# the guard ring
 
 def test_ring_left_out(built, exps, tmp_path):
     out = copy_cell(built, tmp_path, "guard_ring_a")
@@ -374,7 +368,7 @@ def test_ring_with_two_holes(tmp_path):
     assert geometry.ring_faults(geometry.Gds(path, "ring"), "ptap") == ["ptap ring has 2 holes, not one"]
 
 
-# ---------------------------------------------------------------- (b) dummy gates
+# dummy gates
 
 def row_gates(r):
     """Rows (bottom first) and their gates (left first), found here without the check's code."""
@@ -469,7 +463,7 @@ def test_row_missing(built, exps, tmp_path):
     assert reasons(out, name, exps[name]) == "1 diffusion row with gates, expected 2"
 
 
-# ---------------------------------------------------------------- manifests
+# manifests
 
 @pytest.mark.parametrize("name, text, words", [
     ("inverter_array_a", None, "is missing"),
@@ -541,7 +535,7 @@ def test_manifest_extra_keys_are_left_alone(built, exps, tmp_path):
     assert reasons(out, "gm_cell", exps["gm_cell"]) == ""
 
 
-# ---------------------------------------------------------------- GDS that cannot be read
+# GDS that cannot be read
 
 @pytest.mark.parametrize("damage, words", [
     ("missing", "is missing"),
@@ -580,7 +574,7 @@ def test_gds_missing_or_garbled_fails(built, exps, tmp_path, damage, words):
     assert words in got and f"GDS {path}" in got, got
 
 
-# ---------------------------------------------------------------- expectations
+# expectations
 
 def write(tmp_path, text):
     path = tmp_path / "expect.toml"
@@ -656,7 +650,7 @@ def test_missing_build_fails_every_cell(tmp_path, capsys):
     assert len(lines) == len(BUILT) and all(": FAIL manifest" in line and "GDS" in line for line in lines)
 
 
-# ---------------------------------------------------------------- (c) cap_cmim arrays (synthetic GDS)
+# cap_cmim arrays
 
 UNIT, PITCH = 5000, 7000     # nm: unit MIM side and pitch of the synthetic arrays
 
@@ -771,7 +765,7 @@ def test_cmim_through_run(tmp_path):
                                    "expected 4 x 5 with the dummy ring"]
 
 
-# ---------------------------------------------------------------- the planted faults
+# the planted faults
 
 def faults():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())

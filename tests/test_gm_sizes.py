@@ -1,16 +1,4 @@
-"""The one sizes loader and the one device list of gm_cell (design review R19).
-
-euclay.blocks.gm_cell.load_sizes reads a table of a sizes file, by default [cells.gm] of
-design/lpf4_sizes.toml (the filter's unit cell; the table is a dotted path). It must refuse,
-with a one-line RuleError naming the file and the key: a missing file, bad TOML, a missing
-table (or a path through something that is not a table), a missing key, an unknown key (the
-retired l_cancel_um too), a wrong type (a bool is not a number, finger counts are integers), a
-non-finite number, a finger count that is odd or under 2, a width off the 5 nm grid or under
-0.30 um, a length off the grid or under 0.13 um. Each limit is tried one step past it and just
-at it. devices() is held to the cell as written out here (not the generator's table), with the
-self-loaded (l_self_um) and cross-coupled (l_cross_um) lengths unlike each other and l_um, in
-every order.
-"""
+"""The gm_cell sizes loader and device list."""
 
 import itertools
 import math
@@ -135,8 +123,8 @@ def test_bad_toml(tmp_path):
 
 
 def test_file_cut_mid_number(tmp_path):
-    """Design review R18: the last value cut, 'wp_cross_um = 1.105' to 'wp_cross_um = 1.1', is still
-    TOML, on the grid and over the rule; its last line has no end of line, and it fails. Whole (the
+    """The last value cut, 'wp_cross_um = 1.105' to 'wp_cross_um = 1.1', is still TOML, on the grid
+    and over the rule, so only the missing end of line of its last line can fail it. Whole (the
     case just inside) it loads; cut after the point it is no TOML."""
     path = write(tmp_path, GOOD)
     text = path.read_text()
@@ -309,7 +297,7 @@ def test_layout_draws_each_inverter_at_its_length(l_um, l_self_um, l_cross_um):
     assert all(v % 5 == 0 for _, box in prim.flat_shapes() for v in box)
 
 
-# ---------------------------------------------------------------- Metal3 stripes at short gates
+# Metal3 stripes at short gates
 
 def metal3_spaces(prim):
     m3 = sorted(b for layer, b in prim.flat_shapes() if layer == "metal3")

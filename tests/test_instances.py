@@ -1,6 +1,4 @@
-"""Instances with named ports (design review R20): a block places a primitive as a Magic subcell
-use and a SPICE X line, finds its ports by name, and may not overlap two instances; gm_cell is two
-levels deep (gm_cell / core / the two arrays) and flattens to the schematic's devices."""
+"""Instances with named ports, and gm_cell built from them."""
 
 import math
 import os
@@ -146,7 +144,7 @@ def test_flatten_refuses_bad_netlists():
         flatten(text, "top")
 
 
-# ---------------------------------------------------------------- the GDS Magic writes
+# the GDS Magic writes
 
 LAYERS = {tech.M1: (8, 0), tech.M2: (10, 0), tech.M3: (30, 0), tech.M4: (50, 0), tech.M5: (67, 0)}
 

@@ -1,15 +1,4 @@
-"""xschem/lpf4.sch (netlisted by xschem through mk/xschem.mk, hierarchically) == the block's one
-device list, euclay.blocks.lpf4.lpf4_spice(load_sizes()), device by device.
-
-The netlist is written from the committed .sch by `make -f mk/xschem.mk netlists`; the .sch,
-.sym, the variant cells' and the keeper's views are regenerated into tmp_path and held equal to
-the committed files (a sizes edit without `make schematic` fails here). The vcm pin's switch and
-keeper are held to tables written out here: the transmission gate's nets and sizes, the keeper's
-two stacks (count, sizes, every gate on out, bulks, one series chain from vt to out to vss). A sizes table with one MIM changed,
-a netlist with an instance, a cell or its .ends missing, an ideal element, a missing or garbled
-input: each must fail. The netlist must run in ngspice with the project's ac bench and give the
-figures of lpf4_spice. Nothing is skipped: without xschem, the kit or ngspice these tests fail.
-"""
+"""The lpf4 schematic views and their netlist against the block's device list."""
 
 import copy
 import os
@@ -37,8 +26,8 @@ PORTS = ["inp", "inn", "outp", "outn", "rep_inp", "rep_inn", "rep_outp", "rep_ou
 CELLS = ["gm_cell", "gm_cell_gq1", "gm_cell_gq2", "gm_cell_damp", "gm_cell_vcm"]
 KEEPER = "vcm_keeper"
 GENERATED = ["lpf4.sch", "lpf4.sym"] + [f"{c}.{e}" for c in CELLS[1:] + [KEEPER] for e in ("sch", "sym")]
-# the vcm pin (second review of the plan, case 4): the transmission gate, instance -> (nets d g s b,
-# model, w um, l um, ng), and the keeper: ports, stack -> kind -> (w um, l um), devices a string
+# the vcm pin's transmission gate, instance -> (nets d g s b, model, w um, l um, ng), and the
+# keeper: ports, stack -> kind -> (w um, l um), devices a string
 VCM_SWITCH = {"xmsn": (["vcmi", "pdb", "vcm", "vss"], "sg13_lv_nmos", 1.0, 0.13, 1),
               "xmsp": (["vcmi", "pd", "vcm", "vtune"], "sg13_lv_pmos", 2.0, 0.13, 1)}
 KEEPER_PORTS = ["out", "vt", "vss"]
@@ -61,6 +50,7 @@ def make_netlists(tmp_path_factory, *overrides, ok=True):
     return out, r
 
 
+# Nothing is skipped: without xschem, the kit or ngspice these tests fail rather than pass unrun.
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     out, _ = make_netlists(tmp_path_factory)
@@ -78,7 +68,7 @@ def element_lines(text):
     return [ln for ln in check_lpf4.logical_lines(text) if not ln.startswith(".")]
 
 
-# ---------------------------------------------------------------- the netlist against the device list
+# the netlist against the device list
 
 def test_netlist_equals_lpf4_spice(netlist, sizes):
     assert check_lpf4.compare(netlist, sizes) == []
@@ -133,7 +123,7 @@ def test_devices_by_hand(netlist, sizes):
     assert top["xrd"]["model"] == "gm_cell_damp" and top["xvc"]["model"] == "gm_cell_vcm"
 
 
-# ---------------------------------------------------------------- the vcm pin: switch and keeper
+# vcm switch and keeper
 
 def test_vcm_switch_by_hand(netlist):
     """The vcm cell on vcmi only; a transmission gate vcmi - vcm (NMOS gated by pdb, PMOS by pd, bulks on
@@ -305,7 +295,7 @@ def test_ideal_element_fails(netlist, line):
     assert any(e.startswith(line.split()[0].lower() + ":") for e in errs), errs
 
 
-# ---------------------------------------------------------------- the views are generated, and say so
+# generated views
 
 def test_committed_views_are_generated_from_the_sizes(tmp_path):
     """gen_lpf4.py writes the committed lpf4.sch/.sym and the variant cells' views from the sizes,
@@ -366,7 +356,7 @@ def test_symbol_pin_order():
     assert [int(n) for n in re.findall(r"^B 5 [^{]*\{[^}]*\bsim_pinnumber=(\d+)", sym, re.M)] == [1, 2, 3]
 
 
-# ---------------------------------------------------------------- missing or garbled inputs
+# missing or garbled inputs
 
 def test_generator_refuses_bad_sizes(tmp_path):
     """A missing, garbled or incomplete sizes file: exit 2, one line naming the file, nothing written."""
@@ -433,7 +423,7 @@ def test_make_fails_on_a_bad_netlist(tmp_path, tmp_path_factory, case):
         assert ".subckt lpf4 ports" in r.stderr, r.stderr
 
 
-# ---------------------------------------------------------------- it simulates as the device list does
+# simulation against the device list
 
 def test_netlist_simulates_as_lpf4_spice(netlist, sizes, tmp_path):
     """The project's ac bench (benches/lpf4/ac.sp) on the xschem netlist and on lpf4_spice: the same figures to 4 digits."""

@@ -1,6 +1,4 @@
-"""The lpf4 sizes loader (design review R18, R19), the MIM geometry of eq. 2 and the block's
-SPICE subcircuit: a complete table loads; a missing file, a garbled one, a missing or unknown
-table or key, a value off the grid or under the rules fails."""
+"""The lpf4 sizes loader, the MIM geometry of eq. 2 and the block's subcircuit."""
 
 import pathlib
 import re
@@ -13,7 +11,7 @@ from euclay.blocks.lpf4.sizes import SizesError, load_sizes
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "lpf4_sizes.toml"
-# the vcm pin's devices (second review of the plan, case 4), written out: key -> (w um, l um, ng, stack or None)
+# the vcm pin's switch and keeper, written out: key -> (w um, l um, ng, stack or None)
 VCM_DEVICES = {"vsw_n": (1.0, 0.13, 1, None), "vsw_p": (2.0, 0.13, 1, None),
                "keep_sig_n": (0.74, 0.2, 1, 16), "keep_sig_p": (1.63, 0.2, 1, 16),
                "keep_self_n": (0.49, 0.135, 1, 16), "keep_self_p": (1.085, 0.135, 1, 16)}
@@ -58,8 +56,8 @@ def test_truncated_file_fails(tmp_path):
 
 
 def test_file_cut_mid_number_fails(tmp_path):
-    """Design review R18: the table cut in its last value, 'stack = 16' to 'stack = 1', is still TOML
-    and within the rules; its last line has no end of line, and it fails. The same line whole (the
+    """The table cut in its last value, 'stack = 16' to 'stack = 1', is still TOML and within the
+    rules, so only the missing end of line of its last line can fail it. The same line whole (the
     case just inside) loads; cut after the point it is no TOML."""
     assert TEXT.endswith("stack = 16\n")
     with pytest.raises(SizesError, match="its last line 'stack = 1' has no end of line: cut short"):

@@ -97,7 +97,7 @@ def test_bench_figures_garbled_or_missing_fail(out, words):
         bench_figures(out, ["gm_ms", "acm"])
 
 
-# ---- truncated lines, missing rows, unknown keys (design review R18, architecture §3.2) ----
+# cut lines, missing rows, unknown keys
 
 import pathlib  # noqa: E402
 
@@ -166,7 +166,7 @@ def test_bench_output_cut_missing_or_twice_fails(case, words):
     ("bench_interleaved", "is not a number"),
 ])
 def test_ngspice_output_cut_fails(case, words):
-    """euclay.ngspice.run's reading of ngspice's output: every figure line, not only the wanted ones."""
+    """The runner's reading of ngspice's output: every figure line, not only the wanted ones."""
     with pytest.raises(FigureError, match=words):
         printed_figures((CASES / f"{case}.out").read_text(), "run")
 

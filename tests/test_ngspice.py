@@ -1,5 +1,4 @@
-"""The bench runner outside signoff: corners from a limits file, decks composed as signoff composes
-them, and runs that fail loudly."""
+"""The bench runner outside signoff and the tuning loop's settings."""
 
 import pathlib
 

@@ -1,6 +1,4 @@
-"""The p/n pin-capacitance check of design review R17 (euclay.measure.pincap), on hand-written
-netlists in tests/cases/pincap: 1.95 % passes, 2.05 % fails in either order and in either pair;
-a cut, garbled or capacitor-free netlist and a missing pin fail; the sum agrees with ngspice's .ac."""
+"""The p/n pin-capacitance check on hand-written netlists."""
 
 import pathlib
 import shutil

@@ -1,4 +1,4 @@
-"""The primitive generators: refusals of off-grid and under-rule parameters, manifests, grid."""
+"""The primitive generators: refusals, manifests and the grid."""
 
 import re
 
@@ -175,7 +175,7 @@ def test_inverter_array_refuses_under_rule_width_in_a_list():
         array(wp_um=[1.0, 0.29])
 
 
-# ---------------------------------------------------------------- one gate length per inverter
+# one gate length per inverter
 
 @pytest.mark.parametrize("l_um, words", [
     ([0.2], "l_um has 1 lengths for 2 inverters"),

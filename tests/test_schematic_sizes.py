@@ -1,14 +1,4 @@
-"""xschem/gm_cell.sch (netlisted by xschem through mk/xschem.mk) == the unit cell's sizes, the
-[cells.gm] table of design/lpf4_sizes.toml.
-
-The generator and the checker are tested on a toml of the tests' own (in tmp_path, every kind
-with its own finger count and widths, the self-loaded INV3/INV6 with a gate length l_self_um and
-the cross-coupled INV4/INV5 with l_cross_um, unlike each other and l_um, so that a width or a
-length taken from the wrong kind shows); one test holds the committed xschem/gm_cell.sch/.sym
-and their netlist to design/lpf4_sizes.toml [cells.gm], one the layout's devices to the
-schematic's netlist device by device.
-Nothing is skipped: without xschem, the kit or a netlist, these tests fail.
-"""
+"""The gm_cell schematic, its netlist and its layout against the cell's sizes."""
 
 import os
 import re
@@ -95,6 +85,7 @@ def schematic_dir(own_toml, tmp_path_factory):
     return out
 
 
+# Nothing is skipped: without xschem, the kit or a netlist these tests fail rather than pass unrun.
 @pytest.fixture(scope="module")
 def netlist(schematic_dir, tmp_path_factory):
     return make_netlist(tmp_path_factory, f"GM_CELL_SCH={schematic_dir / 'gm_cell.sch'}",
@@ -221,7 +212,7 @@ def test_generator_refuses_missing_and_garbled_toml(tmp_path):
     assert_refused(tmp_path, toml_text(SIZES).replace("nf_self = 2", "nf_self = true"), "nf_self", "want an integer")
 
 
-# ---------------------------------------------------------------- the layout against the schematic
+# the layout against the schematic
 
 def test_layout_devices_equal_schematic_netlist(netlist):
     """For the tests' mixed-length sizes, the layout generator's subcircuit, two levels deep
@@ -275,7 +266,7 @@ def test_length_of_the_other_kind_is_caught(netlist, sizes, change, wrong):
         assert TABLE_ROWS[int(e.split(":")[0][-1])][5] in e, e
 
 
-# ---------------------------------------------------------------- variant cells
+# variant cells
 
 def sch_devices(sch):
     """{name: {attr: value}} of every sg13g2_pr device in an xschem schematic's text."""

@@ -1,6 +1,4 @@
-"""The startup and burst figures (architecture Table 2): settling after power-down release, from
-the wrdata files of tests/cases/settle/ (written by its make_cases.py) and synthesised ones; the
-CLI's output and exit status and the benches' post."""
+"""The startup and burst settling figures, their command line and the benches' posts."""
 
 import math
 import pathlib
@@ -58,7 +56,7 @@ def test_cases_are_generated_by_their_script():
         assert len(path.read_text().splitlines()) <= 3500
 
 
-# ---- releases ----
+# releases
 
 def test_release_is_the_interpolated_50_percent_edge():
     t, (pd, _) = read_wrdata(case("settle_99ns"), 2)
@@ -120,18 +118,18 @@ def test_pd_rising_inside_the_window_fails(tmp_path):
         startup(path, VD_OP, VDD)
 
 
-# ---- the startup rule on the cases ----
+# the startup rule on the cases
 
 @pytest.mark.parametrize("name, vd_op, words", [
-    ("railed", VD_OP, "outside the 1 % band"),                 # case 2
-    ("flat_zero", VD_OP, "outside the 1 % band"),              # case 3
-    ("flat_zero", 0.0, "below 40 mV"),                         # case 3
-    ("settles_51mv", VD_OP, "2.000 % from vd_op"),             # case 4
-    ("late_band", VD_OP, "outside the 1 % band"),              # case 5
-    ("end_1p01pct", VD_OP, "1.010 % from vd_op"),              # case 6
-    ("vd_39mv", 0.039, "below 40 mV"),                         # case 9
-    ("no_crossing", VD_OP, "no crossing"),                     # case 10
-    ("short", VD_OP, "ends at 1000.0000 ns, before release"),  # case 13
+    ("railed", VD_OP, "outside the 1 % band"),                 # stuck at the rail
+    ("flat_zero", VD_OP, "outside the 1 % band"),              # never moves
+    ("flat_zero", 0.0, "below 40 mV"),                         # no .op to settle to
+    ("settles_51mv", VD_OP, "2.000 % from vd_op"),             # settles off the .op
+    ("late_band", VD_OP, "outside the 1 % band"),              # band entered too late
+    ("end_1p01pct", VD_OP, "1.010 % from vd_op"),              # just past the band
+    ("vd_39mv", 0.039, "below 40 mV"),                         # .op just under 40 mV
+    ("no_crossing", VD_OP, "no crossing"),                     # in the band throughout
+    ("short", VD_OP, "ends at 1000.0000 ns, before release"),  # run cut before the window ends
 ])
 def test_wrong_end_states_fail(name, vd_op, words):
     with pytest.raises(FigureError, match=words):
@@ -177,9 +175,9 @@ def test_vd_op_limit_of_40_mv():
 
 
 @pytest.mark.parametrize("name, words", [
-    ("no_such_case", "cannot read"),                            # case 12
-    ("garbled", "line 300: 'x.1e-2' is not a number"),          # case 12
-    ("truncated", "line 1103: 3 fields, want 4"),               # case 12
+    ("no_such_case", "cannot read"),
+    ("garbled", "line 300: 'x.1e-2' is not a number"),
+    ("truncated", "line 1103: 3 fields, want 4"),
 ])
 def test_unreadable_files_fail(name, words):
     with pytest.raises(FigureError, match=words):
@@ -188,7 +186,7 @@ def test_unreadable_files_fail(name, words):
         burst(case(name), VD_OP, VDD)
 
 
-# ---- tsettle on synthesised waveforms ----
+# synthesised waveforms
 
 def test_crossing_is_interpolated_on_the_last_out_of_band_segment():
     """Hand case: vd_op 50 mV, band 0.5 mV. vd 0 mV at 0, 48 mV at 10 ns, 49.8 at 20 ns, then
@@ -254,7 +252,7 @@ def test_bad_arrays_fail(kind):
         tsettle(t, vd, VD_OP, T_REL)
 
 
-# ---- bursts ----
+# bursts
 
 @pytest.mark.parametrize("name, first", [("burst_worst_first", 1), ("burst_worst_last", 8)])
 def test_burst_worst(name, first):
@@ -297,7 +295,7 @@ def test_burst_count_must_be_a_positive_int(count):
         burst(case("burst_worst_first"), VD_OP, VDD, count=count)
 
 
-# ---- main and the CLI ----
+# main and the CLI
 
 def test_main_startup(capsys):
     assert settle.main([str(case("settle_99ns")), "--vd-op-mv", "50", "--pd-high-v", "1.2"]) == 0
@@ -357,7 +355,7 @@ def test_module_exit_status():
     assert no_file.returncode != 0 and no_file.stdout.startswith("Error: ")
 
 
-# ---- post ----
+# post
 
 LOG = "Note: x\nvd_op_mv = 5.0267e+01\nvin_op_mv = 4.9e+01\npd_high_v = 1.2\n"
 
@@ -393,7 +391,7 @@ def test_post_burst(tmp_path, capsys):
     (LOG, None, None, "lpf4_startup.txt: cannot read"),
     (LOG, "settle_99ns", "lpf4_burst.txt", "lpf4_startup.txt: cannot read"),
     ("vd_op_mv = 3.9e+01\npd_high_v = 1.2\n", "settle_99ns", "lpf4_startup.txt", "below 40 mV"),
-    # cut short (design review R18)
+    # cut short
     ("vd_op_mv = 5.0267e+01\npd_high_v = 1.2", "settle_99ns", "lpf4_startup.txt", "has no end of line: cut short"),
     ("vd_op_mv = 5.0267e+0\npd_high_v = 1.2\n", "settle_99ns", "lpf4_startup.txt", "exponent is cut short"),
     ("vd_op_mv = 50.\npd_high_v = 1.2\n", "settle_99ns", "lpf4_startup.txt", "'50.' is not a number"),

@@ -1,5 +1,4 @@
-"""euclay.sizing (architecture §2.3): bounds just past and just inside, worst node or section in
-both orders, refused inputs, and hand calculations of Gq/Gm and of one node's c_par."""
+"""The lpf4 sizing: bounds, refused inputs and hand calculations."""
 
 import math
 import pathlib
@@ -117,7 +116,7 @@ def test_committed_sizes_hold_eq_2(tmp_path):
         assert t["mim_drawn_f"] == pytest.approx(t["c_mim_f"], rel=2e-3), node
 
 
-# --- bounds, just past and just inside --------------------------------------------------------------
+# bounds, just past and just inside
 
 def loop_gain(char):
     cc = char["cell"]
@@ -188,7 +187,7 @@ def test_c_par_over_c_side_names_the_node_in_both_orders(tmp_path):
         run(tmp_path, edit(CHAR, "cell", cqd_ff=2000.0))
 
 
-# --- refused inputs ------------------------------------------------------------------------------------
+# refused inputs
 
 def test_missing_char_file_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="no such file"):
@@ -196,9 +195,9 @@ def test_missing_char_file_fails(tmp_path):
 
 
 def test_cut_char_or_design_fails(tmp_path):
-    """Design review R18: the characterisation cut in its last value ('cm_loop_worst = 0.3' to
-    'cm_loop_worst = 0', still TOML) or the design inputs cut ('stack = 16' to 'stack = 1') fail for
-    the missing end of line; whole, the same last lines are read (just inside); cut after the point,
+    """The characterisation cut in its last value ('cm_loop_worst = 0.3' to 'cm_loop_worst = 0') or
+    the design inputs cut ('stack = 16' to 'stack = 1') are still TOML, so they fail only for the
+    missing end of line; whole, the same last lines are read (just inside); cut after the point,
     no TOML."""
     text = char_text(CHAR)
     assert text.endswith("cm_loop_worst = 0.3\n")

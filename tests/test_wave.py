@@ -1,5 +1,5 @@
-"""euclay.measure.wave.read_wrdata: the reader of every transient bench's waveform file. Each
-garbled or incomplete file must fail with FigureError; a file in ngspice's own format reads back."""
+"""The wrdata reader of the transient benches."""
+
 import numpy as np
 import pytest
 
@@ -41,7 +41,7 @@ def test_round_trip(tmp_path):
     (GOOD.replace("3.00000000e-12", "1.00000000e-12"), "does not increase"),
     (GOOD.splitlines()[0] + "\n", "time points"),
     ("", "time points"),
-    # cut short (design review R18): mid-number in the last line (every field still a number), after a point
+    # cut short: mid-number in the last line (every field still a number), after a point
     (GOOD[:-6], "its last line .*  8.1759776' has no end of line: cut short"),
     (GOOD.replace("8.17597765e-07", "0."), "line 2: '0.' is not a number"),
     (GOOD.replace("8.17597765e-07", "8.17597765e-"), "line 2: '8.17597765e-' is not a number"),

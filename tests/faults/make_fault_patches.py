@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Write the planted faults of lpf4 (architecture §1, the planted-fault table) as patches against the
-committed tree. Run after every change of design/lpf4_sizes.toml or of the xschem views; a test
-(tests/test_faults.py) holds each patch to apply cleanly to the tree.
-
-    python3 tests/faults/make_fault_patches.py        # writes tests/faults/halved_*.patch
-
-- halved_integrator_cap: both cap_cmim of C2 (node s1b, the second integrator of section 1) at half
-  their capacitance, in the sizes table the layout will read and in the schematic (regenerated
-  from that table by xschem/gen_lpf4.py). Hand calculation: tests/faults/halved_integrator_cap.md.
-- halved_signal_pmos: the PMOS of INV1 (a signal inverter) of section 1's Gm1 (Xs1g1) at half its
-  width: Xs1g1 takes a copy of the unit cell, gm_cell_hp, whose XMP1 is halved. Hand calculation:
-  tests/faults/halved_signal_pmos.md.
-Each patch says in its first lines that it is a deliberate test bug.
-"""
+"""Writer of the planted faults of lpf4 that follow from the sizes and the xschem views."""
 
 import difflib
 import pathlib
@@ -41,6 +28,8 @@ def unified(path, old, new):
 
 
 def halved_integrator_cap():
+    """Both cap_cmim of node s1b at half their capacitance, in the sizes table and in lpf4.sch as
+    gen_lpf4 writes it from that table. The replica is untouched, so fc rises."""
     sizes_text = (ROOT / SIZES).read_text()
     node = load_sizes()["node"][NODE]
     drawn = node["c_side_drawn_f"] / 2
@@ -75,6 +64,8 @@ def halved_integrator_cap():
 
 
 def halved_signal_pmos():
+    """The PMOS of INV1 of section 1's Gm1 at half its width, through a copy of the unit cell,
+    gm_cell_hp, that Xs1g1 takes."""
     sch = (ROOT / "xschem/gm_cell.sch").read_text()
     match = re.search(r"(\{name=XMP1\nl=[^\n]*\nw=)([\d.]+)u", sch)
     if not match:
