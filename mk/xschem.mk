@@ -1,21 +1,6 @@
-# mk/xschem.mk -- xschem views of the Nauta Gm cell and of the filter lpf4. Included by the top
-# Makefile; run from the repository root (standalone: make -f mk/xschem.mk netlists).
-#
-#   schematic        design/lpf4_sizes.toml -> xschem/*.sch, *.sym (generated; commit them):
-#                      [cells.gm]                       -> gm_cell.sch/.sym   (xschem/gen_gm_cell.py)
-#                      [cells.gq1|gq2|damp|vcm], [node.*], [device.*]
-#                                                       -> gm_cell_gq1, gm_cell_gq2, gm_cell_damp,
-#                                                          gm_cell_vcm, vcm_keeper .sch/.sym,
-#                                                          lpf4.sch/.sym (xschem/gen_lpf4.py)
-#   netlists         xschem/gm_cell.sch -> build/netlist/gm_cell.spice (.subckt gm_cell, top_is_subckt)
-#                    xschem/lpf4.sch    -> build/netlist/lpf4.spice (.subckt lpf4 and, once each, the
-#                                          subcircuits of the cells and of the keeper it uses;
-#                                          hierarchical, top_is_subckt)
-#   check-schematic  netlist sizes/nets == the sizes tables, symbol pin order == .subckt port order
-#
-# The sizes are written by `python3 -m euclay.sizing`. `netlists` does not regenerate the .sch
-# from them: a sizes edit without `make schematic` shows up as a failing check-schematic /
-# tests/test_schematic_sizes.py / tests/test_lpf4_schematic.py.
+# xschem views of gm_cell and lpf4, included by the top Makefile and run from the repository root.
+# `netlists` does not regenerate the .sch from the sizes, so a sizes edit without `make schematic`
+# fails check-schematic and the schematic tests.
 
 # The kit is IHP SG13G2 whatever PDK says in the environment (it may name another kit).
 SG13G2_PDK := ihp-sg13g2
@@ -41,6 +26,7 @@ XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; set lvs_netlist 0; set 
 
 .PHONY: schematic netlists check-schematic
 
+# the generated views, committed
 schematic:
 	$(PYTHON) xschem/gen_gm_cell.py --toml $(SIZES_TOML) --table $(GM_CELL_TABLE) --out-dir xschem
 	$(PYTHON) xschem/gen_lpf4.py --sizes $(SIZES_TOML) --out-dir xschem
@@ -77,6 +63,7 @@ $(LPF4_NETLIST): $(LPF4_SCH) $(LPF4_SYM) $(LPF4_CELL_VIEWS) xschem/check_lpf4.py
 	  || { echo "mk/xschem.mk: xschem wrote no usable netlist for $(LPF4_SCH)" >&2; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
+# netlist sizes and nets against the sizes tables, symbol pin order against the .subckt
 check-schematic: $(GM_CELL_NETLIST) $(LPF4_NETLIST)
 	$(PYTHON) xschem/check_sizes.py $(GM_CELL_NETLIST) --toml $(SIZES_TOML) --table $(GM_CELL_TABLE) --sym $(GM_CELL_SYM)
 	$(PYTHON) xschem/check_lpf4.py $(LPF4_NETLIST) --sizes $(SIZES_TOML)

@@ -19,8 +19,9 @@ gm_cell bench: trip point, Gm, g_res/Gm, CM gain, damping-wiring conductance, un
 
 .param c_side=1.21313p
 * c_side: the filter's integrator capacitance per side, c_side_f of [filter] in design/lpf4_sizes.toml
-* (euclay.sizing centres it on the filter's fc at the clamp ends, design review R14; a test holds the
-* two equal). fu = Gm/(2 pi c_side) is the cell's proxy for the window (docs/gm_cell.md, "Targets").
+* (the sizing centres it on the filter's fc at the clamp ends, so that neither end of the window runs
+* short; a test holds the two equal). fu = Gm/(2 pi c_side) is the cell's proxy for the window
+* (doc/gm_cell.md, "Targets").
 .param cs_side={sqrt(c_side/1.5e-3)}
 
 Vvt  vt  0 {vtune}

@@ -1,6 +1,6 @@
 lpf4 cell characterisation for sizing: node capacitances and conductances of each cell kind
 * Architecture §2.3: c_par of a node sums the capacitances of every cell pin on it at the
-* operating point. Run by euclay.char (tt, 27 C, the nominal vtune), not by signoff. Each cell is
+* operating point. Run by euclay.blocks.lpf4.char (tt, 27 C, the nominal vtune), not by signoff. Each cell is
 * biased at the trip point of the unit cell (xtrip, copied by Ebias); every figure is per side,
 * from one .ac at 1 MHz with +-0.5 V differential drive:
 *   xin   unit cell, inputs driven, outputs held        cin_ff   (input pins)

@@ -1,5 +1,5 @@
-* The receiver's input network (second review of the plan, case 4; docs/lpf4.md, the permitted
-* input network), included by the startup and burst benches. Each input is biased from the vcm pin
+* The receiver's input network (doc/lpf4_datasheet.md, "The permitted input network"), included by
+* the startup and burst benches. Each input is biased from the vcm pin
 * through rb and AC-coupled through cc from the signal source (here silent, at 0 V), with a
 * high-pass corner fhp = 1/(2 pi rb cc) = 1 MHz. The differential DC input vdi is applied as
 * +-vdi/2 on the two bias returns.
