@@ -32,8 +32,9 @@ each stage's wall time and the open items.
 | `euclay/magic.py`, `euclay/spice.py` | Magic Tcl writer (cells, subcell uses), SPICE subcircuit writer and flattener |
 | `euclay/prims/` | primitives: `inverter_array` (shared diffusion, a dummy gate at each end of each row), `guard_ring` (ptap or ntap, closed, contacted), `cmim_array` (cap_cmim units on one Metal5 plate, tops joined on TopMetal1, an optional ring of shorted dummies; `cmim_c`, the one capacitance function from geometry) |
 | `euclay/blocks/gm_cell.py` | the Nauta Gm cell drawn from the primitives as instances, two levels deep (the ring; the core with two mirrored inverter arrays and buses that swap tracks at the centre line); its one sizes loader and device list |
-| `euclay/blocks/lpf4/` | the filter's package: `netlist.py` (its one device list, INSTANCES, and the SPICE writer), `keeper.py` (the vcm keeper), `sizes.py` (the sizes loader), `sizing.py` and `char.py` (sizing of architecture §2.3 from the design inputs and a measured characterisation, `python3 -m euclay.blocks.lpf4.sizing`, `python3 -m euclay.blocks.lpf4.char`), `fc_check.py` (the fc cross-check) |
+| `euclay/blocks/lpf4/` | the filter's package: `netlist.py` (its one device list, INSTANCES, and the SPICE writer), `keeper.py` (the vcm keeper), `sizes.py` (the sizes loader), `bench.py` (the runner at the corners of `signoff/lpf4.limits.toml` and the tuning loop's settings), `sizing.py` and `char.py` (sizing of architecture §2.3 from the design inputs and a measured characterisation, `python3 -m euclay.blocks.lpf4.sizing`, `python3 -m euclay.blocks.lpf4.char`), `fc_check.py` (the fc cross-check) |
 | `euclay/ngspice.py` | runs a bench as signoff composes it, given a limits file and a bench folder, for the characterisation, the cross-check and the studies |
+| `euclay/tables.py` | the one reader of the project's TOML files (cut lines, unknown keys) and the finite-number check |
 | `euclay/cells.py`, `euclay/build.py` | the cells `make gds` builds (each primitive at three parameter sets and one more, gm_cell) |
 | `euclay/geometry.py` | the geometry check (architecture §3.3): guard rings closed and contacted around every gate, a dummy gate at each end of each row, the cap_cmim dummy ring; manifest and GDS held to the hand-written `tests/cases/geometry_expectations.toml` (`make geometry`) |
 | `euclay/measure/` | reading figures (values.csv, bench output) and transient waveforms (`wave.py`), the tuning-window ratio, butter_dev/fc/attenuation (`butter.py`), start-up settling (`settle.py`), THD and IM3 (`fft.py`), the .ac check of `cmim_c` (`cmim_ac.py`), the gm_cell's p/n pin capacitances on its extraction (`pincap.py`) |
@@ -43,7 +44,7 @@ each stage's wall time and the open items.
 | `xschem/` | `gm_cell*.sch`/`.sym`, `lpf4.sch`/`.sym` (generated from the sizes by `gen_gm_cell.py`, `gen_lpf4.py`), the size checkers |
 | `benches/gm_cell/gm.sp` | the cell's bench: trip point, Gm, g_res/Gm, CM gain, damping conductance, fu |
 | `benches/cmim/cmim_ac.sp` | one cap_cmim's capacitance by .ac, against `cmim_c` (`python3 -m euclay.measure.cmim_ac`) |
-| `benches/lpf4/` | the filter's benches `ac`, `noise`, `op`, `pd`, `startup`, `burst`, `thd`, `im3` (each with its post where it has one), `fc_check` and `char`, one include for the block under test, one for the tuning loop with its clamps and fref, the receiver's input network (`input_network.inc`), and `steps.md` (generated, each transient bench against a tenth of its step) |
+| `benches/lpf4/` | the filter's benches `ac`, `noise`, `op`, `pd`, `startup`, `burst`, `thd`, `im3` (each with its post where it has one), `fc_check` and `char`, the block under test with its supplies and loads (`dut.inc`), the tuning loop (`tune.inc`) and its clamps and fref (`loop.inc`), the receiver's input network (`input_network.inc`), and `steps.md` (generated, each transient bench against a tenth of its step) |
 | `signoff/` | configurations (`primitives.toml`, `gm_cell.toml`, `lpf4.toml`), the locked limits, the open items |
 | `tests/faults/` | the planted faults, their generator (`make_fault_patches.py`) and hand calculations; the geometry check's planted omissions (`geometry_*.patch`, hand-written) |
 | `tests/cases/`, `tests/fixtures/` | the tests' hand-written inputs, and files copied from real runs (signoff's values.csv) |
