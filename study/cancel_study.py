@@ -12,7 +12,6 @@ import shutil
 import sys
 import threading
 import time
-import tomllib
 
 import numpy as np
 from scipy import stats
@@ -20,7 +19,7 @@ from scipy import stats
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from euclay import tech                               # noqa: E402
+from euclay import tables, tech                       # noqa: E402
 from euclay.blocks.gm_cell import gm_cell_spice       # noqa: E402
 from euclay.blocks.lpf4 import char as echar          # noqa: E402
 from euclay.blocks.lpf4 import netlist as lpf4        # noqa: E402
@@ -372,12 +371,12 @@ def main():
             fig, ac = filter_nine(folder, CURRENT, M2_DESIGN)
             vt = {p: ac[p]["vtune_v"] for p in BENCH.points}
             log("lock vtune of the current sizes: " + ", ".join(f"{c} {t}: {vt[c, t]:.3f}" for c, t in BENCH.points))
-            gm_cur = tomllib.loads(CURRENT.read_text())["cells"]["gm"]
+            gm_cur = tables.read(CURRENT, "the current sizes", FigureError)["cells"]["gm"]
             cur.update(cell_figures(gm_nine(gm_cur, WORK / "current" / "gm_cells.gm", vt), WORK / "current" / "gm_cells.gm"))
             cur.update(fig)
             for p in mc_points("current"):
                 cur.update(mismatch(folder, CURRENT, M2_DESIGN, p))
-            f = tomllib.loads(CURRENT.read_text())["filter"]
+            f = tables.read(CURRENT, "the current sizes", FigureError)["filter"]
             cur.update(width_scale=f["width_scale"], cm_loop=max(f["cm_loop_s1"], f["cm_loop_s2"]),
                        cm_loop_worst=f["cm_loop_worst"], result="measured")
         log(f"current: butter_dev {cur['dev_max']:.3f} dB at {cur['dev_at']}, fc {cur['fc_min']:.1f}..{cur['fc_max']:.1f}, "

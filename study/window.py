@@ -7,15 +7,14 @@ import pathlib
 import subprocess
 import sys
 import time
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from euclay import tech                                      # noqa: E402
+from euclay import tables, tech                              # noqa: E402
 from euclay.blocks.gm_cell import KINDS, gm_cell, load_sizes  # noqa: E402
 from euclay.build import draw                                # noqa: E402
-from euclay.measure.values import read_values                # noqa: E402
+from euclay.measure.values import FigureError, read_values   # noqa: E402
 from euclay.measure.window import NEEDED, centred_fc_error, window   # noqa: E402
 
 LENGTHS = (0.13, 0.16, 0.20, 0.25, 0.30)
@@ -58,7 +57,7 @@ at = {{temp = [-40, 27, 125], vtune = [1.0, 1.15, 1.3]}}
 
 def corners_toml():
     """The [[corner]] tables of signoff/gm_cell.toml (Table 1), written out again for a variant."""
-    corners = tomllib.loads((ROOT / "signoff" / "gm_cell.toml").read_text())["corner"]
+    corners = tables.read(ROOT / "signoff" / "gm_cell.toml", "the gm_cell configuration", FigureError)["corner"]
     return "".join("\n[[corner]]\n" + "".join(f"{key} = {value!r}\n".replace("'", '"') for key, value in corner.items())
                    for corner in corners)
 
