@@ -1,6 +1,7 @@
 """The lpf4 schematic views and their netlist against the block's device list."""
 
 import copy
+import dataclasses
 import os
 import re
 import shutil
@@ -30,10 +31,22 @@ GENERATED = ["lpf4.sch", "lpf4.sym"] + [f"{c}.{e}" for c in CELLS[1:] + [KEEPER]
 # keeper: ports, stack -> kind -> (w um, l um), devices a string
 VCM_SWITCH = {"xmsn": (["vcmi", "pdb", "vcm", "vss"], "sg13_lv_nmos", 1.0, 0.13, 1),
               "xmsp": (["vcmi", "pd", "vcm", "vtune"], "sg13_lv_pmos", 2.0, 0.13, 1)}
-KEEPER_PORTS = ["out", "vt", "vss"]
-KEEPER_STACKS = {"sig": {"sg13_lv_nmos": (0.74, 0.2), "sg13_lv_pmos": (1.63, 0.2)},
-                 "self": {"sg13_lv_nmos": (0.49, 0.135), "sg13_lv_pmos": (1.085, 0.135)}}
+KEEPER_PORTS = ["out", "vt", "vdd", "vss"]
+KEEPER_STACKS = {"sig": {"sg13_lv_nmos": (0.74, 0.2), "sg13_lv_pmos": (1.76, 0.2)},
+                 "self": {"sg13_lv_nmos": (0.49, 0.135), "sg13_lv_pmos": (1.17, 0.135)}}
 KEEPER_STACK = 16
+# the keeper's own ground and the copy of the footer under it: instance -> (nets d g s b, w um, l um, ng)
+KEEPER_GROUND = "vsl_k"
+KEEPER_FOOT = {"xmf1": (["vsl_k", "vdd", "vf", "vss"], 0.8, 0.13, 1),
+               "xmf2": (["vf", "vdd", "vss", "vss"], 0.8, 0.13, 1)}
+# the power-down path: instance -> (nets d g s b, model, [device] entry); the footer stack gated by
+# pdb from vsl to vss, the pd buffer (pdb = not pd) on vdd, the output hold switches to vtune
+POWER_DOWN = {"xmf1": (["vsl", "pdb", "vf", "vss"], "sg13_lv_nmos", "footer"),
+              "xmf2": (["vf", "pdb", "vss", "vss"], "sg13_lv_nmos", "footer"),
+              "xmbn": (["pdb", "pd", "vss", "vss"], "sg13_lv_nmos", "buf_n"),
+              "xmbp": (["pdb", "pd", "vdd", "vdd"], "sg13_lv_pmos", "buf_p"),
+              "xmhp": (["outp", "pdb", "vtune", "vtune"], "sg13_lv_pmos", "hold"),
+              "xmhn": (["outn", "pdb", "vtune", "vtune"], "sg13_lv_pmos", "hold")}
 
 
 def make_netlists(tmp_path_factory, *overrides, ok=True):
@@ -140,7 +153,7 @@ def test_vcm_switch_by_hand(netlist):
         assert num(d["params"]["w"]) == pytest.approx(w * 1e-6, rel=1e-9)
         assert num(d["params"]["l"]) == pytest.approx(l * 1e-6, rel=1e-9)
         assert int(d["params"]["ng"]) == ng and num(d["params"]["m"]) == 1
-    assert top["xkp"]["nets"] == ["vcm", "vtune", "vss"] and top["xkp"]["model"] == KEEPER
+    assert top["xkp"]["nets"] == ["vcm", "vtune", "vdd", "vss"] and top["xkp"]["model"] == KEEPER
     on = lambda net: sorted(name for name, d in top.items() if net in d["nets"])
     assert on("vcm") == ["xkp", "xmsn", "xmsp"]
     assert on("vcmi") == ["xmsn", "xmsp", "xvc"]
@@ -165,16 +178,24 @@ def chain(devices, start, end):
 
 @pytest.mark.parametrize("source", ["xschem", "lpf4_spice"])
 def test_keeper_stacks_by_hand(netlist, sizes, source):
-    """vcm_keeper (ports out vt vss): per stack of KEEPER_STACKS, KEEPER_STACK NMOS in one series string
-    from out down to vss and KEEPER_STACK PMOS in one from vt down to out, at the stack's sizes, ng 1,
-    every gate on out, NMOS bulks on vss, PMOS bulks on vt; the strings' inner nets touch nothing else."""
+    """vcm_keeper (ports out vt vdd vss): per stack of KEEPER_STACKS, KEEPER_STACK NMOS in one series
+    string from out down to KEEPER_GROUND and KEEPER_STACK PMOS in one from vt down to out, at the
+    stack's sizes, ng 1, every gate on out, NMOS bulks on vss, PMOS bulks on vt; under KEEPER_GROUND the
+    two devices of KEEPER_FOOT down to vss, gates on vdd; the strings' inner nets touch nothing else."""
     text = netlist if source == "xschem" else lpf4_spice(sizes)
     subs, errs = check_lpf4.subckts(text)
     assert errs == []
     kp = subs[KEEPER]
     assert kp["ports"] == KEEPER_PORTS
     num = check_lpf4.spice_number
-    devs = list(kp["devices"].values())
+    devices = kp["devices"]
+    for name, (nets, w, l, ng) in KEEPER_FOOT.items():
+        d = devices[name]
+        assert (d["nets"], d["model"]) == (nets, "sg13_lv_nmos"), (name, d)
+        assert num(d["params"]["w"]) == pytest.approx(w * 1e-6, rel=1e-9)
+        assert num(d["params"]["l"]) == pytest.approx(l * 1e-6, rel=1e-9)
+        assert int(d["params"]["ng"]) == ng and num(d["params"]["m"]) == 1
+    devs = [d for name, d in devices.items() if name not in KEEPER_FOOT]
     assert len(devs) == 2 * 2 * KEEPER_STACK == 64
     inner = set()
     for stack, kinds in KEEPER_STACKS.items():
@@ -187,14 +208,53 @@ def test_keeper_stacks_by_hand(netlist, sizes, source):
             assert all(d["nets"][1] == "out" for d in mine), (stack, model, "a gate off out")
             bulk = "vss" if model == "sg13_lv_nmos" else "vt"
             assert all(d["nets"][3] == bulk for d in mine), (stack, model, "a bulk off", bulk)
-            top, bottom = ("out", "vss") if model == "sg13_lv_nmos" else ("vt", "out")
+            top, bottom = ("out", KEEPER_GROUND) if model == "sg13_lv_nmos" else ("vt", "out")
             nets = chain([d["nets"] for d in mine], top, bottom)
             assert len(nets) == KEEPER_STACK + 1 and len(set(nets)) == len(nets), (stack, model, nets)
             inner |= set(nets[1:-1])
-    assert len(inner) == 4 * (KEEPER_STACK - 1) and not inner & set(KEEPER_PORTS)
+    assert len(inner) == 4 * (KEEPER_STACK - 1) and not inner & (set(KEEPER_PORTS) | {KEEPER_GROUND, "vf"})
+    every = list(devices.values())
     for net in inner:   # on one drain and one source, nothing else: a string's own node
-        assert sum(d["nets"][0] == net for d in devs) + sum(d["nets"][2] == net for d in devs) == 2, net
-        assert not any(net in (d["nets"][1], d["nets"][3]) for d in devs), net
+        assert sum(d["nets"][0] == net for d in every) + sum(d["nets"][2] == net for d in every) == 2, net
+        assert not any(net in (d["nets"][1], d["nets"][3]) for d in every), net
+    # the own ground: the two NMOS strings' last sources and the copy's drain, nothing else
+    on_ground = sorted(name for name, d in devices.items() if KEEPER_GROUND in d["nets"])
+    assert on_ground == ["xmf1", "xmnself16", "xmnsig16"], on_ground
+
+
+def power_down_by_hand(top, sizes):
+    """The power-down devices of the lpf4 subcircuit (top: its devices by instance name) against
+    POWER_DOWN, net by net, at their [device] sizes; pdb, vf and pd reach nothing else."""
+    num = check_lpf4.spice_number
+    for name, (nets, model, dev) in POWER_DOWN.items():
+        d, want = top[name], sizes["device"][dev]
+        assert (d["nets"], d["model"]) == (nets, model), (name, d["nets"], d["model"])
+        assert num(d["params"]["w"]) == pytest.approx(want["w_um"] * 1e-6, rel=1e-9), name
+        assert num(d["params"]["l"]) == pytest.approx(want["l_um"] * 1e-6, rel=1e-9), name
+        assert int(d["params"]["ng"]) == want["ng"] and num(d["params"]["m"]) == 1, name
+    on = lambda net: sorted(name for name, d in top.items() if net in d["nets"])
+    assert on("pdb") == ["xmbn", "xmbp", "xmf1", "xmf2", "xmhn", "xmhp", "xmsn"], on("pdb")
+    assert on("vf") == ["xmf1", "xmf2"], on("vf")
+    assert on("pd") == ["xmbn", "xmbp", "xmsp"], on("pd")
+
+
+@pytest.mark.parametrize("source", ["xschem", "lpf4_spice"])
+def test_power_down_by_hand(netlist, sizes, source):
+    """The footer pair, the pd buffer and the hold switches as POWER_DOWN spells them out."""
+    subs, errs = check_lpf4.subckts(netlist if source == "xschem" else lpf4_spice(sizes))
+    assert errs == []
+    power_down_by_hand(subs["lpf4"]["devices"], sizes)
+
+
+def test_vdd_gated_footer_fails(sizes):
+    """A device list whose lower footer device is gated by vdd (the footer never opens) gives a netlist
+    that both views would share; the hand-written power-down check must refuse it."""
+    mutant = [dataclasses.replace(i, nets=("vf", "vdd", "vss", "vss")) if i.name == "mf2" else i for i in INSTANCES]
+    assert mutant != list(INSTANCES)
+    subs, errs = check_lpf4.subckts(lpf4_spice(sizes, insts=mutant))
+    assert errs == []
+    with pytest.raises(AssertionError, match="xmf2"):
+        power_down_by_hand(subs["lpf4"]["devices"], sizes)
 
 
 def test_keeper_size_change_fails(netlist, sizes):
@@ -353,7 +413,7 @@ def test_symbol_pin_order():
     assert "GENERATED from design/lpf4_sizes.toml by xschem/gen_lpf4.py" in sym
     sym = (REPO / "xschem" / f"{KEEPER}.sym").read_text()
     assert re.findall(r"^B 5 [^{]*\{[^}]*\bname=(\S+)", sym, re.M) == KEEPER_PORTS
-    assert [int(n) for n in re.findall(r"^B 5 [^{]*\{[^}]*\bsim_pinnumber=(\d+)", sym, re.M)] == [1, 2, 3]
+    assert [int(n) for n in re.findall(r"^B 5 [^{]*\{[^}]*\bsim_pinnumber=(\d+)", sym, re.M)] == [1, 2, 3, 4]
 
 
 # missing or garbled inputs

@@ -13,8 +13,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "lpf4_sizes.toml"
 # the vcm pin's switch and keeper, written out: key -> (w um, l um, ng, stack or None)
 VCM_DEVICES = {"vsw_n": (1.0, 0.13, 1, None), "vsw_p": (2.0, 0.13, 1, None),
-               "keep_sig_n": (0.74, 0.2, 1, 16), "keep_sig_p": (1.63, 0.2, 1, 16),
-               "keep_self_n": (0.49, 0.135, 1, 16), "keep_self_p": (1.085, 0.135, 1, 16)}
+               "keep_sig_n": (0.74, 0.2, 1, 16), "keep_sig_p": (1.76, 0.2, 1, 16),
+               "keep_self_n": (0.49, 0.135, 1, 16), "keep_self_p": (1.17, 0.135, 1, 16),
+               "keep_foot": (0.8, 0.13, 1, None)}
 
 
 def write(tmp_path, old=None, new=None, text=None):
@@ -77,7 +78,7 @@ MIM = re.search(r"(?m)^mim_um = .*$", TEXT)[0]                                  
 P = re.search(r"(?m)^p = .*$", TEXT)[0]                                          # the first node's p
 PINS = re.search(r"(?m)^pins = .*$", TEXT)[0]                                    # the first node's pins
 NG = re.search(r"(?m)^\[device.footer\]\n(?:.*\n)*?(ng = .*)$", TEXT)[1]      # the footer's fingers
-KEEP = "[device.keep_self_p]\nw_um = 1.085\nl_um = 0.135\nng = 1\nstack = 16\n"   # one keeper string, whole
+KEEP = "[device.keep_self_p]\nw_um = 1.17\nl_um = 0.135\nng = 1\nstack = 16\n"   # one keeper string, whole
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -106,10 +107,10 @@ KEEP = "[device.keep_self_p]\nw_um = 1.085\nl_um = 0.135\nng = 1\nstack = 16\n" 
     (KEEP, KEEP.replace("stack = 16", "stack = 16.0"), r"stack = 16.0 is not a count"),
     (KEEP, KEEP.replace("stack = 16", "stack = true"), r"stack = True is not a count"),
     (KEEP, KEEP.replace("stack = 16", 'stack = "16"'), r"stack = '16' is not a count"),
-    (KEEP, KEEP.replace("w_um = 1.085", "w_um = 1.087"), r"w_um = 1.087 um is off the 5 nm grid"),
+    (KEEP, KEEP.replace("w_um = 1.17", "w_um = 1.172"), r"w_um = 1.172 um is off the 5 nm grid"),
     (KEEP, KEEP.replace("l_um = 0.135", "l_um = 0.125"), r"l 125 nm.*under the rules"),
-    (KEEP, KEEP.replace("w_um = 1.085", "w_um = 0.295"), r"w 295 nm.*under the rules"),
-    (KEEP, KEEP.replace("w_um = 1.085", "w_um = nan"), r"not a finite number"),
+    (KEEP, KEEP.replace("w_um = 1.17", "w_um = 0.295"), r"w 295 nm.*under the rules"),
+    (KEEP, KEEP.replace("w_um = 1.17", "w_um = nan"), r"not a finite number"),
 ])
 def test_bad_table_fails(tmp_path, old, new, says):
     with pytest.raises(SizesError, match=says):
@@ -117,12 +118,14 @@ def test_bad_table_fails(tmp_path, old, new, says):
 
 
 def test_stack_of_one_loads(tmp_path):
-    """stack = 1, just inside: each string one device, out to vss and vt to out directly."""
+    """stack = 1, just inside: each string one device, out to the keeper's ground and vt to out
+    directly; the footer copy under the ground as ever."""
     path = write(tmp_path, text=TEXT.replace("stack = 16", "stack = 1"))
     s = load_sizes(path)
     assert all(s["device"][k]["stack"] == 1 for k in ("keep_sig_n", "keep_sig_p", "keep_self_n", "keep_self_p"))
     nets = sorted(d.nets for d in keeper_devices(s))
-    assert nets == sorted([("out", "out", "vss", "vss"), ("out", "out", "vt", "vt")] * 2)
+    assert nets == sorted([("out", "out", "vsl_k", "vss"), ("out", "out", "vt", "vt")] * 2
+                          + [("vsl_k", "vdd", "vf", "vss"), ("vf", "vdd", "vss", "vss")])
 
 
 def test_mim_side_by_hand():

@@ -50,7 +50,7 @@ def schematic(sizes, source="design/lpf4_sizes.toml [cells.gm]", generator=GENER
     head = [
         "v {" + XSCHEM_HEAD,
         f"* GENERATED from {source} by {generator}: do not edit by hand.",
-        "* The sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic",
+        "* The sizes are written by python3 -m euclay.blocks.lpf4.sizing; after a change run: make -f mk/xschem.mk schematic",
         "}",
         "G {}",
         "K {}",

@@ -9,7 +9,7 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from euclay import tech                                             # noqa: E402
-from euclay.blocks.lpf4.keeper import KEEPER, KEEPER_PORTS, KEEPER_STACKS, keeper_devices   # noqa: E402
+from euclay.blocks.lpf4.keeper import KEEPER, KEEPER_FOOT, KEEPER_GROUND, KEEPER_PORTS, KEEPER_STACKS, keeper_devices   # noqa: E402
 from euclay.blocks.lpf4.netlist import CELLS, INSTANCES, MODELS, NODES, PORTS              # noqa: E402
 from euclay.blocks.lpf4.sizes import SIZES, SizesError, load_sizes                         # noqa: E402
 from gen_gm_cell import (XSCHEM_HEAD, SizeError, check_sizes, fmt_um, sym_pin_xy, symbol_text,   # noqa: E402
@@ -94,8 +94,8 @@ def _role(inst, sizes):
     if inst.cell == "keeper":
         stacks = ", ".join(f"{s} ({sizes['device'][n]['stack']} NMOS, {sizes['device'][p]['stack']} PMOS)"
                            for s, (n, p) in KEEPER_STACKS.items())
-        return (f"X{inst.name}: {KEEPER}, the keeper of the pin vcm while off, always on, from {n[1]} to {n[2]}: "
-                f"stacks {stacks}, every gate on {n[0]}")
+        return (f"X{inst.name}: {KEEPER}, the keeper of the pin vcm while off, always on, from {n[1]} to {n[3]} "
+                f"through its own footer copy gated by {n[2]}: stacks {stacks}, every gate on {n[0]}")
     cell = CELLS[inst.cell]
     tail = inst.name[2:] if inst.name[:1] == "s" else inst.name
     role = {"g1": "Gm1, input to V1", "g3": "Gm3, -V2 to V1 (inputs swapped: the minus sign)",
@@ -219,10 +219,10 @@ def schematic(sizes, source="design/lpf4_sizes.toml"):
     block = [f"lpf4: fully differential fourth-order Butterworth Gm-C low-pass, fc = {f['fc_hz'] / 1e6:g} MHz "
              "(euclay — architecture of the IF channel filter, §2.2-2.5)",
              f"GENERATED from {source} by {GENERATOR} (euclay.blocks.lpf4 INSTANCES): do not edit by hand;",
-             "the sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic",
+             "the sizes are written by python3 -m euclay.blocks.lpf4.sizing; after a change run: make -f mk/xschem.mk schematic",
              f"Gm cells: gm_cell (unit, Gm = {f['gm_s'] * 1e3:.4g} mS), gm_cell_gq1, gm_cell_gq2, gm_cell_damp, "
              f"gm_cell_vcm; c_side = {f['c_side_f'] * 1e12:.4g} pF a node side, mim_um = side of each square cap_cmim; "
-             f"{KEEPER}: the keeper of the pin vcm (second review of the plan, case 4)",
+             f"{KEEPER}: the keeper of the pin vcm while off, on a scaled copy of the footer",
              "every cell's NMOS sources on vsl (the footer's drain), its PMOS sources and bulks on vtune"]
     for g in sorted(groups, key=_part_order):
         block.append("")
@@ -231,7 +231,7 @@ def schematic(sizes, source="design/lpf4_sizes.toml"):
     s.text(-900, ROW2_Y + 450, 0.3, "\n".join(block))
     head = ["v {" + XSCHEM_HEAD,
             f"* GENERATED from {source} by {GENERATOR}: do not edit by hand.",
-            "* The sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic",
+            "* The sizes are written by python3 -m euclay.blocks.lpf4.sizing; after a change run: make -f mk/xschem.mk schematic",
             "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     return "\n".join(head + s.lines) + "\n"
 
@@ -256,9 +256,10 @@ def symbol(source="design/lpf4_sizes.toml"):
 # the keeper of the vcm pin
 
 # vcm_keeper.sym: pin -> (dir, side, position along the side); box -60..60 as gm_cell.sym
-KEEPER_SYM = {"out": ("out", "right", 0), "vt": ("inout", "top", 0), "vss": ("inout", "bottom", 0)}
+KEEPER_SYM = {"out": ("out", "right", 0), "vt": ("inout", "top", -20), "vdd": ("inout", "top", 20),
+              "vss": ("inout", "bottom", 0)}
 KEEPER_BOX = (-60, -60, 60, 60)
-KEEPER_PORT_KIND = {"out": "opin", "vt": "iopin", "vss": "iopin"}
+KEEPER_PORT_KIND = {"out": "opin", "vt": "iopin", "vdd": "iopin", "vss": "iopin"}
 STACK_PITCH, STACK_COL = 100, 700   # a string's devices down a column, one column per stack
 NODE_STUB = 130                     # a chain node's label, right of the wire, clear of the w/l/ng text
 
@@ -285,9 +286,21 @@ def keeper_schematic(sizes, source="design/lpf4_sizes.toml"):
     for i, port in enumerate(KEEPER_PORTS):
         kind = KEEPER_PORT_KIND[port]
         s.comp(f"{kind}.sym", -400, 40 * i, 2 if kind == "opin" else 0, f"name=p{i + 1} lab={port}")
-    for c, (stack, (n_key, p_key)) in enumerate(KEEPER_STACKS.items()):
+    columns = []
+    for stack, (n_key, p_key) in KEEPER_STACKS.items():
+        n, p = sizes["device"][n_key], sizes["device"][p_key]
+        columns.append((
+            [d for d in devs if d.cell == "pmos" and d.dev == p_key] + [d for d in devs if d.cell == "nmos" and d.dev == n_key],
+            f"stack {stack}: {p['stack']} x {MODELS['pmos']} w {p['w_um']:g} um l {p['l_um']:g} um ng {p['ng']} ([device.{p_key}])\n"
+            f"from vt down to out, then {n['stack']} x {MODELS['nmos']} w {n['w_um']:g} um l {n['l_um']:g} um "
+            f"ng {n['ng']} ([device.{n_key}])\nfrom out down to {KEEPER_GROUND}; every gate on out, NMOS bulks on vss, PMOS bulks on vt"))
+    foot = sizes["device"][KEEPER_FOOT]
+    columns.append((
+        [d for d in devs if d.dev == KEEPER_FOOT],
+        f"footer copy: 2 x {MODELS['nmos']} w {foot['w_um']:g} um l {foot['l_um']:g} um ng {foot['ng']} ([device.{KEEPER_FOOT}])\n"
+        f"from {KEEPER_GROUND} down to vss, gates on vdd, always on"))
+    for c, (column, caption) in enumerate(columns):
         x = c * STACK_COL
-        column = [d for d in devs if d.cell == "pmos" and d.dev == p_key] + [d for d in devs if d.cell == "nmos" and d.dev == n_key]
         # (upper pin net, lower pin net) of each device: PMOS S above D, NMOS D above S
         ends = [(d.nets[2], d.nets[0]) if d.cell == "pmos" else (d.nets[0], d.nets[2]) for d in column]
         for j, (d, (top, bottom)) in enumerate(zip(column, ends, strict=True)):
@@ -301,9 +314,9 @@ def keeper_schematic(sizes, source="design/lpf4_sizes.toml"):
             s.pin_label(x - 20, y, -1, 0, STUB, d.nets[1])           # gate
             s.pin_label(x + 20, y, 1, 0, 110, d.nets[3])             # bulk
             if j == 0:
-                s.pin_label(x + 20, y - 30, 0, -1, STUB, top)        # the column's top: vt
+                s.pin_label(x + 20, y - 30, 0, -1, STUB, top)        # the column's top
             if j == len(column) - 1:
-                s.pin_label(x + 20, y + 30, 0, 1, STUB, bottom)      # the column's bottom: vss
+                s.pin_label(x + 20, y + 30, 0, 1, STUB, bottom)      # the column's bottom
                 continue
             if ends[j + 1][0] != bottom:
                 raise SizesError(f"{KEEPER}: X{d.name} and X{column[j + 1].name} do not share a net")
@@ -311,19 +324,16 @@ def keeper_schematic(sizes, source="design/lpf4_sizes.toml"):
             s.lines.append(f"N {x + 20} {y + 30} {x + 20} {mid} {{lab={bottom}}}")
             s.lines.append(f"N {x + 20} {mid} {x + 20} {y + STACK_PITCH - 30} {{lab={bottom}}}")
             s.pin_label(x + 20, mid, 1, 0, NODE_STUB, bottom)
-        n, p = sizes["device"][n_key], sizes["device"][p_key]
-        s.text(x - 120, -200, 0.3,
-               f"stack {stack}: {p['stack']} x {MODELS['pmos']} w {p['w_um']:g} um l {p['l_um']:g} um ng {p['ng']} ([device.{p_key}])\n"
-               f"from vt down to out, then {n['stack']} x {MODELS['nmos']} w {n['w_um']:g} um l {n['l_um']:g} um "
-               f"ng {n['ng']} ([device.{n_key}])\nfrom out down to vss; every gate on out, NMOS bulks on vss, PMOS bulks on vt")
+        s.text(x - 120, -200, 0.3, caption)
     s.text(-420, -420, 0.35,
            f"{KEEPER}: the keeper of the lpf4 pin vcm (instance Xkp, out = vcm, vt = vtune), always on: a diode-connected\n"
-           "inverter made of series strings, one stack at the signal inverter's length, one at the self-loaded one's.\n"
-           "It holds vcm near the trip level while the filter is powered down (second review of the plan, case 4).\n"
-           f"GENERATED from {source} [device.keep_*] by {GENERATOR} (euclay.blocks.lpf4.keeper_devices): do not edit by hand")
+           "inverter made of series strings, one stack at the signal inverter's length, one at the self-loaded one's,\n"
+           f"sinking into {KEEPER_GROUND}, a copy of the footer scaled to the keeper's current. It holds vcm near the\n"
+           "trip level while the filter is powered down, so that the input network biased from vcm starts there on release.\n"
+           f"GENERATED from {source} [device.keep_*] by {GENERATOR} (euclay.blocks.lpf4.keeper.keeper_devices): do not edit by hand")
     head = ["v {" + XSCHEM_HEAD,
             f"* GENERATED from {source} [device.keep_*] by {GENERATOR}: do not edit by hand.",
-            "* The sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic",
+            "* The sizes are written by python3 -m euclay.blocks.lpf4.sizing; after a change run: make -f mk/xschem.mk schematic",
             "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     return "\n".join(head + s.lines) + "\n"
 

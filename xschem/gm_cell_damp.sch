@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * GENERATED from design/lpf4_sizes.toml [cells.damp] by xschem/gen_lpf4.py: do not edit by hand.
-* The sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic
+* The sizes are written by python3 -m euclay.blocks.lpf4.sizing; after a change run: make -f mk/xschem.mk schematic
 }
 G {}
 K {}

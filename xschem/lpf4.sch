@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * GENERATED from design/lpf4_sizes.toml by xschem/gen_lpf4.py: do not edit by hand.
-* The sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic
+* The sizes are written by python3 -m euclay.blocks.lpf4.sizing; after a change run: make -f mk/xschem.mk schematic
 }
 G {}
 K {}
@@ -360,10 +360,12 @@ C {lab_pin.sym} 2740 1150 2 0 {name=l119 sig_type=std_logic lab=vtune}
 C {vcm_keeper.sym} 2970 1150 0 0 {name=Xkp}
 N 3050 1150 3090 1150 {lab=vcm}
 C {lab_pin.sym} 3090 1150 2 0 {name=l120 sig_type=std_logic lab=vcm}
-N 2970 1070 2970 1030 {lab=vtune}
-C {lab_pin.sym} 2970 1030 1 0 {name=l121 sig_type=std_logic lab=vtune}
+N 2950 1070 2950 1030 {lab=vtune}
+C {lab_pin.sym} 2950 1030 1 0 {name=l121 sig_type=std_logic lab=vtune}
+N 2990 1070 2990 1030 {lab=vdd}
+C {lab_pin.sym} 2990 1030 1 0 {name=l122 sig_type=std_logic lab=vdd}
 N 2970 1230 2970 1270 {lab=vss}
-C {lab_pin.sym} 2970 1270 3 0 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2970 1270 3 0 {name=l123 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3740 1150 0 0 {name=Xmf1
 l=0.13u
 w=2200u
@@ -373,13 +375,13 @@ model=sg13_lv_nmos
 spiceprefix=""
 }
 N 3760 1120 3760 1080 {lab=vsl}
-C {lab_pin.sym} 3760 1080 1 0 {name=l123 sig_type=std_logic lab=vsl}
+C {lab_pin.sym} 3760 1080 1 0 {name=l124 sig_type=std_logic lab=vsl}
 N 3720 1150 3680 1150 {lab=pdb}
-C {lab_pin.sym} 3680 1150 0 0 {name=l124 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 3680 1150 0 0 {name=l125 sig_type=std_logic lab=pdb}
 N 3760 1180 3760 1220 {lab=vf}
-C {lab_pin.sym} 3760 1220 3 0 {name=l125 sig_type=std_logic lab=vf}
+C {lab_pin.sym} 3760 1220 3 0 {name=l126 sig_type=std_logic lab=vf}
 N 3760 1150 3870 1150 {lab=vss}
-C {lab_pin.sym} 3870 1150 2 0 {name=l126 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3870 1150 2 0 {name=l127 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 1150 0 0 {name=Xmf2
 l=0.13u
 w=2200u
@@ -389,13 +391,13 @@ model=sg13_lv_nmos
 spiceprefix=""
 }
 N 4120 1120 4120 1080 {lab=vf}
-C {lab_pin.sym} 4120 1080 1 0 {name=l127 sig_type=std_logic lab=vf}
+C {lab_pin.sym} 4120 1080 1 0 {name=l128 sig_type=std_logic lab=vf}
 N 4080 1150 4040 1150 {lab=pdb}
-C {lab_pin.sym} 4040 1150 0 0 {name=l128 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 4040 1150 0 0 {name=l129 sig_type=std_logic lab=pdb}
 N 4120 1180 4120 1220 {lab=vss}
-C {lab_pin.sym} 4120 1220 3 0 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4120 1220 3 0 {name=l130 sig_type=std_logic lab=vss}
 N 4120 1150 4230 1150 {lab=vss}
-C {lab_pin.sym} 4230 1150 2 0 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4230 1150 2 0 {name=l131 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4460 1150 0 0 {name=Xmbn
 l=0.13u
 w=4u
@@ -405,13 +407,13 @@ model=sg13_lv_nmos
 spiceprefix=""
 }
 N 4480 1120 4480 1080 {lab=pdb}
-C {lab_pin.sym} 4480 1080 1 0 {name=l131 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 4480 1080 1 0 {name=l132 sig_type=std_logic lab=pdb}
 N 4440 1150 4400 1150 {lab=pd}
-C {lab_pin.sym} 4400 1150 0 0 {name=l132 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 4400 1150 0 0 {name=l133 sig_type=std_logic lab=pd}
 N 4480 1180 4480 1220 {lab=vss}
-C {lab_pin.sym} 4480 1220 3 0 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4480 1220 3 0 {name=l134 sig_type=std_logic lab=vss}
 N 4480 1150 4590 1150 {lab=vss}
-C {lab_pin.sym} 4590 1150 2 0 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4590 1150 2 0 {name=l135 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4820 1150 0 0 {name=Xmbp
 l=0.13u
 w=10u
@@ -421,13 +423,13 @@ model=sg13_lv_pmos
 spiceprefix=""
 }
 N 4840 1180 4840 1220 {lab=pdb}
-C {lab_pin.sym} 4840 1220 3 0 {name=l135 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 4840 1220 3 0 {name=l136 sig_type=std_logic lab=pdb}
 N 4800 1150 4760 1150 {lab=pd}
-C {lab_pin.sym} 4760 1150 0 0 {name=l136 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 4760 1150 0 0 {name=l137 sig_type=std_logic lab=pd}
 N 4840 1120 4840 1080 {lab=vdd}
-C {lab_pin.sym} 4840 1080 1 0 {name=l137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4840 1080 1 0 {name=l138 sig_type=std_logic lab=vdd}
 N 4840 1150 4950 1150 {lab=vdd}
-C {lab_pin.sym} 4950 1150 2 0 {name=l138 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4950 1150 2 0 {name=l139 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5180 1150 0 0 {name=Xmhp
 l=0.13u
 w=1u
@@ -437,13 +439,13 @@ model=sg13_lv_pmos
 spiceprefix=""
 }
 N 5200 1180 5200 1220 {lab=outp}
-C {lab_pin.sym} 5200 1220 3 0 {name=l139 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 5200 1220 3 0 {name=l140 sig_type=std_logic lab=outp}
 N 5160 1150 5120 1150 {lab=pdb}
-C {lab_pin.sym} 5120 1150 0 0 {name=l140 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 5120 1150 0 0 {name=l141 sig_type=std_logic lab=pdb}
 N 5200 1120 5200 1080 {lab=vtune}
-C {lab_pin.sym} 5200 1080 1 0 {name=l141 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 5200 1080 1 0 {name=l142 sig_type=std_logic lab=vtune}
 N 5200 1150 5310 1150 {lab=vtune}
-C {lab_pin.sym} 5310 1150 2 0 {name=l142 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 5310 1150 2 0 {name=l143 sig_type=std_logic lab=vtune}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5540 1150 0 0 {name=Xmhn
 l=0.13u
 w=1u
@@ -453,13 +455,13 @@ model=sg13_lv_pmos
 spiceprefix=""
 }
 N 5560 1180 5560 1220 {lab=outn}
-C {lab_pin.sym} 5560 1220 3 0 {name=l143 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 5560 1220 3 0 {name=l144 sig_type=std_logic lab=outn}
 N 5520 1150 5480 1150 {lab=pdb}
-C {lab_pin.sym} 5480 1150 0 0 {name=l144 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 5480 1150 0 0 {name=l145 sig_type=std_logic lab=pdb}
 N 5560 1120 5560 1080 {lab=vtune}
-C {lab_pin.sym} 5560 1080 1 0 {name=l145 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 5560 1080 1 0 {name=l146 sig_type=std_logic lab=vtune}
 N 5560 1150 5670 1150 {lab=vtune}
-C {lab_pin.sym} 5670 1150 2 0 {name=l146 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 5670 1150 2 0 {name=l147 sig_type=std_logic lab=vtune}
 T {Section 1 (architecture §2.2, Q1 = 0.541196): Gm1, Gm3, Gq, Gm2; nodes s1a, s1b (V1, V2), two cap_cmim each in anti-parallel} -120 -220 0 0 0.35 0.35 {}
 T {Section 2 (architecture §2.2, Q2 = 1.30656): Gm1, Gm3, Gq, Gm2; nodes s2a, s2b (V1, V2), two cap_cmim each in anti-parallel} 2780 -220 0 0 0.35 0.35 {}
 T {Tuning replica (architecture §2.4):
@@ -471,8 +473,8 @@ T {Power-down (architecture §2.5):
 footer stack, pd buffer on vdd, output hold switches} 3620 910 0 0 0.35 0.35 {}
 T {lpf4: fully differential fourth-order Butterworth Gm-C low-pass, fc = 200 MHz (euclay — architecture of the IF channel filter, §2.2-2.5)
 GENERATED from design/lpf4_sizes.toml by xschem/gen_lpf4.py (euclay.blocks.lpf4 INSTANCES): do not edit by hand;
-the sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic
-Gm cells: gm_cell (unit, Gm = 1.524 mS), gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm; c_side = 1.213 pF a node side, mim_um = side of each square cap_cmim; vcm_keeper: the keeper of the pin vcm (second review of the plan, case 4)
+the sizes are written by python3 -m euclay.blocks.lpf4.sizing; after a change run: make -f mk/xschem.mk schematic
+Gm cells: gm_cell (unit, Gm = 1.524 mS), gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm; c_side = 1.213 pF a node side, mim_um = side of each square cap_cmim; vcm_keeper: the keeper of the pin vcm while off, on a scaled copy of the footer
 every cell's NMOS sources on vsl (the footer's drain), its PMOS sources and bulks on vtune
 
 Xs1g1: gm_cell, Gm1, input to V1: in inp/inn, out s1a_p/s1a_n
@@ -503,7 +505,7 @@ Xcrepb: cap_cmim 13.55 x 13.55 um of node rep, top plate (c0, PLUS) on rep_outn,
 Xvc: gm_cell_vcm, the vcm cell: every signal pin on one net, at the cell's trip point: in vcmi/vcmi, out vcmi/vcmi
 Xmsn: sg13_lv_nmos w 1 um l 0.13 um ng 1, vcm switch NMOS, the vcm cell's output vcmi to the pin vcm, on while pd = 0 (d vcmi, g pdb, s vcm, b vss)
 Xmsp: sg13_lv_pmos w 2 um l 0.13 um ng 1, vcm switch PMOS, vcmi to vcm, gated by pd (d vcmi, g pd, s vcm, b vtune)
-Xkp: vcm_keeper, the keeper of the pin vcm while off, always on, from vtune to vss: stacks sig (16 NMOS, 16 PMOS), self (16 NMOS, 16 PMOS), every gate on vcm
+Xkp: vcm_keeper, the keeper of the pin vcm while off, always on, from vtune to vss through its own footer copy gated by vdd: stacks sig (16 NMOS, 16 PMOS), self (16 NMOS, 16 PMOS), every gate on vcm
 
 Xmf1: sg13_lv_nmos w 2200 um l 0.13 um ng 220, footer, vsl to vss, gated by pdb (off when pd = 1) (d vsl, g pdb, s vf, b vss)
 Xmf2: sg13_lv_nmos w 2200 um l 0.13 um ng 220, footer, vsl to vss, gated by pdb (off when pd = 1) (d vf, g pdb, s vss, b vss)

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * GENERATED from design/lpf4_sizes.toml [device.keep_*] by xschem/gen_lpf4.py: do not edit by hand.
-* The sizes are written by python3 -m euclay.sizing; after a change run: make -f mk/xschem.mk schematic
+* The sizes are written by python3 -m euclay.blocks.lpf4.sizing; after a change run: make -f mk/xschem.mk schematic
 }
 G {}
 K {}
@@ -9,10 +9,11 @@ S {}
 E {}
 C {opin.sym} -400 0 2 0 {name=p1 lab=out}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vt}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=vss}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=XMPsig1
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -30,7 +31,7 @@ N 20 50 150 50 {lab=sig_p1}
 C {lab_pin.sym} 150 50 2 0 {name=l4 sig_type=std_logic lab=sig_p1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=XMPsig2
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -46,7 +47,7 @@ N 20 150 150 150 {lab=sig_p2}
 C {lab_pin.sym} 150 150 2 0 {name=l7 sig_type=std_logic lab=sig_p2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=XMPsig3
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -62,7 +63,7 @@ N 20 250 150 250 {lab=sig_p3}
 C {lab_pin.sym} 150 250 2 0 {name=l10 sig_type=std_logic lab=sig_p3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=XMPsig4
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -78,7 +79,7 @@ N 20 350 150 350 {lab=sig_p4}
 C {lab_pin.sym} 150 350 2 0 {name=l13 sig_type=std_logic lab=sig_p4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=XMPsig5
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -94,7 +95,7 @@ N 20 450 150 450 {lab=sig_p5}
 C {lab_pin.sym} 150 450 2 0 {name=l16 sig_type=std_logic lab=sig_p5}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=XMPsig6
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -110,7 +111,7 @@ N 20 550 150 550 {lab=sig_p6}
 C {lab_pin.sym} 150 550 2 0 {name=l19 sig_type=std_logic lab=sig_p6}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=XMPsig7
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -126,7 +127,7 @@ N 20 650 150 650 {lab=sig_p7}
 C {lab_pin.sym} 150 650 2 0 {name=l22 sig_type=std_logic lab=sig_p7}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=XMPsig8
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -142,7 +143,7 @@ N 20 750 150 750 {lab=sig_p8}
 C {lab_pin.sym} 150 750 2 0 {name=l25 sig_type=std_logic lab=sig_p8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=XMPsig9
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -158,7 +159,7 @@ N 20 850 150 850 {lab=sig_p9}
 C {lab_pin.sym} 150 850 2 0 {name=l28 sig_type=std_logic lab=sig_p9}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=XMPsig10
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -174,7 +175,7 @@ N 20 950 150 950 {lab=sig_p10}
 C {lab_pin.sym} 150 950 2 0 {name=l31 sig_type=std_logic lab=sig_p10}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=XMPsig11
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -190,7 +191,7 @@ N 20 1050 150 1050 {lab=sig_p11}
 C {lab_pin.sym} 150 1050 2 0 {name=l34 sig_type=std_logic lab=sig_p11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=XMPsig12
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -206,7 +207,7 @@ N 20 1150 150 1150 {lab=sig_p12}
 C {lab_pin.sym} 150 1150 2 0 {name=l37 sig_type=std_logic lab=sig_p12}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=XMPsig13
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -222,7 +223,7 @@ N 20 1250 150 1250 {lab=sig_p13}
 C {lab_pin.sym} 150 1250 2 0 {name=l40 sig_type=std_logic lab=sig_p13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=XMPsig14
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -238,7 +239,7 @@ N 20 1350 150 1350 {lab=sig_p14}
 C {lab_pin.sym} 150 1350 2 0 {name=l43 sig_type=std_logic lab=sig_p14}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=XMPsig15
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -254,7 +255,7 @@ N 20 1450 150 1450 {lab=sig_p15}
 C {lab_pin.sym} 150 1450 2 0 {name=l46 sig_type=std_logic lab=sig_p15}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=XMPsig16
 l=0.2u
-w=1.63u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -520,14 +521,14 @@ N -20 3100 -60 3100 {lab=out}
 C {lab_pin.sym} -60 3100 0 0 {name=l95 sig_type=std_logic lab=out}
 N 20 3100 130 3100 {lab=vss}
 C {lab_pin.sym} 130 3100 2 0 {name=l96 sig_type=std_logic lab=vss}
-N 20 3130 20 3170 {lab=vss}
-C {lab_pin.sym} 20 3170 3 0 {name=l97 sig_type=std_logic lab=vss}
-T {stack sig: 16 x sg13_lv_pmos w 1.63 um l 0.2 um ng 1 ([device.keep_sig_p])
+N 20 3130 20 3170 {lab=vsl_k}
+C {lab_pin.sym} 20 3170 3 0 {name=l97 sig_type=std_logic lab=vsl_k}
+T {stack sig: 16 x sg13_lv_pmos w 1.76 um l 0.2 um ng 1 ([device.keep_sig_p])
 from vt down to out, then 16 x sg13_lv_nmos w 0.74 um l 0.2 um ng 1 ([device.keep_sig_n])
-from out down to vss; every gate on out, NMOS bulks on vss, PMOS bulks on vt} -120 -200 0 0 0.3 0.3 {}
+from out down to vsl_k; every gate on out, NMOS bulks on vss, PMOS bulks on vt} -120 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=XMPself1
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -545,7 +546,7 @@ N 720 50 850 50 {lab=self_p1}
 C {lab_pin.sym} 850 50 2 0 {name=l101 sig_type=std_logic lab=self_p1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=XMPself2
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -561,7 +562,7 @@ N 720 150 850 150 {lab=self_p2}
 C {lab_pin.sym} 850 150 2 0 {name=l104 sig_type=std_logic lab=self_p2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=XMPself3
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -577,7 +578,7 @@ N 720 250 850 250 {lab=self_p3}
 C {lab_pin.sym} 850 250 2 0 {name=l107 sig_type=std_logic lab=self_p3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=XMPself4
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -593,7 +594,7 @@ N 720 350 850 350 {lab=self_p4}
 C {lab_pin.sym} 850 350 2 0 {name=l110 sig_type=std_logic lab=self_p4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=XMPself5
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -609,7 +610,7 @@ N 720 450 850 450 {lab=self_p5}
 C {lab_pin.sym} 850 450 2 0 {name=l113 sig_type=std_logic lab=self_p5}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 500 0 0 {name=XMPself6
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -625,7 +626,7 @@ N 720 550 850 550 {lab=self_p6}
 C {lab_pin.sym} 850 550 2 0 {name=l116 sig_type=std_logic lab=self_p6}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=XMPself7
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -641,7 +642,7 @@ N 720 650 850 650 {lab=self_p7}
 C {lab_pin.sym} 850 650 2 0 {name=l119 sig_type=std_logic lab=self_p7}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 700 0 0 {name=XMPself8
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -657,7 +658,7 @@ N 720 750 850 750 {lab=self_p8}
 C {lab_pin.sym} 850 750 2 0 {name=l122 sig_type=std_logic lab=self_p8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=XMPself9
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -673,7 +674,7 @@ N 720 850 850 850 {lab=self_p9}
 C {lab_pin.sym} 850 850 2 0 {name=l125 sig_type=std_logic lab=self_p9}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 900 0 0 {name=XMPself10
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -689,7 +690,7 @@ N 720 950 850 950 {lab=self_p10}
 C {lab_pin.sym} 850 950 2 0 {name=l128 sig_type=std_logic lab=self_p10}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=XMPself11
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -705,7 +706,7 @@ N 720 1050 850 1050 {lab=self_p11}
 C {lab_pin.sym} 850 1050 2 0 {name=l131 sig_type=std_logic lab=self_p11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1100 0 0 {name=XMPself12
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -721,7 +722,7 @@ N 720 1150 850 1150 {lab=self_p12}
 C {lab_pin.sym} 850 1150 2 0 {name=l134 sig_type=std_logic lab=self_p12}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1200 0 0 {name=XMPself13
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -737,7 +738,7 @@ N 720 1250 850 1250 {lab=self_p13}
 C {lab_pin.sym} 850 1250 2 0 {name=l137 sig_type=std_logic lab=self_p13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1300 0 0 {name=XMPself14
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -753,7 +754,7 @@ N 720 1350 850 1350 {lab=self_p14}
 C {lab_pin.sym} 850 1350 2 0 {name=l140 sig_type=std_logic lab=self_p14}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1400 0 0 {name=XMPself15
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -769,7 +770,7 @@ N 720 1450 850 1450 {lab=self_p15}
 C {lab_pin.sym} 850 1450 2 0 {name=l143 sig_type=std_logic lab=self_p15}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1500 0 0 {name=XMPself16
 l=0.135u
-w=1.085u
+w=1.17u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1035,12 +1036,47 @@ N 680 3100 640 3100 {lab=out}
 C {lab_pin.sym} 640 3100 0 0 {name=l192 sig_type=std_logic lab=out}
 N 720 3100 830 3100 {lab=vss}
 C {lab_pin.sym} 830 3100 2 0 {name=l193 sig_type=std_logic lab=vss}
-N 720 3130 720 3170 {lab=vss}
-C {lab_pin.sym} 720 3170 3 0 {name=l194 sig_type=std_logic lab=vss}
-T {stack self: 16 x sg13_lv_pmos w 1.085 um l 0.135 um ng 1 ([device.keep_self_p])
+N 720 3130 720 3170 {lab=vsl_k}
+C {lab_pin.sym} 720 3170 3 0 {name=l194 sig_type=std_logic lab=vsl_k}
+T {stack self: 16 x sg13_lv_pmos w 1.17 um l 0.135 um ng 1 ([device.keep_self_p])
 from vt down to out, then 16 x sg13_lv_nmos w 0.49 um l 0.135 um ng 1 ([device.keep_self_n])
-from out down to vss; every gate on out, NMOS bulks on vss, PMOS bulks on vt} 580 -200 0 0 0.3 0.3 {}
+from out down to vsl_k; every gate on out, NMOS bulks on vss, PMOS bulks on vt} 580 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=XMF1
+l=0.13u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 1380 0 1340 0 {lab=vdd}
+C {lab_pin.sym} 1340 0 0 0 {name=l195 sig_type=std_logic lab=vdd}
+N 1420 0 1530 0 {lab=vss}
+C {lab_pin.sym} 1530 0 2 0 {name=l196 sig_type=std_logic lab=vss}
+N 1420 -30 1420 -70 {lab=vsl_k}
+C {lab_pin.sym} 1420 -70 1 0 {name=l197 sig_type=std_logic lab=vsl_k}
+N 1420 30 1420 50 {lab=vf}
+N 1420 50 1420 70 {lab=vf}
+N 1420 50 1550 50 {lab=vf}
+C {lab_pin.sym} 1550 50 2 0 {name=l198 sig_type=std_logic lab=vf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=XMF2
+l=0.13u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 1380 100 1340 100 {lab=vdd}
+C {lab_pin.sym} 1340 100 0 0 {name=l199 sig_type=std_logic lab=vdd}
+N 1420 100 1530 100 {lab=vss}
+C {lab_pin.sym} 1530 100 2 0 {name=l200 sig_type=std_logic lab=vss}
+N 1420 130 1420 170 {lab=vss}
+C {lab_pin.sym} 1420 170 3 0 {name=l201 sig_type=std_logic lab=vss}
+T {footer copy: 2 x sg13_lv_nmos w 0.8 um l 0.13 um ng 1 ([device.keep_foot])
+from vsl_k down to vss, gates on vdd, always on} 1280 -200 0 0 0.3 0.3 {}
 T {vcm_keeper: the keeper of the lpf4 pin vcm (instance Xkp, out = vcm, vt = vtune), always on: a diode-connected
-inverter made of series strings, one stack at the signal inverter's length, one at the self-loaded one's.
-It holds vcm near the trip level while the filter is powered down (second review of the plan, case 4).
-GENERATED from design/lpf4_sizes.toml [device.keep_*] by xschem/gen_lpf4.py (euclay.blocks.lpf4.keeper_devices): do not edit by hand} -420 -420 0 0 0.35 0.35 {}
+inverter made of series strings, one stack at the signal inverter's length, one at the self-loaded one's,
+sinking into vsl_k, a copy of the footer scaled to the keeper's current. It holds vcm near the
+trip level while the filter is powered down, so that the input network biased from vcm starts there on release.
+GENERATED from design/lpf4_sizes.toml [device.keep_*] by xschem/gen_lpf4.py (euclay.blocks.lpf4.keeper.keeper_devices): do not edit by hand} -420 -420 0 0 0.35 0.35 {}

@@ -71,7 +71,7 @@ def instances(m2=M2):
         + [_gm("vc", "vcm", "vcmi", "vcmi", "vcmi", "vcmi"),
            Inst("msn", "nmos", ("vcmi", "pdb", "vcm", "vss"), dev="vsw_n"),
            Inst("msp", "pmos", ("vcmi", "pd", "vcm", "vtune"), dev="vsw_p"),
-           Inst("kp", "keeper", ("vcm", "vtune", "vss")),
+           Inst("kp", "keeper", ("vcm", "vtune", "vdd", "vss")),
            # power-down (§2.5): the cells' NMOS sources on vsl; a footer of two stacked NMOS from vsl
            # to vss gated by pdb, pdb from an inverter on vdd, and two PMOS that hold the outputs at vtune
            Inst("mf1", "nmos", ("vsl", "pdb", "vf", "vss"), dev="footer"),

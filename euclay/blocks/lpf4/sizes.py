@@ -15,7 +15,7 @@ FILTER_KEYS = ("fc_hz", "q1", "q2", "gq1_over_gm", "gq2_over_gm", "c_side_f", "g
                "cm_loop_s1", "cm_loop_s2", "cm_loop_worst", "footer_r_max_ohm", "footer_drop_mv")
 NODE_KEYS = ("c_par_f", "c_side_f", "c_side_drawn_f", "c_float_f", "c_mim_f", "mim_um", "mim_drawn_f", "p", "pins")
 # the [device] entries: kit devices of the power-down path, the vcm switch, the keeper's strings
-DEVICES = ("footer", "buf_n", "buf_p", "hold", "vsw_n", "vsw_p", "keep_sig_n", "keep_sig_p", "keep_self_n", "keep_self_p")
+DEVICES = ("footer", "buf_n", "buf_p", "hold", "vsw_n", "vsw_p", "keep_sig_n", "keep_sig_p", "keep_self_n", "keep_self_p", "keep_foot")
 STACKED = {key for pair in KEEPER_STACKS.values() for key in pair}   # these also name a stack length
 DEVICE_KEYS = ("w_um", "l_um", "ng")
 
