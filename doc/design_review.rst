@@ -102,7 +102,8 @@ order of work are those of the shared *euclay — architecture of the IF channel
      - Steps are chosen by accuracy and each is compared once with a tenth of it. The reviewer's
        proposal to cut CI to three points was not taken, because every row holds at every point.
      - Covered by ``benches/lpf4/steps.md`` (``make steps``) and the stage times that
-       ``bash .ci/run`` prints. The whole run on 2 cores is open (R26).
+       ``bash .ci/run`` prints. The whole run on 2 cores is timed with
+       ``taskset -c 0,1 bash .ci/run``, and its budget after extraction is the extraction step's.
    * - R11
      - A footer wide enough for 1 % of gm leaks more than the 2 µA stretch bound at ff 125 °C.
      - low
@@ -199,36 +200,46 @@ order of work are those of the shared *euclay — architecture of the IF channel
    * - R25
      - The keeper holds ``vcm`` against ``vss`` while the cells sink into ``vsl``, a few mV above it.
      - medium
-     - The keeper is referenced to ``vsl``.
-     - Open, issue 13 in progress (the keeper on the cells' local ground).
+     - The keeper sinks into its own ground, a copy of the footer scaled to the keeper's current,
+       which rises with that current as ``vsl`` does under the cells.
+     - Covered. ``tests/test_lpf4_schematic.py::test_keeper_by_hand`` holds the keeper on the
+       copy, and the table "The keeper in the filter" of ``study/results/vcm_keeper.md`` gives the
+       pin's level while off against its level when on at the nine points.
    * - R26
      - The keeper sends every operating point into gmin stepping, so the extracted benches would
        break the CI budget.
      - high
-     - The operating point converges directly before the extracted rows are switched on, and the
-       whole run is timed on 2 cores.
-     - Open. Direct convergence of the op is issue 13 in progress, the CI budget after extraction
-       the extraction step.
+     - The keeper's strings of 16 devices are replaced by two equal diode-connected PMOS in
+       series, which hold the pin at the cells' midpoint with no node between two gates in series.
+     - Covered. The sign-off run's logs show no lpf4 bench stepping gmin, and the table
+       "Operating points over vtune" of ``study/results/vcm_keeper.md`` the ops over the tuning
+       range, one of which (power-down, ff 27 °C, a vtune the loop does not hold there) needs more
+       than the default 100 Newton iterations. The CI budget after extraction is the extraction
+       step's.
    * - R27
      - A footer whose lower device is gated by ``vdd`` passes every test and the fc cross-check.
      - medium
      - The power-down nets are written out in the device test, and the miss stays listed until a
        check sees it.
-     - Open, issue 13 in progress. ``tests/test_lpf4_schematic.py::test_devices_by_hand`` holds the
-       footer's sizes, not its gate nets.
+     - Covered. ``tests/test_lpf4_schematic.py::test_power_down_by_hand`` spells out the nets of
+       the footer pair, the pd buffer and the hold switches, and
+       ``test_vdd_gated_footer_fails`` plants the vdd-gated footer in a copy of the device list and
+       must see it refused.
    * - R28
      - Eight own rows of lpf4 stood as 'tool:' rows, and three stretch rows were on no list.
      - low
      - The locked list admits the eight as plain rows, and rows for the layout, stretch, kit rules,
        crossings and this table.
-     - Open, issue 13 in progress (``signoff/pending`` still holds the eight as 'tool:' rows).
+     - Covered. ``signoff/pending`` holds the eight as plain rows with what is open, and
+       ``signoff lock`` passes.
    * - R29
      - Facts have drifted between documents, and filter-only modules under generic names read the
        limits file at import.
      - low
      - The filter's modules in one package, corners from the limits file, figures only in generated
        tables, documents as a reference manual.
-     - Open, issue 13 in progress (the package and these documents). No test checks the documents.
+     - Covered by ``euclay/blocks/lpf4/``, ``euclay.ngspice.Runner`` (corners from the limits
+       file, ``tests/test_ngspice.py``) and the rewritten documents. No test checks the documents.
    * - case 1
      - With pd = 1 the replica is off, so a loop that keeps locking drives vtune to a clamp and the
        filter restarts mistuned.
@@ -257,7 +268,7 @@ order of work are those of the shared *euclay — architecture of the IF channel
      - A transmission gate cuts the vcm cell from the pin and an always-on keeper holds the pin. The
        permitted input network is not changed.
      - Covered at schematic level by rows ``startup`` and ``burst`` through
-       ``benches/lpf4/input_network.inc``. The keeper on ``vsl`` is open (R25).
+       ``benches/lpf4/input_network.inc``, the keeper on its own ground (R25).
    * - case 5
      - Mismatch is simulated only for offset, while four cells set the DC gain.
      - medium

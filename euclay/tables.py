@@ -10,7 +10,7 @@ from .measure.values import complete
 def read(path, what, error):
     """The TOML document at path, or error for a missing or unreadable file, one whose last line
     has no end of line, or text that is not TOML. The end of line is demanded because a value cut
-    mid-number ('stack = 1' for 'stack = 16') may still be valid TOML."""
+    mid-number ('l_um = 0.2' for 'l_um = 0.26') may still be valid TOML."""
     path = pathlib.Path(path)
     where = f"{path} ({what})"
     try:

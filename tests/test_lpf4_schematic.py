@@ -16,6 +16,7 @@ sys.path.insert(0, str(REPO / "xschem"))
 
 import check_lpf4  # noqa: E402
 import gen_lpf4  # noqa: E402
+from euclay.blocks.lpf4 import keeper  # noqa: E402
 from euclay.blocks.lpf4.netlist import INSTANCES, NODES, lpf4_spice  # noqa: E402
 from euclay.blocks.lpf4.sizes import SIZES, load_sizes  # noqa: E402
 from euclay.blocks.lpf4.bench import runner  # noqa: E402
@@ -27,18 +28,16 @@ PORTS = ["inp", "inn", "outp", "outn", "rep_inp", "rep_inn", "rep_outp", "rep_ou
 CELLS = ["gm_cell", "gm_cell_gq1", "gm_cell_gq2", "gm_cell_damp", "gm_cell_vcm"]
 KEEPER = "vcm_keeper"
 GENERATED = ["lpf4.sch", "lpf4.sym"] + [f"{c}.{e}" for c in CELLS[1:] + [KEEPER] for e in ("sch", "sym")]
-# the vcm pin's transmission gate, instance -> (nets d g s b, model, w um, l um, ng), and the
-# keeper: ports, stack -> kind -> (w um, l um), devices a string
+# the vcm pin's transmission gate, instance -> (nets d g s b, model, w um, l um, ng)
 VCM_SWITCH = {"xmsn": (["vcmi", "pdb", "vcm", "vss"], "sg13_lv_nmos", 1.0, 0.13, 1),
               "xmsp": (["vcmi", "pd", "vcm", "vtune"], "sg13_lv_pmos", 2.0, 0.13, 1)}
+# the keeper: its ports, and its devices in the same form: two diode-connected PMOS in series from
+# vt down to its own ground vsl_k, each bulk on its source, then the footer copy from vsl_k to vss
 KEEPER_PORTS = ["out", "vt", "vdd", "vss"]
-KEEPER_STACKS = {"sig": {"sg13_lv_nmos": (0.74, 0.2), "sg13_lv_pmos": (1.76, 0.2)},
-                 "self": {"sg13_lv_nmos": (0.49, 0.135), "sg13_lv_pmos": (1.17, 0.135)}}
-KEEPER_STACK = 16
-# the keeper's own ground and the copy of the footer under it: instance -> (nets d g s b, w um, l um, ng)
-KEEPER_GROUND = "vsl_k"
-KEEPER_FOOT = {"xmf1": (["vsl_k", "vdd", "vf", "vss"], 0.8, 0.13, 1),
-               "xmf2": (["vf", "vdd", "vss", "vss"], 0.8, 0.13, 1)}
+KEEPER_DEVICES = {"xmpt": (["out", "out", "vt", "vt"], "sg13_lv_pmos", 0.8, 8.0, 1),
+                  "xmpb": (["vsl_k", "vsl_k", "out", "out"], "sg13_lv_pmos", 0.8, 8.0, 1),
+                  "xmf1": (["vsl_k", "vdd", "vf", "vss"], "sg13_lv_nmos", 0.3, 0.26, 1),
+                  "xmf2": (["vf", "vdd", "vss", "vss"], "sg13_lv_nmos", 0.3, 0.26, 1)}
 # the power-down path: instance -> (nets d g s b, model, [device] entry); the footer stack gated by
 # pdb from vsl to vss, the pd buffer (pdb = not pd) on vdd, the output hold switches to vtune
 POWER_DOWN = {"xmf1": (["vsl", "pdb", "vf", "vss"], "sg13_lv_nmos", "footer"),
@@ -159,67 +158,40 @@ def test_vcm_switch_by_hand(netlist):
     assert on("vcmi") == ["xmsn", "xmsp", "xvc"]
 
 
-def chain(devices, start, end):
-    """The devices (d, g, s, b lists) as one series string from start to end: each step the one
-    device with a drain or source on the current net; every device used once. Returns the nets
-    passed, start and end included; fails on a branch, a gap or a device left over."""
-    left = list(range(len(devices)))
-    nets, net = [start], start
-    while left:
-        here = [i for i in left if net in (devices[i][0], devices[i][2])]
-        assert len(here) == 1, f"at {net}: {len(here)} devices of the string ({[devices[i] for i in here]})"
-        d = devices[here[0]]
-        net = d[2] if d[0] == net else d[0]
-        left.remove(here[0])
-        nets.append(net)
-    assert net == end, f"the string ends on {net}, not {end}"
-    return nets
-
-
-@pytest.mark.parametrize("source", ["xschem", "lpf4_spice"])
-def test_keeper_stacks_by_hand(netlist, sizes, source):
-    """vcm_keeper (ports out vt vdd vss): per stack of KEEPER_STACKS, KEEPER_STACK NMOS in one series
-    string from out down to KEEPER_GROUND and KEEPER_STACK PMOS in one from vt down to out, at the
-    stack's sizes, ng 1, every gate on out, NMOS bulks on vss, PMOS bulks on vt; under KEEPER_GROUND the
-    two devices of KEEPER_FOOT down to vss, gates on vdd; the strings' inner nets touch nothing else."""
-    text = netlist if source == "xschem" else lpf4_spice(sizes)
-    subs, errs = check_lpf4.subckts(text)
-    assert errs == []
-    kp = subs[KEEPER]
+def keeper_by_hand(kp):
+    """The keeper's subcircuit (kp: its ports and devices) against KEEPER_PORTS and KEEPER_DEVICES,
+    device by device, nets and sizes; no other device."""
     assert kp["ports"] == KEEPER_PORTS
     num = check_lpf4.spice_number
     devices = kp["devices"]
-    for name, (nets, w, l, ng) in KEEPER_FOOT.items():
+    assert sorted(devices) == sorted(KEEPER_DEVICES), sorted(devices)
+    for name, (nets, model, w, l, ng) in KEEPER_DEVICES.items():
         d = devices[name]
-        assert (d["nets"], d["model"]) == (nets, "sg13_lv_nmos"), (name, d)
-        assert num(d["params"]["w"]) == pytest.approx(w * 1e-6, rel=1e-9)
-        assert num(d["params"]["l"]) == pytest.approx(l * 1e-6, rel=1e-9)
-        assert int(d["params"]["ng"]) == ng and num(d["params"]["m"]) == 1
-    devs = [d for name, d in devices.items() if name not in KEEPER_FOOT]
-    assert len(devs) == 2 * 2 * KEEPER_STACK == 64
-    inner = set()
-    for stack, kinds in KEEPER_STACKS.items():
-        for model, (w, l) in kinds.items():
-            mine = [d for d in devs if d["model"] == model
-                    and num(d["params"]["w"]) == pytest.approx(w * 1e-6, rel=1e-9)
-                    and num(d["params"]["l"]) == pytest.approx(l * 1e-6, rel=1e-9)]
-            assert len(mine) == KEEPER_STACK, (stack, model, len(mine))
-            assert all(int(d["params"]["ng"]) == 1 and num(d["params"]["m"]) == 1 for d in mine), (stack, model)
-            assert all(d["nets"][1] == "out" for d in mine), (stack, model, "a gate off out")
-            bulk = "vss" if model == "sg13_lv_nmos" else "vt"
-            assert all(d["nets"][3] == bulk for d in mine), (stack, model, "a bulk off", bulk)
-            top, bottom = ("out", KEEPER_GROUND) if model == "sg13_lv_nmos" else ("vt", "out")
-            nets = chain([d["nets"] for d in mine], top, bottom)
-            assert len(nets) == KEEPER_STACK + 1 and len(set(nets)) == len(nets), (stack, model, nets)
-            inner |= set(nets[1:-1])
-    assert len(inner) == 4 * (KEEPER_STACK - 1) and not inner & (set(KEEPER_PORTS) | {KEEPER_GROUND, "vf"})
-    every = list(devices.values())
-    for net in inner:   # on one drain and one source, nothing else: a string's own node
-        assert sum(d["nets"][0] == net for d in every) + sum(d["nets"][2] == net for d in every) == 2, net
-        assert not any(net in (d["nets"][1], d["nets"][3]) for d in every), net
-    # the own ground: the two NMOS strings' last sources and the copy's drain, nothing else
-    on_ground = sorted(name for name, d in devices.items() if KEEPER_GROUND in d["nets"])
-    assert on_ground == ["xmf1", "xmnself16", "xmnsig16"], on_ground
+        assert (d["nets"], d["model"]) == (nets, model), (name, d["nets"], d["model"])
+        assert num(d["params"]["w"]) == pytest.approx(w * 1e-6, rel=1e-9), name
+        assert num(d["params"]["l"]) == pytest.approx(l * 1e-6, rel=1e-9), name
+        assert int(d["params"]["ng"]) == ng and num(d["params"]["m"]) == 1, name
+
+
+@pytest.mark.parametrize("source", ["xschem", "lpf4_spice"])
+def test_keeper_by_hand(netlist, sizes, source):
+    """vcm_keeper as KEEPER_DEVICES spells it out, in both views."""
+    subs, errs = check_lpf4.subckts(netlist if source == "xschem" else lpf4_spice(sizes))
+    assert errs == []
+    keeper_by_hand(subs[KEEPER])
+
+
+def test_shared_well_keeper_fails(sizes, monkeypatch):
+    """A keeper whose lower PMOS sits in the upper one's n-well (bulk on vt, not on its source)
+    gives a netlist that both views would share; the hand-written keeper check must refuse it."""
+    real = keeper.keeper_devices()
+    mutant = [dataclasses.replace(d, nets=d.nets[:3] + ("vt",)) if d.name == "MPB" else d for d in real]
+    assert mutant != real
+    monkeypatch.setattr(keeper, "keeper_devices", lambda: mutant)
+    subs, errs = check_lpf4.subckts(lpf4_spice(sizes))
+    assert errs == []
+    with pytest.raises(AssertionError, match="xmpb"):
+        keeper_by_hand(subs[KEEPER])
 
 
 def power_down_by_hand(top, sizes):
@@ -258,16 +230,14 @@ def test_vdd_gated_footer_fails(sizes):
 
 
 def test_keeper_size_change_fails(netlist, sizes):
-    """A keeper size changed in the sizes: the 16 devices of that string are named with their [device.*]."""
-    other = copy.deepcopy(sizes)
-    other["device"]["keep_sig_p"]["w_um"] = 1.7
-    errs = check_lpf4.compare(netlist, other)
-    assert {e.split(":")[0] for e in errs} == {f"{KEEPER}/xmpsig{k}" for k in range(1, KEEPER_STACK + 1)}, errs
-    assert all("[device.keep_sig_p]" in e for e in errs), errs
-    other = copy.deepcopy(sizes)
-    other["device"]["keep_self_n"]["stack"] = KEEPER_STACK - 1
-    errs = check_lpf4.compare(netlist, other)
-    assert f"{KEEPER}/xmnself16: in the netlist, not in lpf4_spice" in errs, errs
+    """A keeper size changed in the sizes: both devices of that entry are named with their [device.*]."""
+    for key, field, value, names in (("keep_div", "w_um", 0.9, {"xmpt", "xmpb"}),
+                                     ("keep_foot", "l_um", 0.13, {"xmf1", "xmf2"})):
+        other = copy.deepcopy(sizes)
+        other["device"][key][field] = value
+        errs = check_lpf4.compare(netlist, other)
+        assert {e.split(":")[0] for e in errs} == {f"{KEEPER}/{n}" for n in names}, errs
+        assert all(f"[device.{key}]" in e for e in errs), errs
 
 
 @pytest.mark.parametrize("node, delta", [("s1a", 0.005), ("s2b", -0.005), ("rep", 1.0)])
@@ -303,7 +273,7 @@ def drop_line(text, first_token):
     return "\n".join(keep) + "\n"
 
 
-@pytest.mark.parametrize("name", ["Xs2g3", "Xcs1ab", "Xmf2", "Xvc", "Xmsn", "Xmsp", "Xkp", "XMPself7"])
+@pytest.mark.parametrize("name", ["Xs2g3", "Xcs1ab", "Xmf2", "Xvc", "Xmsn", "Xmsp", "Xkp", "XMPB"])
 def test_missing_instance_fails(netlist, sizes, name):
     sub = KEEPER if name.startswith("XM") else "lpf4"
     errs = check_lpf4.compare(drop_line(netlist, name), sizes)

@@ -11,11 +11,8 @@ from euclay.blocks.lpf4.sizes import SizesError, load_sizes
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "lpf4_sizes.toml"
-# the vcm pin's switch and keeper, written out: key -> (w um, l um, ng, stack or None)
-VCM_DEVICES = {"vsw_n": (1.0, 0.13, 1, None), "vsw_p": (2.0, 0.13, 1, None),
-               "keep_sig_n": (0.74, 0.2, 1, 16), "keep_sig_p": (1.76, 0.2, 1, 16),
-               "keep_self_n": (0.49, 0.135, 1, 16), "keep_self_p": (1.17, 0.135, 1, 16),
-               "keep_foot": (0.8, 0.13, 1, None)}
+# the vcm pin's switch and keeper, written out: key -> (w um, l um, ng)
+VCM_DEVICES = {"vsw_n": (1.0, 0.13, 1), "vsw_p": (2.0, 0.13, 1), "keep_div": (0.8, 8.0, 1), "keep_foot": (0.3, 0.26, 1)}
 
 
 def write(tmp_path, old=None, new=None, text=None):
@@ -35,14 +32,11 @@ def test_committed_table_loads():
 
 
 def test_committed_vcm_devices():
-    """The vcm switch and the keeper's strings as the keeper study chose them (study/results/vcm_keeper.md); the stack length only on the
-    keeper's devices."""
+    """The vcm switch and the keeper's devices as the keeper study chose them (study/results/vcm_keeper.md)."""
     dev = load_sizes()["device"]
     assert set(dev) == {"footer", "buf_n", "buf_p", "hold"} | set(VCM_DEVICES)
-    for key, (w, l, ng, stack) in VCM_DEVICES.items():
-        want = {"w_um": w, "l_um": l, "ng": ng} | ({"stack": stack} if stack else {})
-        assert dev[key] == want, key
-    assert not any("stack" in dev[key] for key in ("footer", "buf_n", "buf_p", "hold", "vsw_n", "vsw_p"))
+    for key, (w, l, ng) in VCM_DEVICES.items():
+        assert dev[key] == {"w_um": w, "l_um": l, "ng": ng}, key
 
 
 def test_missing_file_fails(tmp_path):
@@ -57,13 +51,15 @@ def test_truncated_file_fails(tmp_path):
 
 
 def test_file_cut_mid_number_fails(tmp_path):
-    """The table cut in its last value, 'stack = 16' to 'stack = 1', is still TOML and within the
-    rules, so only the missing end of line of its last line can fail it. The same line whole (the
-    case just inside) loads; cut after the point it is no TOML."""
-    assert TEXT.endswith("stack = 16\n")
-    with pytest.raises(SizesError, match="its last line 'stack = 1' has no end of line: cut short"):
-        load_sizes(write(tmp_path, text=TEXT[:-2]))
-    assert load_sizes(write(tmp_path, text=TEXT[:-2] + "\n"))["device"]["keep_self_p"]["stack"] == 1
+    """The table cut in its last value, 'l_um = 0.26' to 'l_um = 0.2' (the footer copy's length
+    moved to the last line), is still TOML and within the rules, so only the missing end of line of
+    its last line can fail it. The same line whole (the case just inside) loads; cut after the point
+    it is no TOML."""
+    text = TEXT.replace("l_um = 0.26\nng = 1\n", "ng = 1\nl_um = 0.26\n")
+    assert text.endswith("[device.keep_foot]\nw_um = 0.3\nng = 1\nl_um = 0.26\n")
+    with pytest.raises(SizesError, match="its last line 'l_um = 0.2' has no end of line: cut short"):
+        load_sizes(write(tmp_path, text=text[:-2]))
+    assert load_sizes(write(tmp_path, text=text[:-2] + "\n"))["device"]["keep_foot"]["l_um"] == 0.2
     with pytest.raises(SizesError, match="not valid TOML"):
         load_sizes(write(tmp_path, P, "p = 0."))
 
@@ -78,7 +74,7 @@ MIM = re.search(r"(?m)^mim_um = .*$", TEXT)[0]                                  
 P = re.search(r"(?m)^p = .*$", TEXT)[0]                                          # the first node's p
 PINS = re.search(r"(?m)^pins = .*$", TEXT)[0]                                    # the first node's pins
 NG = re.search(r"(?m)^\[device.footer\]\n(?:.*\n)*?(ng = .*)$", TEXT)[1]      # the footer's fingers
-KEEP = "[device.keep_self_p]\nw_um = 1.17\nl_um = 0.135\nng = 1\nstack = 16\n"   # one keeper string, whole
+KEEP = "[device.keep_div]\nw_um = 0.8\nl_um = 8.0\nng = 1\n"   # the keeper's divider, whole
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -97,35 +93,29 @@ KEEP = "[device.keep_self_p]\nw_um = 1.17\nl_um = 0.135\nng = 1\nstack = 16\n"  
     (NG, "ng = 100000", "under the rules"),   # 100000 contacted fingers need 30000 um
     # the vcm switch and the keeper
     ("[device.vsw_n]", "[device.vsw_m]", r"\[device\]: unknown table vsw_m"),
-    (KEEP, "", r"\[device\]: lacks keep_self_p"),
-    (KEEP, KEEP.replace("stack = 16\n", ""), r"\[device.keep_self_p\]: lacks stack$"),
-    (KEEP, KEEP + "stack_n = 32\n", r"\[device.keep_self_p\]: unknown key stack_n$"),
-    ("[device.vsw_p]\nw_um = 2.0\nl_um = 0.13\nng = 1\n", "[device.vsw_p]\nw_um = 2.0\nl_um = 0.13\nng = 1\nstack = 1\n",
-     r"\[device.vsw_p\]: unknown key stack$"),
-    (KEEP, KEEP.replace("stack = 16", "stack = 0"), r"stack = 0 is not a count"),
-    (KEEP, KEEP.replace("stack = 16", "stack = -16"), r"stack = -16 is not a count"),
-    (KEEP, KEEP.replace("stack = 16", "stack = 16.0"), r"stack = 16.0 is not a count"),
-    (KEEP, KEEP.replace("stack = 16", "stack = true"), r"stack = True is not a count"),
-    (KEEP, KEEP.replace("stack = 16", 'stack = "16"'), r"stack = '16' is not a count"),
-    (KEEP, KEEP.replace("w_um = 1.17", "w_um = 1.172"), r"w_um = 1.172 um is off the 5 nm grid"),
-    (KEEP, KEEP.replace("l_um = 0.135", "l_um = 0.125"), r"l 125 nm.*under the rules"),
-    (KEEP, KEEP.replace("w_um = 1.17", "w_um = 0.295"), r"w 295 nm.*under the rules"),
-    (KEEP, KEEP.replace("w_um = 1.17", "w_um = nan"), r"not a finite number"),
+    (KEEP, "", r"\[device\]: lacks keep_div"),
+    (KEEP, KEEP.replace("l_um = 8.0\n", ""), r"\[device.keep_div\]: lacks l_um$"),
+    (KEEP, KEEP + "stack = 16\n", r"\[device.keep_div\]: unknown key stack$"),
+    (KEEP, KEEP.replace("ng = 1", "ng = 0"), r"ng = 0 is not a finger count"),
+    (KEEP, KEEP.replace("ng = 1", "ng = 1.0"), r"ng = 1.0 is not a finger count"),
+    (KEEP, KEEP.replace("ng = 1", "ng = true"), r"ng = True is not a finger count"),
+    (KEEP, KEEP.replace("w_um = 0.8", "w_um = 0.802"), r"w_um = 0.802 um is off the 5 nm grid"),
+    (KEEP, KEEP.replace("l_um = 8.0", "l_um = 0.125"), r"l 125 nm.*under the rules"),
+    (KEEP, KEEP.replace("w_um = 0.8", "w_um = 0.295"), r"w 295 nm.*under the rules"),
+    (KEEP, KEEP.replace("w_um = 0.8", "w_um = nan"), r"not a finite number"),
 ])
 def test_bad_table_fails(tmp_path, old, new, says):
     with pytest.raises(SizesError, match=says):
         load_sizes(write(tmp_path, old, new))
 
 
-def test_stack_of_one_loads(tmp_path):
-    """stack = 1, just inside: each string one device, out to the keeper's ground and vt to out
-    directly; the footer copy under the ground as ever."""
-    path = write(tmp_path, text=TEXT.replace("stack = 16", "stack = 1"))
-    s = load_sizes(path)
-    assert all(s["device"][k]["stack"] == 1 for k in ("keep_sig_n", "keep_sig_p", "keep_self_n", "keep_self_p"))
-    nets = sorted(d.nets for d in keeper_devices(s))
-    assert nets == sorted([("out", "out", "vsl_k", "vss"), ("out", "out", "vt", "vt")] * 2
-                          + [("vsl_k", "vdd", "vf", "vss"), ("vf", "vdd", "vss", "vss")])
+def test_narrowest_keeper_loads(tmp_path):
+    """The keeper's divider at the narrowest contacted width and the shortest length, just inside
+    the rules, loads; its devices keep their nets."""
+    s = load_sizes(write(tmp_path, KEEP, KEEP.replace("w_um = 0.8", "w_um = 0.3").replace("l_um = 8.0", "l_um = 0.13")))
+    assert s["device"]["keep_div"] == {"w_um": 0.3, "l_um": 0.13, "ng": 1}
+    assert [d.nets for d in keeper_devices()] == [("out", "out", "vt", "vt"), ("vsl_k", "vsl_k", "out", "out"),
+                                                  ("vsl_k", "vdd", "vf", "vss"), ("vf", "vdd", "vss", "vss")]
 
 
 def test_mim_side_by_hand():

@@ -10,7 +10,7 @@ sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from check_sizes import logical_lines, spice_number                 # noqa: E402
 from euclay import tech                                             # noqa: E402
-from euclay.blocks.lpf4.keeper import KEEPER, KEEPER_FOOT, KEEPER_STACKS         # noqa: E402
+from euclay.blocks.lpf4.keeper import KEEPER, keeper_devices         # noqa: E402
 from euclay.blocks.lpf4.netlist import CELLS, INSTANCES, MODELS, PORTS, lpf4_spice   # noqa: E402
 from euclay.blocks.lpf4.sizes import SIZES, SizesError, load_sizes  # noqa: E402
 from euclay.tech import RuleError                                   # noqa: E402
@@ -115,13 +115,8 @@ def _source(sub, inst):
             return f" ({KEEPER}, [device.keep_*])"
         return f" ({CELLS[i.cell]}, [cells.{i.cell}])"
     if sub == KEEPER:
-        # the keeper's devices: XMN<stack><k> and XMP<stack><k>, sized by the stack's [device] entries
-        for stack, (n_key, p_key) in KEEPER_STACKS.items():
-            for kind, key in (("n", n_key), ("p", p_key)):
-                head = f"xm{kind}{stack}"
-                if inst.startswith(head) and inst[len(head):].isdigit():
-                    return f" ([device.{key}])"
-        return f" ([device.{KEEPER_FOOT}])" if inst in ("xmf1", "xmf2") else ""
+        keys = {f"x{d.name}".lower(): d.dev for d in keeper_devices()}
+        return f" ([device.{keys[inst]}])" if inst in keys else ""
     keys = {cell: key for key, cell in CELLS.items()}
     return f" ([cells.{keys[sub]}])" if sub in keys else ""
 

@@ -9,7 +9,7 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from euclay import tech                                             # noqa: E402
-from euclay.blocks.lpf4.keeper import KEEPER, KEEPER_FOOT, KEEPER_GROUND, KEEPER_PORTS, KEEPER_STACKS, keeper_devices   # noqa: E402
+from euclay.blocks.lpf4.keeper import KEEPER, KEEPER_DIV, KEEPER_FOOT, KEEPER_GROUND, KEEPER_PORTS, keeper_devices   # noqa: E402
 from euclay.blocks.lpf4.netlist import CELLS, INSTANCES, MODELS, NODES, PORTS              # noqa: E402
 from euclay.blocks.lpf4.sizes import SIZES, SizesError, load_sizes                         # noqa: E402
 from gen_gm_cell import (XSCHEM_HEAD, SizeError, check_sizes, fmt_um, sym_pin_xy, symbol_text,   # noqa: E402
@@ -92,10 +92,8 @@ def _role(inst, sizes):
         return (f"X{inst.name}: {MODELS[inst.cell]} w {dev['w_um']:g} um l {dev['l_um']:g} um ng {dev['ng']}, "
                 f"{what} (d {n[0]}, g {n[1]}, s {n[2]}, b {n[3]})")
     if inst.cell == "keeper":
-        stacks = ", ".join(f"{s} ({sizes['device'][n]['stack']} NMOS, {sizes['device'][p]['stack']} PMOS)"
-                           for s, (n, p) in KEEPER_STACKS.items())
         return (f"X{inst.name}: {KEEPER}, the keeper of the pin vcm while off, always on, from {n[1]} to {n[3]} "
-                f"through its own footer copy gated by {n[2]}: stacks {stacks}, every gate on {n[0]}")
+                f"through its own footer copy gated by {n[2]}: two diode-connected PMOS in series, {n[0]} between them")
     cell = CELLS[inst.cell]
     tail = inst.name[2:] if inst.name[:1] == "s" else inst.name
     role = {"g1": "Gm1, input to V1", "g3": "Gm3, -V2 to V1 (inputs swapped: the minus sign)",
@@ -260,7 +258,7 @@ KEEPER_SYM = {"out": ("out", "right", 0), "vt": ("inout", "top", -20), "vdd": ("
               "vss": ("inout", "bottom", 0)}
 KEEPER_BOX = (-60, -60, 60, 60)
 KEEPER_PORT_KIND = {"out": "opin", "vt": "iopin", "vdd": "iopin", "vss": "iopin"}
-STACK_PITCH, STACK_COL = 100, 700   # a string's devices down a column, one column per stack
+STACK_PITCH, STACK_COL = 100, 700   # a column's devices one under the other: the divider, then the footer copy
 NODE_STUB = 130                     # a chain node's label, right of the wire, clear of the w/l/ng text
 
 
@@ -277,23 +275,21 @@ def _keeper_pins():
 
 
 def keeper_schematic(sizes, source="design/lpf4_sizes.toml"):
-    """The text of vcm_keeper.sch for a checked sizes table: one column per stack of KEEPER_STACKS,
-    its PMOS string (from vt down) above its NMOS string (down to vss), in the order of
-    euclay.blocks.lpf4.keeper.keeper_devices; the net between two devices of a column is the upper one's
-    lower pin (PMOS D, NMOS S) and the lower one's upper pin (PMOS S, NMOS D)."""
-    devs = keeper_devices(sizes)
+    """The text of vcm_keeper.sch for a checked sizes table: the divider's two PMOS (from vt down to
+    KEEPER_GROUND) in one column, the footer copy's two NMOS (from KEEPER_GROUND down to vss) in the
+    next, in the order of euclay.blocks.lpf4.keeper.keeper_devices; the net between two devices of a
+    column is the upper one's lower pin (PMOS D, NMOS S) and the lower one's upper pin (PMOS S, NMOS D)."""
+    devs = keeper_devices()
     s = Sch()
     for i, port in enumerate(KEEPER_PORTS):
         kind = KEEPER_PORT_KIND[port]
         s.comp(f"{kind}.sym", -400, 40 * i, 2 if kind == "opin" else 0, f"name=p{i + 1} lab={port}")
-    columns = []
-    for stack, (n_key, p_key) in KEEPER_STACKS.items():
-        n, p = sizes["device"][n_key], sizes["device"][p_key]
-        columns.append((
-            [d for d in devs if d.cell == "pmos" and d.dev == p_key] + [d for d in devs if d.cell == "nmos" and d.dev == n_key],
-            f"stack {stack}: {p['stack']} x {MODELS['pmos']} w {p['w_um']:g} um l {p['l_um']:g} um ng {p['ng']} ([device.{p_key}])\n"
-            f"from vt down to out, then {n['stack']} x {MODELS['nmos']} w {n['w_um']:g} um l {n['l_um']:g} um "
-            f"ng {n['ng']} ([device.{n_key}])\nfrom out down to {KEEPER_GROUND}; every gate on out, NMOS bulks on vss, PMOS bulks on vt"))
+    div = sizes["device"][KEEPER_DIV]
+    columns = [(
+        [d for d in devs if d.dev == KEEPER_DIV],
+        f"divider: 2 x {MODELS['pmos']} w {div['w_um']:g} um l {div['l_um']:g} um ng {div['ng']} ([device.{KEEPER_DIV}])\n"
+        f"from vt down to out and from out down to {KEEPER_GROUND}, each diode-connected,\n"
+        "each bulk on its source (the lower one in its own n-well)")]
     foot = sizes["device"][KEEPER_FOOT]
     columns.append((
         [d for d in devs if d.dev == KEEPER_FOOT],
@@ -326,10 +322,11 @@ def keeper_schematic(sizes, source="design/lpf4_sizes.toml"):
             s.pin_label(x + 20, mid, 1, 0, NODE_STUB, bottom)
         s.text(x - 120, -200, 0.3, caption)
     s.text(-420, -420, 0.35,
-           f"{KEEPER}: the keeper of the lpf4 pin vcm (instance Xkp, out = vcm, vt = vtune), always on: a diode-connected\n"
-           "inverter made of series strings, one stack at the signal inverter's length, one at the self-loaded one's,\n"
-           f"sinking into {KEEPER_GROUND}, a copy of the footer scaled to the keeper's current. It holds vcm near the\n"
-           "trip level while the filter is powered down, so that the input network biased from vcm starts there on release.\n"
+           f"{KEEPER}: the keeper of the lpf4 pin vcm (instance Xkp, out = vcm, vt = vtune), always on: two equal\n"
+           "diode-connected PMOS in series, which put out halfway between vt and their ground as the vcm cell's symmetric\n"
+           f"inverters put their output, sinking into {KEEPER_GROUND}, a copy of the footer scaled to the keeper's current.\n"
+           "It holds vcm at the trip level while the filter is powered down, so that the input network biased from vcm\n"
+           "starts there on release.\n"
            f"GENERATED from {source} [device.keep_*] by {GENERATOR} (euclay.blocks.lpf4.keeper.keeper_devices): do not edit by hand")
     head = ["v {" + XSCHEM_HEAD,
             f"* GENERATED from {source} [device.keep_*] by {GENERATOR}: do not edit by hand.",

@@ -505,7 +505,7 @@ Xcrepb: cap_cmim 13.55 x 13.55 um of node rep, top plate (c0, PLUS) on rep_outn,
 Xvc: gm_cell_vcm, the vcm cell: every signal pin on one net, at the cell's trip point: in vcmi/vcmi, out vcmi/vcmi
 Xmsn: sg13_lv_nmos w 1 um l 0.13 um ng 1, vcm switch NMOS, the vcm cell's output vcmi to the pin vcm, on while pd = 0 (d vcmi, g pdb, s vcm, b vss)
 Xmsp: sg13_lv_pmos w 2 um l 0.13 um ng 1, vcm switch PMOS, vcmi to vcm, gated by pd (d vcmi, g pd, s vcm, b vtune)
-Xkp: vcm_keeper, the keeper of the pin vcm while off, always on, from vtune to vss through its own footer copy gated by vdd: stacks sig (16 NMOS, 16 PMOS), self (16 NMOS, 16 PMOS), every gate on vcm
+Xkp: vcm_keeper, the keeper of the pin vcm while off, always on, from vtune to vss through its own footer copy gated by vdd: two diode-connected PMOS in series, vcm between them
 
 Xmf1: sg13_lv_nmos w 2200 um l 0.13 um ng 220, footer, vsl to vss, gated by pdb (off when pd = 1) (d vsl, g pdb, s vf, b vss)
 Xmf2: sg13_lv_nmos w 2200 um l 0.13 um ng 220, footer, vsl to vss, gated by pdb (off when pd = 1) (d vf, g pdb, s vss, b vss)

@@ -5,7 +5,6 @@ import pathlib
 from ... import tables, tech
 from ...primitive import RuleError
 from ..gm_cell import check_sizes
-from .keeper import KEEPER_STACKS
 from .netlist import CELLS, NODES
 
 SIZES = pathlib.Path(__file__).resolve().parents[3] / "design" / "lpf4_sizes.toml"
@@ -14,9 +13,8 @@ FILTER_KEYS = ("fc_hz", "q1", "q2", "gq1_over_gm", "gq2_over_gm", "c_side_f", "g
                "noise_predicted_uvrms", "width_scale", "gq1_scale", "gq2_scale", "damp_scale", "vcm_scale",
                "cm_loop_s1", "cm_loop_s2", "cm_loop_worst", "footer_r_max_ohm", "footer_drop_mv")
 NODE_KEYS = ("c_par_f", "c_side_f", "c_side_drawn_f", "c_float_f", "c_mim_f", "mim_um", "mim_drawn_f", "p", "pins")
-# the [device] entries: kit devices of the power-down path, the vcm switch, the keeper's strings
-DEVICES = ("footer", "buf_n", "buf_p", "hold", "vsw_n", "vsw_p", "keep_sig_n", "keep_sig_p", "keep_self_n", "keep_self_p", "keep_foot")
-STACKED = {key for pair in KEEPER_STACKS.values() for key in pair}   # these also name a stack length
+# the [device] entries: kit devices of the power-down path, the vcm switch, the keeper
+DEVICES = ("footer", "buf_n", "buf_p", "hold", "vsw_n", "vsw_p", "keep_div", "keep_foot")
 DEVICE_KEYS = ("w_um", "l_um", "ng")
 
 
@@ -67,14 +65,11 @@ def _load_sizes(path):
 
     for name, table in tables.keys(doc["device"], DEVICES, f"{path}: [device]", SizesError, noun="table").items():
         where = f"{path}: [device.{name}]"
-        tables.keys(table, DEVICE_KEYS + ("stack",) if name in STACKED else DEVICE_KEYS, where, SizesError)
+        tables.keys(table, DEVICE_KEYS, where, SizesError)
         ng = _count(table["ng"], f"{where} ng", "a finger count")
-        stack = _count(table.get("stack", 1), f"{where} stack", "a count of devices in series (>= 1)")
         w = tech.um_to_nm(tables.finite(table["w_um"], f"{where} w_um", SizesError), f"[device.{name}] w_um")
         l = tech.um_to_nm(tables.finite(table["l_um"], f"{where} l_um", SizesError), f"[device.{name}] l_um")
         if l < tech.rule("gate_l_min") or w < ng * (tech.rule("cont") + 2 * tech.rule("cont_act_enc")):
             raise SizesError(f"{where} w {w} nm, l {l} nm, {ng} fingers: under the rules")
         out["device"][name] = {"w_um": float(table["w_um"]), "l_um": float(table["l_um"]), "ng": ng}
-        if name in STACKED:
-            out["device"][name]["stack"] = stack
     return out

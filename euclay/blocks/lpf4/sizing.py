@@ -10,7 +10,7 @@ from ... import tables, tech
 from .. import gm_cell as gmc
 from . import netlist
 from .netlist import mim_c, mim_side_um
-from .sizes import DEVICE_KEYS, DEVICES, SIZES, STACKED
+from .sizes import DEVICE_KEYS, DEVICES, SIZES
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 DESIGN = ROOT / "design" / "lpf4_design.toml"
@@ -95,12 +95,12 @@ def read_design(path=DESIGN):
         if name == "footer":
             keys = ("l_um", "finger_um")
         else:
-            keys = DEVICE_KEYS + ("stack",) if name in STACKED else DEVICE_KEYS
+            keys = DEVICE_KEYS
         tables.keys(table, keys, at, SizingError)
         entry = {}
         for key in keys:
-            if key in ("ng", "stack"):
-                entry[key] = _count(table, key, at, "a finger count" if key == "ng" else "a count of devices in series (>= 1)")
+            if key == "ng":
+                entry[key] = _count(table, key, at, "a finger count")
             else:
                 entry[key] = _number(table, key, at)
                 _on_rule(entry[key], key, f"[device.{name}]")
@@ -238,7 +238,7 @@ def size(design, char):
     fing = design["device"]["footer"]["finger_um"]
     ng = max(1, math.ceil(w_per / fing))
     footer = {"w_um": round(ng * fing, 3), "l_um": design["device"]["footer"]["l_um"], "ng": ng}
-    # every other device (pd buffer, hold switches, vcm switch, keeper strings) as the design file gives it, in its order
+    # every other device (pd buffer, hold switches, vcm switch, keeper) as the design file gives it, in its order
     out["device"] = {name: footer if name == "footer" else dict(entry) for name, entry in design["device"].items()}
     out["filter"] = {"fc_hz": fc, "q1": q1, "q2": q2, "gq1_over_gm": 1 / q1, "gq2_over_gm": 1 / q2,
                      "c_side_f": c_side, "gm_s": gm, "centre_factor": s, "noise_predicted_uvrms": spec["noise_target_uvrms"],

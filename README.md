@@ -72,5 +72,8 @@ committed.
   misses 0.7 at 24 of 27 (open items with their figures; the filter rows they stand for are met).
 - `lpf4` at schematic level: fc, vtune, butter_dev, thd, noise, idd, startup and burst are met at
   all nine points on the schematic, with the project's own rows (attenuation, load range,
-  mismatch) and the two schematic faults; the stretch row im3 is met and ipd is missed at 125 °C.
+  mismatch) and the two schematic faults; the stretch row im3 is met and ipd is missed at ff 125 °C.
   Its layout and the views are open items (doc/lpf4.md, `signoff/pending`).
+- The vcm keeper, two equal diode-connected PMOS in series on its own copy of the footer, holds the
+  pin at the level of the cells on `vsl` while off, and every operating point of the lpf4 benches
+  converges without gmin stepping (`study/results/vcm_keeper.md`, `make study-keeper`).

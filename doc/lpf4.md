@@ -154,7 +154,35 @@ CM. To avoid this, the transmission gate cuts the vcm cell from the pin while pd
 always-on keeper (instance kp, subcircuit `vcm_keeper`) holds `vcm` near the trip level. The keeper
 draws from vtune, and its current is part of ipd.
 
-KEEPER-DESIGN
+The keeper is two diode-connected PMOS of one size (`[device.keep_div]`) in series, the upper from
+vtune down to `vcm` and the lower from `vcm` down to the keeper's own ground `vsl_k`, each bulk on
+its source, the lower one in its own n-well. Two equal devices carrying one current share the
+voltage across them equally, so `vcm` sits halfway between vtune and `vsl_k` whatever their size,
+corner or temperature. The vcm cell's inverters are symmetric by design and put its output at the
+same midpoint (the line "vtune / 2 minus the vcm cell output" under the first table of
+study/results/vcm_keeper.md). The own ground is a copy of the footer scaled to the keeper's current
+(two NMOS of `[device.keep_foot]` in series, gates on `vdd`, always on). The keeper therefore sinks
+into a node that rises with its current as `vsl` does under the cells, and the pin is held at the
+level of the cells that the keeper stands for.
+
+The devices are long and narrow because the keeper's current is part of ipd. The study's table
+"Candidates beside the vcm cell" gives their current and their mismatch over 30 samples, the table
+"The keeper in the filter" the pin's level while off against its level when on at the nine points,
+and the table "Start-up against the pin's level while off" the window that both must stay in.
+
+The keeper before this one was a diode-connected inverter built of strings of 16 devices. It
+tracked the cells as closely, but with it every operating point of every lpf4 bench fell back to
+gmin stepping, many times slower than a direct solve, and no solver option made it converge
+directly (table "Solver options for the former keeper"). The divider has no node between two
+gates in series. Every operating point of the lpf4 benches converges directly with it, and so does
+every op of the table "Operating points over vtune" over the whole tuning range, on and off, at the
+nine points, but one. That one is in power-down at ff 27 °C with vtune at 1.15 V (found by
+re-running that deck of the study with ngspice's two outputs merged), a vtune the loop does not
+hold at ff, and it needs somewhat more than ngspice's default of 100 Newton iterations: under
+`.option itl1=200` it converges directly (the table's second keeper). The benches keep the default,
+so that an op that needs more iterations after extraction shows in their logs. A single
+long-channel inverter converges too, but its trip level drifts against the cells' over
+temperature (the spread column of the first table).
 
 ## Tuning interface
 
@@ -259,13 +287,13 @@ the run's values.csv.
 | att_2fc, att_4fc | own | met at the nine points | doc/lpf4_table.md |
 | fc_load, butter_dev_load | own | met | values.csv of the run |
 | fc_mc, butter_dev_mc, fc_mc_clamped, butter_dev_mc_clamped | own | met at every sample | values.csv of the run |
-| ipd | stretch | missed at 125 °C | doc/lpf4_table.md |
+| ipd | stretch | missed at ff 125 °C | doc/lpf4_table.md |
 | im3 | stretch | met | values.csv of the run |
 | va_fc, va_gain | binding | open, no Verilog-A model yet | |
 | area, offset | stretch | not measured yet | |
 
-The ipd row misses its stretch bound at the three 125 °C points. The current is the leakage of the
-footer stack, whose size the drop entry of Table 5 sets, plus the keeper's current. A longer-channel
+The ipd row misses its stretch bound at ff 125 °C. The current is the leakage of the footer stack,
+whose size the drop entry of Table 5 sets, plus the keeper's current. A longer-channel
 or high-threshold footer, or a smaller drop budget traded elsewhere in Table 5, would lower it, and
 none of them has been tried.
 

@@ -21,7 +21,7 @@ figures at each point are in doc/lpf4_table.md, which names the sign-off run tha
 | pd | input | power-down from the vdd domain, asserted high |
 | vss | ground | ground, substrate and taps |
 
-The level of vcm over the corners is the vcm cell's output in the last line of
+The level of vcm over the corners is the vcm cell's output listed under the first table of
 `study/results/vcm_keeper.md`.
 
 ## The tuning interface rule
@@ -48,7 +48,7 @@ of `benches/lpf4/input_network.inc`. A DC differential input may be set by unequ
 No other load may go on `vcm`, and the pin draws no DC current from the network beyond gate
 leakage.
 
-In power-down a transmission gate cuts the vcm cell from the pin, and a keeper holds the pin near
+In power-down a transmission gate cuts the vcm cell from the pin, and a keeper holds the pin at
 the trip level. The coupling capacitors therefore stay charged near the trip level, and the filter
 settles within the startup limit after a power-down of any length (rows startup and burst of
 doc/lpf4_table.md).
@@ -57,4 +57,4 @@ doc/lpf4_table.md).
 
 When `pd` is asserted, a footer between the cells' local ground and `vss` stops the current of
 every cell, and the outputs are held at vtune. The power-down current is the footer's leakage plus
-the keeper's current (row ipd of doc/lpf4_table.md). At 125 °C it exceeds the 2 µA stretch bound.
+the keeper's current (row ipd of doc/lpf4_table.md). At ff 125 °C it exceeds the 2 µA stretch bound.
