@@ -1,4 +1,4 @@
-"""Strict readers of the project's TOML files, and the finite-number check."""
+"""Strict readers of the project's TOML files, and the finite-number and count checks."""
 
 import math
 import pathlib
@@ -44,3 +44,10 @@ def finite(value, where, error):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise error(f"{where} = {value!r} is not a finite number")
     return float(value)
+
+
+def count(value, where, what, error):
+    """value when it is an integer of at least 1 (a bool is not a count), error naming what it is not otherwise."""
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise error(f"{where} = {value!r} is not {what}")
+    return value

@@ -273,6 +273,13 @@ def tolerance(sizes, run):
     return out
 
 
+def table_lines(name, figures, points, fields):
+    """Table lines of one variant: per (label, index, format) of fields, the figure at that index of
+    figures[(name, corner, temp)] at each point; the first line carries the variant's name."""
+    return [f"| {name + ': ' if j == 0 else ''}{label} | " + " | ".join(format(figures[(name, c, t)][i], fmt) for c, t in points) + " |"
+            for j, (label, i, fmt) in enumerate(fields)]
+
+
 def main():
     sizes = load_sizes()
     run = runner()
@@ -307,10 +314,8 @@ def main():
              "operating points of the deck that fell back to gmin stepping, and the run's time (s, one thread).", "",
              f"| keeper | {head} |", "|---|" + "---|" * len(points)]
     for name in variants:
-        text.append(f"| {name}: dvcm (mV) | " + " | ".join(f"{filt[(name, c, t)][0]:+.2f}" for c, t in points) + " |")
-        text.append("| ipd (uA) | " + " | ".join(f"{filt[(name, c, t)][1]:.3f}" for c, t in points) + " |")
-        text.append("| gmin stepping | " + " | ".join(f"{filt[(name, c, t)][3]}" for c, t in points) + " |")
-        text.append("| time (s) | " + " | ".join(f"{filt[(name, c, t)][4]:.1f}" for c, t in points) + " |")
+        text += table_lines(name, filt, points, (("dvcm (mV)", 0, "+.2f"), ("ipd (uA)", 1, ".3f"), ("gmin stepping", 3, ""),
+                                          ("time (s)", 4, ".1f")))
     text += ["", "vsl when on (mV): " + ", ".join(f"{c} {t}: {filt[(next(iter(variants)), c, t)][2]:.2f}" for c, t in points)]
     text += ["", "## Operating points over vtune", "",
              f"The deck {SWEEP_DECK}: an operating point at each vtune from 0.95 V to 1.30 V in steps of",
@@ -319,11 +324,8 @@ def main():
              f"thread). The second keeper's row is the same netlist under {ITL1}.", "",
              f"| keeper | {head} |", "|---|" + "---|" * len(points)]
     for name in swept:
-        text.append(f"| {name}: ops | " + " | ".join(f"{ops[(name, c, t)][0]}" for c, t in points) + " |")
-        text.append("| gmin stepping | " + " | ".join(f"{ops[(name, c, t)][1]}" for c, t in points) + " |")
-        text.append("| source stepping | " + " | ".join(f"{ops[(name, c, t)][2]}" for c, t in points) + " |")
-        text.append("| iterations | " + " | ".join(f"{ops[(name, c, t)][3]}" for c, t in points) + " |")
-        text.append("| time (s) | " + " | ".join(f"{ops[(name, c, t)][4]:.1f}" for c, t in points) + " |")
+        text += table_lines(name, ops, points, (("ops", 0, ""), ("gmin stepping", 1, ""), ("source stepping", 2, ""),
+                                         ("iterations", 3, ""), ("time (s)", 4, ".1f")))
     text += ["", "## Start-up against the pin's level while off", "",
              "The startup bench with a source in series with the keeper's output, so that the pin sits the",
              "given offset above (+) or below (-) the committed keeper's level while off; tsettle (ns, the",

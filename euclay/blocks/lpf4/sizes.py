@@ -34,12 +34,6 @@ def load_sizes(path=SIZES):
         raise SizesError(str(error)) from None
 
 
-def _count(value, where, what):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise SizesError(f"{where} = {value!r} is not {what}")
-    return value
-
-
 def _load_sizes(path):
     doc = tables.keys(tables.read(path, "the lpf4 sizes", SizesError), TABLES, str(path), SizesError, noun="table")
     out = {"filter": {}, "cells": {}, "node": {}, "device": {}}
@@ -66,7 +60,7 @@ def _load_sizes(path):
     for name, table in tables.keys(doc["device"], DEVICES, f"{path}: [device]", SizesError, noun="table").items():
         where = f"{path}: [device.{name}]"
         tables.keys(table, DEVICE_KEYS, where, SizesError)
-        ng = _count(table["ng"], f"{where} ng", "a finger count")
+        ng = tables.count(table["ng"], f"{where} ng", "a finger count", SizesError)
         w = tech.um_to_nm(tables.finite(table["w_um"], f"{where} w_um", SizesError), f"[device.{name}] w_um")
         l = tech.um_to_nm(tables.finite(table["l_um"], f"{where} l_um", SizesError), f"[device.{name}] l_um")
         if l < tech.rule("gate_l_min") or w < ng * (tech.rule("cont") + 2 * tech.rule("cont_act_enc")):

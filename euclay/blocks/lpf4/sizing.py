@@ -44,13 +44,6 @@ def _number(table, key, where, positive=True):
     return value
 
 
-def _count(table, key, where, what):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise SizingError(f"{where} {key} = {value!r} is not {what}")
-    return value
-
-
 SPEC_KEYS = ("fc_hz", "order", "noise_max_uvrms", "noise_target_uvrms", "cm_loop_max", "damping_ratio", "vcm_scale",
              "load_out_ff", "load_rep_ff", "wire_ff", "footer_drop_pct")
 CHAR_CELL = ("vtune_nom_v", "cin_ff", "cout_ff", "cq1_ff", "cq2_ff", "cqd_ff", "gm_ms", "gres_ms", "gq1_ms", "gq2_ms",
@@ -92,15 +85,12 @@ def read_design(path=DESIGN):
     out["device"] = {}
     for name, table in tables.keys(doc["device"], DEVICES, f"{where}: [device]", SizingError, noun="table").items():
         at = f"{where}: [device.{name}]"
-        if name == "footer":
-            keys = ("l_um", "finger_um")
-        else:
-            keys = DEVICE_KEYS
+        keys = ("l_um", "finger_um") if name == "footer" else DEVICE_KEYS
         tables.keys(table, keys, at, SizingError)
         entry = {}
         for key in keys:
             if key == "ng":
-                entry[key] = _count(table, key, at, "a finger count")
+                entry[key] = tables.count(table[key], f"{at} {key}", "a finger count", SizingError)
             else:
                 entry[key] = _number(table, key, at)
                 _on_rule(entry[key], key, f"[device.{name}]")
