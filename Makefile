@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/gm_cell.toml signoff/lpf4.toml
 
-.PHONY: all deps build gds geometry netlists test check pincap signoff sizing study study-cancel study-keeper steps datasheet clean
+.PHONY: all deps build gds geometry kit-rules netlists test check pincap signoff sizing study study-cancel study-keeper steps datasheet picture clean
 
 all: build
 
@@ -26,11 +26,16 @@ gds:
 geometry: deps gds
 	$(PYTHON) -m euclay.geometry --expect tests/cases/geometry_expectations.toml --build build
 
+# LU.b and the wide-line spacing rules, measured by the project's own script on every GDS under build/gds
+kit-rules: deps
+	@set -- build/gds/*.gds; if [ ! -e "$$1" ]; then echo "kit-rules: no GDS under build/gds (make gds draws them)"; exit 1; fi; \
+	$(PYTHON) -m euclay.kit_rules "$$@"
+
 test: deps
 	$(PYTHON) -m pytest -q tests
 
 # the project's own checks: geometry, the fc cross-check of eq. 4, pin capacitances
-check: deps netlists geometry pincap
+check: deps netlists geometry kit-rules pincap
 	$(PYTHON) -m euclay.blocks.lpf4.fc_check --run --netlist build/netlist/lpf4.spice
 
 # the extraction signoff simulates (signoff help drawn: `signoff extract`), of the GDS `make gds` drew
@@ -69,6 +74,10 @@ LPF4_ROWS := fc,vtune,butter_dev,noise,idd,thd,startup,burst,att_2fc,att_4fc,ipd
 datasheet:
 	$(PYTHON) -m euclay.datasheet build/signoff/gm_cell/spec/values.csv doc/gm_cell_table.md --config signoff/gm_cell.toml --run "the sign-off run 'signoff run signoff/gm_cell.toml' (build/signoff/gm_cell/spec/values.csv)"
 	$(PYTHON) -m euclay.datasheet build/signoff/lpf4/spec/values.csv doc/lpf4_table.md --config signoff/lpf4.toml --netlist schematic --rows $(LPF4_ROWS) --run "the sign-off run 'signoff run signoff/lpf4.toml' on the schematic (build/signoff/lpf4/spec/values.csv)"
+
+# the datasheet picture of the lpf4 layout
+picture:
+	$(PYTHON) -m euclay.picture build/gds/lpf4.gds lpf4 doc/lpf4_layout.png
 
 clean:
 	rm -rf build

@@ -19,15 +19,16 @@ PRIMITIVES = {
     "guard_ring_c": lambda: ringed("guard_ring_c", "ptap", 1.00, inverter_array("gr_c_core", 0.20, 0.50, 1.00, [4, 2]), margin_um=2.0),
     "cmim_array_a": lambda: cmim_array("cmim_array_a", 2.0, 2.0, 1, 2),
     "cmim_array_b": lambda: cmim_array("cmim_array_b", 5.0, 3.0, 2, 3, dummy_ring=True),
-    "cmim_array_c": lambda: cmim_array("cmim_array_c", *[lpf4_mim_um("s1a")] * 2, 1, 1, dummy_ring=True),
+    "cmim_array_c": lambda: cmim_array("cmim_array_c", *lpf4_mim("s1a"), dummy_ring=True),
 }
 
 
-def lpf4_mim_um(node):
-    """The side of a node's square MIM in the filter's sizes ([node.NODE] mim_um), read when the
-    cell is built."""
+def lpf4_mim(node):
+    """(w_um, l_um, rows, cols) of one MIM of a filter node, from its sizes ([node.NODE] mim_unit_um,
+    mim_units), read when the cell is built."""
     from .blocks.lpf4.sizes import load_sizes
-    return load_sizes()["node"][node]["mim_um"]
+    entry = load_sizes()["node"][node]
+    return entry["mim_unit_um"], entry["mim_unit_um"], entry["mim_units"], entry["mim_units"]
 
 
 def blocks():

@@ -54,6 +54,11 @@ RULES = {
     "mimcc_w": (1140, "the kit's Magic rules: min. width of mimcc (the Vmim contact to TopMetal1), TV1.a + 2 MIM.d"),
     "mimcc_via5_s": (1117, "the kit's Magic rules: min. space from mimcc to via5 (TopVia1), 1.117 um in its rule deck"),
     "via5_magic": (620, "Magic draws a via5 as its TopVia1 cut plus Metal5 enclosure each side (TV1.a + 2 TV1.c)"),
+    "m5_s_wide": (600, "§5.17 M5.f min. Metal5 space where width and run both pass 10 um"),
+    "tm2_w": (2000, "§5.25 TM2.a min. TopMetal2 width"),
+    "tm2_s": (2000, "§5.25 TM2.b min. TopMetal2 space"),
+    "tm2_s_wide": (5000, "§5.25 TM2.bR min. TopMetal2 space beside a line wider than 5 um over a run above 50 um"),
+    "via6_magic": (1900, "Magic draws a via6 as its TopVia2 cut plus TopMetal1 enclosure each side (TV2.a + 2 TV2.c)"),
 }
 
 
@@ -90,11 +95,11 @@ NDIFFC, PDIFFC, POLYC = "ndiffc", "pdiffc", "polycont"
 PTAP, PTAPC = "psubdiff", "psubdiffcont"
 NTAP, NTAPC = "nsubdiff", "nsubdiffcont"
 NWELL = "nwell"
-M1, M2, M3, M4, M5, M6 = "metal1", "metal2", "metal3", "metal4", "metal5", "metal6"
-VIA1, VIA2, VIA3, VIA4, VIA5 = "via1", "via2", "via3", "via4", "via5"
-METALS = [M1, M2, M3, M4, M5, M6]
-VIAS = {(M1, M2): VIA1, (M2, M3): VIA2, (M3, M4): VIA3, (M4, M5): VIA4, (M5, M6): VIA5}
+M1, M2, M3, M4, M5, M6, M7 = "metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "metal7"
+VIA1, VIA2, VIA3, VIA4, VIA5, VIA6 = "via1", "via2", "via3", "via4", "via5", "via6"
+METALS = [M1, M2, M3, M4, M5, M6, M7]
+VIAS = {(M1, M2): VIA1, (M2, M3): VIA2, (M3, M4): VIA3, (M4, M5): VIA4, (M5, M6): VIA5, (M6, M7): VIA6}
 # MIM: Magic paints mimcap on the Metal5 plane (the GDS writes Metal5 under it) and extracts
 # cap_cmim (w, l) from *mimcap over metal5; mimcc is the Vmim contact from mimcap to metal6
-# (TopMetal1); via5 is TopVia1 from metal5 to metal6.
+# (TopMetal1); via5 is TopVia1 from metal5 to metal6; metal7 is TopMetal2 and via6 TopVia2.
 MIMCAP, MIMCC = "mimcap", "mimcc"

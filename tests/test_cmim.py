@@ -6,9 +6,9 @@ import math
 import pytest
 
 from euclay import tech
-from euclay.blocks.lpf4.netlist import mim_c, mim_side_um
+from euclay.blocks.lpf4.netlist import mim_c, mim_grid, mim_side_um
 from euclay.blocks.lpf4.sizes import load_sizes
-from euclay.cells import PRIMITIVES, lpf4_mim_um
+from euclay.cells import PRIMITIVES, lpf4_mim
 from euclay.measure import cmim_ac
 from euclay.measure.values import FigureError
 from euclay.primitive import RuleError
@@ -128,7 +128,20 @@ def test_lpf4_sizing_uses_the_one_function():
     """The filter's sizing (mim_c, mim_side_um of its netlist module) is this function, not a copy."""
     for side in (4.0, 12.96, 19.555):
         assert mim_c(side) == cmim_c(side, side)
+        assert mim_c(side, 3) == 9 * cmim_c(side, side)
         assert mim_side_um(cmim_c(side, side)) == side
+
+
+@pytest.mark.parametrize("c_f, unit_um, units", [
+    (254e-15, 3.25, 4),      # 12.96 um whole: 3.99 units of 3.25 um
+    (577e-15, 3.25, 6),      # 19.56 um whole: 6.02 units
+    (254e-15, 6.0, 2),
+    (254e-15, 30.0, 1),      # never fewer than one unit
+])
+def test_mim_grid_by_hand(c_f, unit_um, units):
+    n, side = mim_grid(c_f, unit_um)
+    assert n == units
+    assert mim_c(side, n) == pytest.approx(c_f, rel=2e-3)     # the unit side on the 5 nm grid
 
 
 # against the kit's model
@@ -244,7 +257,8 @@ def test_the_three_sets():
     assert (a.manifest["rows"], a.manifest["cols"], a.manifest["dummy_ring"], a.manifest["mim_count"]) == (1, 2, False, 2)
     assert (b.manifest["rows"], b.manifest["cols"], b.manifest["dummy_ring"], b.manifest["mim_count"]) == (2, 3, True, 20)
     assert b.manifest["unit_nm"][0] != b.manifest["unit_nm"][1]
-    side = load_sizes()["node"]["s1a"]["mim_um"]
-    assert lpf4_mim_um("s1a") == side
-    assert c.manifest["unit_nm"] == [round(side * 1000)] * 2 and c.manifest["mim_count"] == 9
-    assert c.manifest["c_f"] == pytest.approx(mim_c(side))
+    node = load_sizes()["node"]["s1a"]
+    side, units = node["mim_unit_um"], node["mim_units"]
+    assert lpf4_mim("s1a") == (side, side, units, units)
+    assert c.manifest["unit_nm"] == [round(side * 1000)] * 2 and c.manifest["mim_count"] == (units + 2) ** 2
+    assert c.manifest["c_f"] == pytest.approx(mim_c(side, units))

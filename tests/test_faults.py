@@ -50,12 +50,14 @@ def test_patch_is_the_generators(name):
 
 
 def test_halved_cap_halves_the_node_capacitance():
-    """The patched MIM side gives half the drawn capacitance of node s1b, within 0.1 %."""
+    """The patched MIM units give half the drawn capacitance of node s1b, within 0.5 %."""
     from euclay.blocks.lpf4.netlist import mim_c
     from euclay.blocks.lpf4.sizes import load_sizes
     import re
     text = (FAULTS / "halved_integrator_cap.patch").read_text()
-    old = float(re.search(r"(?m)^-mim_um = (\S+)$", text)[1])
-    new = float(re.search(r"(?m)^\+mim_um = (\S+)$", text)[1])
-    assert old == load_sizes()["node"]["s1b"]["mim_um"]
-    assert mim_c(new) / mim_c(old) == pytest.approx(0.5, rel=1e-3)
+    node = load_sizes()["node"]["s1b"]
+    old = node["mim_unit_um"], node["mim_units"]
+    new = float(re.search(r"(?m)^\+mim_unit_um = (\S+)$", text)[1])
+    assert float(re.search(r"(?m)^-mim_unit_um = (\S+)$", text)[1]) == old[0]
+    assert "mim_units" not in "".join(re.findall(r"(?m)^[-+]\w+", text))     # the unit count stays
+    assert mim_c(new, old[1]) / mim_c(*old) == pytest.approx(0.5, rel=5e-3)

@@ -623,7 +623,7 @@ def test_shipped_expectations_name_exactly_the_cells():
     cmim = {n: e for n, e in load_expectations(EXPECT).items() if n.startswith("cmim_array")}
     assert set(cmim) == {"cmim_array_a", "cmim_array_b", "cmim_array_c"}
     assert {n: (e.mim_grid, e.dummy_ring) for n, e in cmim.items()} == {
-        "cmim_array_a": ((1, 2), False), "cmim_array_b": ((2, 3), True), "cmim_array_c": ((1, 1), True)}
+        "cmim_array_a": ((1, 2), False), "cmim_array_b": ((2, 3), True), "cmim_array_c": ((4, 4), True)}
 
 
 def test_cell_with_no_expectation_and_expectation_with_no_cell(built, tmp_path, capsys):
@@ -693,14 +693,14 @@ def cmim_case(tmp_path, name, gds_grid, manifest=None, **gds):
     return "; ".join(check_cell(name, exp, out)[0])
 
 
-@pytest.mark.parametrize("name, grid", [("cmim_array_a", (1, 2)), ("cmim_array_b", (4, 5)), ("cmim_array_c", (3, 3))])
+@pytest.mark.parametrize("name, grid", [("cmim_array_a", (1, 2)), ("cmim_array_b", (4, 5)), ("cmim_array_c", (6, 6))])
 def test_cmim_full_grid_passes(tmp_path, name, grid):
     assert cmim_case(tmp_path, name, grid) == ""
 
 
 @pytest.mark.parametrize("name, grid, words", [
     ("cmim_array_b", (2, 3), "cap_cmim array has no dummy ring: its 6 MIMs form a full 2 x 3 grid, expected 4 x 5 with the dummy ring"),
-    ("cmim_array_c", (1, 1), "cap_cmim array has no dummy ring: its 1 MIMs form a full 1 x 1 grid, expected 3 x 3 with the dummy ring"),
+    ("cmim_array_c", (4, 4), "cap_cmim array has no dummy ring: its 16 MIMs form a full 4 x 4 grid, expected 6 x 6 with the dummy ring"),
     ("cmim_array_a", (3, 4), "cap_cmim array has a dummy ring that its parameters do not ask for: its 12 MIMs form a full 3 x 4 grid, expected 1 x 2"),
     # rows and columns in both orders
     ("cmim_array_b", (5, 4), "do not form a full 4 x 5 grid (with the dummy ring): centres in 5 rows x 4 columns"),
@@ -719,8 +719,8 @@ def test_cmim_one_dummy_missing(tmp_path):
 @pytest.mark.parametrize("dx", [5, -5])
 def test_cmim_one_mim_a_grid_step_off(tmp_path, dx):
     """One MIM shifted by one grid step either way is off the grid."""
-    got = cmim_case(tmp_path, "cmim_array_c", (3, 3), move=((1, 1), dx))
-    assert "do not form a full 3 x 3 grid (with the dummy ring): centres in 3 rows x 4 columns" in got
+    got = cmim_case(tmp_path, "cmim_array_c", (6, 6), move=((1, 1), dx))
+    assert "do not form a full 6 x 6 grid (with the dummy ring): centres in 6 rows x 7 columns" in got
 
 
 def test_cmim_off_the_plate(tmp_path):
@@ -744,10 +744,10 @@ def test_cmim_no_mim(tmp_path):
     ("cmim_array_a", (1, 2), {"dummy_ring": True}, "manifest declares dummy_ring true, expected false"),
     ("cmim_array_b", (4, 5), {"rows": 3, "cols": 2}, "manifest declares mim_grid [3, 2], expected [2, 3]"),
     ("cmim_array_b", (4, 5), {"mim_count": 6}, "manifest declares mim_count 6, expected 20 (4 x 5)"),
-    ("cmim_array_c", (3, 3), {"mim_count": 8}, "manifest declares mim_count 8, expected 9 (3 x 3)"),
-    ("cmim_array_c", (3, 3), {"cols": "1"}, "cols = '1' is not a count >= 1"),
-    ("cmim_array_c", (3, 3), {"dummy_ring": None}, "dummy_ring = None is not true or false"),
-    ("cmim_array_c", (3, 3), {"kind": "cap_cmim"}, "declares kind 'cap_cmim', expected 'cmim_array'"),
+    ("cmim_array_c", (6, 6), {"mim_count": 8}, "manifest declares mim_count 8, expected 36 (6 x 6)"),
+    ("cmim_array_c", (6, 6), {"cols": "1"}, "cols = '1' is not a count >= 1"),
+    ("cmim_array_c", (6, 6), {"dummy_ring": None}, "dummy_ring = None is not true or false"),
+    ("cmim_array_c", (6, 6), {"kind": "cap_cmim"}, "declares kind 'cap_cmim', expected 'cmim_array'"),
 ])
 def test_cmim_manifest_contradicting_or_garbled(tmp_path, name, grid, change, words):
     assert words in cmim_case(tmp_path, name, grid, manifest=dict(change))
@@ -756,7 +756,7 @@ def test_cmim_manifest_contradicting_or_garbled(tmp_path, name, grid, change, wo
 def test_cmim_through_run(tmp_path):
     """The three entries of the cap_cmim expectations through run(), as the CLI will once the cells
     exist: a, c clean; b without its dummy ring."""
-    for name, grid in (("cmim_array_a", (1, 2)), ("cmim_array_b", (2, 3)), ("cmim_array_c", (3, 3))):
+    for name, grid in (("cmim_array_a", (1, 2)), ("cmim_array_b", (2, 3)), ("cmim_array_c", (6, 6))):
         cmim_case(tmp_path, name, grid)
     names = ["cmim_array_a", "cmim_array_b", "cmim_array_c"]
     got = {n: r for n, r, _ in run(EXPECT_CMIM, tmp_path / "build", cells=names)}

@@ -108,19 +108,20 @@ def test_every_instance_once(netlist):
 
 def test_devices_by_hand(netlist, sizes):
     """A few devices read straight off the sizes, not through lpf4_spice: a MIM of each node (w = l =
-    mim_um, top plate first), the footer and a hold switch (w, l, ng), cell instances' nets."""
+    mim_unit_um, m = mim_units squared, top plate first), the footer and a hold switch (w, l, ng), cell instances' nets."""
     subs, _ = check_lpf4.subckts(netlist)
     top = subs["lpf4"]["devices"]
     num = check_lpf4.spice_number
     for node, (p, n) in NODES.items():
-        side = sizes["node"][node]["mim_um"] * 1e-6
+        side = sizes["node"][node]["mim_unit_um"] * 1e-6
+        units = sizes["node"][node]["mim_units"]
         a, b = top[f"xc{node}a"], top[f"xc{node}b"]
         assert (a["nets"], b["nets"]) == ([p, n], [n, p]), (node, a, b)
         for d in (a, b):
             assert d["model"] == "cap_cmim"
             assert num(d["params"]["w"]) == pytest.approx(side, rel=1e-9)
             assert num(d["params"]["l"]) == pytest.approx(side, rel=1e-9)
-            assert num(d["params"]["m"]) == 1
+            assert num(d["params"]["m"]) == units ** 2
     for name, dev, model in (("xmf1", "footer", "sg13_lv_nmos"), ("xmhp", "hold", "sg13_lv_pmos")):
         d, s = top[name], sizes["device"][dev]
         assert d["model"] == model
@@ -133,6 +134,11 @@ def test_devices_by_hand(netlist, sizes):
     assert top["xs1q"]["nets"][:4] == ["s1a_n", "s1a_p", "s1a_p", "s1a_n"]       # Gq: wired as a resistor
     assert top["xs1q"]["model"] == "gm_cell_gq1" and top["xs2q"]["model"] == "gm_cell_gq2"
     assert top["xrd"]["model"] == "gm_cell_damp" and top["xvc"]["model"] == "gm_cell_vcm"
+    # the replica's node carries the pins of a C1 node: two outputs, a damping cell, two inputs
+    assert top["xro"]["nets"][:4] == ["vcm", "vcm", "rep_outp", "rep_outn"]
+    assert top["xria"]["nets"][:4] == ["rep_outp", "rep_outn", "rep_da", "rep_da"]
+    assert top["xrib"]["nets"][:4] == ["rep_outp", "rep_outn", "rep_db", "rep_db"]
+    assert all(top[name]["model"] == "gm_cell" for name in ("xrg", "xro", "xria", "xrib"))
 
 
 # vcm switch and keeper
@@ -140,7 +146,8 @@ def test_devices_by_hand(netlist, sizes):
 def test_vcm_switch_by_hand(netlist):
     """The vcm cell on vcmi only; a transmission gate vcmi - vcm (NMOS gated by pdb, PMOS by pd, bulks on
     vss and vtune) at the sizes of VCM_SWITCH; the keeper on vcm, vtune, vss. The pin vcm is on the
-    switch and the keeper only, vcmi on the cell and the switch only."""
+    switch, the keeper and the inputs of the replica's dummy output only, vcmi on the cell and the
+    switch only."""
     subs, _ = check_lpf4.subckts(netlist)
     top = subs["lpf4"]["devices"]
     num = check_lpf4.spice_number
@@ -154,7 +161,7 @@ def test_vcm_switch_by_hand(netlist):
         assert int(d["params"]["ng"]) == ng and num(d["params"]["m"]) == 1
     assert top["xkp"]["nets"] == ["vcm", "vtune", "vdd", "vss"] and top["xkp"]["model"] == KEEPER
     on = lambda net: sorted(name for name, d in top.items() if net in d["nets"])
-    assert on("vcm") == ["xkp", "xmsn", "xmsp"]
+    assert on("vcm") == ["xkp", "xmsn", "xmsp", "xro"]
     assert on("vcmi") == ["xmsn", "xmsp", "xvc"]
 
 
@@ -245,11 +252,11 @@ def test_one_mim_changed_fails_naming_the_node(netlist, sizes, node, delta):
     """The committed schematic against sizes with one node's MIM side changed (one grid step up or
     down, or more): exactly that node's two MIMs are named, with the node."""
     other = copy.deepcopy(sizes)
-    other["node"][node]["mim_um"] = round(other["node"][node]["mim_um"] + delta, 3)
+    other["node"][node]["mim_unit_um"] = round(other["node"][node]["mim_unit_um"] + delta, 3)
     errs = check_lpf4.compare(netlist, other)
     assert errs, "a changed MIM went unseen"
     assert {e.split(":")[0] for e in errs} == {f"lpf4/xc{node}a", f"lpf4/xc{node}b"}, errs
-    assert all(f"node {node}" in e and "mim_um" in e for e in errs), errs
+    assert all(f"node {node}" in e and "mim_unit_um" in e for e in errs), errs
 
 
 def test_other_changes_fail(netlist, sizes):
@@ -348,7 +355,7 @@ def test_committed_views_are_generated_from_the_sizes(tmp_path):
 def test_sizes_edit_without_regeneration_shows(tmp_path, sizes):
     """A sizes table with one MIM changed makes a schematic unlike the committed one."""
     other = copy.deepcopy(sizes)
-    other["node"]["s2a"]["mim_um"] += 0.005
+    other["node"]["s2a"]["mim_unit_um"] += 0.005
     gen_lpf4.write_all(other, tmp_path)
     assert (tmp_path / "lpf4.sch").read_text() != (REPO / "xschem" / "lpf4.sch").read_text()
     assert (tmp_path / "lpf4.sym").read_text() == (REPO / "xschem" / "lpf4.sym").read_text()
@@ -418,7 +425,7 @@ def test_checker_fails_on_missing_or_garbled_inputs(tmp_path, netlist):
     assert check_lpf4.main([str(tmp_path / "none.spice"), "--form"]) == 2
     assert check_lpf4.main([str(good), "--sizes", str(tmp_path / "none.toml")]) == 2
     garbled = tmp_path / "garbled.toml"
-    garbled.write_text(SIZES.read_text().replace("mim_um = ", "mim_um = = ", 1))
+    garbled.write_text(SIZES.read_text().replace("mim_unit_um = ", "mim_unit_um = = ", 1))
     assert check_lpf4.main([str(good), "--sizes", str(garbled)]) == 2
     empty = tmp_path / "empty.spice"
     empty.write_text("")

@@ -70,7 +70,8 @@ def test_garbled_file_fails(tmp_path):
 
 
 TEXT = SIZES.read_text()
-MIM = re.search(r"(?m)^mim_um = .*$", TEXT)[0]                                   # the first node's MIM side
+MIM = re.search(r"(?m)^mim_unit_um = .*$", TEXT)[0]                              # the first node's MIM unit side
+UNITS = re.search(r"(?m)^mim_units = .*$", TEXT)[0]                              # the first node's units per side
 P = re.search(r"(?m)^p = .*$", TEXT)[0]                                          # the first node's p
 PINS = re.search(r"(?m)^pins = .*$", TEXT)[0]                                    # the first node's pins
 NG = re.search(r"(?m)^\[device.footer\]\n(?:.*\n)*?(ng = .*)$", TEXT)[1]      # the footer's fingers
@@ -84,8 +85,10 @@ KEEP = "[device.keep_div]\nw_um = 0.8\nl_um = 8.0\nng = 1\n"   # the keeper's di
     ("[device.hold]", "[device.held]", r"\[device\]: unknown table held"),
     ("[cells.gm]\nl_um = 0.2", "[cells.gm]\nl_um = 0.2\nl_cancel_um = 0.13", "unknown key l_cancel_um"),
     ("[cells.gm]\nl_um = 0.2", "[cells.gm]\nl_um = 0.125", "l_um = 0.125: below 0.13"),
-    (MIM, MIM + "2", "off the 5 nm grid"),
-    (MIM, "mim_um = nan", "not a finite number"),
+    (MIM, MIM + "01", "off the 5 nm grid"),
+    (MIM, "mim_unit_um = nan", "not a finite number"),
+    (UNITS, "mim_units = 0", "not a count of units per side"),
+    (UNITS, "mim_units = 4.0", "not a count of units per side"),
     (P, "p = 1.2", "not a drawable node"),
     (PINS, "pins = 3", "pins = 3 is not a list of pins in words"),
     (PINS, 'pins = ""', "pins = '' is not a list of pins in words"),

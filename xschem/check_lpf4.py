@@ -108,7 +108,7 @@ def _source(sub, inst):
         if i is None:
             return ""
         if i.cell == "mim":
-            return f" (node {i.node}: [node.{i.node}] mim_um)"
+            return f" (node {i.node}: [node.{i.node}] mim_units, mim_unit_um)"
         if i.cell in MODELS:
             return f" ([device.{i.dev}])"
         if i.cell == "keeper":

@@ -80,8 +80,9 @@ def _role(inst, sizes):
     """One line of the text block for an instance."""
     n = inst.nets
     if inst.cell == "mim":
-        side = sizes["node"][inst.node]["mim_um"]
-        return (f"X{inst.name}: cap_cmim {side:g} x {side:g} um of node {inst.node}, "
+        node = sizes["node"][inst.node]
+        side, units = node["mim_unit_um"], node["mim_units"]
+        return (f"X{inst.name}: cap_cmim {units} x {units} units of {side:g} x {side:g} um of node {inst.node}, "
                 f"top plate (c0, PLUS) on {n[0]}, bottom on {n[1]}")
     if inst.cell in MODELS:
         dev = sizes["device"][inst.dev]
@@ -99,6 +100,9 @@ def _role(inst, sizes):
     role = {"g1": "Gm1, input to V1", "g3": "Gm3, -V2 to V1 (inputs swapped: the minus sign)",
             "q": "Gq, wired as a resistor on V1", "rg": "the replica's unit cell",
             "rd": "the replica's damping cell (about 0.1 Gm), wired as a resistor",
+            "ro": "a dummy output on the replica's node, its inputs on vcm",
+            "ria": "a dummy input on the replica's node, its outputs joined",
+            "rib": "a dummy input on the replica's node, its outputs joined",
             "vc": "the vcm cell: every signal pin on one net, at the cell's trip point"}.get(tail)
     if role is None and tail.startswith("g2"):
         role = "Gm2, V1 to V2"
@@ -180,10 +184,11 @@ def schematic(sizes, source="design/lpf4_sizes.toml"):
             for (_, px, py, dx, dy, length), net in zip(_keeper_pins(), inst.nets, strict=True):
                 s.pin_label(x + px, y + py, dx, dy, length, net)
         elif inst.cell == "mim":
-            side = fmt_um(sizes["node"][inst.node]["mim_um"])
+            node = sizes["node"][inst.node]
+            side = fmt_um(node["mim_unit_um"])
             model = tech.MODELS["mim"]
             s.comp(f"sg13g2_pr/{model}.sym", x, y, 0,
-                   f"name=X{inst.name}\nmodel={model}\nw={side}\nl={side}\nm=1\nspiceprefix=\"\"\n")
+                   f"name=X{inst.name}\nmodel={model}\nw={side}\nl={side}\nm={node['mim_units'] ** 2}\nspiceprefix=\"\"\n")
             for (_, px, py, dx, dy, length), net in zip(KIT_PINS["mim"], inst.nets, strict=True):
                 s.pin_label(x + px, y + py, dx, dy, length, net)
         elif inst.cell in MODELS:
@@ -219,7 +224,7 @@ def schematic(sizes, source="design/lpf4_sizes.toml"):
              f"GENERATED from {source} by {GENERATOR} (euclay.blocks.lpf4 INSTANCES): do not edit by hand;",
              "the sizes are written by python3 -m euclay.blocks.lpf4.sizing; after a change run: make -f mk/xschem.mk schematic",
              f"Gm cells: gm_cell (unit, Gm = {f['gm_s'] * 1e3:.4g} mS), gm_cell_gq1, gm_cell_gq2, gm_cell_damp, "
-             f"gm_cell_vcm; c_side = {f['c_side_f'] * 1e12:.4g} pF a node side, mim_um = side of each square cap_cmim; "
+             f"gm_cell_vcm; c_side = {f['c_side_f'] * 1e12:.4g} pF a node side, each MIM mim_units x mim_units square cap_cmim of side mim_unit_um; "
              f"{KEEPER}: the keeper of the pin vcm while off, on a scaled copy of the footer",
              "every cell's NMOS sources on vsl (the footer's drain), its PMOS sources and bulks on vtune"]
     for g in sorted(groups, key=_part_order):

@@ -97,9 +97,9 @@ N 2100 80 2100 120 {lab=vss}
 C {lab_pin.sym} 2100 120 3 0 {name=l35 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 470 0 0 {name=Xcs1aa
 model=cap_cmim
-w=12.96u
-l=12.96u
-m=1
+w=3.2u
+l=3.2u
+m=16
 spiceprefix=""
 }
 N 0 440 0 400 {lab=s1a_p}
@@ -108,9 +108,9 @@ N 0 500 0 540 {lab=s1a_n}
 C {lab_pin.sym} 0 540 3 0 {name=l37 sig_type=std_logic lab=s1a_n}
 C {sg13g2_pr/cap_cmim.sym} 220 470 0 0 {name=Xcs1ab
 model=cap_cmim
-w=12.96u
-l=12.96u
-m=1
+w=3.2u
+l=3.2u
+m=16
 spiceprefix=""
 }
 N 220 440 220 400 {lab=s1a_n}
@@ -119,9 +119,9 @@ N 220 500 220 540 {lab=s1a_p}
 C {lab_pin.sym} 220 540 3 0 {name=l39 sig_type=std_logic lab=s1a_p}
 C {sg13g2_pr/cap_cmim.sym} 440 470 0 0 {name=Xcs1ba
 model=cap_cmim
-w=19.555u
-l=19.555u
-m=1
+w=3.215u
+l=3.215u
+m=36
 spiceprefix=""
 }
 N 440 440 440 400 {lab=s1b_p}
@@ -130,9 +130,9 @@ N 440 500 440 540 {lab=s1b_n}
 C {lab_pin.sym} 440 540 3 0 {name=l41 sig_type=std_logic lab=s1b_n}
 C {sg13g2_pr/cap_cmim.sym} 660 470 0 0 {name=Xcs1bb
 model=cap_cmim
-w=19.555u
-l=19.555u
-m=1
+w=3.215u
+l=3.215u
+m=36
 spiceprefix=""
 }
 N 660 440 660 400 {lab=s1b_n}
@@ -216,9 +216,9 @@ N 5000 80 5000 120 {lab=vss}
 C {lab_pin.sym} 5000 120 3 0 {name=l78 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2900 470 0 0 {name=Xcs2aa
 model=cap_cmim
-w=13.235u
-l=13.235u
-m=1
+w=3.27u
+l=3.27u
+m=16
 spiceprefix=""
 }
 N 2900 440 2900 400 {lab=s2a_p}
@@ -227,9 +227,9 @@ N 2900 500 2900 540 {lab=s2a_n}
 C {lab_pin.sym} 2900 540 3 0 {name=l80 sig_type=std_logic lab=s2a_n}
 C {sg13g2_pr/cap_cmim.sym} 3120 470 0 0 {name=Xcs2ab
 model=cap_cmim
-w=13.235u
-l=13.235u
-m=1
+w=3.27u
+l=3.27u
+m=16
 spiceprefix=""
 }
 N 3120 440 3120 400 {lab=s2a_n}
@@ -238,9 +238,9 @@ N 3120 500 3120 540 {lab=s2a_p}
 C {lab_pin.sym} 3120 540 3 0 {name=l82 sig_type=std_logic lab=s2a_p}
 C {sg13g2_pr/cap_cmim.sym} 3340 470 0 0 {name=Xcs2ba
 model=cap_cmim
-w=19.405u
-l=19.405u
-m=1
+w=3.19u
+l=3.19u
+m=36
 spiceprefix=""
 }
 N 3340 440 3340 400 {lab=outp}
@@ -249,9 +249,9 @@ N 3340 500 3340 540 {lab=outn}
 C {lab_pin.sym} 3340 540 3 0 {name=l84 sig_type=std_logic lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 3560 470 0 0 {name=Xcs2bb
 model=cap_cmim
-w=19.405u
-l=19.405u
-m=1
+w=3.19u
+l=3.19u
+m=36
 spiceprefix=""
 }
 N 3560 440 3560 400 {lab=outn}
@@ -273,11 +273,11 @@ N -20 1230 -20 1270 {lab=vsl}
 C {lab_pin.sym} -20 1270 3 0 {name=l92 sig_type=std_logic lab=vsl}
 N 20 1230 20 1270 {lab=vss}
 C {lab_pin.sym} 20 1270 3 0 {name=l93 sig_type=std_logic lab=vss}
-C {gm_cell_damp.sym} 520 1150 0 0 {name=Xrd}
-N 440 1130 400 1130 {lab=rep_outn}
-C {lab_pin.sym} 400 1130 0 0 {name=l94 sig_type=std_logic lab=rep_outn}
-N 440 1170 400 1170 {lab=rep_outp}
-C {lab_pin.sym} 400 1170 0 0 {name=l95 sig_type=std_logic lab=rep_outp}
+C {gm_cell.sym} 520 1150 0 0 {name=Xro}
+N 440 1130 400 1130 {lab=vcm}
+C {lab_pin.sym} 400 1130 0 0 {name=l94 sig_type=std_logic lab=vcm}
+N 440 1170 400 1170 {lab=vcm}
+C {lab_pin.sym} 400 1170 0 0 {name=l95 sig_type=std_logic lab=vcm}
 N 600 1130 640 1130 {lab=rep_outp}
 C {lab_pin.sym} 640 1130 2 0 {name=l96 sig_type=std_logic lab=rep_outp}
 N 600 1170 640 1170 {lab=rep_outn}
@@ -288,44 +288,89 @@ N 500 1230 500 1270 {lab=vsl}
 C {lab_pin.sym} 500 1270 3 0 {name=l99 sig_type=std_logic lab=vsl}
 N 540 1230 540 1270 {lab=vss}
 C {lab_pin.sym} 540 1270 3 0 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 1150 0 0 {name=Xcrepa
+C {gm_cell_damp.sym} 1040 1150 0 0 {name=Xrd}
+N 960 1130 920 1130 {lab=rep_outn}
+C {lab_pin.sym} 920 1130 0 0 {name=l101 sig_type=std_logic lab=rep_outn}
+N 960 1170 920 1170 {lab=rep_outp}
+C {lab_pin.sym} 920 1170 0 0 {name=l102 sig_type=std_logic lab=rep_outp}
+N 1120 1130 1160 1130 {lab=rep_outp}
+C {lab_pin.sym} 1160 1130 2 0 {name=l103 sig_type=std_logic lab=rep_outp}
+N 1120 1170 1160 1170 {lab=rep_outn}
+C {lab_pin.sym} 1160 1170 2 0 {name=l104 sig_type=std_logic lab=rep_outn}
+N 1040 1070 1040 1030 {lab=vtune}
+C {lab_pin.sym} 1040 1030 1 0 {name=l105 sig_type=std_logic lab=vtune}
+N 1020 1230 1020 1270 {lab=vsl}
+C {lab_pin.sym} 1020 1270 3 0 {name=l106 sig_type=std_logic lab=vsl}
+N 1060 1230 1060 1270 {lab=vss}
+C {lab_pin.sym} 1060 1270 3 0 {name=l107 sig_type=std_logic lab=vss}
+C {gm_cell.sym} 1560 1150 0 0 {name=Xria}
+N 1480 1130 1440 1130 {lab=rep_outp}
+C {lab_pin.sym} 1440 1130 0 0 {name=l108 sig_type=std_logic lab=rep_outp}
+N 1480 1170 1440 1170 {lab=rep_outn}
+C {lab_pin.sym} 1440 1170 0 0 {name=l109 sig_type=std_logic lab=rep_outn}
+N 1640 1130 1680 1130 {lab=rep_da}
+C {lab_pin.sym} 1680 1130 2 0 {name=l110 sig_type=std_logic lab=rep_da}
+N 1640 1170 1680 1170 {lab=rep_da}
+C {lab_pin.sym} 1680 1170 2 0 {name=l111 sig_type=std_logic lab=rep_da}
+N 1560 1070 1560 1030 {lab=vtune}
+C {lab_pin.sym} 1560 1030 1 0 {name=l112 sig_type=std_logic lab=vtune}
+N 1540 1230 1540 1270 {lab=vsl}
+C {lab_pin.sym} 1540 1270 3 0 {name=l113 sig_type=std_logic lab=vsl}
+N 1580 1230 1580 1270 {lab=vss}
+C {lab_pin.sym} 1580 1270 3 0 {name=l114 sig_type=std_logic lab=vss}
+C {gm_cell.sym} 2080 1150 0 0 {name=Xrib}
+N 2000 1130 1960 1130 {lab=rep_outp}
+C {lab_pin.sym} 1960 1130 0 0 {name=l115 sig_type=std_logic lab=rep_outp}
+N 2000 1170 1960 1170 {lab=rep_outn}
+C {lab_pin.sym} 1960 1170 0 0 {name=l116 sig_type=std_logic lab=rep_outn}
+N 2160 1130 2200 1130 {lab=rep_db}
+C {lab_pin.sym} 2200 1130 2 0 {name=l117 sig_type=std_logic lab=rep_db}
+N 2160 1170 2200 1170 {lab=rep_db}
+C {lab_pin.sym} 2200 1170 2 0 {name=l118 sig_type=std_logic lab=rep_db}
+N 2080 1070 2080 1030 {lab=vtune}
+C {lab_pin.sym} 2080 1030 1 0 {name=l119 sig_type=std_logic lab=vtune}
+N 2060 1230 2060 1270 {lab=vsl}
+C {lab_pin.sym} 2060 1270 3 0 {name=l120 sig_type=std_logic lab=vsl}
+N 2100 1230 2100 1270 {lab=vss}
+C {lab_pin.sym} 2100 1270 3 0 {name=l121 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 1150 0 0 {name=Xcrepa
 model=cap_cmim
-w=13.55u
-l=13.55u
-m=1
+w=3.215u
+l=3.215u
+m=16
 spiceprefix=""
 }
-N 1040 1120 1040 1080 {lab=rep_outp}
-C {lab_pin.sym} 1040 1080 1 0 {name=l101 sig_type=std_logic lab=rep_outp}
-N 1040 1180 1040 1220 {lab=rep_outn}
-C {lab_pin.sym} 1040 1220 3 0 {name=l102 sig_type=std_logic lab=rep_outn}
-C {sg13g2_pr/cap_cmim.sym} 1260 1150 0 0 {name=Xcrepb
+N 2600 1120 2600 1080 {lab=rep_outp}
+C {lab_pin.sym} 2600 1080 1 0 {name=l122 sig_type=std_logic lab=rep_outp}
+N 2600 1180 2600 1220 {lab=rep_outn}
+C {lab_pin.sym} 2600 1220 3 0 {name=l123 sig_type=std_logic lab=rep_outn}
+C {sg13g2_pr/cap_cmim.sym} 2820 1150 0 0 {name=Xcrepb
 model=cap_cmim
-w=13.55u
-l=13.55u
-m=1
+w=3.215u
+l=3.215u
+m=16
 spiceprefix=""
 }
-N 1260 1120 1260 1080 {lab=rep_outn}
-C {lab_pin.sym} 1260 1080 1 0 {name=l103 sig_type=std_logic lab=rep_outn}
-N 1260 1180 1260 1220 {lab=rep_outp}
-C {lab_pin.sym} 1260 1220 3 0 {name=l104 sig_type=std_logic lab=rep_outp}
-C {gm_cell_vcm.sym} 1730 1150 0 0 {name=Xvc}
-N 1650 1130 1610 1130 {lab=vcmi}
-C {lab_pin.sym} 1610 1130 0 0 {name=l105 sig_type=std_logic lab=vcmi}
-N 1650 1170 1610 1170 {lab=vcmi}
-C {lab_pin.sym} 1610 1170 0 0 {name=l106 sig_type=std_logic lab=vcmi}
-N 1810 1130 1850 1130 {lab=vcmi}
-C {lab_pin.sym} 1850 1130 2 0 {name=l107 sig_type=std_logic lab=vcmi}
-N 1810 1170 1850 1170 {lab=vcmi}
-C {lab_pin.sym} 1850 1170 2 0 {name=l108 sig_type=std_logic lab=vcmi}
-N 1730 1070 1730 1030 {lab=vtune}
-C {lab_pin.sym} 1730 1030 1 0 {name=l109 sig_type=std_logic lab=vtune}
-N 1710 1230 1710 1270 {lab=vsl}
-C {lab_pin.sym} 1710 1270 3 0 {name=l110 sig_type=std_logic lab=vsl}
-N 1750 1230 1750 1270 {lab=vss}
-C {lab_pin.sym} 1750 1270 3 0 {name=l111 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1150 0 0 {name=Xmsn
+N 2820 1120 2820 1080 {lab=rep_outn}
+C {lab_pin.sym} 2820 1080 1 0 {name=l124 sig_type=std_logic lab=rep_outn}
+N 2820 1180 2820 1220 {lab=rep_outp}
+C {lab_pin.sym} 2820 1220 3 0 {name=l125 sig_type=std_logic lab=rep_outp}
+C {gm_cell_vcm.sym} 3290 1150 0 0 {name=Xvc}
+N 3210 1130 3170 1130 {lab=vcmi}
+C {lab_pin.sym} 3170 1130 0 0 {name=l126 sig_type=std_logic lab=vcmi}
+N 3210 1170 3170 1170 {lab=vcmi}
+C {lab_pin.sym} 3170 1170 0 0 {name=l127 sig_type=std_logic lab=vcmi}
+N 3370 1130 3410 1130 {lab=vcmi}
+C {lab_pin.sym} 3410 1130 2 0 {name=l128 sig_type=std_logic lab=vcmi}
+N 3370 1170 3410 1170 {lab=vcmi}
+C {lab_pin.sym} 3410 1170 2 0 {name=l129 sig_type=std_logic lab=vcmi}
+N 3290 1070 3290 1030 {lab=vtune}
+C {lab_pin.sym} 3290 1030 1 0 {name=l130 sig_type=std_logic lab=vtune}
+N 3270 1230 3270 1270 {lab=vsl}
+C {lab_pin.sym} 3270 1270 3 0 {name=l131 sig_type=std_logic lab=vsl}
+N 3310 1230 3310 1270 {lab=vss}
+C {lab_pin.sym} 3310 1270 3 0 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3810 1150 0 0 {name=Xmsn
 l=0.13u
 w=1u
 ng=1
@@ -333,15 +378,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-N 2270 1120 2270 1080 {lab=vcmi}
-C {lab_pin.sym} 2270 1080 1 0 {name=l112 sig_type=std_logic lab=vcmi}
-N 2230 1150 2190 1150 {lab=pdb}
-C {lab_pin.sym} 2190 1150 0 0 {name=l113 sig_type=std_logic lab=pdb}
-N 2270 1180 2270 1220 {lab=vcm}
-C {lab_pin.sym} 2270 1220 3 0 {name=l114 sig_type=std_logic lab=vcm}
-N 2270 1150 2380 1150 {lab=vss}
-C {lab_pin.sym} 2380 1150 2 0 {name=l115 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2610 1150 0 0 {name=Xmsp
+N 3830 1120 3830 1080 {lab=vcmi}
+C {lab_pin.sym} 3830 1080 1 0 {name=l133 sig_type=std_logic lab=vcmi}
+N 3790 1150 3750 1150 {lab=pdb}
+C {lab_pin.sym} 3750 1150 0 0 {name=l134 sig_type=std_logic lab=pdb}
+N 3830 1180 3830 1220 {lab=vcm}
+C {lab_pin.sym} 3830 1220 3 0 {name=l135 sig_type=std_logic lab=vcm}
+N 3830 1150 3940 1150 {lab=vss}
+C {lab_pin.sym} 3940 1150 2 0 {name=l136 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4170 1150 0 0 {name=Xmsp
 l=0.13u
 w=2u
 ng=1
@@ -349,24 +394,24 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-N 2630 1180 2630 1220 {lab=vcmi}
-C {lab_pin.sym} 2630 1220 3 0 {name=l116 sig_type=std_logic lab=vcmi}
-N 2590 1150 2550 1150 {lab=pd}
-C {lab_pin.sym} 2550 1150 0 0 {name=l117 sig_type=std_logic lab=pd}
-N 2630 1120 2630 1080 {lab=vcm}
-C {lab_pin.sym} 2630 1080 1 0 {name=l118 sig_type=std_logic lab=vcm}
-N 2630 1150 2740 1150 {lab=vtune}
-C {lab_pin.sym} 2740 1150 2 0 {name=l119 sig_type=std_logic lab=vtune}
-C {vcm_keeper.sym} 2970 1150 0 0 {name=Xkp}
-N 3050 1150 3090 1150 {lab=vcm}
-C {lab_pin.sym} 3090 1150 2 0 {name=l120 sig_type=std_logic lab=vcm}
-N 2950 1070 2950 1030 {lab=vtune}
-C {lab_pin.sym} 2950 1030 1 0 {name=l121 sig_type=std_logic lab=vtune}
-N 2990 1070 2990 1030 {lab=vdd}
-C {lab_pin.sym} 2990 1030 1 0 {name=l122 sig_type=std_logic lab=vdd}
-N 2970 1230 2970 1270 {lab=vss}
-C {lab_pin.sym} 2970 1270 3 0 {name=l123 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3740 1150 0 0 {name=Xmf1
+N 4190 1180 4190 1220 {lab=vcmi}
+C {lab_pin.sym} 4190 1220 3 0 {name=l137 sig_type=std_logic lab=vcmi}
+N 4150 1150 4110 1150 {lab=pd}
+C {lab_pin.sym} 4110 1150 0 0 {name=l138 sig_type=std_logic lab=pd}
+N 4190 1120 4190 1080 {lab=vcm}
+C {lab_pin.sym} 4190 1080 1 0 {name=l139 sig_type=std_logic lab=vcm}
+N 4190 1150 4300 1150 {lab=vtune}
+C {lab_pin.sym} 4300 1150 2 0 {name=l140 sig_type=std_logic lab=vtune}
+C {vcm_keeper.sym} 4530 1150 0 0 {name=Xkp}
+N 4610 1150 4650 1150 {lab=vcm}
+C {lab_pin.sym} 4650 1150 2 0 {name=l141 sig_type=std_logic lab=vcm}
+N 4510 1070 4510 1030 {lab=vtune}
+C {lab_pin.sym} 4510 1030 1 0 {name=l142 sig_type=std_logic lab=vtune}
+N 4550 1070 4550 1030 {lab=vdd}
+C {lab_pin.sym} 4550 1030 1 0 {name=l143 sig_type=std_logic lab=vdd}
+N 4530 1230 4530 1270 {lab=vss}
+C {lab_pin.sym} 4530 1270 3 0 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 1150 0 0 {name=Xmf1
 l=0.13u
 w=2200u
 ng=220
@@ -374,15 +419,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-N 3760 1120 3760 1080 {lab=vsl}
-C {lab_pin.sym} 3760 1080 1 0 {name=l124 sig_type=std_logic lab=vsl}
-N 3720 1150 3680 1150 {lab=pdb}
-C {lab_pin.sym} 3680 1150 0 0 {name=l125 sig_type=std_logic lab=pdb}
-N 3760 1180 3760 1220 {lab=vf}
-C {lab_pin.sym} 3760 1220 3 0 {name=l126 sig_type=std_logic lab=vf}
-N 3760 1150 3870 1150 {lab=vss}
-C {lab_pin.sym} 3870 1150 2 0 {name=l127 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 1150 0 0 {name=Xmf2
+N 5320 1120 5320 1080 {lab=vsl}
+C {lab_pin.sym} 5320 1080 1 0 {name=l145 sig_type=std_logic lab=vsl}
+N 5280 1150 5240 1150 {lab=pdb}
+C {lab_pin.sym} 5240 1150 0 0 {name=l146 sig_type=std_logic lab=pdb}
+N 5320 1180 5320 1220 {lab=vf}
+C {lab_pin.sym} 5320 1220 3 0 {name=l147 sig_type=std_logic lab=vf}
+N 5320 1150 5430 1150 {lab=vss}
+C {lab_pin.sym} 5430 1150 2 0 {name=l148 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5660 1150 0 0 {name=Xmf2
 l=0.13u
 w=2200u
 ng=220
@@ -390,15 +435,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-N 4120 1120 4120 1080 {lab=vf}
-C {lab_pin.sym} 4120 1080 1 0 {name=l128 sig_type=std_logic lab=vf}
-N 4080 1150 4040 1150 {lab=pdb}
-C {lab_pin.sym} 4040 1150 0 0 {name=l129 sig_type=std_logic lab=pdb}
-N 4120 1180 4120 1220 {lab=vss}
-C {lab_pin.sym} 4120 1220 3 0 {name=l130 sig_type=std_logic lab=vss}
-N 4120 1150 4230 1150 {lab=vss}
-C {lab_pin.sym} 4230 1150 2 0 {name=l131 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4460 1150 0 0 {name=Xmbn
+N 5680 1120 5680 1080 {lab=vf}
+C {lab_pin.sym} 5680 1080 1 0 {name=l149 sig_type=std_logic lab=vf}
+N 5640 1150 5600 1150 {lab=pdb}
+C {lab_pin.sym} 5600 1150 0 0 {name=l150 sig_type=std_logic lab=pdb}
+N 5680 1180 5680 1220 {lab=vss}
+C {lab_pin.sym} 5680 1220 3 0 {name=l151 sig_type=std_logic lab=vss}
+N 5680 1150 5790 1150 {lab=vss}
+C {lab_pin.sym} 5790 1150 2 0 {name=l152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6020 1150 0 0 {name=Xmbn
 l=0.13u
 w=4u
 ng=2
@@ -406,15 +451,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-N 4480 1120 4480 1080 {lab=pdb}
-C {lab_pin.sym} 4480 1080 1 0 {name=l132 sig_type=std_logic lab=pdb}
-N 4440 1150 4400 1150 {lab=pd}
-C {lab_pin.sym} 4400 1150 0 0 {name=l133 sig_type=std_logic lab=pd}
-N 4480 1180 4480 1220 {lab=vss}
-C {lab_pin.sym} 4480 1220 3 0 {name=l134 sig_type=std_logic lab=vss}
-N 4480 1150 4590 1150 {lab=vss}
-C {lab_pin.sym} 4590 1150 2 0 {name=l135 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4820 1150 0 0 {name=Xmbp
+N 6040 1120 6040 1080 {lab=pdb}
+C {lab_pin.sym} 6040 1080 1 0 {name=l153 sig_type=std_logic lab=pdb}
+N 6000 1150 5960 1150 {lab=pd}
+C {lab_pin.sym} 5960 1150 0 0 {name=l154 sig_type=std_logic lab=pd}
+N 6040 1180 6040 1220 {lab=vss}
+C {lab_pin.sym} 6040 1220 3 0 {name=l155 sig_type=std_logic lab=vss}
+N 6040 1150 6150 1150 {lab=vss}
+C {lab_pin.sym} 6150 1150 2 0 {name=l156 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6380 1150 0 0 {name=Xmbp
 l=0.13u
 w=10u
 ng=4
@@ -422,15 +467,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-N 4840 1180 4840 1220 {lab=pdb}
-C {lab_pin.sym} 4840 1220 3 0 {name=l136 sig_type=std_logic lab=pdb}
-N 4800 1150 4760 1150 {lab=pd}
-C {lab_pin.sym} 4760 1150 0 0 {name=l137 sig_type=std_logic lab=pd}
-N 4840 1120 4840 1080 {lab=vdd}
-C {lab_pin.sym} 4840 1080 1 0 {name=l138 sig_type=std_logic lab=vdd}
-N 4840 1150 4950 1150 {lab=vdd}
-C {lab_pin.sym} 4950 1150 2 0 {name=l139 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5180 1150 0 0 {name=Xmhp
+N 6400 1180 6400 1220 {lab=pdb}
+C {lab_pin.sym} 6400 1220 3 0 {name=l157 sig_type=std_logic lab=pdb}
+N 6360 1150 6320 1150 {lab=pd}
+C {lab_pin.sym} 6320 1150 0 0 {name=l158 sig_type=std_logic lab=pd}
+N 6400 1120 6400 1080 {lab=vdd}
+C {lab_pin.sym} 6400 1080 1 0 {name=l159 sig_type=std_logic lab=vdd}
+N 6400 1150 6510 1150 {lab=vdd}
+C {lab_pin.sym} 6510 1150 2 0 {name=l160 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6740 1150 0 0 {name=Xmhp
 l=0.13u
 w=1u
 ng=1
@@ -438,15 +483,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-N 5200 1180 5200 1220 {lab=outp}
-C {lab_pin.sym} 5200 1220 3 0 {name=l140 sig_type=std_logic lab=outp}
-N 5160 1150 5120 1150 {lab=pdb}
-C {lab_pin.sym} 5120 1150 0 0 {name=l141 sig_type=std_logic lab=pdb}
-N 5200 1120 5200 1080 {lab=vtune}
-C {lab_pin.sym} 5200 1080 1 0 {name=l142 sig_type=std_logic lab=vtune}
-N 5200 1150 5310 1150 {lab=vtune}
-C {lab_pin.sym} 5310 1150 2 0 {name=l143 sig_type=std_logic lab=vtune}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5540 1150 0 0 {name=Xmhn
+N 6760 1180 6760 1220 {lab=outp}
+C {lab_pin.sym} 6760 1220 3 0 {name=l161 sig_type=std_logic lab=outp}
+N 6720 1150 6680 1150 {lab=pdb}
+C {lab_pin.sym} 6680 1150 0 0 {name=l162 sig_type=std_logic lab=pdb}
+N 6760 1120 6760 1080 {lab=vtune}
+C {lab_pin.sym} 6760 1080 1 0 {name=l163 sig_type=std_logic lab=vtune}
+N 6760 1150 6870 1150 {lab=vtune}
+C {lab_pin.sym} 6870 1150 2 0 {name=l164 sig_type=std_logic lab=vtune}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7100 1150 0 0 {name=Xmhn
 l=0.13u
 w=1u
 ng=1
@@ -454,27 +499,27 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-N 5560 1180 5560 1220 {lab=outn}
-C {lab_pin.sym} 5560 1220 3 0 {name=l144 sig_type=std_logic lab=outn}
-N 5520 1150 5480 1150 {lab=pdb}
-C {lab_pin.sym} 5480 1150 0 0 {name=l145 sig_type=std_logic lab=pdb}
-N 5560 1120 5560 1080 {lab=vtune}
-C {lab_pin.sym} 5560 1080 1 0 {name=l146 sig_type=std_logic lab=vtune}
-N 5560 1150 5670 1150 {lab=vtune}
-C {lab_pin.sym} 5670 1150 2 0 {name=l147 sig_type=std_logic lab=vtune}
+N 7120 1180 7120 1220 {lab=outn}
+C {lab_pin.sym} 7120 1220 3 0 {name=l165 sig_type=std_logic lab=outn}
+N 7080 1150 7040 1150 {lab=pdb}
+C {lab_pin.sym} 7040 1150 0 0 {name=l166 sig_type=std_logic lab=pdb}
+N 7120 1120 7120 1080 {lab=vtune}
+C {lab_pin.sym} 7120 1080 1 0 {name=l167 sig_type=std_logic lab=vtune}
+N 7120 1150 7230 1150 {lab=vtune}
+C {lab_pin.sym} 7230 1150 2 0 {name=l168 sig_type=std_logic lab=vtune}
 T {Section 1 (architecture §2.2, Q1 = 0.541196): Gm1, Gm3, Gq, Gm2; nodes s1a, s1b (V1, V2), two cap_cmim each in anti-parallel} -120 -220 0 0 0.35 0.35 {}
 T {Section 2 (architecture §2.2, Q2 = 1.30656): Gm1, Gm3, Gq, Gm2; nodes s2a, s2b (V1, V2), two cap_cmim each in anti-parallel} 2780 -220 0 0 0.35 0.35 {}
 T {Tuning replica (architecture §2.4):
 unit cell onto its own node, damping cell, two MIMs} -120 910 0 0 0.35 0.35 {}
 T {vcm (architecture §2.2, §2.5):
 the six inverters at reduced width, all signal pins on vcmi;
-a switch vcmi - vcm, on while pd = 0; the keeper on vcm} 1610 890 0 0 0.35 0.35 {}
+a switch vcmi - vcm, on while pd = 0; the keeper on vcm} 3170 890 0 0 0.35 0.35 {}
 T {Power-down (architecture §2.5):
-footer stack, pd buffer on vdd, output hold switches} 3620 910 0 0 0.35 0.35 {}
+footer stack, pd buffer on vdd, output hold switches} 5180 910 0 0 0.35 0.35 {}
 T {lpf4: fully differential fourth-order Butterworth Gm-C low-pass, fc = 200 MHz (euclay — architecture of the IF channel filter, §2.2-2.5)
 GENERATED from design/lpf4_sizes.toml by xschem/gen_lpf4.py (euclay.blocks.lpf4 INSTANCES): do not edit by hand;
 the sizes are written by python3 -m euclay.blocks.lpf4.sizing; after a change run: make -f mk/xschem.mk schematic
-Gm cells: gm_cell (unit, Gm = 1.524 mS), gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm; c_side = 1.213 pF a node side, mim_um = side of each square cap_cmim; vcm_keeper: the keeper of the pin vcm while off, on a scaled copy of the footer
+Gm cells: gm_cell (unit, Gm = 1.524 mS), gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm; c_side = 1.213 pF a node side, each MIM mim_units x mim_units square cap_cmim of side mim_unit_um; vcm_keeper: the keeper of the pin vcm while off, on a scaled copy of the footer
 every cell's NMOS sources on vsl (the footer's drain), its PMOS sources and bulks on vtune
 
 Xs1g1: gm_cell, Gm1, input to V1: in inp/inn, out s1a_p/s1a_n
@@ -482,25 +527,28 @@ Xs1g3: gm_cell, Gm3, -V2 to V1 (inputs swapped: the minus sign): in s1b_n/s1b_p,
 Xs1q: gm_cell_gq1, Gq, wired as a resistor on V1: in s1a_n/s1a_p, out s1a_p/s1a_n
 Xs1g2a: gm_cell, Gm2, V1 to V2: in s1a_p/s1a_n, out s1b_p/s1b_n
 Xs1g2b: gm_cell, Gm2, V1 to V2: in s1a_p/s1a_n, out s1b_p/s1b_n
-Xcs1aa: cap_cmim 12.96 x 12.96 um of node s1a, top plate (c0, PLUS) on s1a_p, bottom on s1a_n
-Xcs1ab: cap_cmim 12.96 x 12.96 um of node s1a, top plate (c0, PLUS) on s1a_n, bottom on s1a_p
-Xcs1ba: cap_cmim 19.555 x 19.555 um of node s1b, top plate (c0, PLUS) on s1b_p, bottom on s1b_n
-Xcs1bb: cap_cmim 19.555 x 19.555 um of node s1b, top plate (c0, PLUS) on s1b_n, bottom on s1b_p
+Xcs1aa: cap_cmim 4 x 4 units of 3.2 x 3.2 um of node s1a, top plate (c0, PLUS) on s1a_p, bottom on s1a_n
+Xcs1ab: cap_cmim 4 x 4 units of 3.2 x 3.2 um of node s1a, top plate (c0, PLUS) on s1a_n, bottom on s1a_p
+Xcs1ba: cap_cmim 6 x 6 units of 3.215 x 3.215 um of node s1b, top plate (c0, PLUS) on s1b_p, bottom on s1b_n
+Xcs1bb: cap_cmim 6 x 6 units of 3.215 x 3.215 um of node s1b, top plate (c0, PLUS) on s1b_n, bottom on s1b_p
 
 Xs2g1: gm_cell, Gm1, input to V1: in s1b_p/s1b_n, out s2a_p/s2a_n
 Xs2g3: gm_cell, Gm3, -V2 to V1 (inputs swapped: the minus sign): in outn/outp, out s2a_p/s2a_n
 Xs2q: gm_cell_gq2, Gq, wired as a resistor on V1: in s2a_n/s2a_p, out s2a_p/s2a_n
 Xs2g2a: gm_cell, Gm2, V1 to V2: in s2a_p/s2a_n, out outp/outn
 Xs2g2b: gm_cell, Gm2, V1 to V2: in s2a_p/s2a_n, out outp/outn
-Xcs2aa: cap_cmim 13.235 x 13.235 um of node s2a, top plate (c0, PLUS) on s2a_p, bottom on s2a_n
-Xcs2ab: cap_cmim 13.235 x 13.235 um of node s2a, top plate (c0, PLUS) on s2a_n, bottom on s2a_p
-Xcs2ba: cap_cmim 19.405 x 19.405 um of node s2b, top plate (c0, PLUS) on outp, bottom on outn
-Xcs2bb: cap_cmim 19.405 x 19.405 um of node s2b, top plate (c0, PLUS) on outn, bottom on outp
+Xcs2aa: cap_cmim 4 x 4 units of 3.27 x 3.27 um of node s2a, top plate (c0, PLUS) on s2a_p, bottom on s2a_n
+Xcs2ab: cap_cmim 4 x 4 units of 3.27 x 3.27 um of node s2a, top plate (c0, PLUS) on s2a_n, bottom on s2a_p
+Xcs2ba: cap_cmim 6 x 6 units of 3.19 x 3.19 um of node s2b, top plate (c0, PLUS) on outp, bottom on outn
+Xcs2bb: cap_cmim 6 x 6 units of 3.19 x 3.19 um of node s2b, top plate (c0, PLUS) on outn, bottom on outp
 
 Xrg: gm_cell, the replica's unit cell: in rep_inp/rep_inn, out rep_outp/rep_outn
+Xro: gm_cell, a dummy output on the replica's node, its inputs on vcm: in vcm/vcm, out rep_outp/rep_outn
 Xrd: gm_cell_damp, the replica's damping cell (about 0.1 Gm), wired as a resistor: in rep_outn/rep_outp, out rep_outp/rep_outn
-Xcrepa: cap_cmim 13.55 x 13.55 um of node rep, top plate (c0, PLUS) on rep_outp, bottom on rep_outn
-Xcrepb: cap_cmim 13.55 x 13.55 um of node rep, top plate (c0, PLUS) on rep_outn, bottom on rep_outp
+Xria: gm_cell, a dummy input on the replica's node, its outputs joined: in rep_outp/rep_outn, out rep_da/rep_da
+Xrib: gm_cell, a dummy input on the replica's node, its outputs joined: in rep_outp/rep_outn, out rep_db/rep_db
+Xcrepa: cap_cmim 4 x 4 units of 3.215 x 3.215 um of node rep, top plate (c0, PLUS) on rep_outp, bottom on rep_outn
+Xcrepb: cap_cmim 4 x 4 units of 3.215 x 3.215 um of node rep, top plate (c0, PLUS) on rep_outn, bottom on rep_outp
 
 Xvc: gm_cell_vcm, the vcm cell: every signal pin on one net, at the cell's trip point: in vcmi/vcmi, out vcmi/vcmi
 Xmsn: sg13_lv_nmos w 1 um l 0.13 um ng 1, vcm switch NMOS, the vcm cell's output vcmi to the pin vcm, on while pd = 0 (d vcmi, g pdb, s vcm, b vss)

@@ -8,8 +8,9 @@ lpf4 burst bench: eight bursts, pd toggled every 1 us; start-up of each burst an
 * locked value through every burst and power-down, which is what this bench applies. (A loop that
 * kept locking while the replica is off would drive vtune to its clamp: the rule forbids it.) The
 * replica's own settling after each release is printed (rep_tsettle_worst_ns): it is the hold time
-* the rule asks of the receiver. The replica gets a 5 mV differential DC input for it (its DC gain
-* is Gm/Gq = 10), after the loop has locked.
+* the rule asks of the receiver. The replica gets a 10 mV differential DC input for it (its DC gain
+* is about 8: Gm over its damping cell and the output conductance of the two cells whose outputs its
+* node carries), after the loop has locked.
 * pd: high (off) from t = 0 (the transient's first point is the power-down state), then eight
 * bursts of 1 us on and 1 us off, releases at 0.1, 2.1, ..., 14.1 us. Each burst is judged by the
 * startup rule in its own window, release to release + 950 ns (post: benches/lpf4/burst_post.py).
@@ -26,8 +27,8 @@ Vpd  pd  0 dc 0 pwl(0 {vdd} 100n {vdd} {100n+tedge} 0 1100n 0 {1100n+tedge} {vdd
 .control
 set num_threads=1
 .include tune.inc
-alter vrp dc = 2.5m
-alter vrn dc = -2.5m
+alter vrp dc = 5m
+alter vrn dc = -5m
 op
 let vd_op_mv = v(outp,outn)*1e3
 let rep_op_mv = v(rep_outp,rep_outn)*1e3

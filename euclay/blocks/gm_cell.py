@@ -4,9 +4,9 @@ import dataclasses
 import pathlib
 
 from .. import tables, tech
-from ..primitive import Builder, RuleError
+from ..primitive import Builder, RuleError, shift
 from ..prims.guard_ring import ringed
-from ..prims.inverter_array import inverter_array
+from ..prims.inverter_array import MID, inverter_array
 from ..spice import mos, subckt
 
 SIZES = pathlib.Path(__file__).resolve().parents[2] / "design" / "lpf4_sizes.toml"
@@ -39,6 +39,9 @@ ORDER = [3, 1, 4, 5, 2, 6]   # inverters along the array: mirror-symmetric with 
 BUSES = ["outp", "outn", "inp", "inn"]   # bottom to top
 BUS_H, BUS_PITCH, STRIPE = 400, 700, 300
 JOG = 510   # half-length of a bus swap: a bus end, over its 200 nm Via4, M4.b (0.21 um) from the other bus's step
+# the vt rail's lowest place in an array (over the NMOS diffusions' top edge): the bus stack's top
+# (the middle channel's centre + 600 + three pitches + a bus) and 300 nm, for the rail's via stack
+VT_RAIL_NM = MID // 2 + 600 + (len(BUSES) - 1) * BUS_PITCH + BUS_H + 300
 MIN_NF = 2                                                  # even and >= 2: the array shares source diffusion
 MIN_W = tech.rule("cont") + 2 * tech.rule("cont_act_enc")   # contacted finger: Cnt.a + 2 Cnt.c = 300 nm
 MIN_L = tech.rule("gate_l_min")                             # Gat.a1/Gat.a2: 130 nm
@@ -206,10 +209,11 @@ def bus_tracks(side):
 
 
 def half_array(name, kinds, devs):
-    """An inverter array of the inverters `kinds` (inverter numbers, left to right) at their sizes."""
+    """An inverter array of the inverters `kinds` (inverter numbers, left to right) at their sizes,
+    its vt rail above the buses (VT_RAIL_NM), so that the rail can be fed from above."""
     n_devs, p_devs = [devs[k, "n"] for k in kinds], [devs[k, "p"] for k in kinds]
     return inverter_array(name, [d.l_nm / 1000 for d in n_devs], [d.finger_nm / 1000 for d in n_devs],
-                          [d.finger_nm / 1000 for d in p_devs], [d.nf for d in n_devs])
+                          [d.finger_nm / 1000 for d in p_devs], [d.nf for d in n_devs], vt_rail_um=VT_RAIL_NM / 1000)
 
 
 def gm_core(name, s):
@@ -241,9 +245,11 @@ def gm_core(name, s):
                 stripes.append((centre(b), nets[port], (b[1] + b[3]) // 2, k))
     # the rails and the substrate strip run on across the joint, on Metal1; each is the port there,
     # at the centre line, so that both arrays are fed alike
+    rails = {}
     for p in ("vt", "vsl", "vss"):
         _, (x0, y0, x1, y1) = uses[0].port(p, tech.M1)
         _, (u0, _, u1, _) = uses[1].port(p, tech.M1)
+        rails[p] = (x0, y0, u1, y1)
         block.label(p, tech.M1, (x1 - 200, y0, u0 + 200, y1))
         if p != "vss":
             # the supply rails carry the cell's current: Metal2 over their whole length, on a Via1 row,
@@ -292,7 +298,8 @@ def gm_core(name, s):
         block.paint(tech.M3, (sx0, ymid - 200, sx1, y + BUS_H))
         block.paint(tech.VIA3, via)
     spice = block.spice(PORTS, comment=f"{name}: two mirrored arrays and their buses, written by euclay.blocks.gm_cell.gm_core")
-    manifest = {"kind": "gm_core", "arrays": [a.manifest for a in arrays], "order": list(ORDER), "swap_x": xj}
+    manifest = {"kind": "gm_core", "arrays": [a.manifest for a in arrays], "order": list(ORDER), "swap_x": xj,
+                "rails": rails, "buses": [track_y(0), track_y(len(BUSES) - 1) + BUS_H], "bus_x": [x_lo, x_hi]}
     return block.primitive("gm_core", {}, PORTS, manifest, spice), arrays
 
 
@@ -318,4 +325,10 @@ def gm_cell(name="gm_cell", size=None, ring_margin_um=1.0):
     cell.manifest.update({"kind": "gm_cell", "ring": "ptap", "rows": 4, "dummies_per_row": [2, 2, 2, 2],
                           "array": slots(arrays), "arrays": [a.manifest for a in arrays],
                           "ring_outer": cell.manifest["outer"], "order": list(ORDER), "swap_x": core.manifest["swap_x"]})
+    # the core's rails, bus stack and bus ends in the cell's coordinates, for the level above
+    use, = [i for i in cell.instances if i.name == "core"]
+    cell.manifest["rails"] = {net: shift(b, use.dx, use.dy) for net, b in core.manifest["rails"].items()}
+    cell.manifest["bus_y"] = [y + use.dy for y in core.manifest["buses"]]
+    cell.manifest["bus_x"] = [x + use.dx for x in core.manifest["bus_x"]]
+    cell.manifest["swap_x"] = core.manifest["swap_x"] + use.dx
     return cell

@@ -30,7 +30,7 @@ def _snap_down(nm):
     return (nm // tech.GRID) * tech.GRID
 
 
-def inverter_array(name, l_um, wn_um, wp_um, fingers):
+def inverter_array(name, l_um, wn_um, wp_um, fingers, vt_rail_um=None):
     """fingers: one even finger count per inverter, so that both outer columns are sources that
     neighbours share; l_um (gate length), wn_um, wp_um (finger widths): one value for all, or one
     per inverter. From the bottom: a ptap strip on vss, the vsl rail, the NMOS row, the middle
@@ -38,7 +38,9 @@ def inverter_array(name, l_um, wn_um, wp_um, fingers):
     an n-well tie. The NMOS diffusions share their top edge and the PMOS ones their bottom edge, and
     a width step falls in the middle of a shared source column, so widths can be trimmed in 5 nm
     steps. Each dummy gate takes the length of its neighbour and is shorted to vsl or vt with the
-    diffusion beyond it. Ports: in1..inN out1..outN vt vsl vss."""
+    diffusion beyond it. vt_rail_um, where given, raises the vt rail (and the n-well tie above it)
+    to at least that height over the NMOS diffusions' top edge, leaving room between the PMOS row
+    and the rail for wiring above the devices. Ports: in1..inN out1..outN vt vsl vss."""
     if not fingers:
         raise RuleError("fingers is empty: an inverter array needs at least one inverter")
     for k, nf in enumerate(fingers, start=1):
@@ -67,6 +69,8 @@ def inverter_array(name, l_um, wn_um, wp_um, fingers):
 
     # y levels: NMOS diffusions hang below 0, PMOS diffusions stand on MID
     WN, WP = max(wns), max(wps)
+    if vt_rail_um is not None:
+        WP = max(WP, tech.um_to_nm(vt_rail_um, "vt_rail_um") - MID - 220)
     ymid = MID // 2
     # columns along x: (kind, x0, width, owners); gates: (x0, owner, k, length) owner = index or
     # 'dummy', k the inverter whose length the gate has (a dummy's neighbour)
@@ -186,5 +190,8 @@ def inverter_array(name, l_um, wn_um, wp_um, fingers):
                          "out_span": [(min(drains[k]) - M2PIN_W // 2, max(drains[k]) + M2PIN_W // 2) for k in range(n)],
                          "pin_h": M2PIN_H},
                 "extent": (0, ptap[0], xr, nw[3])}
-    return Primitive(name, "inverter_array", {"l_um": l_um, "wn_um": wn_um, "wp_um": wp_um, "fingers": list(fingers)},
+    params = {"l_um": l_um, "wn_um": wn_um, "wp_um": wp_um, "fingers": list(fingers)}
+    if vt_rail_um is not None:
+        params["vt_rail_um"] = vt_rail_um
+    return Primitive(name, "inverter_array", params,
                      shapes, labels, spice, ports, manifest)

@@ -67,9 +67,9 @@ dummies_per_row = []
 mim_grid = [2, 3]
 dummy_ring = true
 
-[cmim_array.cmim_array_c]              # 1 x 1 unit in a ring of dummies: 3 x 3 MIMs
+[cmim_array.cmim_array_c]              # one MIM of node s1a: 4 x 4 units in a ring of dummies, 6 x 6 MIMs
 ring = "none"
 rows = 0
 dummies_per_row = []
-mim_grid = [1, 1]
+mim_grid = [4, 4]
 dummy_ring = true

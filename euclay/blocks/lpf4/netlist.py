@@ -62,9 +62,14 @@ def instances(m2=M2):
     return (
         _section(1, "gq1", ("inp", "inn"), "s1a", "s1b", m2[1])
         + _section(2, "gq2", NODES["s1b"], "s2a", "s2b", m2[2])
-        # tuning replica (§2.4): a unit cell onto its own node, damped by a small cell (about 0.1 Gm)
+        # tuning replica (§2.4): a unit cell onto its own node, damped by a small cell (about 0.1 Gm).
+        # Dummy unit cells give its node the pins of a C1 node (R21): a second output, its inputs
+        # on vcm, and two inputs, each with its outputs joined so that it cannot latch.
         + [_gm("rg", "gm", "rep_inp", "rep_inn", "rep_outp", "rep_outn"),
-           _gm("rd", "damp", "rep_outn", "rep_outp", "rep_outp", "rep_outn")]
+           _gm("ro", "gm", "vcm", "vcm", "rep_outp", "rep_outn"),
+           _gm("rd", "damp", "rep_outn", "rep_outp", "rep_outp", "rep_outn"),
+           _gm("ria", "gm", "rep_outp", "rep_outn", "rep_da", "rep_da"),
+           _gm("rib", "gm", "rep_outp", "rep_outn", "rep_db", "rep_db")]
         + _mims("rep")
         # vcm: the cell's inverters at reduced width, every signal pin on vcmi, so it sits at the
         # cell's trip point; a transmission gate to the pin while pd = 0; the keeper, always on
@@ -92,9 +97,17 @@ def mim_side_um(c_f):
     return cmim_side_um(c_f)
 
 
-def mim_c(side_um):
-    """Capacitance (F) of a square cap_cmim of side side_um at the typical corner (cmim_c)."""
-    return cmim_c(side_um, side_um)
+def mim_grid(c_f, unit_um):
+    """(units, side): a MIM of capacitance c_f (F) drawn as units x units square cap_cmim in
+    parallel, units chosen so that the side of each comes nearest unit_um, the side solved for
+    c_f / units^2 at the typical corner."""
+    units = max(1, round(cmim_side_um(c_f) / unit_um))
+    return units, cmim_side_um(c_f / units ** 2)
+
+
+def mim_c(side_um, units=1):
+    """Capacitance (F) of units x units square cap_cmim of side side_um at the typical corner (cmim_c)."""
+    return units ** 2 * cmim_c(side_um, side_um)
 
 
 def lpf4_spice(sizes, name="lpf4", insts=None):
@@ -111,8 +124,10 @@ def lpf4_spice(sizes, name="lpf4", insts=None):
         elif inst.cell == "keeper":
             lines.append(f"X{inst.name} {' '.join(inst.nets)} {KEEPER}")
         elif inst.cell == "mim":
-            side = sizes["node"][inst.node]["mim_um"]
-            lines.append(f"X{inst.name} {' '.join(inst.nets)} {tech.MODELS['mim']} w={side:g}u l={side:g}u m=1")
+            node = sizes["node"][inst.node]
+            side = node["mim_unit_um"]
+            lines.append(f"X{inst.name} {' '.join(inst.nets)} {tech.MODELS['mim']} w={side:g}u l={side:g}u "
+                         f"m={node['mim_units'] ** 2}")
         else:
             lines.append(fet(inst.name, inst.cell, inst.nets, sizes["device"][inst.dev], inst.dev))
     text.append(subckt(name, PORTS, lines, f"{name}: written by euclay.blocks.lpf4.netlist.lpf4_spice"))

@@ -12,7 +12,8 @@ TABLES = ("filter", "cells", "node", "device")
 FILTER_KEYS = ("fc_hz", "q1", "q2", "gq1_over_gm", "gq2_over_gm", "c_side_f", "gm_s", "centre_factor",
                "noise_predicted_uvrms", "width_scale", "gq1_scale", "gq2_scale", "damp_scale", "vcm_scale",
                "cm_loop_s1", "cm_loop_s2", "cm_loop_worst", "footer_r_max_ohm", "footer_drop_mv")
-NODE_KEYS = ("c_par_f", "c_side_f", "c_side_drawn_f", "c_float_f", "c_mim_f", "mim_um", "mim_drawn_f", "p", "pins")
+NODE_KEYS = ("c_par_f", "c_side_f", "c_side_drawn_f", "c_float_f", "c_mim_f", "mim_units", "mim_unit_um", "mim_drawn_f", "p",
+             "pins")
 # the [device] entries: kit devices of the power-down path, the vcm switch, the keeper
 DEVICES = ("footer", "buf_n", "buf_p", "hold", "vsw_n", "vsw_p", "keep_div", "keep_foot")
 DEVICE_KEYS = ("w_um", "l_um", "ng")
@@ -48,11 +49,13 @@ def _load_sizes(path):
     for node, table in tables.keys(doc["node"], NODES, f"{path}: [node]", SizesError, noun="table").items():
         where = f"{path}: [node.{node}]"
         tables.keys(table, NODE_KEYS, where, SizesError)
-        entry = {key: tables.finite(table[key], f"{where} {key}", SizesError) for key in NODE_KEYS if key != "pins"}
+        entry = {key: tables.finite(table[key], f"{where} {key}", SizesError) for key in NODE_KEYS
+                 if key not in ("pins", "mim_units")}
+        entry["mim_units"] = tables.count(table["mim_units"], f"{where} mim_units", "a count of units per side", SizesError)
         if not isinstance(table["pins"], str) or not table["pins"].strip():
             raise SizesError(f"{where} pins = {table['pins']!r} is not a list of pins in words")
         entry["pins"] = table["pins"]
-        tech.um_to_nm(entry["mim_um"], f"{where} mim_um")
+        tech.um_to_nm(entry["mim_unit_um"], f"{where} mim_unit_um")
         if entry["c_side_drawn_f"] <= 0 or not 0 <= entry["p"] < 1:
             raise SizesError(f"{where}: c_side_drawn {entry['c_side_drawn_f']} F, p {entry['p']}: not a drawable node")
         out["node"][node] = entry
