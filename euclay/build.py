@@ -7,7 +7,7 @@ import pathlib
 import subprocess
 import sys
 
-from .cells import all_cells, PRIMITIVES
+from .cells import all_cells, XSCHEM
 
 MAGICRC = "{pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
@@ -74,7 +74,7 @@ def outputs(out, name):
     """Every file that building cell name writes (a block's netlist is xschem's, `make netlists`)."""
     files = [out / "tcl" / f"{name}.tcl", out / "gds" / f"{name}.gds", out / "mag" / f"{name}.log",
              out / "manifest" / f"{name}.json"]
-    return files + ([out / "netlist" / f"{name}.spice"] if name in PRIMITIVES else [])
+    return files + ([out / "netlist" / f"{name}.spice"] if name not in XSCHEM else [])
 
 
 def build(names, out):
@@ -104,7 +104,7 @@ def build(names, out):
             if gds.exists():
                 gds.unlink()
             continue
-        if name in PRIMITIVES:
+        if name not in XSCHEM:
             (out / "netlist" / f"{name}.spice").write_text(prim.spice)
         (out / "manifest" / f"{name}.json").write_text(json.dumps(prim.manifest, indent=1, default=list))
         print(f"{name}: {gds}")

@@ -33,8 +33,14 @@ def lpf4_mim(node):
 
 def blocks():
     from .blocks.gm_cell import gm_cell
-    return {"gm_cell": gm_cell}
+    from .blocks.lpf4 import layout
+    return {"gm_cell": gm_cell} | layout.cells() | {"lpf4": layout.lpf4}
 
 
 def all_cells():
     return PRIMITIVES | blocks()
+
+
+# cells whose schematic is xschem's (build/netlist, `make netlists`); every other cell's is the
+# SPICE its generator writes beside its GDS
+XSCHEM = ("gm_cell", "gm_cell_gq1", "gm_cell_gq2", "gm_cell_damp", "gm_cell_vcm", "vcm_keeper", "lpf4")

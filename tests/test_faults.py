@@ -9,7 +9,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
-PATCHES = ["halved_integrator_cap", "halved_signal_pmos", "swapped_signal_inputs", "mim_spacing_cut",
+PATCHES = ["halved_integrator_cap", "halved_signal_pmos", "shorted_cell_outputs", "swapped_signal_inputs", "mim_spacing_cut",
            "geometry_ring_left_out", "geometry_ring_opened", "geometry_ring_contacts_dropped", "geometry_dummy_dropped",
            "geometry_mim_dummy_ring_dropped"]
 
@@ -43,7 +43,7 @@ def test_patch_applies_to_the_tree(tmp_path, name):
     assert done.returncode == 0 and "offset" not in done.stdout and "fuzz" not in done.stdout, done.stdout + done.stderr
 
 
-@pytest.mark.parametrize("name", ["halved_integrator_cap", "halved_signal_pmos"])
+@pytest.mark.parametrize("name", ["halved_integrator_cap", "halved_signal_pmos", "shorted_cell_outputs"])
 def test_patch_is_the_generators(name):
     made = getattr(generator(), name)()
     assert made == (FAULTS / f"{name}.patch").read_text(), f"run python3 tests/faults/make_fault_patches.py ({name})"

@@ -2,6 +2,8 @@ lpf4 op bench: supply current and each integrator node's common mode against the
 * Architecture Table 2 (idd: total current from every supply, active, no signal); §2.2 (the
 * benches print each integrator node's CM minus the trip point, taken here as the vcm pin, a copy
 * of the cell's inverters with every signal pin on one net). The op runs at the tuning loop's vtune.
+* The post prints each Gm cell's vt - vsl at the sources of its signal inverter (vtvsl_<cell>_mv),
+* their spread, and the replica's mean less the filter's (vtvsl_rep_offset_mv).
 
 .include dut.inc
 Vpd  pd  0 0
@@ -12,6 +14,9 @@ Vin inn vcm dc 0 ac 0.5 180
 set num_threads=1
 .include tune.inc
 op
+* every node voltage, for the post
+set filetype=ascii
+write lpf4_op.raw
 * currents into the + terminal of each source: a supply that delivers current reads negative
 let idd_ma = -(i(vvt) + i(vvdd))*1e3
 let ivtune_ma = -i(vvt)*1e3
