@@ -1,6 +1,7 @@
 """The geometry check of what extraction cannot see: guard rings, dummy gates and the cap_cmim dummy ring."""
 
 import argparse
+import collections
 import dataclasses
 import json
 import pathlib
@@ -15,11 +16,15 @@ LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "n
 # About three contact pitches (Cnt.a + Cnt.b = 0.34 um, SG13G2 Layout Rules §5.14); the generators
 # leave at most 0.37 um at the ends of a side and 0.18 um between contacts.
 CONT_GAP_MAX_NM = 1000
-KINDS = ("inverter_array", "guard_ring", "gm_cell", "cmim_array")
+KINDS = ("inverter_array", "guard_ring", "gm_cell", "lpf4_part", "cmim_array", "lpf4")
+# blocks of placed cells: a ring around each cell's gates, a grid of MIMs over each Metal5 plate
+BLOCKS = ("lpf4",)
 RINGS = ("ptap", "ntap", "none")
-# expectation keys: every kind needs BASE_KEYS; cmim_array needs MIM_KEYS too, the others refuse them
+# expectation keys: every kind needs BASE_KEYS; cmim_array needs MIM_KEYS too and a block
+# BLOCK_KEYS, the others refuse them
 BASE_KEYS = ("ring", "rows", "dummies_per_row")
 MIM_KEYS = ("mim_grid", "dummy_ring")
+BLOCK_KEYS = ("mim_grids",)
 
 
 class GeometryError(Exception):
@@ -34,6 +39,7 @@ class Expectation:
     dummies_per_row: tuple       # 2 each: a dummy gate at each end
     mim_grid: tuple = None       # (rows, cols) of the capacitor's own units (cmim_array)
     dummy_ring: bool = None      # a ring of dummy MIMs around them (cmim_array)
+    mim_grids: tuple = None      # sorted (rows, cols) of every MIM array placed, each in its dummy ring (blocks)
 
     def mim_shape(self):
         r, c = self.mim_grid
@@ -69,7 +75,7 @@ def load_expectations(path):
 
 
 def _expectation(where, kind, t):
-    need = BASE_KEYS + (MIM_KEYS if kind == "cmim_array" else ())
+    need = BASE_KEYS + (MIM_KEYS if kind == "cmim_array" else ()) + (BLOCK_KEYS if kind in BLOCKS else ())
     missing = [k for k in need if k not in t]
     unknown = sorted(set(t) - set(need))
     if missing or unknown:
@@ -92,7 +98,14 @@ def _expectation(where, kind, t):
         if not isinstance(dummy_ring, bool):
             raise GeometryError(f"{where}: dummy_ring = {dummy_ring!r}, not true or false")
         grid = tuple(grid)
-    return Expectation(kind, ring, rows, tuple(dpr), grid, dummy_ring)
+    grids = None
+    if kind in BLOCKS:
+        grids = t["mim_grids"]
+        if not isinstance(grids, list) or not all(
+                isinstance(g, list) and len(g) == 2 and all(_is_int(v) and v >= 1 for v in g) for g in grids):
+            raise GeometryError(f"{where}: mim_grids = {grids!r}, not a list of [rows, cols] of counts >= 1")
+        grids = tuple(sorted(tuple(g) for g in grids))
+    return Expectation(kind, ring, rows, tuple(dpr), grid, dummy_ring, grids)
 
 
 # manifests
@@ -152,13 +165,40 @@ def read_manifest(path, kind):
         holder, hwhere = m, where
     rows = _get(holder, "rows", hwhere, lambda v: _is_int(v) and v >= 0, "a count")
     dpr = _get(holder, "dummies_per_row", hwhere, _dummies, "a list of counts")
-    return Expectation(kind, ring or "none", rows, tuple(dpr)), None
+    got = Expectation(kind, ring or "none", rows, tuple(dpr))
+    if kind in BLOCKS:
+        return _placed_arrays(m, where, got)
+    return got, None
+
+
+def _placed_arrays(m, where, got):
+    """got with the grids of a block's mim_arrays ({placed array: {rows, cols, dummy_ring, ...}}),
+    and the placed arrays declared without a dummy ring."""
+    arrays = _get(m, "mim_arrays", where, lambda v: isinstance(v, dict), "an object (an entry a placed MIM array)")
+    count = lambda v: _is_int(v) and v >= 1
+    grids, bare = [], []
+    for use, a in arrays.items():
+        at = f"{where} (mim_arrays.{use})"
+        if not isinstance(a, dict):
+            raise GeometryError(f"manifest {where}: mim_arrays.{use} = {a!r} is not an object")
+        grids.append((_get(a, "rows", at, count, "a count >= 1"), _get(a, "cols", at, count, "a count >= 1")))
+        if not _get(a, "dummy_ring", at, lambda v: isinstance(v, bool), "true or false"):
+            bare.append(use)
+    return dataclasses.replace(got, mim_grids=tuple(sorted(grids))), bare
+
+
+def _arrays(grids):
+    if not grids:
+        return "no MIM array"
+    counts = collections.Counter(grids)
+    shapes = [f"{n} of {r} x {c}" for (r, c), n in sorted(counts.items())]
+    return f"{len(grids)} MIM array{'s' if len(grids) > 1 else ''} ({_and_list(shapes)})"
 
 
 def manifest_faults(path, exp):
     """Reasons the manifest at path contradicts the expectation (or cannot be read)."""
     try:
-        got, count = read_manifest(path, exp.kind)
+        got, extra = read_manifest(path, exp.kind)
     except GeometryError as e:
         return [str(e)]
     out = []
@@ -170,8 +210,13 @@ def manifest_faults(path, exp):
             out.append(f"manifest declares {key} {_show(a)}, expected {_show(b)}")
     if exp.kind == "cmim_array" and not out:
         r, c = exp.mim_shape()
-        if count != r * c:
-            out.append(f"manifest declares mim_count {count}, expected {r * c} ({r} x {c})")
+        if extra != r * c:
+            out.append(f"manifest declares mim_count {extra}, expected {r * c} ({r} x {c})")
+    if exp.kind in BLOCKS:
+        if got.mim_grids != exp.mim_grids:
+            out.append(f"manifest declares {_arrays(got.mim_grids)}, expected {_arrays(exp.mim_grids)}")
+        if extra:
+            out.append(f"manifest declares mim_arrays {', '.join(extra)} without a dummy ring")
     return out
 
 
@@ -220,6 +265,21 @@ class Gds:
 
     def um(self, dbu):
         return f"{dbu * self.nm / 1000:.3f}".rstrip("0").rstrip(".")
+
+    def at(self, box):
+        return f"({self.um(box.left)}, {self.um(box.bottom)}) um"
+
+    def cell_of(self, box):
+        """The name of the smallest cell placed in the top cell that holds box, or None."""
+        if not hasattr(self, "placed"):
+            self.placed = sorted(((i.bbox(), self.layout.cell(i.cell_index).name) for i in self.top.each_inst()),
+                                 key=lambda t: t[0].area())
+        return next((name for b, name in self.placed if _encloses(b, box)), None)
+
+    def where(self, box):
+        """box's lower left corner, and the placed cell that holds it."""
+        cell = self.cell_of(box)
+        return f"at {self.at(box)}" + (f" in {cell}" if cell else "")
 
     def dbu(self, nm):
         return round(nm / self.nm)
@@ -275,13 +335,33 @@ def ring_faults(geo, kind):
     left_out = (gates - kdb.Region(hole)).merged()
     if not left_out.is_empty():
         return [f"{kind} ring's hole leaves out {left_out.count()} of {gates.count()} gates"]
-    hb = hole.bbox()
-    conts = [c.bbox() for c in geo.cont.inside(kdb.Region(ring)).each()]
-    sides = {"bottom": ([(b.left, b.right) for b in conts if b.top <= hb.bottom], hb.left, hb.right),
-             "top": ([(b.left, b.right) for b in conts if b.bottom >= hb.top], hb.left, hb.right),
-             "left": ([(b.bottom, b.top) for b in conts if b.right <= hb.left], hb.bottom, hb.top),
-             "right": ([(b.bottom, b.top) for b in conts if b.left >= hb.right], hb.bottom, hb.top)}
-    bare, out = [], []
+    bare, gaps = side_faults(geo, geo.cont.inside(kdb.Region(ring)), hole.bbox())
+    out = [f"{kind} ring's {side} side has {geo.um(gap)} um without a contact (over {CONT_GAP_MAX_NM / 1000:g} um)"
+           for side, gap in gaps]
+    if bare:
+        out.insert(0, f"{kind} ring has no contacts along its {_sides(bare)}")
+    return out
+
+
+def _sides(bare):
+    return f"{_and_list(bare)} side{'s' if len(bare) > 1 else ''}"
+
+
+def side_faults(geo, conts, hb, reach=None):
+    """The sides of a ring's hole (box hb) with no contact of conts beside them, and (side, gap)
+    where the longest stretch without one exceeds CONT_GAP_MAX_NM. With reach (dbu), a contact
+    counts only within that distance of the hole."""
+    far = reach if reach is not None else float("inf")
+    conts = [c.bbox() for c in conts.each()]
+    sides = {"bottom": ([(b.left, b.right) for b in conts if b.top <= hb.bottom and b.bottom >= hb.bottom - far],
+                        hb.left, hb.right),
+             "top": ([(b.left, b.right) for b in conts if b.bottom >= hb.top and b.top <= hb.top + far],
+                     hb.left, hb.right),
+             "left": ([(b.bottom, b.top) for b in conts if b.right <= hb.left and b.left >= hb.left - far],
+                      hb.bottom, hb.top),
+             "right": ([(b.bottom, b.top) for b in conts if b.left >= hb.right and b.right <= hb.right + far],
+                       hb.bottom, hb.top)}
+    bare, gaps = [], []
     for side, (spans, lo, hi) in sides.items():
         spans = [(a, b) for a, b in spans if b > lo and a < hi]
         if not spans:
@@ -289,17 +369,59 @@ def ring_faults(geo, kind):
             continue
         gap = _longest_gap(spans, lo, hi)
         if gap > geo.dbu(CONT_GAP_MAX_NM):
-            out.append(f"{kind} ring's {side} side has {geo.um(gap)} um without a contact "
-                       f"(over {CONT_GAP_MAX_NM / 1000:g} um)")
-    if bare:
-        out.insert(0, f"{kind} ring has no contacts along its {_and_list(bare)} side{'s' if len(bare) > 1 else ''}")
+            gaps.append((side, gap))
+    return bare, gaps
+
+
+def block_ring_faults(geo, kind):
+    """Reasons the gates of a block are not each inside a closed ring of tap kind, contacted on
+    every side. Every hole of a tap polygon is a ring's opening (the rings of abutting cells merge
+    into one polygon with a hole a cell). A gate belongs to the smallest hole that holds it, and
+    each hole that holds gates is judged as a cell's one ring is, except that a contact counts
+    for a side only within CONT_GAP_MAX_NM of the hole: a merged ring's contacts would otherwise
+    serve the holes of its neighbours."""
+    kdb = geo.kdb
+    gates = geo.gates
+    if gates.is_empty():
+        return [f"no transistor gates for a {kind} ring to enclose"]
+    rings = list(geo.taps[kind].each())
+    holes = sorted(((kdb.Polygon(list(p.each_point_hole(h))), i) for i, p in enumerate(rings) for h in range(p.holes())),
+                   key=lambda t: t[0].area())
+    conts = {}
+    free, out = gates, []
+    for hole, i in holes:
+        opening = kdb.Region(hole)
+        if free.inside(opening).is_empty():
+            continue
+        free = free.not_inside(opening)
+        if i not in conts:
+            conts[i] = geo.cont.inside(kdb.Region(rings[i]))
+        hb = hole.bbox()
+        bare, gaps = side_faults(geo, conts[i], hb, geo.dbu(CONT_GAP_MAX_NM))
+        name = f"{kind} ring {geo.where(hb)}"
+        if bare:
+            out.append(f"{name} has no contacts along its {_sides(bare)}")
+        out += [f"{name} has {geo.um(gap)} um without a contact along its {side} side "
+                f"(over {CONT_GAP_MAX_NM / 1000:g} um)" for side, gap in gaps]
+    if not free.is_empty():
+        groups = {}
+        for g in free.each():
+            groups.setdefault(geo.cell_of(g.bbox()), []).append(g.bbox())
+        places = []
+        for cell, boxes in groups.items():
+            box = kdb.Box()
+            for b in boxes:
+                box += b
+            places.append(f"{len(boxes)} {geo.where(box)}" + ("" if cell else ", in no placed cell"))
+        out.insert(0, f"{free.count()} of {gates.count()} gates lie in no closed {kind} ring: {', '.join(places)}")
     return out
 
 
-def row_faults(geo, exp):
+def row_faults(geo, exp, placed=False):
     """Reasons the diffusion rows (merged Activ that holds gates) are not as many as expected, or a
     row's outermost gate is no dummy. A dummy is a GatPoly polygon that holds no other gate, so it
-    is joined on poly to no signal gate, with the row's diffusion beyond it contacted."""
+    is joined on poly to no signal gate, with the row's diffusion beyond it contacted. With placed
+    (a block), each row is named by its place and cell as well."""
     kdb = geo.kdb
     rows = sorted(geo.activ.interacting(geo.gates).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
     n = len(rows)
@@ -309,7 +431,7 @@ def row_faults(geo, exp):
     for i, row in enumerate(rows, start=1):
         rr = kdb.Region(row)
         gates = [g.bbox() for g in (geo.gates & rr).merged().each()]
-        name = f"diffusion row {i} of {n}"
+        name = f"diffusion row {i} of {n}" + (f" {geo.where(row.bbox())}" if placed else "")
         if len(gates) < 3:
             out.append(f"{name} has {len(gates)} gate{'s' if len(gates) != 1 else ''}: no room for a dummy at each end and a device between")
             continue
@@ -356,10 +478,8 @@ def mim_faults(geo, exp):
     bare = (geo.mim - geo.metal5).merged()
     if not bare.is_empty():
         out.append(f"{bare.count()} MIM area{'s' if bare.count() > 1 else ''} not over Metal5")
-    centres = [(p.bbox().left + p.bbox().right, p.bbox().bottom + p.bbox().top) for p in mims]   # doubled
-    xs, ys = sorted({x for x, _ in centres}), sorted({y for _, y in centres})
-    places = set(centres)
-    full = lambda nr, nc: len(ys) == nr and len(xs) == nc and len(places) == nr * nc == len(centres)
+    grid = _grid(mims)
+    full = lambda nr, nc: grid == (nr, nc, nr * nc, 0)
     if full(want_r, want_c):
         return out
     if exp.dummy_ring and full(r, c):
@@ -370,8 +490,77 @@ def mim_faults(geo, exp):
                    f"form a full {r + 2} x {c + 2} grid, expected {r} x {c}")
     else:
         out.append(f"cap_cmim array's {len(mims)} MIMs do not form a full {want_r} x {want_c} grid"
-                   f"{' (with the dummy ring)' if exp.dummy_ring else ''}: centres in {len(ys)} rows x {len(xs)} "
-                   f"columns, {len(places)} places taken, {len(centres) - len(places)} twice")
+                   f"{' (with the dummy ring)' if exp.dummy_ring else ''}: {_spread(grid)}")
+    return out
+
+
+def _grid(mims):
+    """(rows, columns) of the MIMs' centres, the places taken and the MIMs on a place taken twice."""
+    centres = [(p.bbox().left + p.bbox().right, p.bbox().bottom + p.bbox().top) for p in mims]   # doubled
+    places = set(centres)
+    return len({y for _, y in centres}), len({x for x, _ in centres}), len(places), len(centres) - len(places)
+
+
+def _spread(grid):
+    return "centres in {} rows x {} columns, {} places taken, {} twice".format(*grid)
+
+
+def block_mim_faults(geo, exp):
+    """Reasons the MIMs of a block are not the expected arrays. The MIMs over one Metal5 polygon
+    (an array's bottom plate) are one array and must fill a (rows + 2) x (cols + 2) grid, its
+    units in their dummy ring, and the arrays found must be exactly those of exp.mim_grids. Places
+    alone cannot tell an array without its dummy ring from another array with one whose grid is
+    as large, so such a fault names every grid of that size."""
+    kdb = geo.kdb
+    want = collections.Counter((r + 2, c + 2) for r, c in exp.mim_grids)
+    total = len(exp.mim_grids)
+    if geo.mim.is_empty():
+        return [f"no MIM (36/0) in the layout, expected {_arrays(exp.mim_grids)}"] if total else []
+    out = []
+    odd = sum(1 for p in geo.mim.each() if not p.is_box())
+    if odd:
+        out.append(f"{odd} MIM polygon{'s are' if odd > 1 else ' is'} not a rectangle")
+    bare = (geo.mim - geo.metal5).merged()
+    if not bare.is_empty():
+        out.append(f"{bare.count()} MIM area{'s' if bare.count() > 1 else ''} not over Metal5")
+    found, odd_grids, full = 0, [], collections.defaultdict(list)
+    for plate in geo.metal5.each():
+        mims = list(geo.mim.interacting(kdb.Region(plate)).each())
+        if not mims:
+            continue
+        found += 1
+        box = kdb.Box()
+        for p in mims:
+            box += p.bbox()
+        grid = _grid(mims)
+        nr, nc, taken, twice = grid
+        if taken != nr * nc or twice:
+            out.append(f"the {len(mims)} MIMs over the Metal5 plate {geo.where(box)} do not form a full grid: {_spread(grid)}")
+            continue
+        full[nr, nc].append(geo.where(box))
+        if want[nr, nc]:
+            want[nr, nc] -= 1
+        else:
+            odd_grids.append((nr, nc, len(mims), box))
+    # a full grid that matches no array is judged after every exact match is taken
+    for nr, nc, n, box in odd_grids:
+        if want[nr + 2, nc + 2] and len(full[nr, nc]) > 1:
+            want[nr + 2, nc + 2] -= 1
+            out.append(f"a cap_cmim array of {nr} x {nc} units has no dummy ring: one full {nr} x {nc} grid too many, "
+                       f"one {nr + 2} x {nc + 2} too few, among the {nr} x {nc} grids {_and_list(full[nr, nc])}")
+        elif want[nr + 2, nc + 2]:
+            want[nr + 2, nc + 2] -= 1
+            out.append(f"cap_cmim array {geo.where(box)} has no dummy ring: its {n} MIMs form a full {nr} x {nc} grid, "
+                       f"expected {nr + 2} x {nc + 2} with the dummy ring")
+        else:
+            out.append(f"the {n} MIMs over the Metal5 plate {geo.where(box)} form a full {nr} x {nc} grid, "
+                       "no expected array's with its dummy ring")
+    if found != total:
+        out.append(f"{found} MIM array{'s' if found != 1 else ''} (MIMs over one Metal5 plate), expected {total}")
+    for (nr, nc), n in sorted(want.items()):
+        if n:
+            out.append(f"missing {n} MIM array{'s' if n > 1 else ''} of {nr - 2} x {nc - 2} units in "
+                       f"{'their' if n > 1 else 'its'} dummy ring (a full {nr} x {nc} grid)")
     return out
 
 
@@ -381,19 +570,24 @@ def gds_faults(path, name, exp):
         geo = Gds(path, name)
     except GeometryError as e:
         return [str(e)], ""
+    block = exp.kind in BLOCKS
     out = []
     if exp.ring != "none":
-        out += ring_faults(geo, exp.ring)
-    out += row_faults(geo, exp)
+        out += block_ring_faults(geo, exp.ring) if block else ring_faults(geo, exp.ring)
+    out += row_faults(geo, exp, placed=block)
     if exp.kind == "cmim_array":
         out += mim_faults(geo, exp)
+    if block:
+        out += block_mim_faults(geo, exp)
     facts = []
     if exp.ring != "none":
-        facts.append(f"{exp.ring} ring closed around {geo.gates.count()} gates, contacted on 4 sides")
+        facts.append(f"{exp.ring} ring{'s' if block else ''} closed around {geo.gates.count()} gates, contacted on 4 sides")
     if exp.rows:
-        facts.append(f"{exp.rows} rows, a dummy at each end")
+        facts.append(f"{exp.rows} row{'s' if exp.rows != 1 else ''}, a dummy at each end")
     if exp.kind == "cmim_array":
         facts.append("MIMs on a full {} x {} grid{}".format(*exp.mim_shape(), " with the dummy ring" if exp.dummy_ring else ""))
+    if block and exp.mim_grids:
+        facts.append(f"{len(exp.mim_grids)} MIM arrays, each a full grid with its dummy ring")
     return out, "; ".join(facts)
 
 

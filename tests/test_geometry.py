@@ -1,8 +1,10 @@
 """The geometry check on built cells, on edited copies of their GDS and on drawn cap_cmim arrays."""
 
+import dataclasses
 import json
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -18,8 +20,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXPECT = ROOT / "tests" / "cases" / "geometry_expectations.toml"
 EXPECT_CMIM = EXPECT   # the cap_cmim entries are part of the one expectations file
 FAULTS = ROOT / "tests" / "faults"
-BUILT = ["inverter_array_a", "inverter_array_b", "inverter_array_c", "inverter_array_d",
+PRIMS = ["inverter_array_a", "inverter_array_b", "inverter_array_c", "inverter_array_d",
          "guard_ring_a", "guard_ring_b", "guard_ring_c", "cmim_array_a", "cmim_array_b", "cmim_array_c", "gm_cell"]
+LPF4 = ["gm_cell_gq1", "gm_cell_gq2", "gm_cell_damp", "gm_cell_vcm", "lpf4_footer", "lpf4_pdbuf", "lpf4_vcm_switch",
+        "lpf4_hold", "vcm_keeper", "lpf4_c_s1a_mim", "lpf4_c_rep_mim", "lpf4_c_s2a_mim", "lpf4_c_s1b_mim",
+        "lpf4_c_s2b_mim", "lpf4"]
+BUILT = PRIMS + LPF4
 PATCHES = ["geometry_ring_left_out", "geometry_ring_opened", "geometry_ring_contacts_dropped", "geometry_dummy_dropped",
            "geometry_mim_dummy_ring_dropped"]
 
@@ -48,11 +54,12 @@ def copy_cell(built, tmp_path, name):
     return out
 
 
-def edit_gds(path, change):
-    """Flatten the GDS at path, let change(regions) edit {layer key: Region}, write it back."""
+def edit_gds(path, change, cell=None):
+    """Flatten the GDS at path (or only its cell of that name), let change(regions) edit
+    {layer key: Region}, write it back."""
     layout = kdb.Layout()
     layout.read(str(path))
-    top = layout.top_cell()
+    top = layout.top_cell() if cell is None else layout.cell(cell)
     layout.flatten(top.cell_index(), -1, True)
     regions = {}
     for key, (layer, datatype) in LAYERS.items():
@@ -92,7 +99,7 @@ def reasons(build, name, exp):
 def test_clean_cell_passes(built, exps, name):
     got, facts = check_cell(name, exps[name], built)
     assert got == [], got
-    if name.startswith("cmim_array"):
+    if exps[name].kind == "cmim_array":
         rows, cols = exps[name].mim_grid
         ring = 2 if exps[name].dummy_ring else 0
         assert f"MIMs on a full {rows + ring} x {cols + ring} grid" in facts, facts
@@ -583,6 +590,7 @@ def write(tmp_path, text):
 
 
 GOOD = '[inverter_array.x]\nring = "none"\nrows = 2\ndummies_per_row = [2, 2]\n'
+BLOCK = '[lpf4.x]\nring = "ptap"\nrows = 2\ndummies_per_row = [2, 2]\n'
 
 
 @pytest.mark.parametrize("text, words", [
@@ -606,6 +614,13 @@ GOOD = '[inverter_array.x]\nring = "none"\nrows = 2\ndummies_per_row = [2, 2]\n'
      "mim_grid = [0, 2], not [rows, cols]"),
     ('[cmim_array.c]\nring = "none"\nrows = 0\ndummies_per_row = []\nmim_grid = [1, 2]\ndummy_ring = 1\n',
      "dummy_ring = 1, not true or false"),
+    (GOOD + "mim_grids = []\n", "unknown key(s) mim_grids"),
+    (BLOCK, "lacks mim_grids"),
+    (BLOCK + "mim_grid = [1, 2]\nmim_grids = []\n", "unknown key(s) mim_grid"),
+    (BLOCK + "mim_grids = [[4, 0]]\n", "mim_grids = [[4, 0]], not a list of [rows, cols]"),
+    (BLOCK + "mim_grids = [4, 4]\n", "mim_grids = [4, 4], not a list of [rows, cols]"),
+    (BLOCK + "mim_grids = [[4, 4, 1]]\n", "mim_grids = [[4, 4, 1]], not a list of [rows, cols]"),
+    (BLOCK + 'mim_grids = "4 x 4"\n', "mim_grids = '4 x 4', not a list of [rows, cols]"),
 ])
 def test_expectations_missing_or_garbled_fail(tmp_path, capsys, built, text, words):
     path = tmp_path / "none.toml" if text is None else write(tmp_path, text)
@@ -620,6 +635,7 @@ def test_shipped_expectations_name_exactly_the_cells():
     """Every cell `make gds` builds has an entry, and every entry a cell, the cap_cmim arrays included."""
     from euclay.cells import all_cells
     assert set(load_expectations(EXPECT)) == set(all_cells())
+    assert BUILT == list(all_cells())
     cmim = {n: e for n, e in load_expectations(EXPECT).items() if n.startswith("cmim_array")}
     assert set(cmim) == {"cmim_array_a", "cmim_array_b", "cmim_array_c"}
     assert {n: (e.mim_grid, e.dummy_ring) for n, e in cmim.items()} == {
@@ -763,6 +779,450 @@ def test_cmim_through_run(tmp_path):
     assert got["cmim_array_a"] == [] and got["cmim_array_c"] == []
     assert got["cmim_array_b"] == ["cap_cmim array has no dummy ring: its 6 MIMs form a full 2 x 3 grid, "
                                    "expected 4 x 5 with the dummy ring"]
+
+
+# blocks of placed cells
+
+CELL_W = 8000
+ROW_GATES = (2000, 3200, 4400, 5600)     # nm: a dummy, two fingers joined on poly, a dummy
+ROW_CONTS = (1600, 2500, 3750, 4950, 6100)
+MIM_SIDE, MIM_PITCH = 2000, 3000
+BLOCK_ROWS = 4
+BLOCK_GRIDS = [[1, 2], [2, 2]]
+
+
+def draw_row(cell, L, x, y, dummies=(True, True)):
+    """An NMOS row of 5 um at (x, y): a dummy at each end, two fingers joined on poly between,
+    contacts beside every gate."""
+    cell.shapes(L["activ"]).insert(kdb.Box(x + 1500, y, x + 6500, y + 500))
+    for k, gx in enumerate(ROW_GATES):
+        if (k == 0 and not dummies[0]) or (k == 3 and not dummies[1]):
+            continue
+        cell.shapes(L["gatpoly"]).insert(kdb.Box(x + gx, y - 200, x + gx + 130, y + 700))
+    cell.shapes(L["gatpoly"]).insert(kdb.Box(x + ROW_GATES[1], y + 600, x + ROW_GATES[2] + 130, y + 800))
+    for cx in ROW_CONTS:
+        cell.shapes(L["cont"]).insert(kdb.Box(x + cx, y + 170, x + cx + 160, y + 330))
+
+
+def ptap_cell(layout, L, name, rows, fault=None, far=None):
+    """A cell of `rows` NMOS rows in a ptap ring 0.5 um wide (outer 8 um wide, 2 um a row and 2 um
+    more high), contacts every 340 nm along the middle of each side. fault: "open" cuts the left
+    side by one grid step, "neck" stops that cut one grid step short of the hole, "bare" leaves
+    the left side without contacts, "dummy" drops row 0's left dummy, "outside" adds a row beside
+    the ring. far: the left side widened to 2 um, its contacts `far` nm from the hole."""
+    cell = layout.create_cell(name)
+    height = 2000 * rows + 2000
+    left = -2000 if far is not None else 0
+    ring = kdb.Region(kdb.Box(left, 0, CELL_W, height)) - kdb.Region(kdb.Box(500, 500, CELL_W - 500, height - 500))
+    if fault in ("open", "neck"):
+        ring -= kdb.Region(kdb.Box(left - 10, 700, 500 - (5 if fault == "neck" else 0), 705))
+    cell.shapes(L["activ"]).insert(ring)
+    cell.shapes(L["psd"]).insert(ring.sized(30))
+    conts = []
+    for x in range(500, CELL_W - 500 - 160 + 1, 340):
+        conts += [kdb.Box(x, 170, x + 160, 330), kdb.Box(x, height - 330, x + 160, height - 170)]
+    for y in range(500, height - 500 - 160 + 1, 340):
+        conts.append(kdb.Box(CELL_W - 330, y, CELL_W - 170, y + 160))
+        if far is not None:
+            conts.append(kdb.Box(500 - far - 160, y, 500 - far, y + 160))
+        elif fault != "bare":
+            conts.append(kdb.Box(170, y, 330, y + 160))
+    for b in conts:
+        cell.shapes(L["cont"]).insert(b)
+    for k in range(rows):
+        draw_row(cell, L, 0, 1500 + 2000 * k, dummies=(not (fault == "dummy" and k == 0), True))
+    if fault == "outside":
+        draw_row(cell, L, CELL_W + 1000, 1500)
+    return cell
+
+
+def mim_cell(layout, L, name, rows, cols, fault=None):
+    """MIMs 2 um square at a 3 um pitch over one Metal5 plate: rows x cols units in a ring of
+    dummies. fault: "ringless" draws the units alone, "drop" leaves out one dummy."""
+    cell = layout.create_cell(name)
+    n_rows, n_cols = (rows, cols) if fault == "ringless" else (rows + 2, cols + 2)
+    for i in range(n_rows):
+        for j in range(n_cols):
+            if fault == "drop" and (i, j) == (0, 0):
+                continue
+            cell.shapes(L["mim"]).insert(kdb.Box(j * MIM_PITCH, i * MIM_PITCH, j * MIM_PITCH + MIM_SIDE, i * MIM_PITCH + MIM_SIDE))
+    plate = kdb.Box(-600, -600, n_cols * MIM_PITCH - MIM_PITCH + MIM_SIDE + 600, n_rows * MIM_PITCH - MIM_PITCH + MIM_SIDE + 600)
+    cell.shapes(L["metal5"]).insert(plate)
+    return cell
+
+
+def block_gds(path, faults=None, far=None, free=False, caps=("cap_a", "cap_b"), extra_cap=False):
+    """The hand-made block blk: cell_a and cell_b (a row each) abutting ring to ring, cell_c (two
+    rows) apart, cap_a (1 x 2 units) and cap_b (2 x 2 units) above them. faults: {cell: fault}
+    (ptap_cell's or mim_cell's); free: a row drawn in blk itself, in no ring; caps: those placed;
+    extra_cap: a third array of 2 x 2 units."""
+    faults = faults or {}
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("blk")
+    L = {key: layout.layer(*ld) for key, ld in LAYERS.items()}
+    places = {"cell_a": (ptap_cell(layout, L, "cell_a", 1, faults.get("cell_a"), far), 0, 0),
+              "cell_b": (ptap_cell(layout, L, "cell_b", 1, faults.get("cell_b")), CELL_W, 0),
+              "cell_c": (ptap_cell(layout, L, "cell_c", 2, faults.get("cell_c")), 20000, 0)}
+    for name, (rows, cols), x in (("cap_a", (1, 2), 0), ("cap_b", (2, 2), 20000), ("cap_x", (2, 2), 40000)):
+        if name in caps or (name == "cap_x" and extra_cap):
+            places[name] = (mim_cell(layout, L, name, rows, cols, faults.get(name)), x, 12000)
+    for cell, x, y in places.values():
+        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(kdb.Vector(x, y))))
+    if free:
+        draw_row(top, L, 40000, 0)
+    layout.write(str(path))
+
+
+def block_manifest(path, change=None):
+    """The manifest of blk as a block's generator is to write it: a mim_arrays entry a placed array."""
+    m = {"kind": "lpf4", "ring": "ptap", "rows": BLOCK_ROWS, "dummies_per_row": [2] * BLOCK_ROWS,
+         "cells": ["cap_a", "cap_b", "cell_a", "cell_b", "cell_c"],
+         "mim_arrays": {"ca": {"cell": "cap_a", "rows": 1, "cols": 2, "dummy_ring": True},
+                        "cb": {"cell": "cap_b", "rows": 2, "cols": 2, "dummy_ring": True}}}
+    m.update(change or {})
+    path.write_text(json.dumps(m))
+
+
+BLOCK_EXP = geometry.Expectation("lpf4", "ptap", BLOCK_ROWS, (2,) * BLOCK_ROWS, mim_grids=((1, 2), (2, 2)))
+
+
+def block_case(tmp_path, manifest=None, **gds):
+    out = tmp_path / "build"
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "manifest").mkdir(parents=True, exist_ok=True)
+    block_gds(out / "gds" / "blk.gds", **gds)
+    block_manifest(out / "manifest" / "blk.json", manifest)
+    return out
+
+
+def block_reasons(tmp_path, manifest=None, **gds):
+    got, _ = check_cell("blk", BLOCK_EXP, block_case(tmp_path, manifest, **gds))
+    return got
+
+
+def test_block_clean_passes(tmp_path):
+    got, facts = check_cell("blk", BLOCK_EXP, block_case(tmp_path))
+    assert got == [], got
+    assert facts == "ptap rings closed around 16 gates, contacted on 4 sides; 4 rows, a dummy at each end; " \
+                    "2 MIM arrays, each a full grid with its dummy ring"
+
+
+def test_block_entry_through_the_expectations_file(tmp_path):
+    text = ('[lpf4.blk]\nring = "ptap"\nrows = 4\ndummies_per_row = [2, 2, 2, 2]\n'
+            'mim_grids = [[2, 2], [1, 2]]\n')
+    exp = load_expectations(write(tmp_path, text))["blk"]
+    assert exp == BLOCK_EXP
+    got = {n: r for n, r, _ in run(tmp_path / "expect.toml", block_case(tmp_path), cells=["blk"])}
+    assert got == {"blk": []}
+
+
+def test_block_gate_outside_every_ring(tmp_path):
+    got = block_reasons(tmp_path, free=True)
+    assert got == ["4 of 20 gates lie in no closed ptap ring: 4 at (42, 0) um, in no placed cell",
+                   "5 diffusion rows with gates, expected 4"]
+
+
+def test_block_gate_outside_its_cells_ring(tmp_path):
+    got = block_reasons(tmp_path, faults={"cell_c": "outside"})
+    assert got == ["4 of 20 gates lie in no closed ptap ring: 4 at (31, 1.5) um in cell_c",
+                   "5 diffusion rows with gates, expected 4"]
+
+
+@pytest.mark.parametrize("cell, words", [
+    ("cell_a", "4 of 16 gates lie in no closed ptap ring: 4 at (2, 1.5) um in cell_a"),
+    ("cell_c", "8 of 16 gates lie in no closed ptap ring: 8 at (22, 1.5) um in cell_c"),
+])
+def test_block_ring_opened_by_one_grid_step(tmp_path, cell, words):
+    assert block_reasons(tmp_path, faults={cell: "open"}) == [words]
+
+
+def test_block_cut_through_a_shared_side_leaves_one_closed_ring(tmp_path):
+    """cell_b's left side is cut where it abuts cell_a's right side: the two holes become one,
+    still inside closed tap and contacted on every side, so the gates stay guarded."""
+    assert block_reasons(tmp_path, faults={"cell_b": "open"}) == []
+
+
+def test_block_ring_with_a_neck_of_one_grid_step_stays_closed(tmp_path):
+    assert block_reasons(tmp_path, faults={"cell_c": "neck"}) == []
+
+
+@pytest.mark.parametrize("cell, words", [
+    ("cell_a", "ptap ring at (0.5, 0.5) um in cell_a has no contacts along its left side"),
+    ("cell_c", "ptap ring at (20.5, 0.5) um in cell_c has no contacts along its left side"),
+])
+def test_block_ring_side_without_contacts(tmp_path, cell, words):
+    assert block_reasons(tmp_path, faults={cell: "bare"}) == [words]
+
+
+def test_block_abutting_rings_share_their_contacts(tmp_path):
+    """cell_b's left side has none of its own, but cell_a's right side lies on the same tap
+    within reach of cell_b's hole."""
+    assert block_reasons(tmp_path, faults={"cell_b": "bare"}) == []
+
+
+@pytest.mark.parametrize("inner, outer_contacted, words", [
+    (None, False, []),
+    ("bare", True, ["ptap ring at (20.5, 0.5) um in cell_c has no contacts along its left side"]),
+])
+def test_block_nested_rings_judge_the_inner_one(tmp_path, inner, outer_contacted, words):
+    """A second ring in blk around cell_c: the gates belong to cell_c's own ring, the smaller
+    hole, in both orders of which one is contacted."""
+    out = block_case(tmp_path, faults={"cell_c": inner})
+    add_ring(out / "gds" / "blk.gds", (18000, -2000, 30000, 8000), 500, contacted=outer_contacted)
+    got, _ = check_cell("blk", BLOCK_EXP, out)
+    assert got == words
+
+
+@pytest.mark.parametrize("far, words", [
+    (840, []),
+    (845, ["ptap ring at (0.5, 0.5) um in cell_a has no contacts along its left side"]),
+])
+def test_block_contact_reach(tmp_path, far, words):
+    """A contact serves a side up to CONT_GAP_MAX_NM from the hole: its outer edge at 1000 nm
+    passes, at 1005 nm it serves no longer."""
+    assert CONT_GAP_MAX_NM == 1000
+    assert block_reasons(tmp_path, far=far) == words
+
+
+@pytest.mark.parametrize("cell, words", [
+    ("cell_b", "diffusion row 2 of 4 at (9.5, 1.5) um in cell_b has no dummy gate at its left end: "
+               "its outermost gate is joined on poly to 1 other gate"),
+    ("cell_c", "diffusion row 3 of 4 at (21.5, 1.5) um in cell_c has no dummy gate at its left end: "
+               "its outermost gate is joined on poly to 1 other gate"),
+])
+def test_block_row_without_its_dummy(tmp_path, cell, words):
+    assert block_reasons(tmp_path, faults={cell: "dummy"}) == [words]
+
+
+@pytest.mark.parametrize("cap, words", [
+    ("cap_a", ["cap_cmim array at (0, 12) um in cap_a has no dummy ring: its 2 MIMs form a full 1 x 2 grid, "
+               "expected 3 x 4 with the dummy ring"]),
+    ("cap_b", ["cap_cmim array at (20, 12) um in cap_b has no dummy ring: its 4 MIMs form a full 2 x 2 grid, "
+               "expected 4 x 4 with the dummy ring"]),
+])
+def test_block_mim_grid_without_its_dummy_ring(tmp_path, cap, words):
+    assert block_reasons(tmp_path, faults={cap: "ringless"}) == words
+
+
+@pytest.mark.parametrize("placed, words", [
+    (("cap_a",), ["1 MIM array (MIMs over one Metal5 plate), expected 2",
+                  "missing 1 MIM array of 2 x 2 units in its dummy ring (a full 4 x 4 grid)"]),
+    (("cap_b",), ["1 MIM array (MIMs over one Metal5 plate), expected 2",
+                  "missing 1 MIM array of 1 x 2 units in its dummy ring (a full 3 x 4 grid)"]),
+])
+def test_block_mim_grid_count_one_short(tmp_path, placed, words):
+    assert block_reasons(tmp_path, caps=placed) == words
+
+
+def test_block_mim_grid_count_one_over(tmp_path):
+    assert block_reasons(tmp_path, extra_cap=True) == [
+        "the 16 MIMs over the Metal5 plate at (40, 12) um in cap_x form a full 4 x 4 grid, no expected array's with its dummy ring",
+        "3 MIM arrays (MIMs over one Metal5 plate), expected 2"]
+
+
+def test_block_mim_grid_without_its_ring_as_large_as_another_with_one(tmp_path):
+    """cap_y's 4 x 4 units drawn without their ring fill the grid that cap_b's 2 x 2 units fill
+    with theirs: places cannot tell which array lacks its ring, so both grids are named."""
+    out = block_case(tmp_path, manifest={"mim_arrays": {
+        "ca": {"rows": 1, "cols": 2, "dummy_ring": True}, "cb": {"rows": 2, "cols": 2, "dummy_ring": True},
+        "cy": {"rows": 4, "cols": 4, "dummy_ring": True}}})
+    path = out / "gds" / "blk.gds"
+    layout = kdb.Layout()
+    layout.read(str(path))
+    L = {key: layout.layer(*ld) for key, ld in LAYERS.items()}
+    cap = mim_cell(layout, L, "cap_y", 4, 4, "ringless")
+    layout.cell("blk").insert(kdb.CellInstArray(cap.cell_index(), kdb.Trans(kdb.Vector(40000, 12000))))
+    layout.write(str(path))
+    exp = dataclasses.replace(BLOCK_EXP, mim_grids=((1, 2), (2, 2), (4, 4)))
+    got, _ = check_cell("blk", exp, out)
+    assert got == ["a cap_cmim array of 4 x 4 units has no dummy ring: one full 4 x 4 grid too many, one 6 x 6 too few, "
+                   "among the 4 x 4 grids at (20, 12) um in cap_b and at (40, 12) um in cap_y"]
+
+
+def test_block_mim_grid_one_dummy_missing(tmp_path):
+    assert block_reasons(tmp_path, faults={"cap_b": "drop"}) == [
+        "the 15 MIMs over the Metal5 plate at (20, 12) um in cap_b do not form a full grid: "
+        "centres in 4 rows x 4 columns, 15 places taken, 0 twice",
+        "missing 1 MIM array of 2 x 2 units in its dummy ring (a full 4 x 4 grid)"]
+
+
+def test_block_without_mim(tmp_path):
+    assert block_reasons(tmp_path, caps=()) == [
+        "no MIM (36/0) in the layout, expected 2 MIM arrays (1 of 1 x 2 and 1 of 2 x 2)"]
+
+
+@pytest.mark.parametrize("faults, words", [
+    ({"cell_a": "bare", "cell_c": "dummy"},
+     ["ptap ring at (0.5, 0.5) um in cell_a has no contacts along its left side",
+      "diffusion row 3 of 4 at (21.5, 1.5) um in cell_c has no dummy gate at its left end: "
+      "its outermost gate is joined on poly to 1 other gate"]),
+    ({"cell_a": "dummy", "cell_c": "bare"},
+     ["ptap ring at (20.5, 0.5) um in cell_c has no contacts along its left side",
+      "diffusion row 1 of 4 at (1.5, 1.5) um in cell_a has no dummy gate at its left end: "
+      "its outermost gate is joined on poly to 1 other gate"]),
+    ({"cap_a": "ringless", "cell_c": "open"},
+     ["8 of 16 gates lie in no closed ptap ring: 8 at (22, 1.5) um in cell_c",
+      "cap_cmim array at (0, 12) um in cap_a has no dummy ring: its 2 MIMs form a full 1 x 2 grid, "
+      "expected 3 x 4 with the dummy ring"]),
+    ({"cap_b": "ringless", "cell_a": "open"},
+     ["4 of 16 gates lie in no closed ptap ring: 4 at (2, 1.5) um in cell_a",
+      "cap_cmim array at (20, 12) um in cap_b has no dummy ring: its 4 MIMs form a full 2 x 2 grid, "
+      "expected 4 x 4 with the dummy ring"]),
+])
+def test_block_two_faults_both_reported(tmp_path, faults, words):
+    assert block_reasons(tmp_path, faults=faults) == words
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "is missing"),
+    ("", "is empty"),
+    ('{"kind": "lpf4", "ring": "ptap", "rows": 4,', "is garbled (not JSON"),
+    ('["lpf4"]', "is garbled (a JSON list, not an object)"),
+])
+def test_block_manifest_missing_or_garbled(tmp_path, text, words):
+    out = block_case(tmp_path)
+    path = out / "manifest" / "blk.json"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    got, _ = check_cell("blk", BLOCK_EXP, out)
+    assert len(got) == 1 and got[0].startswith(f"manifest {path}") and words in got[0], got
+
+
+@pytest.mark.parametrize("change, words", [
+    # as lpf4's generator writes it today
+    ({"rows": None, "dummies_per_row": None}, "rows = None is not a count"),
+    ({"dummies_per_row": None}, "dummies_per_row = None is not a list of counts"),
+    ({"kind": "lpf4_part"}, "declares kind 'lpf4_part', expected 'lpf4'"),
+    ({"mim_arrays": None}, "mim_arrays = None is not an object"),
+    ({"mim_arrays": [[1, 2], [2, 2]]}, "mim_arrays = [[1, 2], [2, 2]] is not an object"),
+    ({"mim_arrays": {"ca": [1, 2]}}, "mim_arrays.ca = [1, 2] is not an object"),
+    ({"mim_arrays": {"ca": {"rows": 1, "cols": 2}}}, "(mim_arrays.ca) lacks 'dummy_ring'"),
+    ({"mim_arrays": {"ca": {"rows": 0, "cols": 2, "dummy_ring": True}}}, "rows = 0 is not a count >= 1"),
+    ({"mim_arrays": {"ca": {"rows": 1, "cols": "2", "dummy_ring": True}}}, "cols = '2' is not a count >= 1"),
+])
+def test_block_manifest_garbled_key(tmp_path, change, words):
+    got = block_reasons(tmp_path, manifest=change)
+    assert len(got) == 1 and words in got[0], got
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"rows": 3}, ["manifest declares rows 3, expected 4"]),
+    ({"rows": 5, "dummies_per_row": [2] * 5}, ["manifest declares rows 5, expected 4",
+                                               "manifest declares dummies_per_row [2, 2, 2, 2, 2], expected [2, 2, 2, 2]"]),
+    ({"ring": None}, ["manifest declares ring none, expected ptap"]),
+    ({"mim_arrays": {"ca": {"rows": 1, "cols": 2, "dummy_ring": True}}},
+     ["manifest declares 1 MIM array (1 of 1 x 2), expected 2 MIM arrays (1 of 1 x 2 and 1 of 2 x 2)"]),
+    ({"mim_arrays": {"ca": {"rows": 1, "cols": 2, "dummy_ring": True}, "cb": {"rows": 2, "cols": 2, "dummy_ring": True},
+                     "cx": {"rows": 2, "cols": 2, "dummy_ring": True}}},
+     ["manifest declares 3 MIM arrays (1 of 1 x 2 and 2 of 2 x 2), expected 2 MIM arrays (1 of 1 x 2 and 1 of 2 x 2)"]),
+    ({"mim_arrays": {"ca": {"rows": 2, "cols": 1, "dummy_ring": True}, "cb": {"rows": 2, "cols": 2, "dummy_ring": True}}},
+     ["manifest declares 2 MIM arrays (1 of 2 x 1 and 1 of 2 x 2), expected 2 MIM arrays (1 of 1 x 2 and 1 of 2 x 2)"]),
+    ({"mim_arrays": {"ca": {"rows": 1, "cols": 2, "dummy_ring": True}, "cb": {"rows": 2, "cols": 2, "dummy_ring": False}}},
+     ["manifest declares mim_arrays cb without a dummy ring"]),
+    # the order of the entries is free
+    ({"mim_arrays": {"cb": {"rows": 2, "cols": 2, "dummy_ring": True}, "ca": {"rows": 1, "cols": 2, "dummy_ring": True}}}, []),
+])
+def test_block_manifest_contradicting_the_expectation(tmp_path, change, words):
+    assert block_reasons(tmp_path, manifest=change) == words
+
+
+@pytest.mark.parametrize("damage, words", [("missing", "is missing"), ("garbage", "is garbled"),
+                                           ("two_tops", "not the one top cell blk")])
+def test_block_gds_missing_or_garbled(tmp_path, damage, words):
+    out = block_case(tmp_path)
+    path = out / "gds" / "blk.gds"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbage":
+        path.write_bytes(b"not a GDS file\n" * 20)
+    else:
+        layout = kdb.Layout()
+        layout.read(str(path))
+        layout.create_cell("stray").shapes(layout.layer(1, 0)).insert(kdb.Box(0, 0, 500, 500))
+        layout.write(str(path))
+    got, _ = check_cell("blk", BLOCK_EXP, out)
+    assert len(got) == 1 and got[0].startswith(f"GDS {path}") and words in got[0], got
+
+
+# the filter as built
+
+def test_real_block_drawing_passes(built, exps):
+    got, facts = geometry.gds_faults(built / "gds" / "lpf4.gds", "lpf4", exps["lpf4"])
+    assert got == [], got
+    assert "76 rows, a dummy at each end" in facts and "10 MIM arrays" in facts
+
+
+@pytest.mark.parametrize("rows", [75, 77])
+def test_real_block_manifest_row_count_off_by_one(built, exps, tmp_path, rows):
+    """lpf4's manifest with one row too few or too many against its 76."""
+    import json
+    out = copy_cell(built, tmp_path, "lpf4")
+    path = out / "manifest" / "lpf4.json"
+    manifest = json.loads(path.read_text())
+    manifest.update(rows=rows, dummies_per_row=[2] * rows)
+    path.write_text(json.dumps(manifest))
+    got, _ = check_cell("lpf4", exps["lpf4"], out)
+    assert f"manifest declares rows {rows}, expected 76" in got
+
+
+def test_real_block_cell_ring_opened(built, exps, tmp_path):
+    """lpf4_hold's ring cut by one grid step on its left side, in the placed cell itself."""
+    out = copy_cell(built, tmp_path, "lpf4")
+    edit_gds(out / "gds" / "lpf4.gds", lambda r: slit(r, "ptap", "left", 5), cell="lpf4_hold")
+    got, _ = geometry.gds_faults(out / "gds" / "lpf4.gds", "lpf4", exps["lpf4"])
+    assert len(got) == 1 and re.fullmatch(r"4 of \d+ gates lie in no closed ptap ring: 4 at \(.+\) um in lpf4_hold", got[0]), got
+
+
+@pytest.mark.parametrize("node", ["s1a", "s1b"])
+def test_real_block_array_without_its_dummy_ring(built, exps, tmp_path, node):
+    """The left array of a node's pair without its outer ring of MIMs. s1a's units form a grid no
+    other array has, so it is named alone; s1b's are as many as a C1 array's with its ring, so
+    every grid of that size is named."""
+    from euclay.blocks.lpf4.sizes import load_sizes
+    units = load_sizes()["node"][node]["mim_units"]
+    out = copy_cell(built, tmp_path, "lpf4")
+
+    def change(r):
+        middle = r["mim"].bbox().center().x
+        left = [p for p in r["mim"].each() if p.bbox().right < middle]
+        box = kdb.Box()
+        for p in left:
+            box += p.bbox()
+        outer = [p for p in left if box.left == p.bbox().left or box.right == p.bbox().right or
+                 box.bottom == p.bbox().bottom or box.top == p.bbox().top]
+        assert len(left) - len(outer) == units * units
+        r["mim"] = r["mim"] - kdb.Region(outer)
+    edit_gds(out / "gds" / "lpf4.gds", change, cell=f"lpf4_c_{node}")
+    got, _ = geometry.gds_faults(out / "gds" / "lpf4.gds", "lpf4", exps["lpf4"])
+    assert len(got) == 1, got
+    same = [g for g in exps["lpf4"].mim_grids if (g[0] + 2, g[1] + 2) == (units, units)]
+    if same:
+        assert got[0].startswith(f"a cap_cmim array of {units} x {units} units has no dummy ring: one full {units} x "
+                                 f"{units} grid too many, one {units + 2} x {units + 2} too few, among the {units} x "
+                                 f"{units} grids "), got
+        assert got[0].count(" um in ") == len(same) + 1 and f" in lpf4_c_{node}" in got[0], got
+    else:
+        assert re.fullmatch(rf"cap_cmim array at \(.+\) um in lpf4_c_{node} has no dummy ring: its {units * units} MIMs "
+                            rf"form a full {units} x {units} grid, expected {units + 2} x {units + 2} with the dummy ring",
+                            got[0]), got
+
+
+def test_shipped_block_entries_follow_the_sizes(exps):
+    """Two MIM arrays a node at its own units, and an entry for every part lpf4 places."""
+    from euclay.blocks.lpf4.layout import PART_NAMES
+    from euclay.blocks.lpf4.parts import PARTS
+    from euclay.blocks.lpf4.sizes import load_sizes
+    nodes = load_sizes()["node"]
+    grids = sorted((nodes[n]["mim_units"], nodes[n]["mim_units"]) for n in ("s1a", "rep", "s2a", "s1b", "s2b") for _ in "ab")
+    assert list(exps["lpf4"].mim_grids) == grids
+    assert exps["lpf4"].dummies_per_row == (2,) * exps["lpf4"].rows
+    for n in ("s1a", "rep", "s2a", "s1b", "s2b"):
+        e = exps[f"lpf4_c_{n}_mim"]
+        assert (e.kind, e.mim_grid, e.dummy_ring) == ("cmim_array", (nodes[n]["mim_units"],) * 2, True)
+    assert {n for n, e in exps.items() if e.kind == "lpf4_part"} == {PART_NAMES.get(k, k) for k in PARTS}
 
 
 # the planted faults

@@ -9,6 +9,11 @@
 #   dummies_per_row  dummy gates a row: 2, one at each end (the only count the check decides)
 #   mim_grid         cmim_array only: [rows, cols] of the capacitor's own MIM units
 #   dummy_ring       cmim_array only: a ring of dummy MIMs around them
+#   mim_grids        blocks only: [rows, cols] of every MIM array placed, each in its dummy ring
+#
+# A block (lpf4) is judged as one flattened drawing: ring is the tap of the closed ring that each
+# placed cell's gates must lie in, rows counts every diffusion row of the block, and the MIMs over
+# each Metal5 plate must form one of the mim_grids with its dummy ring.
 #
 # A cell with no entry here, or an entry with no cell, fails the check.
 
@@ -52,6 +57,53 @@ ring = "ptap"
 rows = 4                               # each array's NMOS row and PMOS row
 dummies_per_row = [2, 2, 2, 2]
 
+# lpf4's Gm cell variants: the gm_cell at other sizes
+[gm_cell.gm_cell_gq1]
+ring = "ptap"
+rows = 4
+dummies_per_row = [2, 2, 2, 2]
+
+[gm_cell.gm_cell_gq2]
+ring = "ptap"
+rows = 4
+dummies_per_row = [2, 2, 2, 2]
+
+[gm_cell.gm_cell_damp]
+ring = "ptap"
+rows = 4
+dummies_per_row = [2, 2, 2, 2]
+
+[gm_cell.gm_cell_vcm]
+ring = "ptap"
+rows = 4
+dummies_per_row = [2, 2, 2, 2]
+
+# lpf4's small device cells, each in a ptap ring on vss
+[lpf4_part.lpf4_footer]                # mf1 over mf2, stacked, in rows facing in pairs
+ring = "ptap"
+rows = 4
+dummies_per_row = [2, 2, 2, 2]
+
+[lpf4_part.lpf4_pdbuf]                 # the NMOS row and the PMOS row
+ring = "ptap"
+rows = 2
+dummies_per_row = [2, 2]
+
+[lpf4_part.lpf4_vcm_switch]            # the NMOS row and the PMOS row
+ring = "ptap"
+rows = 2
+dummies_per_row = [2, 2]
+
+[lpf4_part.lpf4_hold]                  # mhp and mhn in one PMOS row
+ring = "ptap"
+rows = 1
+dummies_per_row = [2]
+
+[lpf4_part.vcm_keeper]                 # the footer copy, mpb and mpt
+ring = "ptap"
+rows = 3
+dummies_per_row = [2, 2, 2]
+
 # cap_cmim arrays: no transistors, so no ring and no diffusion rows.
 [cmim_array.cmim_array_a]              # 1 x 2 units, no dummy ring: 2 MIMs
 ring = "none"
@@ -73,3 +125,49 @@ rows = 0
 dummies_per_row = []
 mim_grid = [4, 4]
 dummy_ring = true
+
+# lpf4's node MIMs: mim_units x mim_units units in a ring of dummies (design/lpf4_sizes.toml)
+[cmim_array.lpf4_c_s1a_mim]
+ring = "none"
+rows = 0
+dummies_per_row = []
+mim_grid = [4, 4]
+dummy_ring = true
+
+[cmim_array.lpf4_c_rep_mim]
+ring = "none"
+rows = 0
+dummies_per_row = []
+mim_grid = [4, 4]
+dummy_ring = true
+
+[cmim_array.lpf4_c_s2a_mim]
+ring = "none"
+rows = 0
+dummies_per_row = []
+mim_grid = [4, 4]
+dummy_ring = true
+
+[cmim_array.lpf4_c_s1b_mim]
+ring = "none"
+rows = 0
+dummies_per_row = []
+mim_grid = [6, 6]
+dummy_ring = true
+
+[cmim_array.lpf4_c_s2b_mim]
+ring = "none"
+rows = 0
+dummies_per_row = []
+mim_grid = [6, 6]
+dummy_ring = true
+
+# The filter: 16 Gm cells of 4 rows each, the footer (4), the pd buffer (2), the vcm switch (2),
+# the hold switches (1) and the keeper (3), each cell in its own ptap ring; two MIM arrays a node,
+# s1a, rep and s2a of 4 x 4 units, s1b and s2b of 6 x 6.
+[lpf4.lpf4]
+ring = "ptap"
+rows = 76
+dummies_per_row = [2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2,
+                   2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2]
+mim_grids = [[4, 4], [4, 4], [4, 4], [4, 4], [4, 4], [4, 4], [6, 6], [6, 6], [6, 6], [6, 6]]

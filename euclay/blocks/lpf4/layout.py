@@ -748,13 +748,14 @@ def lpf4(name="lpf4", sizes=None):
     for inst in block.instances:
         for cell in inst.cell.cells():
             cells[cell.name] = cell
-    mims = [{"cell": c.name, "rows": c.manifest["rows"], "cols": c.manifest["cols"], "dummy_ring": c.manifest["dummy_ring"]}
-            for c in cells.values() if c.kind == "cmim_array"]
-    manifest = {"kind": "lpf4", "ring": "ptap", "rows": None, "dummies_per_row": None,
+    arrays = {f"{i.name}/{a.name}": {"cell": a.cell.name, "rows": a.cell.manifest["rows"], "cols": a.cell.manifest["cols"],
+                                      "dummy_ring": a.cell.manifest["dummy_ring"]}
+              for i in block.instances if i.cell.kind == "cap_pair" for a in i.cell.instances if a.cell.kind == "cmim_array"}
+    rows = sum(i.cell.manifest["rows"] for i in block.instances if i.cell.kind != "cap_pair")
+    manifest = {"kind": "lpf4", "ring": "ptap", "rows": rows, "dummies_per_row": [2] * rows,
                 "cells": sorted({inst.cell.name for inst in block.instances}),
                 "instances": {inst.name: inst.cell.name for inst in block.instances},
-                "mim_arrays": {inst.name: dict(m) for inst in block.instances for m in mims
-                               if inst.cell.kind == "cap_pair" and m["cell"] == inst.cell.name + "_mim"},
+                "mim_arrays": arrays,
                 "row": [c.inst.name for c in placed], "area_um2": (x1 - x0) * (y1 - y0) / 1e6,
                 "rail_taps": router.taps, "footer": [i.bbox for i in block.instances if i.name == "xfooter"][0]}
     spice = block.spice(netlist.PORTS, comment=f"{name}: written by euclay.blocks.lpf4.layout (the layout's own view; "
