@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/gm_cell.toml signoff/lpf4.toml
 
-.PHONY: all deps build gds geometry kit-rules netlists test check pincap signoff sizing study study-cancel study-keeper steps datasheet picture clean
+.PHONY: all deps build gds geometry kit-rules netlists test check pincap signoff sizing study study-cancel study-keeper steps datasheet picture rails clean
 
 all: build
 
@@ -73,7 +73,11 @@ LPF4_ROWS := fc,vtune,butter_dev,noise,idd,thd,startup,burst,att_2fc,att_4fc,ipd
 # the datasheet tables of the last sign-off runs of gm_cell and lpf4
 datasheet:
 	$(PYTHON) -m euclay.datasheet build/signoff/gm_cell/spec/values.csv doc/gm_cell_table.md --config signoff/gm_cell.toml --run "the sign-off run 'signoff run signoff/gm_cell.toml' (build/signoff/gm_cell/spec/values.csv)"
-	$(PYTHON) -m euclay.datasheet build/signoff/lpf4/spec/values.csv doc/lpf4_table.md --config signoff/lpf4.toml --netlist schematic --rows $(LPF4_ROWS) --run "the sign-off run 'signoff run signoff/lpf4.toml' on the schematic (build/signoff/lpf4/spec/values.csv)"
+	$(PYTHON) -m euclay.datasheet build/signoff/lpf4/spec/values.csv doc/lpf4_table.md --config signoff/lpf4.toml --netlist layout --rows $(LPF4_ROWS) --run "the sign-off run 'signoff run signoff/lpf4.toml' on the extracted layout (build/signoff/lpf4/spec/values.csv)"
+
+# the rail entry of lpf4 (doc/lpf4_rails.md): IDD_MA is the worst idd of the sign-off run named in RUN
+rails: build
+	$(PYTHON) -m euclay.blocks.lpf4.rail_table --idd-ma $(IDD_MA) --run "$(RUN)" --out doc/lpf4_rails.md
 
 # the datasheet picture of the lpf4 layout
 picture:

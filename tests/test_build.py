@@ -44,8 +44,7 @@ def test_refused_generator_leaves_no_old_outputs(tmp_path, monkeypatch):
 
     def refuse():
         raise RuleError("l_um = 0.1 um is under 0.13 um")
-    monkeypatch.setitem(b.PRIMITIVES, "inverter_array_a", refuse)
-    monkeypatch.setattr(b, "all_cells", lambda: dict(b.PRIMITIVES))
+    monkeypatch.setattr(b, "all_cells", lambda: {"inverter_array_a": refuse})
     with pytest.raises(SystemExit, match="failed: inverter_array_a"):
         b.build(["inverter_array_a"], out)
     assert not list(out.rglob("inverter_array_a.*")), list(out.rglob("*"))

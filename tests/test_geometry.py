@@ -1152,12 +1152,12 @@ def test_block_gds_missing_or_garbled(tmp_path, damage, words):
 def test_real_block_drawing_passes(built, exps):
     got, facts = geometry.gds_faults(built / "gds" / "lpf4.gds", "lpf4", exps["lpf4"])
     assert got == [], got
-    assert "76 rows, a dummy at each end" in facts and "10 MIM arrays" in facts
+    assert "74 rows, a dummy at each end" in facts and "10 MIM arrays" in facts
 
 
-@pytest.mark.parametrize("rows", [75, 77])
+@pytest.mark.parametrize("rows", [73, 75])
 def test_real_block_manifest_row_count_off_by_one(built, exps, tmp_path, rows):
-    """lpf4's manifest with one row too few or too many against its 76."""
+    """lpf4's manifest with one row too few or too many against its 74."""
     import json
     out = copy_cell(built, tmp_path, "lpf4")
     path = out / "manifest" / "lpf4.json"
@@ -1165,7 +1165,7 @@ def test_real_block_manifest_row_count_off_by_one(built, exps, tmp_path, rows):
     manifest.update(rows=rows, dummies_per_row=[2] * rows)
     path.write_text(json.dumps(manifest))
     got, _ = check_cell("lpf4", exps["lpf4"], out)
-    assert f"manifest declares rows {rows}, expected 76" in got
+    assert f"manifest declares rows {rows}, expected 74" in got
 
 
 def test_real_block_cell_ring_opened(built, exps, tmp_path):

@@ -30,7 +30,8 @@ CELLS = {
 PAD_NM = 600
 STRAP_NM = 2000
 FOOTER_AREA_UM2 = 2800
-FOOTER_SIDE_UM = 70
+FOOTER_SIDE_UM = 86        # the slot between the C2 pairs in the layout is 86.8 um wide
+FOOTER_HEIGHT_UM = 33      # and the C2 pairs beside it are 33.3 um tall
 DIFF = {tech.NDIFF, tech.PDIFF}
 
 
@@ -134,7 +135,7 @@ def test_size_change_moves_the_drawn_device():
 
 @pytest.mark.parametrize("name, key, change, fingers, width", [
     ("lpf4_footer", "footer", {"w_um": 1980.0, "ng": 198}, 396, 10000),
-    ("lpf4_footer", "footer", {"w_um": 1760.0}, 440, 8000),
+    ("lpf4_footer", "footer", {"w_um": 1760.0}, 320, 11000),
     ("lpf4_pdbuf", "buf_n", {"w_um": 3.0, "ng": 3}, 7, 1000),
     ("lpf4_pdbuf", "buf_p", {"w_um": 6.0, "ng": 2}, 4, 3000),
     ("lpf4_vcm_switch", "vsw_p", {"w_um": 3.0, "ng": 3}, 4, 1000),
@@ -218,6 +219,7 @@ def test_footer_footprint(cells):
     x0, y0, x1, y1 = cells["lpf4_footer"].bbox
     assert (x1 - x0) * (y1 - y0) / 1e6 <= FOOTER_AREA_UM2
     assert max(x1 - x0, y1 - y0) / 1000 <= FOOTER_SIDE_UM
+    assert (y1 - y0) / 1000 <= FOOTER_HEIGHT_UM
 
 
 def test_footer_vf_contacted_in_every_row(cells):
@@ -283,6 +285,17 @@ def test_footer_rows_pick_the_squarest():
     assert parts.footer_rows(220, 1000, 130) == [28, 28, 28, 28, 27, 27, 27, 27]
     assert parts.footer_rows(220, 40000, 130) == [110, 110]
     assert parts.footer_rows(3, 10000, 130) == [2, 1]
+
+
+def test_footer_rows_given():
+    """Two rows by default where the squarest would be four: the footprint the layout's strip takes."""
+    drawn = parts.lpf4_footer()
+    assert drawn.manifest["rows"] == 2
+    x0, y0, x1, y1 = drawn.bbox
+    assert x1 - x0 > y1 - y0
+    for rows, words in ((3, "even count"), (0, "even count"), (True, "even count"), (10 ** 6, "even count")):
+        with pytest.raises(RuleError, match=words):
+            parts.lpf4_footer(rows=rows)
 
 
 def test_footer_tracks():

@@ -414,7 +414,7 @@ C {lab_pin.sym} 4530 1270 3 0 {name=l144 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5300 1150 0 0 {name=Xmf1
 l=0.13u
 w=2200u
-ng=220
+ng=160
 m=1
 model=sg13_lv_nmos
 spiceprefix=""
@@ -430,7 +430,7 @@ C {lab_pin.sym} 5430 1150 2 0 {name=l148 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5660 1150 0 0 {name=Xmf2
 l=0.13u
 w=2200u
-ng=220
+ng=160
 m=1
 model=sg13_lv_nmos
 spiceprefix=""
@@ -555,8 +555,8 @@ Xmsn: sg13_lv_nmos w 1 um l 0.13 um ng 1, vcm switch NMOS, the vcm cell's output
 Xmsp: sg13_lv_pmos w 2 um l 0.13 um ng 1, vcm switch PMOS, vcmi to vcm, gated by pd (d vcmi, g pd, s vcm, b vtune)
 Xkp: vcm_keeper, the keeper of the pin vcm while off, always on, from vtune to vss through its own footer copy gated by vdd: two diode-connected PMOS in series, vcm between them
 
-Xmf1: sg13_lv_nmos w 2200 um l 0.13 um ng 220, footer, vsl to vss, gated by pdb (off when pd = 1) (d vsl, g pdb, s vf, b vss)
-Xmf2: sg13_lv_nmos w 2200 um l 0.13 um ng 220, footer, vsl to vss, gated by pdb (off when pd = 1) (d vf, g pdb, s vss, b vss)
+Xmf1: sg13_lv_nmos w 2200 um l 0.13 um ng 160, footer, vsl to vss, gated by pdb (off when pd = 1) (d vsl, g pdb, s vf, b vss)
+Xmf2: sg13_lv_nmos w 2200 um l 0.13 um ng 160, footer, vsl to vss, gated by pdb (off when pd = 1) (d vf, g pdb, s vss, b vss)
 Xmbn: sg13_lv_nmos w 4 um l 0.13 um ng 2, pd buffer NMOS, pdb = not pd (d pdb, g pd, s vss, b vss)
 Xmbp: sg13_lv_pmos w 10 um l 0.13 um ng 4, pd buffer PMOS on vdd (d pdb, g pd, s vdd, b vdd)
 Xmhp: sg13_lv_pmos w 1 um l 0.13 um ng 1, output hold switch to vtune while off (d outp, g pdb, s vtune, b vtune)

@@ -16,13 +16,15 @@ lpf4 burst bench: eight bursts, pd toggled every 1 us; start-up of each burst an
 * startup rule in its own window, release to release + 950 ns (post: benches/lpf4/burst_post.py).
 * ipd_ua: supply current (vdd and vtune) averaged over the last 100 ns of each of the seven
 * power-downs between bursts, the largest of the seven.
-* Step: tmax 0.5 ns, compared once with 0.05 ns at tt 27 C (benches/lpf4/steps.md); at 1 ns the
-* settling instant read 15.3 ns against 10.0 ns (architecture Table 6 assumed 1 ns).
+* Step: at most 0.5 ns over 200 ns from each release (the breakpoints of burst_guide.inc), tmax 5 ns
+* elsewhere, compared once with a tenth of both at tt 27 C (benches/lpf4/steps.md). A tmax of 1 ns
+* everywhere read the settling instant 15.3 ns against 10.0 ns; 5 ns without the guide read 62 ns.
 .param tedge=0.1n
 
 .include dut.inc
 Vpd  pd  0 dc 0 pwl(0 {vdd} 100n {vdd} {100n+tedge} 0 1100n 0 {1100n+tedge} {vdd} 2100n {vdd} {2100n+tedge} 0 3100n 0 {3100n+tedge} {vdd} 4100n {vdd} {4100n+tedge} 0 5100n 0 {5100n+tedge} {vdd} 6100n {vdd} {6100n+tedge} 0 7100n 0 {7100n+tedge} {vdd} 8100n {vdd} {8100n+tedge} 0 9100n 0 {9100n+tedge} {vdd} 10100n {vdd} {10100n+tedge} 0 11100n 0 {11100n+tedge} {vdd} 12100n {vdd} {12100n+tedge} 0 13100n 0 {13100n+tedge} {vdd} 14100n {vdd} {14100n+tedge} 0 15100n 0 {15100n+tedge} {vdd})
 .include input_network.inc
+.include burst_guide.inc
 
 .control
 set num_threads=1
@@ -34,7 +36,7 @@ let vd_op_mv = v(outp,outn)*1e3
 let rep_op_mv = v(rep_outp,rep_outn)*1e3
 let pd_high_v = v(vdd)
 print vd_op_mv rep_op_mv pd_high_v
-tran 0.1n 15.1u 0 0.5n
+tran 0.1n 15.1u 0 5n
 let vd = v(outp,outn)
 let vrep = v(rep_outp,rep_outn)
 let isup = -(i(vvt) + i(vvdd))

@@ -11,6 +11,8 @@ Ein inn 0 vcm 0 1
 set num_threads=1
 .include tune.inc
 * the integrated output noise of the range: noise leaves the integrated plot current
+* ngspice runs no .noise under KLU, which the tuning loop selects: back to Sparse 1.3 for it
+option sparse
 noise v(outp,outn) vip dec 100 1k 200meg
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms

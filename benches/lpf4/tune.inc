@@ -5,7 +5,7 @@
 * fref; a loop that cannot reach it rests at the clamp, like the supply it drives. Where it rests
 * at a clamp, 12 more steps between that clamp and the search bound beyond it find the unclamped
 * lock point. Prints vtune_v (the settled supply) and vtune_lock_v; leaves vvt at vtune_v.
-* KLU in place of Sparse 1.3: on the extracted block (about 18 000 resistors) an op and a 31-point
+* KLU in place of the default sparse solver: on the extracted block (about 18 000 resistors) an op and a 31-point
 * ac sweep take 3.9 s against 14.1 s, with the same figures to the last digit printed.
 option klu
 .include loop.inc

@@ -79,10 +79,10 @@ rows = 4
 dummies_per_row = [2, 2, 2, 2]
 
 # lpf4's small device cells, each in a ptap ring on vss
-[lpf4_part.lpf4_footer]                # mf1 over mf2, stacked, in rows facing in pairs
+[lpf4_part.lpf4_footer]                # mf1 over mf2, stacked, in two rows facing each other
 ring = "ptap"
-rows = 4
-dummies_per_row = [2, 2, 2, 2]
+rows = 2
+dummies_per_row = [2, 2]
 
 [lpf4_part.lpf4_pdbuf]                 # the NMOS row and the PMOS row
 ring = "ptap"
@@ -167,7 +167,7 @@ dummy_ring = true
 # s1a, rep and s2a of 4 x 4 units, s1b and s2b of 6 x 6.
 [lpf4.lpf4]
 ring = "ptap"
-rows = 76
+rows = 74
 dummies_per_row = [2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2,
-                   2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2]
+                   2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2]
 mim_grids = [[4, 4], [4, 4], [4, 4], [4, 4], [4, 4], [4, 4], [6, 6], [6, 6], [6, 6], [6, 6]]

@@ -681,7 +681,9 @@ def place_parts(block, router, frame, placed, index, pairs, joins, sizes):
     c2_right = pairs["s2b"][0].bbox[0]
     fx = (c2_left + c2_right - footer.bbox[2]) // 2
     fx -= fx % tech.GRID
-    fy = frame.bottom_strip - footer.bbox[3]
+    # on the block's lower edge, where its vss pin is, or below the C2 pairs if it is taller
+    fy = min(frame.bottom_strip - footer.bbox[3],
+             min(use.bbox[1] for node, (use, _) in pairs.items() if node in BOTTOM_NODES))
     ft = block.place(footer, "xfooter", fx, fy, {"vsl": "vsl", "pdb": "pdb", "vss": "vss"})
     down_x = router.column(index["vc"], 2)
     bottom_pdb = frame.bottom_tracks[BOTTOM_TRACKS.index("pdb")] + BUS_H // 2

@@ -319,18 +319,25 @@ def footer_tracks(w_nm):
     return power[:(n - 1) // 2] + ["vf"] + power[(n - 1) // 2:], width
 
 
-def lpf4_footer(sizes=None, name="lpf4_footer"):
+def lpf4_footer(sizes=None, name="lpf4_footer", rows=2):
     """The footer, mf1 over mf2 from vsl to vss, both gated by pdb: rows of the stacked pair on
     shared diffusion (vsl, vf, vss, vf, vsl, ...), facing in pairs across their gate rows, their
     tap strips back to back. Metal3-Metal5 straps, vsl and vss by turns, run across every row and
     land on each row's tracks of their net; vsl and vss are labelled on Metal5 for the TopVia1s of
-    the mesh above. vf is joined across the rows on Metal3, pdb on Metal3 to a pad on the top edge."""
+    the mesh above. vf is joined across the rows on Metal3, pdb on Metal3 to a pad on the top edge.
+    rows: the number of rows (even), two by default to fit the height of the C2 pairs beside the
+    footer in the layout; None for the count that gives the squarest footprint."""
     sizes = _sizes(sizes)
     devs = devices("lpf4_footer", sizes)
     top, bottom = devs
     if (top.w_nm, top.l_nm, top.ng) != (bottom.w_nm, bottom.l_nm, bottom.ng):
         raise RuleError(f"{name}: mf1 and mf2 differ in size; the stacked rows need one size")
-    pairs = footer_rows(top.ng, top.finger_nm, top.l_nm)
+    if rows is None:
+        pairs = footer_rows(top.ng, top.finger_nm, top.l_nm)
+    elif isinstance(rows, bool) or not isinstance(rows, int) or rows < 2 or rows % 2 or rows > top.ng:
+        raise RuleError(f"{name}: rows = {rows!r}: want an even count from 2 to the {top.ng} fingers")
+    else:
+        pairs = [top.ng // rows + (k < top.ng % rows) for k in range(rows)]
     tracks, bus_w = footer_tracks(top.finger_nm)
     floor = Floor(name)
     made, rows = {}, []
