@@ -50,9 +50,9 @@ order of work are those of the shared *euclay — architecture of the IF channel
      - medium
      - The faults sit at C2 of section 1 and at one signal PMOS of section 1's Gm1, each with its
        hand calculation beside the patch.
-     - Covered on the schematic by ``halved_integrator_cap`` and ``halved_signal_pmos`` in
-       ``signoff run signoff/lpf4.toml`` and by ``tests/test_faults.py``. On the layout the PMOS
-       fault is open (R23).
+     - Covered on the extracted layout by ``halved_signal_pmos`` in ``signoff run
+       signoff/lpf4.toml`` and by ``tests/test_faults.py``; ``halved_integrator_cap`` is open while
+       row fc misses without it.
    * - R5
      - Two anti-parallel MIMs give four times the value per side, so fc would land near 111 MHz, and
        a cross-check centred on 1 fails a good design.
@@ -135,8 +135,8 @@ order of work are those of the shared *euclay — architecture of the IF channel
      - medium
      - The tracking entry of Table 5 is measured at nine points, and the replica is made of the same
        cell kinds and loaded like a filter node.
-     - Covered at schematic level by row ``fc`` at the nine points. The replica's pin set is open
-       (R21).
+     - Covered by row ``fc`` at the nine points on the extracted layout, where it misses at ss
+       125 °C with the loop clamped (open). The replica carries the pin set of a C1 node (R21).
    * - R16
      - The noise row had little margin at tt 27 °C and none was sought at the other points.
      - medium
@@ -176,27 +176,36 @@ order of work are those of the shared *euclay — architecture of the IF channel
      - high
      - Wiring per node from the extracted nets, one sizing pass on the extraction, and a replica
        node with the pin set of a C1 node.
-     - Open. The wiring per node and the replica's node are carried by the filter layout step, the
-       sizing on extracted nets by the extraction step.
+     - The replica's node is covered: its pin set equals s1a's (``pins`` of ``[node.rep]`` and
+       ``[node.s1a]``, ``tests/test_lpf4_schematic.py::test_devices_by_hand``), and on the layout it
+       is the mirror image of s1a's (doc/lpf4.md, "Layout"). The wiring per node and the sizing on
+       the extraction are open, carried by the extraction step.
    * - R22
      - A few mV of rail drop between Gm1 and Gm3 uses up the DC gain margin of the worst mismatch
        sample, and Table 5 had no rail entry.
      - medium
      - A rail entry of 0.5 % in Table 5, vtune and vsl as a TopMetal mesh with symmetric placement,
        and each cell's vt − vsl printed after extraction.
-     - Open, carried by the filter layout step.
+     - Covered on the layout: the rail table doc/lpf4_rails.md (``make rails``) from the drawn
+       geometry, and ``vtvsl_*_mv`` of the op bench on the extraction in ``signoff run
+       signoff/lpf4.toml`` (``tests/test_rails.py``). The resistance to each cell is above 0.1 Ω,
+       most of it in the cell's own via stack (doc/lpf4.md, "Rails").
    * - R23
      - The planted PMOS fault patches the schematic only, so on a layout lvs fails or the extracted
        row stays healthy.
      - medium
      - A fault that an extracted row must catch patches the layout generator and the schematic
        alike.
-     - Open, carried by the filter layout step.
+     - Covered. ``halved_signal_pmos`` patches xschem and the layout generator, lvs matches on the
+       fault build and the extracted row ``butter_dev`` catches it in ``signoff run
+       signoff/lpf4.toml``; ``halved_integrator_cap`` patches the sizes table that both read, and
+       is listed open while row fc misses without it.
    * - R24
      - An output short planted in the vcm cell joins pins that are already one net.
      - medium
      - The short joins outp and outn of a unit Gm cell of a section.
-     - Open, carried by the filter layout step (the patch is not written yet).
+     - Covered. ``shorted_cell_outputs`` joins the output buses of Xs1g1 in the layout generator
+       and fails lvs in ``signoff run signoff/lpf4.toml``.
    * - R25
      - The keeper holds ``vcm`` against ``vss`` while the cells sink into ``vsl``, a few mV above it.
      - medium

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import xml.etree.ElementTree as ET
 
 import klayout.rdb as rdb
@@ -15,7 +16,10 @@ import pytest
 from euclay.kit_rules import LAYERS, LU_B_UM, WIDE_RULES, Violation, worse
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "kit_rules"
+SOURCE = ROOT / "tests" / "cases" / "kit_rules"
+# GDS files are never committed: the cases are written by their generator once a session
+CASES = pathlib.Path(tempfile.mkdtemp(prefix="kit_rules_cases_"))
+subprocess.run([sys.executable, str(SOURCE / "make_cases.py"), str(CASES)], check=True)
 KLAYOUT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 DECK = KLAYOUT / "tech" / "drc"
 
@@ -73,13 +77,14 @@ def test_limits_are_the_decks():
         assert (values[key], values[f"{key}_w"], values[f"{key}_cr"]) == (rule.space, rule.width, rule.run), rule.name
 
 
-def test_cases_are_as_generated(tmp_path):
-    subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], check=True)
+def test_cases_are_written_alike_twice(tmp_path):
+    """The generator writes no time stamp: a second run gives the same bytes."""
+    subprocess.run([sys.executable, str(SOURCE / "make_cases.py"), str(tmp_path)], check=True)
     made = sorted(path.name for path in tmp_path.iterdir())
     kept = sorted(path.name for path in CASES.glob("*.gds"))
-    assert made == kept
+    assert made == kept and made
     for name in made:
-        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), f"{name} differs from its generator"
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), f"{name} differs between two runs"
 
 
 # just past each limit

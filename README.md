@@ -11,8 +11,9 @@ delivered as a hard block (see the shared *euclay — architecture of the IF cha
     make test        # the tests (installs the Python packages first, as `make deps`)
 
 `bash .ci/run` does what CI does: installs what the project uses (apt and pip), runs `make test`,
-`make check` (the geometry check of the built cells and the fc cross-check of the filter), then `signoff run` on each configuration, prints
-each stage's wall time and the open items.
+`make check` (the geometry check of the built cells, the project's own LU.b and wide-spacing
+script on every layout, the gm_cell pin capacitances and the fc cross-check of the filter), then
+`signoff run` on each configuration, prints each stage's wall time and the open items.
 
 ## Tools the project needs
 
@@ -30,15 +31,18 @@ each stage's wall time and the open items.
 | `euclay/tech.py` | the SG13G2 rules the generators use, each citing *SG13G2 Layout Rules* by section and rule |
 | `euclay/primitive.py` | the Primitive record, and instances with named ports: a block places a cell as a Magic subcell use and a SPICE X line, finds its ports by name and may not overlap two instances (design review R20) |
 | `euclay/magic.py`, `euclay/spice.py` | Magic Tcl writer (cells, subcell uses), SPICE subcircuit writer and flattener |
-| `euclay/prims/` | primitives: `inverter_array` (shared diffusion, a dummy gate at each end of each row), `guard_ring` (ptap or ntap, closed, contacted), `cmim_array` (cap_cmim units on one Metal5 plate, tops joined on TopMetal1, an optional ring of shorted dummies; `cmim_c`, the one capacitance function from geometry) |
+| `euclay/prims/` | primitives: `inverter_array` (shared diffusion, a dummy gate at each end of each row), `mos_row` (one device type on shared diffusion, a net per column, dummies at the ends), `guard_ring` (ptap or ntap, closed, contacted), `cmim_array` (cap_cmim units on one Metal5 plate, tops joined on TopMetal1, an optional ring of shorted dummies; `cmim_c`, the one capacitance function from geometry) |
 | `euclay/blocks/gm_cell.py` | the Nauta Gm cell drawn from the primitives as instances, two levels deep (the ring; the core with two mirrored inverter arrays and buses that swap tracks at the centre line); its one sizes loader and device list |
-| `euclay/blocks/lpf4/` | the filter's package: `netlist.py` (its one device list, INSTANCES, and the SPICE writer), `keeper.py` (the vcm keeper), `sizes.py` (the sizes loader), `bench.py` (the runner at the corners of `signoff/lpf4.limits.toml` and the tuning loop's settings), `sizing.py` and `char.py` (sizing of architecture §2.3 from the design inputs and a measured characterisation, `python3 -m euclay.blocks.lpf4.sizing`, `python3 -m euclay.blocks.lpf4.char`), `fc_check.py` (the fc cross-check) |
+| `euclay/blocks/lpf4/` | the filter's package: `netlist.py` (its one device list, INSTANCES, and the SPICE writer), `layout.py` (the filter's layout and the cells it places), `parts.py` (the footer, pd buffer, vcm switch, hold switches and keeper as MOS rows in guard rings), `rail_table.py` (the rail entry, `make rails`), `keeper.py` (the vcm keeper), `sizes.py` (the sizes loader), `bench.py` (the runner at the corners of `signoff/lpf4.limits.toml` and the tuning loop's settings), `sizing.py` and `char.py` (sizing of architecture §2.3 from the design inputs and a measured characterisation, `python3 -m euclay.blocks.lpf4.sizing`, `python3 -m euclay.blocks.lpf4.char`), `fc_check.py` (the fc cross-check) |
 | `euclay/ngspice.py` | runs a bench as signoff composes it, given a limits file and a bench folder, for the characterisation, the cross-check and the studies |
 | `euclay/tables.py` | the one reader of the project's TOML files (cut lines, unknown keys) and the finite-number check |
 | `euclay/cells.py`, `euclay/build.py` | the cells `make gds` builds (each primitive at three parameter sets and one more, gm_cell) |
 | `euclay/geometry.py` | the geometry check (architecture §3.3): guard rings closed and contacted around every gate, a dummy gate at each end of each row, the cap_cmim dummy ring; manifest and GDS held to the hand-written `tests/cases/geometry_expectations.toml` (`make geometry`) |
 | `euclay/measure/` | reading figures (values.csv, bench output) and transient waveforms (`wave.py`), the tuning-window ratio, butter_dev/fc/attenuation (`butter.py`), start-up settling (`settle.py`), THD and IM3 (`fft.py`), the .ac check of `cmim_c` (`cmim_ac.py`), the gm_cell's p/n pin capacitances on its extraction (`pincap.py`) |
 | `euclay/datasheet.py` | the per-point tables of a sign-off run's values.csv (`make datasheet`) |
+| `euclay/kit_rules.py` | LU.b and the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) measured on every GDS under build/gds by the project's own script (`make kit-rules`, part of `make check`) |
+| `euclay/picture.py` | a PNG of a layout with a legend of its layers and a scale bar (`make picture` writes doc/lpf4_layout.png) |
+| `euclay/measure/rail_r.py`, `euclay/measure/rails.py` | a rail's resistance from the drawn metal and the kit's sheet and via resistances; each Gm cell's vt − vsl from an op of the extracted filter (the op bench's post) |
 | `design/lpf4_design.toml` | the filter's design inputs (hand-written) |
 | `design/lpf4_char.toml`, `design/lpf4_sizes.toml` | generated by `make sizing`: the characterisation and the sizes of every cell, node and device (the unit gm_cell is `[cells.gm]`) |
 | `xschem/` | `gm_cell*.sch`/`.sym`, `lpf4.sch`/`.sym` (generated from the sizes by `gen_gm_cell.py`, `gen_lpf4.py`), the size checkers |
@@ -52,9 +56,9 @@ each stage's wall time and the open items.
 | `study/results/` | the studies' generated results, and the histories of the cell and the filter (`gm_cell_history.md`, `lpf4_history.md`) |
 | `doc/` | the reference of the filter (`lpf4.md`) and of the cell (`gm_cell.md`), the datasheet's draft (`lpf4_datasheet.md`), the generated tables of the last sign-off runs (`gm_cell_table.md`, `lpf4_table.md`), the review table (`design_review.rst`) |
 
-`make deps`, `make gds`, `make geometry`, `make netlists`, `make build`, `make check`, `make pincap`, `make sizing`, `make schematic`,
-`make study`, `make study-cancel`, `make study-keeper`, `make steps` and `make datasheet` name each step; nothing under `build/` is
-committed.
+`make deps`, `make gds`, `make geometry`, `make kit-rules`, `make netlists`, `make build`, `make check`, `make pincap`, `make sizing`, `make schematic`,
+`make study`, `make study-cancel`, `make study-keeper`, `make steps`, `make datasheet`, `make picture` and `make rails` name each step;
+nothing under `build/` is committed.
 
 ## Where the work stands
 
@@ -70,10 +74,13 @@ committed.
   instances two levels deep, mirror-symmetric with its buses swapped at the centre line: drc, lvs,
   pex and its planted fault pass, and its p and n pin capacitances agree within 2 % (`make pincap`); g_res/Gm misses ±0.03 at 1 of 27 points and the lone cell's CM gain
   misses 0.7 at 24 of 27 (open items with their figures; the filter rows they stand for are met).
-- `lpf4` at schematic level: fc, vtune, butter_dev, thd, noise, idd, startup and burst are met at
-  all nine points on the schematic, with the project's own rows (attenuation, load range,
-  mismatch) and the two schematic faults; the stretch row im3 is met and ipd is missed at ff 125 °C.
-  Its layout and the views are open items (doc/lpf4.md, `signoff/pending`).
+- `lpf4` is laid out whole (doc/lpf4.md, "Layout"; doc/lpf4_layout.png): every cell it places
+  and the filter pass drc, lvs and pex, the geometry check covers the filter, and its area is
+  19174 µm². Every row is now judged on the RC extraction. After extraction fc misses at ss 125 °C
+  with the loop at its clamp, and idd at tt 125 °C: the extraction's wiring capacitance is not yet
+  in the sizing (`signoff/pending`). The faults `shorted_cell_outputs`, `mim_spacing_cut` and
+  `halved_signal_pmos` are caught on the layout, `halved_integrator_cap` cannot be judged while
+  fc misses without it. The views (LEF, Verilog-A, datasheet) are open items.
 - The vcm keeper, two equal diode-connected PMOS in series on its own copy of the footer, holds the
   pin at the level of the cells on `vsl` while off, and every operating point of the lpf4 benches
   converges without gmin stepping (`study/results/vcm_keeper.md`, `make study-keeper`).

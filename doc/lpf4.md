@@ -71,10 +71,14 @@ minimum.
 Each integrator node carries two equal cap_cmim in anti-parallel between its p and n nets, so that
 both sides see the same bottom-plate parasitic. By eq. 2 of the architecture, the two MIMs give
 c_side = 4·c_mim per side. The drawn share is c_side_drawn = c_side − c_par, where c_par is the
-node's pin, load and wiring capacitance, and c_mim = c_side_drawn/4. Each MIM is square, with its
-side from the one capacitance function `cmim_c` of the cap_cmim array. The C2 nodes s1b and s2b are
-sized to 2·c_side. The per-node values are the `[node.*]` tables of the sizes file (c_par_f,
-c_side_drawn_f, c_mim_f, mim_um, p).
+node's pin, load and wiring capacitance, and c_mim = c_side_drawn/4. Each MIM is an array of
+n × n square units in parallel inside a ring of shorted dummy units of the same size. n is chosen
+so that the unit side comes nearest `mim_unit_um` of the design inputs, and the side is solved from
+c_mim/n² with the one capacitance function `cmim_c` of the cap_cmim array. The C1 nodes and the
+replica take 4 × 4 units and the C2 nodes 6 × 6, all about 3.2 µm, so that every node is built of
+units of nearly one size. The C2 nodes s1b and s2b are sized to 2·c_side. The per-node values are
+the `[node.*]` tables of the sizes file (c_par_f, c_side_drawn_f, c_mim_f, mim_units, mim_unit_um,
+p), and the schematic gives each MIM as one cap_cmim of the unit size with m = n².
 
 ## Tuning replica and loop
 
@@ -91,9 +95,13 @@ vtune in range reaches it, the loop rests at the clamp, like the supply it drive
 outside the range find the unclamped lock point. The bench prints the settled supply as `vtune_v`
 and the lock point as `vtune_lock_v`.
 
-The replica's node matches a filter node in capacitance but not in its set of pins (`pins` of
-`[node.rep]`). How well the replica tracks the filter shows in row fc at the points where the loop
-locks inside its range.
+The replica's node carries the pins of a C1 node (`pins` of `[node.rep]` against `[node.s1a]`),
+so that pin and wiring capacitance scale alike on both (design review R21). Beside rg and rd, a
+dummy unit cell ro puts a second output on the node, its inputs on vcm, and two dummy unit cells
+ria and rib put two inputs on it, the outputs of each joined on a net of its own (rep_da, rep_db)
+so that it cannot latch. On the layout the replica is the mirror image of section 1's first five
+cells with its MIM pair in the place of s1a's, so that its node is routed like s1a. How well the
+replica tracks the filter shows in row fc at the points where the loop locks inside its range.
 
 ## Common mode and the vcm pin
 
@@ -125,8 +133,10 @@ pin.
 | pd | input | logic (vdd) | power-down, asserted high |
 | vss | ground | analog, logic | ground, NMOS bulks, substrate and guard-ring taps, the footer's source |
 
-The loads, ranges and the permitted input network are stated in the datasheet draft
-(doc/lpf4_datasheet.md).
+Every port is a labelled pin on the edge of the layout: inp and inn on Metal4 at the left edge,
+outp and outn on Metal4 at the right edge, vss on Metal5 at the bottom edge under the footer, the
+others at the top edge (vtune on TopMetal2, the rest on Metal5). The loads, ranges and the
+permitted input network are stated in the datasheet draft (doc/lpf4_datasheet.md).
 
 ## Power-down
 
@@ -183,6 +193,63 @@ hold at ff, and it needs somewhat more than ngspice's default of 100 Newton iter
 so that an op that needs more iterations after extraction shows in their logs. A single
 long-channel inverter converges too, but its trip level drifts against the cells' over
 temperature (the spread column of the first table).
+
+## Layout
+
+`euclay/blocks/lpf4/layout.py` draws the filter as instances of its cells, and `make gds` builds it
+with every cell it places (doc/lpf4_layout.png, `make picture`). The 16 Gm cells stand in one row
+in signal-flow order: section 1, the replica, the vcm cell, section 2. Neighbours alternate in
+orientation, so that each bus a pair of cells shares meets on the same track and is joined by
+Metal4 across the junction. The rest of each node is routed in two channels, one above and one
+below the row, on Metal4 tracks with Metal5 verticals in the gaps between cells. Each differential
+pair of tracks swaps at the middle of its run, as the buses of the Gm cell do.
+
+Each C1 pair (s1a, s2a, rep) stands above its node's first cells and each C2 pair (s1b, s2b) below
+its section. A pair is two arrays side by side, the right one mirrored. Each top plate leaves its
+TopMetal1 sheet on TopMetal2 into the gap between the arrays and drops to Metal5 there, each bottom
+plate leaves its Metal5 plate directly. The four stubs of a pair, n p n p, lie mirror-symmetric
+about its middle.
+
+The vcm switch and the pd buffer sit above the replica's end, beside its four pins, the keeper
+between the first two C1 pairs and the hold switches beside the last one. The footer sits between
+the C2 pairs. The NMOS sources of the keeper and the buffer reach vss by metal through the rings
+of the cells below them, and the row's rings reach the footer's vss strap.
+
+### Rails
+
+vtune and vsl run as TopMetal1 and TopMetal2 straps along the whole row, vtune over its upper half
+and the top channel, vsl over its lower half and the bottom channel, joined by TopVia2 over their
+length and 5 µm apart on TopMetal2 (TM2.bR). The vtune pin feeds its straps in the middle of the
+row through a TopMetal2 riser, and the footer feeds vsl from below the replica, so that the
+replica sits at the electrical middle of both and the sections lie either side of it. Each cell's
+vt and vsl rails reach the straps through a stack of Metal2-Metal5 plates full of Via2-Via4
+cuts, reaching from the rail to 300 nm short of the cell's bus stack, and TopVia1 above it.
+
+`python3 -m euclay.blocks.lpf4.rail_table` (`make rails`) computes the resistance from the vtune
+pin and from the footer to each cell's plate from the drawn layout and the kit's sheet and via
+resistances (`euclay.measure.rail_r`), and the drop with the worst supply current of the sign-off
+run drawn by all cells, shared by PMOS width. Its table is doc/lpf4_rails.md, which names the run.
+Most of each cell's resistance is in its own stack, because a Via2-Via4 cut is 9 Ω and the plate
+of a unit cell holds about a hundred cuts a level. Cells of one kind therefore see nearly the same
+drop, and Gm1 and Gm3 of each section differ by a few µV. The op bench prints each cell's vt − vsl
+at the source of its signal inverter (`vtvsl_*_mv`, euclay/measure/rails.py) and their spread, so
+that the drop between cells that the extraction adds shows in every sign-off run.
+
+### Checks
+
+signoff judges the filter and each cell it places on its own in drc, lvs and pex, the Gm cell
+variants and the keeper against xschem's subcircuits, the parts and the MIM arrays against the SPICE
+their generators write. The geometry check (`make geometry`) holds the filter to its entry in
+`tests/cases/geometry_expectations.toml`: every gate inside a closed, contacted ptap ring, a dummy
+gate at each end of each of its 74 diffusion rows, and each of its ten MIM arrays a full grid with
+its dummy ring. `make kit-rules` measures LU.b and the wide-line spacing of the kit's deck on
+every layout with the project's own script (`euclay/kit_rules.py`).
+
+The layout measures 229.8 µm × 83.4 µm, 19174 µm² (the area figure of signoff's lvs), within the
+stretch bound of 20000 µm². The footer's 160 fingers of 13.75 µm per device fold into two rows,
+84.3 µm × 31.4 µm, so that it fits between the C2 pairs at their height (33 µm); with 10 µm
+fingers in four rows it stood 46.7 µm tall and the block measured 22258 µm². The MIM arrays and
+their dummy rings take about 8500 µm² of the total.
 
 ## Tuning interface
 
@@ -262,7 +329,7 @@ outp/outn and rep_outp/rep_outn with the nominal of their ranges. The load rows 
 |---|---|---|
 | ac | fc_mhz, then (post) fc_post_mhz, butter_dev_db, att_2fc_db, att_4fc_db | .ac of v(outp,outn)/v(inp,inn), `euclay/measure/butter.py` |
 | noise | vn_uvrms | .noise of v(outp,outn) |
-| op | idd_ma, each node's CM minus vcm, vsl_mv, vcm_v | .op at the loop's vtune |
+| op | idd_ma, each node's CM minus vcm, vsl_mv, vcm_v, then (post) each cell's vt − vsl (`vtvsl_*_mv`) and their spread | .op at the loop's vtune, `euclay/measure/rails.py` |
 | pd | ipd_ua | .op with pd at vdd, vtune where the loop left it |
 | startup | vd_op_mv, then (post) tsettle_ns | transient from power-down through the input network, `euclay/measure/settle.py` |
 | burst | vd_op_mv, rep_op_mv, ipd_ua, then (post) tsettle_worst_ns, worst_burst, rep_tsettle_worst_ns | eight bursts with vtune held, each judged in its own window |
@@ -272,40 +339,49 @@ outp/outn and rep_outp/rep_outn with the nominal of their ranges. The load rows 
 | char | pin capacitances and conductances of every cell kind | the characterisation only |
 
 The step of each transient bench is compared once with a run at a tenth of it
-(`benches/lpf4/steps.md`, `make steps`).
+(`benches/lpf4/steps.md`, `make steps`). The start-up and burst benches step at most 0.5 ns over
+200 ns after each release, by the breakpoints of a source on a node of its own
+(`burst_guide.inc`, `startup_guide.inc`, written by `make_guides.py`), and at most 5 ns elsewhere,
+where the filter is static. On the schematic at tt 27 °C the burst bench then took 38 s against
+72 s with 0.5 ns everywhere, and read the worst settling 10.84 ns, as a run at 0.1 ns everywhere
+did (0.5 ns everywhere read 11.82 ns). Every bench solves with KLU (set in `tune.inc`), which ran an
+op and a 31-point ac sweep of the extracted block in 3.9 s against 14.1 s for the default solver
+with the same figures. ngspice runs no .noise under KLU, so the noise bench sets the default solver
+back before its analysis.
 
 ## Results
 
-`signoff run signoff/lpf4.toml` judges every row on the schematic. The figures at each point are in
-doc/lpf4_table.md, which `make datasheet` writes from that run's values.csv and which names the run.
-Rows that the table cannot carry (their points name load values or mismatch samples) are printed in
-the run's values.csv.
+`signoff run signoff/lpf4.toml` judges every row on the RC extraction of the layout. The figures at
+each point are in doc/lpf4_table.md, which `make datasheet` writes from that run's values.csv and
+which names the run. Rows that the table cannot carry (their points name load values or mismatch
+samples) are printed in the run's values.csv.
 
-| row | kind | status on the schematic | figures |
+| row | kind | status on the extracted layout |
+|---|---|---|
+| vtune, butter_dev, noise, thd, startup, burst | binding | met at the nine points |
+| fc | binding | missed at ss 125 °C, the loop at its 1.3 V clamp |
+| idd | binding | missed at tt 125 °C |
+| att_2fc, att_4fc, butter_dev_load, fc_mc, butter_dev_mc, butter_dev_mc_clamped | own | met |
+| fc_load, fc_mc_clamped | own | missed where fc is, at 125 °C with the loop clamped |
+| ipd | stretch | missed at ff 125 °C and tt 125 °C |
+| im3, area | stretch | met |
+| va_fc, va_gain | binding | open, no Verilog-A model yet |
+| offset | stretch | not measured yet |
+
+The extraction adds wiring capacitance to every node that the sizing does not yet hold, so the
+replica locks at a higher vtune than on the schematic (about 1.22 V against 1.15 V at tt 27 °C in
+the first extracted run), idd rises with it, and at ss 125 °C the loop reaches its clamp. One sizing
+pass on the extracted nodes is the next step (design review R21). The ipd row misses its stretch
+bound where the footer stack leaks most.
+
+The planted faults, each patch generated by `tests/faults/make_fault_patches.py` (mim_spacing_cut by
+hand) with its hand calculation beside it where a row must catch it:
+
+| fault | site | must fail | status |
 |---|---|---|---|
-| fc, vtune, butter_dev, noise, idd, thd, startup, burst | binding | met at the nine points | doc/lpf4_table.md |
-| att_2fc, att_4fc | own | met at the nine points | doc/lpf4_table.md |
-| fc_load, butter_dev_load | own | met | values.csv of the run |
-| fc_mc, butter_dev_mc, fc_mc_clamped, butter_dev_mc_clamped | own | met at every sample | values.csv of the run |
-| ipd | stretch | missed at ff 125 °C | doc/lpf4_table.md |
-| im3 | stretch | met | values.csv of the run |
-| va_fc, va_gain | binding | open, no Verilog-A model yet | |
-| area, offset | stretch | not measured yet | |
+| halved_integrator_cap | both MIMs of node s1b, in the sizes table that the layout and the schematic read | fc | cannot be judged while fc misses without it (`tests/faults/halved_integrator_cap.md`) |
+| halved_signal_pmos | XMP1 of Xs1g1 at half width, as gm_cell_hp in the schematic and the layout generator | butter_dev | caught on the extraction at ff 125 °C (`tests/faults/halved_signal_pmos.md`) |
+| shorted_cell_outputs | outp and outn of Xs1g1 joined in the layout generator | lvs | caught |
+| mim_spacing_cut | MIM.b spacing in every cap_cmim array, the filter's ten included | drc | caught |
 
-The ipd row misses its stretch bound at ff 125 °C. The current is the leakage of the footer stack,
-whose size the drop entry of Table 5 sets, plus the keeper's current. A longer-channel
-or high-threshold footer, or a smaller drop budget traded elsewhere in Table 5, would lower it, and
-none of them has been tried.
-
-The planted faults, each patch generated by `tests/faults/make_fault_patches.py` with its hand
-calculation beside it:
-
-| fault | site | must fail | hand calculation |
-|---|---|---|---|
-| halved_integrator_cap | both MIMs of node s1b (C2 of section 1), in the sizes table and the schematic | fc | `tests/faults/halved_integrator_cap.md` |
-| halved_signal_pmos | XMP1 of Xs1g1 at half width, as a copy of the cell (gm_cell_hp) | butter_dev | `tests/faults/halved_signal_pmos.md` |
-| shorted_cell_outputs | outp and outn of a unit cell of a section, on the layout | lvs | open, with the layout |
-| mim_spacing_cut | MIM.b spacing in the filter's cap_cmim arrays | drc | open, with the layout |
-
-Note that halved_signal_pmos is caught with little margin, as architecture §1 expects. The layout,
-its extraction, the LEF and the Verilog-A model are open items (`signoff/pending`).
+The LEF and the Verilog-A model are open items (`signoff/pending`).

@@ -3,9 +3,15 @@
 lpf4 is a fully differential fourth-order Butterworth Gm-C low-pass filter with fc = 200 MHz, built
 from Nauta's six-inverter transconductor in IHP SG13G2 1.2 V CMOS, with power-down between bursts
 (the shared *euclay — architecture of the IF channel filter*, §2). Its tuning supply is set by the
-receiver's tuning loop through an on-chip replica. This draft is at schematic level. The layout,
-the extracted figures, the LEF and the Verilog-A model are open items (`signoff/pending`). The
-figures at each point are in doc/lpf4_table.md, which names the sign-off run that made them.
+receiver's tuning loop through an on-chip replica. The figures at each point are those of the RC
+extraction of the layout, in doc/lpf4_table.md, which names the sign-off run that made them. The
+LEF and the Verilog-A model are open items (`signoff/pending`).
+
+![lpf4 layout, 229.8 um x 83.4 um](lpf4_layout.png)
+
+The layout (doc/lpf4_layout.png, written by `make picture` with euclay/picture.py) measures
+229.8 µm × 83.4 µm. The 16 Gm cells stand in one row, the integrator capacitors above and below it,
+the footer between the lower capacitors.
 
 ## Pins
 
