@@ -231,7 +231,7 @@ resistances (`euclay.measure.rail_r`), and the drop with the worst supply curren
 run drawn by all cells, shared by PMOS width. Its table is doc/lpf4_rails.md, which names the run.
 Most of each cell's resistance is in its own stack, because a Via2-Via4 cut is 9 Ω and the plate
 of a unit cell holds about a hundred cuts a level. Cells of one kind therefore see nearly the same
-drop, and Gm1 and Gm3 of each section differ by a few µV. The op bench prints each cell's vt − vsl
+drop, and the drops of Gm1 and Gm3 of each section differ by 5 to 9 µV. The op bench prints each cell's vt − vsl
 at the source of its signal inverter (`vtvsl_*_mv`, euclay/measure/rails.py) and their spread, so
 that the drop between cells that the extraction adds shows in every sign-off run.
 
@@ -342,9 +342,9 @@ The step of each transient bench is compared once with a run at a tenth of it
 (`benches/lpf4/steps.md`, `make steps`). The start-up and burst benches step at most 0.5 ns over
 200 ns after each release, by the breakpoints of a source on a node of its own
 (`burst_guide.inc`, `startup_guide.inc`, written by `make_guides.py`), and at most 5 ns elsewhere,
-where the filter is static. On the schematic at tt 27 °C the burst bench then took 38 s against
-72 s with 0.5 ns everywhere, and read the worst settling 10.84 ns, as a run at 0.1 ns everywhere
-did (0.5 ns everywhere read 11.82 ns). Every bench solves with KLU (set in `tune.inc`), which ran an
+where the filter is static. In runs of the burst deck as signoff composes it, on the schematic at
+tt 27 °C, the guided deck took 38 s against 72 s with 0.5 ns everywhere and read the worst settling
+10.84 ns, as a run at 0.1 ns everywhere did (0.5 ns everywhere read 11.82 ns). Every bench solves with KLU (set in `tune.inc`), which ran an
 op and a 31-point ac sweep of the extracted block in 3.9 s against 14.1 s for the default solver
 with the same figures. ngspice runs no .noise under KLU, so the noise bench sets the default solver
 back before its analysis.
@@ -369,8 +369,9 @@ samples) are printed in the run's values.csv.
 | offset | stretch | not measured yet |
 
 The extraction adds wiring capacitance to every node that the sizing does not yet hold, so the
-replica locks at a higher vtune than on the schematic (about 1.22 V against 1.15 V at tt 27 °C in
-the first extracted run), idd rises with it, and at ss 125 °C the loop reaches its clamp. One sizing
+replica locks at a higher vtune than on the schematic (1.201 V against 1.149 V at tt 27 °C, doc/lpf4_table.md
+against the last run on the schematic), idd rises with it, and at ss 125 °C the loop reaches its
+clamp. One sizing
 pass on the extracted nodes is the next step (design review R21). The ipd row misses its stretch
 bound where the footer stack leaks most.
 
