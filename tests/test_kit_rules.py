@@ -1,5 +1,6 @@
 """The project's own LU.b and wide-line spacing check on the drawn cases, and against the kit's deck."""
 
+import atexit
 import json
 import os
 import pathlib
@@ -19,6 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "tests" / "cases" / "kit_rules"
 # GDS files are never committed: the cases are written by their generator once a session
 CASES = pathlib.Path(tempfile.mkdtemp(prefix="kit_rules_cases_"))
+atexit.register(shutil.rmtree, CASES, ignore_errors=True)
 subprocess.run([sys.executable, str(SOURCE / "make_cases.py"), str(CASES)], check=True)
 KLAYOUT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 DECK = KLAYOUT / "tech" / "drc"

@@ -33,6 +33,30 @@ SHARED_RAILS = [cell("a", "in_p", "in_n", "mid_p", "mid_n", "vt", "vsl"),
 TWO_CELLS = {"vta": 1.150, "xdut.vsla": 0.004, "vtb": 1.147, "xdut.vslb": 0.006}
 
 
+# the rail voltages of two_cells.spice as an ngspice ASCII raw file, written by hand
+TWO_CELLS_RAW = """Title: the rail voltages of two_cells.spice, written by hand
+Date: none
+Plotname: Operating Point
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+\t0\tv(vta)\tvoltage
+\t1\tv(xdut.vsla)\tvoltage
+\t2\tv(vtb)\tvoltage
+\t3\tv(xdut.vslb)\tvoltage
+\t4\ti(vvt)\tcurrent
+\t5\tidd_ma\tnotype
+Values:
+ 0\t1.150000000000000e+00
+\t4.000000000000000e-03
+\t1.147000000000000e+00
+\t6.000000000000000e-03
+\t-4.000000000000000e-03
+\t4.000000000000000e+00
+"""
+
+
 def case(name):
     return (CASES / name).read_text()
 
@@ -57,7 +81,7 @@ def raw(voltages):
 
 def test_two_cells_by_hand():
     """a: 1150 - 4 = 1146 mV, b: 1147 - 6 = 1141 mV, spread 5 mV, b the least."""
-    voltages = rails.read_voltages(case("two_cells.raw"))
+    voltages = rails.read_voltages(TWO_CELLS_RAW)
     assert voltages == pytest.approx(TWO_CELLS)
     found = measure(case("two_cells.spice"), voltages)
     assert drops(found) == pytest.approx({"a": 1146.0, "b": 1141.0})
@@ -219,7 +243,7 @@ def test_garbled_netlist(text, message):
 ])
 def test_garbled_voltages(change, message):
     with pytest.raises(RailsError, match=message):
-        rails.read_voltages(change(case("two_cells.raw")))
+        rails.read_voltages(change(TWO_CELLS_RAW))
 
 
 def test_spread_of_nothing():

@@ -219,9 +219,11 @@ of the cells below them, and the row's rings reach the footer's vss strap.
 
 vtune and vsl run as TopMetal1 and TopMetal2 straps along the whole row, vtune over its upper half
 and the top channel, vsl over its lower half and the bottom channel, joined by TopVia2 over their
-length and 5 µm apart on TopMetal2 (TM2.bR). The vtune pin feeds its straps in the middle of the
-row through a TopMetal2 riser, and the footer feeds vsl from below the replica, so that the
-replica sits at the electrical middle of both and the sections lie either side of it. Each cell's
+length and 5 µm apart on TopMetal2 (TM2.bR). The vtune pin feeds its straps through a TopMetal2
+riser beside the replica's unit cell (148 µm to 162 µm along the 230 µm row), and the footer feeds
+vsl from below the replica, so that the replica sits near the feed of both rails with a section on
+either side. The feed is not at the row's middle, so section 2 sees slightly less drop on vtune
+than section 1 (doc/lpf4_rails.md). Each cell's
 vt and vsl rails reach the straps through a stack of Metal2-Metal5 plates full of Via2-Via4
 cuts, reaching from the rail to 300 nm short of the cell's bus stack, and TopVia1 above it.
 
