@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/gm_cell.toml signoff/lpf4.toml
 
-.PHONY: all deps build gds geometry kit-rules netlists test check pincap signoff sizing study study-cancel study-keeper steps datasheet picture rails clean
+.PHONY: all deps build gds lef lef-commit geometry kit-rules netlists test check pincap signoff sizing study study-cancel study-keeper steps datasheet picture rails clean
 
 all: build
 
@@ -18,10 +18,21 @@ build/.deps: pyproject.toml
 	touch $@
 
 build: deps gds netlists
+	@$(MAKE) --no-print-directory lef
 
 # primitives at their parameter sets, and gm_cell
 gds:
 	$(PYTHON) -m euclay.build
+
+# lpf4's LEF abstract from the GDS as drawn. build calls it after gds rather than beside it,
+# because gds deletes the old GDS before drawing.
+lef: deps
+	$(PYTHON) -m euclay.lef build/gds/lpf4.gds build/lef/lpf4.lef
+
+# the committed copy that sign-off holds equal to the built one
+lef-commit: lef
+	mkdir -p views
+	cp build/lef/lpf4.lef views/lpf4.lef
 
 geometry: deps gds
 	$(PYTHON) -m euclay.geometry --expect tests/cases/geometry_expectations.toml --build build
@@ -35,8 +46,13 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # the project's own checks: geometry, the fc cross-check of eq. 4, pin capacitances
-check: deps netlists geometry kit-rules pincap
-	$(PYTHON) -m euclay.blocks.lpf4.fc_check --run --netlist build/netlist/lpf4.spice
+check: deps netlists geometry kit-rules pincap wiring
+	$(PYTHON) -m euclay.blocks.lpf4.fc_check --run --netlist build/netlist/lpf4.spice --extracted build/extracted/lpf4.spice
+
+# each integrator node's wiring on the RC extraction, against the table the sizing read
+wiring: deps
+	signoff extract signoff/lpf4.toml lpf4
+	$(PYTHON) -m euclay.measure.node_wire build/extracted/lpf4.spice --ac --against design/lpf4_wire.toml
 
 # the extraction signoff simulates (signoff help drawn: `signoff extract`), of the GDS `make gds` drew
 pincap: deps netlists
@@ -46,10 +62,14 @@ pincap: deps netlists
 signoff: build
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
-# One pass of characterisation and sizing. It rewrites design/lpf4_sizes.toml only, so
-# `make schematic` must follow it before the views agree again.
+# One pass of characterisation and sizing on the layout of the present sizes: each node's wiring
+# and the clamps' fc from its RC extraction. It rewrites the design tables only, so `make schematic`
+# and `make build` must follow it before the views agree again.
 sizing: deps
-	$(PYTHON) -m euclay.blocks.lpf4.char --sizes design/lpf4_sizes.toml --out design/lpf4_char.toml --work build/char
+	signoff extract signoff/lpf4.toml lpf4
+	$(PYTHON) -m euclay.measure.node_wire build/extracted/lpf4.spice --ac --out design/lpf4_wire.toml
+	$(PYTHON) -m euclay.blocks.lpf4.char --sizes design/lpf4_sizes.toml --out design/lpf4_char.toml --work build/char \
+		--extracted build/extracted/lpf4.spice
 	$(PYTHON) -m euclay.blocks.lpf4.sizing --design design/lpf4_design.toml --char design/lpf4_char.toml --out design/lpf4_sizes.toml
 
 # the cancellation-length study of the filter

@@ -19,16 +19,9 @@ PRIMITIVES = {
     "guard_ring_c": lambda: ringed("guard_ring_c", "ptap", 1.00, inverter_array("gr_c_core", 0.20, 0.50, 1.00, [4, 2]), margin_um=2.0),
     "cmim_array_a": lambda: cmim_array("cmim_array_a", 2.0, 2.0, 1, 2),
     "cmim_array_b": lambda: cmim_array("cmim_array_b", 5.0, 3.0, 2, 3, dummy_ring=True),
-    "cmim_array_c": lambda: cmim_array("cmim_array_c", *lpf4_mim("s1a"), dummy_ring=True),
+    # a C1 node's MIM of the filter's first layout; the filter's own arrays follow its sizes table
+    "cmim_array_c": lambda: cmim_array("cmim_array_c", 3.25, 3.25, 4, 4, dummy_ring=True),
 }
-
-
-def lpf4_mim(node):
-    """(w_um, l_um, rows, cols) of one MIM of a filter node, from its sizes ([node.NODE] mim_unit_um,
-    mim_units), read when the cell is built."""
-    from .blocks.lpf4.sizes import load_sizes
-    entry = load_sizes()["node"][node]
-    return entry["mim_unit_um"], entry["mim_unit_um"], entry["mim_units"], entry["mim_units"]
 
 
 def blocks():

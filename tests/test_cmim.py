@@ -7,8 +7,7 @@ import pytest
 
 from euclay import tech
 from euclay.blocks.lpf4.netlist import mim_c, mim_grid, mim_side_um
-from euclay.blocks.lpf4.sizes import load_sizes
-from euclay.cells import PRIMITIVES, lpf4_mim
+from euclay.cells import PRIMITIVES
 from euclay.measure import cmim_ac
 from euclay.measure.values import FigureError
 from euclay.primitive import RuleError
@@ -257,8 +256,6 @@ def test_the_three_sets():
     assert (a.manifest["rows"], a.manifest["cols"], a.manifest["dummy_ring"], a.manifest["mim_count"]) == (1, 2, False, 2)
     assert (b.manifest["rows"], b.manifest["cols"], b.manifest["dummy_ring"], b.manifest["mim_count"]) == (2, 3, True, 20)
     assert b.manifest["unit_nm"][0] != b.manifest["unit_nm"][1]
-    node = load_sizes()["node"]["s1a"]
-    side, units = node["mim_unit_um"], node["mim_units"]
-    assert lpf4_mim("s1a") == (side, side, units, units)
+    side, units = 3.25, 4
     assert c.manifest["unit_nm"] == [round(side * 1000)] * 2 and c.manifest["mim_count"] == (units + 2) ** 2
     assert c.manifest["c_f"] == pytest.approx(mim_c(side, units))

@@ -156,3 +156,19 @@ def test_run_on_the_committed_sizes(tmp_path):
 
 def test_run_without_a_netlist_fails(tmp_path):
     assert fc_check.main(["--run", "--netlist", str(tmp_path / "none.spice")]) == 1
+
+
+def test_run_with_an_extraction(tmp_path, capsys):
+    """The extracted path's plumbing, with the schematic standing in for the extraction: fc from the
+    ac bench, gm_op from the schematic at the vtune that bench's loop found, the ratio within the
+    window; a missing extraction fails."""
+    from euclay.blocks.lpf4.netlist import lpf4_spice
+    from euclay.blocks.lpf4.sizes import load_sizes
+    netlist = tmp_path / "lpf4.spice"
+    netlist.write_text(lpf4_spice(load_sizes()))
+    out = tmp_path / "bench.out"
+    assert fc_check.main(["--run", "--netlist", str(netlist), "--extracted", str(netlist), "--bench-out", str(out)]) == 0
+    printed = capsys.readouterr().out
+    assert "fc_extracted_mhz = " in printed and "fc_ratio = " in printed
+    assert fc_check.read_bench(out)[0] > 1e8
+    assert fc_check.main(["--run", "--netlist", str(netlist), "--extracted", str(tmp_path / "none.spice")]) == 1

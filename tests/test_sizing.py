@@ -16,12 +16,13 @@ DESIGN = ROOT / "design" / "lpf4_design.toml"
 # a characterisation written out here (not the committed one), round numbers for hand calculations
 CHAR = {
     "reference": {"width_scale": 1.0, "gq1_scale": 1.848, "gq2_scale": 0.765, "damp_scale": 1.0, "c_side_f": 1.0e-12,
-                  "footer_w_um": 1000.0},
+                  "rep_trim": 1.0, "footer_w_um": 1000.0},
     "cell": {"vtune_nom_v": 1.15, "cin_ff": 20.0, "cout_ff": 30.0, "cq1_ff": 70.0, "cq2_ff": 30.0, "cqd_ff": 40.0,
              "gm_ms": 1.0, "gres_ms": 0.0, "gq1_ms": 1.848, "gq2_ms": 0.765, "gqd_ms": 0.1, "gcm_ms": 1.2,
              "gmcm_ms": -1.0, "gq1cm_ms": 4.0, "gq2cm_ms": 1.6},
     "filter": {"noise_worst_uvrms": 560.0, "fc_ff_1v0_mhz": 200.0, "fc_ss_1v3_mhz": 200.0,
-               "fc_slope_ss_1v3_per_v": 2.0, "idd_ss_1v3_ma": 5.0, "footer_r_ohm": 2.0, "cm_loop_worst": 0.3},
+               "fc_slope_ss_1v3_per_v": 2.0, "idd_ss_1v3_ma": 5.0, "footer_r_ohm": 2.0, "track_ratio": 1.0,
+               "cm_loop_worst": 0.3},
 }
 
 
@@ -33,11 +34,27 @@ def char_text(char):
     return "\n".join(lines) + "\n"
 
 
-def run(tmp_path, char=CHAR, design_edit=None):
+NODES = ("s1a", "s1b", "s2a", "s2b", "rep")
+
+
+def wire_text(**nodes):
+    """A wiring table, every node at zero but those given as (p, n, pn) in fF."""
+    lines = []
+    for node in NODES:
+        p, n, pn = nodes.get(node, (0.0, 0.0, 0.0))
+        lines += [f"[node.{node}]", f"p_ff = {p!r}", f"n_ff = {n!r}", f"pn_ff = {pn!r}", f"side_ff = {(p + n) / 2 + 2 * pn!r}", ""]
+    return "\n".join(lines)
+
+
+def run(tmp_path, char=CHAR, design_edit=None, wire=None):
     char_path = tmp_path / "char.toml"
     char_path.write_text(char_text(char))
+    (tmp_path / "lpf4_wire.toml").write_text(wire_text() if wire is None else wire)
     design_path = tmp_path / "design.toml"
     text = DESIGN.read_text()
+    # the hand cases take the characterisation's noise (560 uVrms) as the target
+    assert "noise_target_uvrms = 580.0" in text
+    text = text.replace("noise_target_uvrms = 580.0", "noise_target_uvrms = 560.0")
     if design_edit:
         text = design_edit(text)
     design_path.write_text(text)
@@ -105,6 +122,64 @@ def test_one_node_c_par_by_hand(tmp_path):
     assert out["node"]["s1a"]["c_par_f"] == pytest.approx(150e-15)
     # rep: out of rg (30), the damping cell (40), load (0 + 20)/2
     assert out["node"]["rep"]["c_par_f"] == pytest.approx(80e-15)
+
+
+def test_replica_trim_by_hand(tmp_path):
+    """The filter 5 % slow where the loop locks (tracking ratio 0.95) with the reference's replica at
+    1.02 c_side: the replica goes to 1.02/0.95 = 1.07368 c_side (its pins' 80 fF aside), so that the
+    loop sets a Gm 5.26 % higher; the other nodes keep c_side. A ratio just past 10 % off fails, in
+    both directions; just inside passes."""
+    char = edit(edit(CHAR, "filter", track_ratio=0.95), "reference", rep_trim=1.02)
+    out = run(tmp_path, char)
+    assert out["filter"]["rep_trim"] == pytest.approx(1.02 / 0.95)
+    assert out["node"]["rep"]["c_side_f"] == pytest.approx(1.07368e-12, rel=1e-5)
+    assert out["node"]["rep"]["c_side_drawn_f"] == pytest.approx(1.07368e-12 - 80e-15, rel=1e-5)
+    assert out["node"]["s1a"]["c_side_f"] == pytest.approx(1e-12)
+    for ratio, fails in ((0.8999, True), (0.9001, False), (1.1001, True), (1.0999, False)):
+        char = edit(CHAR, "filter", track_ratio=ratio)
+        if fails:
+            with pytest.raises(sizing.SizingError, match="tracking ratio"):
+                run(tmp_path, char)
+        else:
+            assert run(tmp_path, char)["filter"]["rep_trim"] == pytest.approx(1 / ratio)
+
+
+def test_node_wiring_by_hand(tmp_path):
+    """Wiring on s1a of 10 fF (p), 20 fF (n) and 5 fF between them adds (10 + 20)/2 + 2 x 5 = 25 fF
+    to its c_par (150 fF from its pins, as above) and nothing to the other nodes; the three figures
+    go into the sizes table for the characterisation's lumped capacitors."""
+    out = run(tmp_path, wire=wire_text(s1a=(10.0, 20.0, 5.0)))
+    s1a = out["node"]["s1a"]
+    assert s1a["c_par_f"] == pytest.approx(175e-15)
+    assert s1a["c_side_drawn_f"] == pytest.approx(1000e-15 - 175e-15)
+    assert (s1a["wire_p_f"], s1a["wire_n_f"], s1a["wire_pn_f"]) == pytest.approx((10e-15, 20e-15, 5e-15))
+    assert out["node"]["s1b"]["c_par_f"] == pytest.approx(100e-15)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda t: t.replace("[node.rep]", "[node.rp]"), r"\[node\]: unknown table rp"),
+    (lambda t: t.replace("pn_ff = 5.0\n", ""), r"\[node.s1a\]: lacks pn_ff"),
+    (lambda t: t.replace("p_ff = 10.0", "p_ff = -10.0"), "negative"),
+    (lambda t: t.replace("side_ff = 25.0", "side_ff = 25.1"), r"side_ff = 25.1 is not \(p \+ n\)/2 \+ 2 pn"),
+    (lambda t: t.replace("side_ff = 25.0", "side_ff = 25.01"), None),
+    (lambda t: t.replace("p_ff = 10.0", 'p_ff = "10"'), "not a finite number"),
+    (lambda t: t[:-30], "lpf4_wire.toml"),
+])
+def test_bad_wiring_table_fails(tmp_path, change, says):
+    """A wiring table with a node unknown or missing a figure, a negative figure, a per-side figure
+    that does not follow from the three (0.4 % off fails, 0.04 % is the table's rounding), a
+    string for a number, or a table cut short."""
+    text = change(wire_text(s1a=(10.0, 20.0, 5.0)))
+    if says is None:
+        assert run(tmp_path, wire=text)["node"]["s1a"]["c_par_f"] == pytest.approx(175e-15, rel=1e-3)
+        return
+    with pytest.raises(sizing.SizingError, match=says):
+        run(tmp_path, wire=text)
+
+
+def test_missing_wiring_table_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no such file"):
+        run(tmp_path, design_edit=lambda text: text.replace('wire = "lpf4_wire.toml"', 'wire = "none.toml"'))
 
 
 def test_committed_sizes_hold_eq_2(tmp_path):
@@ -214,6 +289,7 @@ def test_cut_char_or_design_fails(tmp_path):
     design = DESIGN.read_text().replace("l_um = 0.26\nng = 1\n", "ng = 1\nl_um = 0.26\n")
     assert design.endswith("[device.keep_foot]\nw_um = 0.3\nng = 1\nl_um = 0.26\n")
     path = tmp_path / "design.toml"
+    (tmp_path / "lpf4_wire.toml").write_text(wire_text())
     path.write_text(design[:-2])
     with pytest.raises(sizing.SizingError, match="its last line 'l_um = 0.2' has no end of line: cut short"):
         sizing.read_design(path)
@@ -274,15 +350,24 @@ def test_bad_design_inputs_fail(tmp_path, old, new, says):
         run(tmp_path, design_edit=lambda text: text.replace(old, new, 1))
 
 
+def design_copy(tmp_path, **wire):
+    """The committed design inputs at the hand cases' noise target, beside a wiring table."""
+    (tmp_path / "lpf4_wire.toml").write_text(wire_text(**wire))
+    path = tmp_path / "design.toml"
+    path.write_text(DESIGN.read_text().replace("noise_target_uvrms = 580.0", "noise_target_uvrms = 560.0"))
+    return path
+
+
 def test_cli_writes_a_table_the_loader_reads(tmp_path):
     char_path = tmp_path / "char.toml"
     char_path.write_text(char_text(CHAR))
     out = tmp_path / "sizes.toml"
-    assert sizing.main(["--design", str(DESIGN), "--char", str(char_path), "--out", str(out)]) == 0
+    design = design_copy(tmp_path, s1b=(4.0, 6.0, 1.0))
+    assert sizing.main(["--design", str(design), "--char", str(char_path), "--out", str(out)]) == 0
     text = out.read_text()
     assert text.startswith("# lpf4 sizes: generated by `python3 -m euclay.blocks.lpf4.sizing`")
     sizes = load_sizes(out)
-    assert sizes["node"]["s1b"]["c_par_f"] == pytest.approx(100e-15)
+    assert sizes["node"]["s1b"]["c_par_f"] == pytest.approx((100 + 7) * 1e-15)
 
 
 def test_committed_sizes_are_the_generators(tmp_path):
@@ -324,6 +409,6 @@ def test_cli_fails_on_a_bound_and_writes_nothing(tmp_path, capsys):
     char_path = tmp_path / "char.toml"
     char_path.write_text(char_text(with_loop(2, 0.51)))
     out = tmp_path / "sizes.toml"
-    assert sizing.main(["--design", str(DESIGN), "--char", str(char_path), "--out", str(out)]) == 1
+    assert sizing.main(["--design", str(design_copy(tmp_path)), "--char", str(char_path), "--out", str(out)]) == 1
     assert not out.exists()
     assert "common-mode loop gain" in capsys.readouterr().err

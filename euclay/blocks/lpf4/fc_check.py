@@ -6,7 +6,7 @@ import sys
 
 from ... import tables
 from ...measure.values import ErrorParser, FigureError, bench_figures, read_text
-from .bench import ROOT, runner
+from .bench import ROOT, hold_vtune, runner
 from .sizes import NODE_KEYS, SIZES
 
 WINDOW = 1.4
@@ -71,6 +71,8 @@ def main(argv=None):
     parser.add_argument("--node", help="the integrating node's name")
     parser.add_argument("--run", action="store_true", help="simulate the schematic first (tt, 27 C)")
     parser.add_argument("--netlist", default="build/netlist/lpf4.spice", help="with --run: the lpf4 netlist")
+    parser.add_argument("--extracted", help="with --run: fc from the ac bench on this RC extraction, and gm_op from "
+                                            "the schematic at the vtune its loop found")
     args = parser.parse_args(argv)
     try:
         if args.run:
@@ -78,7 +80,23 @@ def main(argv=None):
             if not netlist.is_file():
                 raise FigureError(f"{netlist}: no lpf4 netlist (make netlists writes it)")
             folder = ROOT / "build" / "check" / "fc"
-            runner().run(folder, "fc_check", "tt", 27, netlist.read_text())
+            replace = None
+            if args.extracted:
+                extracted = pathlib.Path(args.extracted)
+                if not extracted.is_file():
+                    raise FigureError(f"{extracted}: no extraction (signoff extract signoff/lpf4.toml lpf4 writes it)")
+                found = runner().run(ROOT / "build" / "check" / "fc_extracted", "ac", "tt", 27, extracted.read_text())
+                for name in ("fc_mhz", "vtune_v"):
+                    if name not in found:
+                        raise FigureError(f"the ac bench on {extracted} printed no {name}")
+                replace = hold_vtune(found["vtune_v"])
+            schematic = runner().run(folder, "fc_check", "tt", 27, netlist.read_text(), replace=replace)
+            if args.extracted:
+                print(f"fc_extracted_mhz = {found['fc_mhz']:.6g}")
+                print(f"vtune_v = {found['vtune_v']:.6g}")
+                print(f"gm_op_ms = {schematic['gm_op_ms']:.6g}")
+                args.bench_out = args.bench_out or str(folder / "extracted.log")
+                pathlib.Path(args.bench_out).write_text(f"fc_mhz = {found['fc_mhz']!r}\ngm_op_ms = {schematic['gm_op_ms']!r}\n")
             args.bench_out = args.bench_out or str(folder / "run.log")
             args.sizes = args.sizes or str(SIZES)
             args.node = args.node or "s1b"

@@ -110,9 +110,11 @@ def mim_c(side_um, units=1):
     return units ** 2 * cmim_c(side_um, side_um)
 
 
-def lpf4_spice(sizes, name="lpf4", insts=None):
+def lpf4_spice(sizes, name="lpf4", insts=None, wiring=False):
     """The block's subcircuit and its cells' and keeper's subcircuits from a sizes table
-    (euclay.blocks.lpf4.sizes.load_sizes)."""
+    (euclay.blocks.lpf4.sizes.load_sizes). With wiring, each integrator node also carries its
+    extracted wiring as three lumped capacitors (p and n to vss, p to n), for the characterisation
+    only: such a netlist is no schematic for lvs."""
     text = []
     for key, cell in CELLS.items():
         text.append(gm_cell_spice(sizes["cells"][key], cell))
@@ -130,5 +132,10 @@ def lpf4_spice(sizes, name="lpf4", insts=None):
                          f"m={node['mim_units'] ** 2}")
         else:
             lines.append(fet(inst.name, inst.cell, inst.nets, sizes["device"][inst.dev], inst.dev))
+    if wiring:
+        for node, (p, n) in NODES.items():
+            wire = sizes["node"][node]
+            lines += [f"Cw{node}p {p} vss {wire['wire_p_f']:.6g}", f"Cw{node}n {n} vss {wire['wire_n_f']:.6g}",
+                      f"Cw{node}pn {p} {n} {wire['wire_pn_f']:.6g}"]
     text.append(subckt(name, PORTS, lines, f"{name}: written by euclay.blocks.lpf4.netlist.lpf4_spice"))
     return "\n".join(text)

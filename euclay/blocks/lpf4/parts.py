@@ -24,6 +24,7 @@ FOOTER_MARGIN = 400       # footer: pSD.b between its tap strips and the ring
 WELL_GAP = 1800           # n-wells of two nets: NW.b1
 POWER_W = 4400            # footer Metal3-Metal5 strap width
 POWER_PITCH = 5700        # footer straps, vsl and vss by turns, about this far apart
+STRAP_GAP = 1200          # the least gap between two straps: the 600 nm pdb pad and M3.e on both sides
 FOOTER_BUS = 600          # footer source/drain tracks: at least this wide, or fewer of them
 # A dummy beside a long gate is drawn this long: it sets the gate edge's surroundings as well as a
 # copy of the gate would, and an 8 um copy on each side triples the keeper's rows.
@@ -353,6 +354,9 @@ def lpf4_footer(sizes=None, name="lpf4_footer", rows=2):
     length = min(r.cell.manifest["length"] for r in rows)
     y_lo, y_hi = rows[0].bbox[1], rows[-1].bbox[3]
     count = max(4, 2 * round(length / POWER_PITCH / 2))
+    # the pdb pad sits in the middle gap between two straps: fewer straps where it would not fit
+    while count > 4 and length // count - POWER_W < STRAP_GAP:
+        count -= 2
     pitch = length // count
     centres = [pitch * k + pitch // 2 for k in range(count)]
     straps = []

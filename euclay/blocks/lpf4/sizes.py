@@ -9,11 +9,11 @@ from .netlist import CELLS, NODES
 
 SIZES = pathlib.Path(__file__).resolve().parents[3] / "design" / "lpf4_sizes.toml"
 TABLES = ("filter", "cells", "node", "device")
-FILTER_KEYS = ("fc_hz", "q1", "q2", "gq1_over_gm", "gq2_over_gm", "c_side_f", "gm_s", "centre_factor",
+FILTER_KEYS = ("fc_hz", "q1", "q2", "gq1_over_gm", "gq2_over_gm", "c_side_f", "gm_s", "centre_factor", "rep_trim",
                "noise_predicted_uvrms", "width_scale", "gq1_scale", "gq2_scale", "damp_scale", "vcm_scale",
                "cm_loop_s1", "cm_loop_s2", "cm_loop_worst", "footer_r_max_ohm", "footer_drop_mv")
 NODE_KEYS = ("c_par_f", "c_side_f", "c_side_drawn_f", "c_float_f", "c_mim_f", "mim_units", "mim_unit_um", "mim_drawn_f", "p",
-             "pins")
+             "wire_p_f", "wire_n_f", "wire_pn_f", "pins")
 # the [device] entries: kit devices of the power-down path, the vcm switch, the keeper
 DEVICES = ("footer", "buf_n", "buf_p", "hold", "vsw_n", "vsw_p", "keep_div", "keep_foot")
 DEVICE_KEYS = ("w_um", "l_um", "ng")
@@ -56,6 +56,8 @@ def _load_sizes(path):
             raise SizesError(f"{where} pins = {table['pins']!r} is not a list of pins in words")
         entry["pins"] = table["pins"]
         tech.um_to_nm(entry["mim_unit_um"], f"{where} mim_unit_um")
+        if min(entry[key] for key in ("wire_p_f", "wire_n_f", "wire_pn_f")) < 0:
+            raise SizesError(f"{where}: a negative wiring capacitance")
         if entry["c_side_drawn_f"] <= 0 or not 0 <= entry["p"] < 1:
             raise SizesError(f"{where}: c_side_drawn {entry['c_side_drawn_f']} F, p {entry['p']}: not a drawable node")
         out["node"][node] = entry

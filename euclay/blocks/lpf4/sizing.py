@@ -45,12 +45,14 @@ def _number(table, key, where, positive=True):
 
 
 SPEC_KEYS = ("fc_hz", "order", "noise_max_uvrms", "noise_target_uvrms", "cm_loop_max", "damping_ratio", "vcm_scale",
-             "load_out_ff", "load_rep_ff", "wire_ff", "footer_drop_pct", "mim_unit_um")
+             "load_out_ff", "load_rep_ff", "wire", "footer_drop_pct", "mim_unit_um")
+WIRE_KEYS = ("p_ff", "n_ff", "pn_ff", "side_ff")
 CHAR_CELL = ("vtune_nom_v", "cin_ff", "cout_ff", "cq1_ff", "cq2_ff", "cqd_ff", "gm_ms", "gres_ms", "gq1_ms", "gq2_ms",
              "gqd_ms", "gcm_ms", "gmcm_ms", "gq1cm_ms", "gq2cm_ms")
 CHAR_FILTER = ("noise_worst_uvrms", "fc_ff_1v0_mhz", "fc_ss_1v3_mhz", "fc_slope_ss_1v3_per_v", "idd_ss_1v3_ma",
-               "footer_r_ohm", "cm_loop_worst")
-CHAR_REF = ("width_scale", "gq1_scale", "gq2_scale", "damp_scale", "c_side_f", "footer_w_um")
+               "footer_r_ohm", "cm_loop_worst", "track_ratio")
+CHAR_REF = ("width_scale", "gq1_scale", "gq2_scale", "damp_scale", "c_side_f", "rep_trim", "footer_w_um")
+TRACK_WINDOW = 0.1      # a tracking ratio further than this from 1 is no wiring effect but a broken run
 
 
 def read_design(path=DESIGN):
@@ -68,15 +70,17 @@ def read_design(path=DESIGN):
             if lo < 0 or hi < lo:
                 raise SizingError(f"{where}: [spec] {key} = {pair}: not 0 <= least <= greatest")
             out["spec"][key] = (lo, hi)
+        elif key == "wire":
+            if not isinstance(spec[key], str) or not spec[key].strip():
+                raise SizingError(f"{where}: [spec] wire = {spec[key]!r} is not the path of a wiring table")
+            out["spec"][key] = read_wire(pathlib.Path(path).parent / spec[key])
         elif key == "order":
             value = spec[key]
             if isinstance(value, bool) or not isinstance(value, int):
                 raise SizingError(f"{where}: [spec] order = {value!r} is not an integer")
             out["spec"][key] = value
         else:
-            out["spec"][key] = _number(spec, key, f"{where}: [spec]", positive=key != "wire_ff")
-    if out["spec"]["wire_ff"] < 0:
-        raise SizingError(f"{where}: [spec] wire_ff is negative")
+            out["spec"][key] = _number(spec, key, f"{where}: [spec]")
     if out["spec"]["noise_target_uvrms"] > out["spec"]["noise_max_uvrms"]:
         raise SizingError(f"{where}: the noise target {out['spec']['noise_target_uvrms']} uVrms is over the row's "
                           f"limit {out['spec']['noise_max_uvrms']} uVrms: the noise budget leaves no margin")
@@ -95,6 +99,28 @@ def read_design(path=DESIGN):
                 entry[key] = _number(table, key, at)
                 _on_rule(entry[key], key, f"[device.{name}]")
         out["device"][name] = entry
+    return out
+
+
+def read_wire(path):
+    """{node: {p_ff, n_ff, pn_ff, side_ff}} of a wiring table (python3 -m euclay.measure.node_wire):
+    every integrator node once, each figure finite and not negative, and side = (p + n)/2 + 2 pn
+    to the table's rounding."""
+    where = str(path)
+    doc = tables.keys(_read(path, "the wiring table (python3 -m euclay.measure.node_wire)"), ("node",), where,
+                      SizingError, noun="table")
+    nodes = tables.keys(doc["node"], netlist.NODES, f"{where}: [node]", SizingError, noun="table")
+    out = {}
+    for node in netlist.NODES:
+        at = f"{where}: [node.{node}]"
+        table = tables.keys(nodes[node], WIRE_KEYS, at, SizingError)
+        entry = {key: _number(table, key, at, positive=False) for key in WIRE_KEYS}
+        if min(entry.values()) < 0:
+            raise SizingError(f"{at}: a negative capacitance")
+        side = (entry["p_ff"] + entry["n_ff"]) / 2 + 2 * entry["pn_ff"]
+        if abs(side - entry["side_ff"]) > 1e-3 * max(side, 1.0):
+            raise SizingError(f"{at}: side_ff = {entry['side_ff']} is not (p + n)/2 + 2 pn = {side:.5g}")
+        out[node] = entry
     return out
 
 
@@ -175,6 +201,11 @@ def size(design, char):
     grow = c_side / ref["c_side_f"]
     k = ref["width_scale"] * grow * s
     gm = 2 * math.pi * fc * c_side
+    # 2b. the replica's capacitance trimmed so that the filter's fc lands on fc where the loop locks
+    if abs(cf["track_ratio"] - 1) > TRACK_WINDOW:
+        raise SizingError(f"tracking ratio {cf['track_ratio']:.4f}: fc where the loop locks is more than "
+                          f"{TRACK_WINDOW * 100:g} % off the loop's reference ({char.get('where', 'the characterisation')})")
+    rep_trim = ref["rep_trim"] / cf["track_ratio"]
     # 3. Gq cells and the damping cell from the measured conductances (linear in width)
     g = {"gm": cc["gm_ms"] * grow * s}
     k1 = ref["gq1_scale"] * (g["gm"] / q1) / (cc["gq1_ms"])
@@ -197,8 +228,9 @@ def size(design, char):
             devices_ff = sum(pin_c[pin] for pin in pins)
         except KeyError as error:
             raise SizingError(f"node {node}: no characterised capacitance for the pin {error.args[0]}") from None
-        c_par = (devices_ff + loads.get(node, 0.0) + spec["wire_ff"]) * 1e-15
-        c_node = c_side * netlist.NODE_MULT.get(node, 1)
+        wire = spec["wire"][node]
+        c_par = (devices_ff + loads.get(node, 0.0) + wire["side_ff"]) * 1e-15
+        c_node = c_side * netlist.NODE_MULT.get(node, 1) * (rep_trim if node == "rep" else 1)
         drawn = c_node - c_par
         if drawn <= 0:
             raise SizingError(f"node {node}: c_par {c_par * 1e15:.1f} fF is not less than c_side {c_node * 1e15:.1f} fF")
@@ -207,6 +239,8 @@ def size(design, char):
         out["node"][node] = {"c_par_f": c_par, "c_side_f": c_node, "c_side_drawn_f": drawn, "c_float_f": drawn / 2,
                              "c_mim_f": c_mim, "mim_units": units, "mim_unit_um": side,
                              "mim_drawn_f": mim_c(side, units), "p": c_par / c_node,
+                             "wire_p_f": wire["p_ff"] * 1e-15, "wire_n_f": wire["n_ff"] * 1e-15,
+                             "wire_pn_f": wire["pn_ff"] * 1e-15,
                              "pins": ", ".join(f"{what} {cell}" for what, cell in pins)}
     # 5. the common-mode loop gain of each section
     gmcm = -cc["gmcm_ms"] * r["gm"]
@@ -232,7 +266,8 @@ def size(design, char):
     # every other device (pd buffer, hold switches, vcm switch, keeper) as the design file gives it, in its order
     out["device"] = {name: footer if name == "footer" else dict(entry) for name, entry in design["device"].items()}
     out["filter"] = {"fc_hz": fc, "q1": q1, "q2": q2, "gq1_over_gm": 1 / q1, "gq2_over_gm": 1 / q2,
-                     "c_side_f": c_side, "gm_s": gm, "centre_factor": s, "noise_predicted_uvrms": spec["noise_target_uvrms"],
+                     "c_side_f": c_side, "gm_s": gm, "centre_factor": s, "rep_trim": rep_trim,
+                     "noise_predicted_uvrms": spec["noise_target_uvrms"],
                      "width_scale": k, "gq1_scale": k1, "gq2_scale": k2, "damp_scale": kd, "vcm_scale": kv,
                      "cm_loop_s1": loops[1], "cm_loop_s2": loops[2], "cm_loop_worst": cf["cm_loop_worst"],
                      "footer_r_max_ohm": r_max, "footer_drop_mv": drop_v * 1e3}
@@ -251,9 +286,11 @@ def _value(v):
 
 def write(sizes, design_path, char_path, out_path=OUT):
     lines = [f"# lpf4 sizes: generated by `python3 -m euclay.blocks.lpf4.sizing` on {datetime.date.today()} from",
-             f"# {pathlib.Path(design_path).name} and {pathlib.Path(char_path).name}; do not edit by hand.",
+             f"# {pathlib.Path(design_path).name} (with the wiring table it names) and {pathlib.Path(char_path).name};",
+             "# do not edit by hand.",
              "# Read by the lpf4 schematic writer (xschem/gen_lpf4.py), the SPICE writer and the layout.",
              "# Capacitances in F; c_side = c_side_drawn + c_par; c_mim = c_side_drawn/4 (eq. 2); p = c_par/c_side (eq. 4).",
+             "# c_par holds the node's pins, its nominal load and its extracted wiring (wire_p + wire_n)/2 + 2 wire_pn.",
              "# Each MIM is mim_units x mim_units square cap_cmim of side mim_unit_um in parallel.", ""]
     lines.append("[filter]")
     lines += [f"{key} = {_value(v)}" for key, v in sizes["filter"].items()]

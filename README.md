@@ -56,9 +56,10 @@ script on every layout, the gm_cell pin capacitances and the fc cross-check of t
 | `study/results/` | the studies' generated results, and the histories of the cell and the filter (`gm_cell_history.md`, `lpf4_history.md`) |
 | `doc/` | the reference of the filter (`lpf4.md`) and of the cell (`gm_cell.md`), the datasheet's draft (`lpf4_datasheet.md`), the generated tables of the last sign-off runs (`gm_cell_table.md`, `lpf4_table.md`), the review table (`design_review.rst`) |
 
-`make deps`, `make gds`, `make geometry`, `make kit-rules`, `make netlists`, `make build`, `make check`, `make pincap`, `make sizing`, `make schematic`,
+`make deps`, `make gds`, `make lef`, `make geometry`, `make kit-rules`, `make netlists`, `make build`, `make check`, `make pincap`, `make sizing`, `make schematic`,
 `make study`, `make study-cancel`, `make study-keeper`, `make steps`, `make datasheet`, `make picture` and `make rails` name each step;
-nothing under `build/` is committed.
+nothing under `build/` is committed. `make lef` writes lpf4's LEF abstract (build/lef/lpf4.lef) from its GDS with Magic, and
+`make lef-commit` copies it to `views/lpf4.lef`, the committed view that sign-off holds equal to the built one.
 
 ## Where the work stands
 

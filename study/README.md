@@ -15,6 +15,7 @@ reached is recorded in `study/results/gm_cell_history.md` and `study/results/lpf
 | `vcm_keeper.py` | which keeper holds the vcm pin nearest the vcm cell's output, at what current and simulation cost | `make study-keeper` | `results/vcm_keeper.md` |
 | `review_cases.py` | cases 2, 3 and 5 of the second review of the plan on the ideal filter | `python3 study/review_cases.py` | printed figures |
 | `step_check.py` | each transient bench's step against a run at a tenth of it | `make steps` | `benches/lpf4/steps.md` |
+| `crossings.py` | whether lpf4 and gm_cell meet their rows at the crossings of the specification's ranges, on the extracted netlists | `python3 study/crossings.py --netlist PATH --gm-cell PATH --out DIR -j 3 --doc study/results/crossings.md` | `results/crossings.md` |
 
 ## The first Gm cell study (architecture §2.1, §2.2; design review R1, R2, R6, R7)
 
