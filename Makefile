@@ -85,8 +85,10 @@ study-keeper: netlists
 	$(PYTHON) study/vcm_keeper.py
 
 # each transient bench against a run at a tenth of its step
-steps: netlists
-	$(PYTHON) study/step_check.py
+# each transient bench at a tenth of its step, on the RC extraction of the layout as built
+steps: deps
+	signoff extract signoff/lpf4.toml lpf4
+	$(PYTHON) study/step_check.py --cells build/extracted/lpf4.spice
 
 LPF4_ROWS := fc,vtune,butter_dev,noise,idd,thd,startup,burst,att_2fc,att_4fc,ipd
 

@@ -176,10 +176,14 @@ order of work are those of the shared *euclay — architecture of the IF channel
      - high
      - Wiring per node from the extracted nets, one sizing pass on the extraction, and a replica
        node with the pin set of a C1 node.
-     - The replica's node is covered: its pin set equals s1a's (``pins`` of ``[node.rep]`` and
-       ``[node.s1a]``, ``tests/test_lpf4_schematic.py::test_devices_by_hand``), and on the layout it
-       is the mirror image of s1a's (doc/lpf4.md, "Layout"). The wiring per node and the sizing on
-       the extraction are open, carried by the extraction step.
+     - Covered. The replica's pin set equals s1a's (``pins`` of ``[node.rep]`` and ``[node.s1a]``,
+       ``tests/test_lpf4_schematic.py::test_devices_by_hand``), and on the layout it is the mirror
+       image of s1a's. Each node's wiring comes from the extracted nets (``euclay/measure/node_wire.py``,
+       ``design/lpf4_wire.toml``), the sizing runs on the extraction until it converges, and
+       ``make check`` holds the layout's wiring within 1 % of the table (doc/lpf4.md, "Sizing on the
+       extraction"). The wiring resistance of the signal nodes, which the finding did not name,
+       lowers fc 4.7 % below the replica's lock and is taken up by a trim of the replica's
+       capacitance. butter_dev_mc reads at most 0.68 dB at tt 27 °C on the extraction.
    * - R22
      - A few mV of rail drop between Gm1 and Gm3 uses up the DC gain margin of the worst mismatch
        sample, and Table 5 had no rail entry.
@@ -223,8 +227,11 @@ order of work are those of the shared *euclay — architecture of the IF channel
      - Covered. The sign-off run's logs show no lpf4 bench stepping gmin, and the table
        "Operating points over vtune" of ``study/results/vcm_keeper.md`` the ops over the tuning
        range, one of which (power-down, ff 27 °C, a vtune the loop does not hold there) needs more
-       than the default 100 Newton iterations. The CI budget after extraction is the extraction
-       step's.
+       than the default 100 Newton iterations. After extraction the benches were made cheaper
+       without fewer points (step guides over the settling spans only, 0.25 ns FFT steps, a
+       secant search that replays the loop's bisection, 50 ac points a decade), each checked
+       against a tenth of its step on the extraction (``benches/lpf4/steps.md``). The time of
+       ``.ci/run`` on two cores is in doc/lpf4.md, "CI time".
    * - R27
      - A footer whose lower device is gated by ``vdd`` passes every test and the fc cross-check.
      - medium

@@ -155,8 +155,11 @@ def test_damping_cells_are_wired_as_resistors():
 
 
 def test_gm_cell_bench_uses_the_filters_c_side():
-    """benches/gm_cell/gm.sp measures fu against the c_side of the sizes table, to 0.01 %."""
+    """benches/gm_cell/gm.sp measures fu against the replica's c_side of the sizes table (c_side_f
+    times rep_trim), to 0.01 %. The absolute tolerance is set to zero: pytest's default of 1e-12
+    would pass any capacitance under a picofarad."""
     text = (ROOT / "benches" / "gm_cell" / "gm.sp").read_text()
     value = re.search(r"(?m)^\.param c_side=([\d.]+)p\s*$", text)
     assert value, "gm.sp has no '.param c_side=...p' line"
-    assert float(value[1]) * 1e-12 == pytest.approx(load_sizes()["filter"]["c_side_f"], rel=1e-4)
+    f = load_sizes()["filter"]
+    assert float(value[1]) * 1e-12 == pytest.approx(f["c_side_f"] * f["rep_trim"], rel=1e-4, abs=0)

@@ -118,22 +118,24 @@ def test_one_node_c_par_by_hand(tmp_path):
     assert s1b["p"] == pytest.approx(0.05)
     # s2b: outs of s2g2a, s2g2b (2 x 30), in of s2g3 (20), load 60
     assert out["node"]["s2b"]["c_par_f"] == pytest.approx(140e-15)
-    # s1a: outs of s1g1 and s1g3 (2 x 30), the damping-wired gq1 (70), in of s1g2 (20)
-    assert out["node"]["s1a"]["c_par_f"] == pytest.approx(150e-15)
-    # rep: out of rg (30), the damping cell (40), load (0 + 20)/2
-    assert out["node"]["rep"]["c_par_f"] == pytest.approx(80e-15)
+    # s1a: outs of s1g1 and s1g3 (2 x 30), the damping-wired gq1 (70, scaled by 1/Q1 over the
+    # characterisation's 1.848: 69.99), ins of s1g2a and s1g2b (2 x 20)
+    assert out["node"]["s1a"]["c_par_f"] == pytest.approx(170e-15, rel=2e-4)
+    # rep: outs of rg and of the dummy ro (2 x 30), the damping cell (40), the dummy inputs ria and
+    # rib (2 x 20), load (0 + 20)/2
+    assert out["node"]["rep"]["c_par_f"] == pytest.approx(150e-15)
 
 
 def test_replica_trim_by_hand(tmp_path):
     """The filter 5 % slow where the loop locks (tracking ratio 0.95) with the reference's replica at
-    1.02 c_side: the replica goes to 1.02/0.95 = 1.07368 c_side (its pins' 80 fF aside), so that the
+    1.02 c_side: the replica goes to 1.02/0.95 = 1.07368 c_side (its pins' 150 fF aside), so that the
     loop sets a Gm 5.26 % higher; the other nodes keep c_side. A ratio just past 10 % off fails, in
     both directions; just inside passes."""
     char = edit(edit(CHAR, "filter", track_ratio=0.95), "reference", rep_trim=1.02)
     out = run(tmp_path, char)
     assert out["filter"]["rep_trim"] == pytest.approx(1.02 / 0.95)
     assert out["node"]["rep"]["c_side_f"] == pytest.approx(1.07368e-12, rel=1e-5)
-    assert out["node"]["rep"]["c_side_drawn_f"] == pytest.approx(1.07368e-12 - 80e-15, rel=1e-5)
+    assert out["node"]["rep"]["c_side_drawn_f"] == pytest.approx(1.07368e-12 - 150e-15, rel=1e-5)
     assert out["node"]["s1a"]["c_side_f"] == pytest.approx(1e-12)
     for ratio, fails in ((0.8999, True), (0.9001, False), (1.1001, True), (1.0999, False)):
         char = edit(CHAR, "filter", track_ratio=ratio)
@@ -146,12 +148,12 @@ def test_replica_trim_by_hand(tmp_path):
 
 def test_node_wiring_by_hand(tmp_path):
     """Wiring on s1a of 10 fF (p), 20 fF (n) and 5 fF between them adds (10 + 20)/2 + 2 x 5 = 25 fF
-    to its c_par (150 fF from its pins, as above) and nothing to the other nodes; the three figures
+    to its c_par (170 fF from its pins, as above) and nothing to the other nodes; the three figures
     go into the sizes table for the characterisation's lumped capacitors."""
     out = run(tmp_path, wire=wire_text(s1a=(10.0, 20.0, 5.0)))
     s1a = out["node"]["s1a"]
-    assert s1a["c_par_f"] == pytest.approx(175e-15)
-    assert s1a["c_side_drawn_f"] == pytest.approx(1000e-15 - 175e-15)
+    assert s1a["c_par_f"] == pytest.approx(195e-15, rel=2e-4)
+    assert s1a["c_side_drawn_f"] == pytest.approx(1000e-15 - 195e-15, rel=2e-4)
     assert (s1a["wire_p_f"], s1a["wire_n_f"], s1a["wire_pn_f"]) == pytest.approx((10e-15, 20e-15, 5e-15))
     assert out["node"]["s1b"]["c_par_f"] == pytest.approx(100e-15)
 
@@ -171,7 +173,7 @@ def test_bad_wiring_table_fails(tmp_path, change, says):
     string for a number, or a table cut short."""
     text = change(wire_text(s1a=(10.0, 20.0, 5.0)))
     if says is None:
-        assert run(tmp_path, wire=text)["node"]["s1a"]["c_par_f"] == pytest.approx(175e-15, rel=1e-3)
+        assert run(tmp_path, wire=text)["node"]["s1a"]["c_par_f"] == pytest.approx(195e-15, rel=1e-3)
         return
     with pytest.raises(sizing.SizingError, match=says):
         run(tmp_path, wire=text)
@@ -245,12 +247,12 @@ def test_noise_budget_just_past_fails(tmp_path):
 
 
 def test_width_under_the_rule_fails(tmp_path):
-    """The vcm cell's self-loaded finger is 0.35 x 0.88 = 0.308 um at width scale 1; a scale 2.6 % lower
-    puts it at 0.30 (passes), 5 % lower at 0.2926, on the grid 0.295 (under Cnt.a + 2 Cnt.c = 0.30 um, fails)."""
-    ok = edit(CHAR, "filter", fc_ff_1v0_mhz=200 / 0.974, fc_ss_1v3_mhz=200 / 0.974)
+    """The vcm cell's self-loaded finger is 0.35 x 0.87 = 0.3045 um at width scale 1; a scale 1.4 % lower
+    puts it at 0.30 (passes), 5 % lower at 0.2893, on the grid 0.29 (under Cnt.a + 2 Cnt.c = 0.30 um, fails)."""
+    ok = edit(CHAR, "filter", fc_ff_1v0_mhz=200 / 0.986, fc_ss_1v3_mhz=200 / 0.986)
     assert run(tmp_path, ok)["cells"]["vcm"]["wn_self_um"] == pytest.approx(0.30)
     low = edit(CHAR, "filter", fc_ff_1v0_mhz=200 / 0.95, fc_ss_1v3_mhz=200 / 0.95)
-    with pytest.raises(sizing.SizingError, match="cell vcm .* wn_self_um = 0.295: below 0.3 um"):
+    with pytest.raises(sizing.SizingError, match="cell vcm .* wn_self_um = 0.29: below 0.3 um"):
         run(tmp_path, low)
 
 
@@ -339,7 +341,7 @@ def test_wrong_sign_of_cm_transconductance_fails(tmp_path):
 @pytest.mark.parametrize("old, new, says", [
     ("fc_hz = 200e6", "fc_hz = -200e6", "fc_hz"),
     ("order = 4 ", "order = 2 ", "fourth order"),
-    ("wn_self_um = 0.88", "wn_self_um = 0.883", "grid"),
+    ("wn_self_um = 0.87", "wn_self_um = 0.873", "grid"),
     ("l_cross_um = 0.13", "l_cross_um = 0.125", "below 0.13"),
     ("[spec]", "[spec]\nfc = 1", "unknown key fc"),
     ("noise_max_uvrms = 600.0 ", "", "lacks noise_max_uvrms"),

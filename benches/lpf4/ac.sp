@@ -13,7 +13,11 @@ Vin inn vcm dc 0 ac 0.5 180
 .control
 set num_threads=1
 .include tune.inc
-ac dec 100 1k 2g
+* 50 points a decade, the post's floor, over a whole number of its steps: ngspice spreads a
+* sweep's points to end on its stop, and to 2 GHz that gives 49.99 a decade, which the post
+* refuses. 6.4 decades end at 2.512 GHz, 4 fc for fc up to 628 MHz, so that a planted fault that
+* moves fc well over the row (halved_integrator_cap, about 250 MHz) is still measured.
+ac dec 50 1k 2.51189g
 let h = v(outp,outn)
 let hdb = db(h)
 meas ac g1m_db find hdb at=1e6

@@ -16,9 +16,13 @@ lpf4 burst bench: eight bursts, pd toggled every 1 us; start-up of each burst an
 * startup rule in its own window, release to release + 950 ns (post: benches/lpf4/burst_post.py).
 * ipd_ua: supply current (vdd and vtune) averaged over the last 100 ns of each of the seven
 * power-downs between bursts, the largest of the seven.
-* Step: at most 0.5 ns over 200 ns from each release (the breakpoints of burst_guide.inc), tmax 5 ns
-* elsewhere, compared once with a tenth of both at tt 27 C (benches/lpf4/steps.md). A tmax of 1 ns
-* everywhere read the settling instant 15.3 ns against 10.0 ns; 5 ns without the guide read 62 ns.
+* Step: the breakpoints of burst_guide.inc every 0.5 ns to 24 ns after each release (the output
+* settles 10 to 14 ns after it) and every 2 ns to 96 ns (the replica settles 38 ns after it at
+* tt 27 C, 51 ns at ss 125 C), tmax 20 ns elsewhere; checked against a tenth of all three at
+* tt 27 C (benches/lpf4/steps.md). Note that ngspice cuts its step to a tenth after each
+* breakpoint, so the step within the guide is about a fifth of the breakpoints' spacing. A tmax of
+* 1 ns everywhere read the settling instant 15.3 ns against 10.0 ns, and 5 ns without the guide
+* read 62 ns. A tmax of 50 ns moved ipd_ua by 2.5 %.
 .param tedge=0.1n
 
 .include dut.inc
@@ -36,7 +40,7 @@ let vd_op_mv = v(outp,outn)*1e3
 let rep_op_mv = v(rep_outp,rep_outn)*1e3
 let pd_high_v = v(vdd)
 print vd_op_mv rep_op_mv pd_high_v
-tran 0.1n 15.1u 0 5n
+tran 0.1n 15.1u 0 20n
 let vd = v(outp,outn)
 let vrep = v(rep_outp,rep_outn)
 let isup = -(i(vvt) + i(vvdd))

@@ -20,11 +20,12 @@ Vin2 in2 vcm dc 0 sin(0 -12.5m 82.5meg)
 .control
 set num_threads=1
 .include tune.inc
-* from the operating point at the loop's vtune; the first 200 ns settle (settled within 0.01 dB
-* after 50 ns at tt -40 and 27 C), then a window of 800 ns (bins of 1.25 MHz: 73, 66 and 80 periods
-* of f1, f2 and 2 f1 - f2); step 0.1 ns (a tenth of it moves im3_dbc by 0.015 dB at tt 27 C)
-tran 0.1n 1u 0.2u 0.1n
-* a uniform grid of 0.1 ns from 0.2 to 1 us (both ends) for the post's FFT
+* from the operating point at the loop's vtune; the first 100 ns settle, then a window of 800 ns
+* (bins of 1.25 MHz: 73, 66 and 80 periods of f1, f2 and 2 f1 - f2). Windows from 50, 100 and
+* 200 ns read the same figures to 1e-4 dB on the extracted layout at tt 27 C. Step 0.25 ns,
+* checked against a tenth of it in benches/lpf4/steps.md.
+tran 0.25n 0.9u 0.1u 0.25n
+* a uniform grid of 0.25 ns from 0.1 to 0.9 us (both ends) for the post's FFT
 linearize v(outp) v(outn)
 let vd = v(outp) - v(outn)
 wrdata lpf4_im3.txt vd

@@ -16,17 +16,19 @@ Vin inn vcm dc 0 ac 0.5 180 sin(0 -25m 20meg)
 .control
 set num_threads=1
 .include tune.inc
-* from the operating point at the loop's vtune; the first 200 ns settle (the tone starts at
-* t = 0 from its zero crossing; settled within 1e-3 dB after one period at tt 27 C), then a
-* window of 500 ns = 10 periods; step 0.1 ns (a tenth of it moves thd_db by less than 0.01 dB)
-tran 0.1n 0.7u 0.2u 0.1n
+* from the operating point at the loop's vtune; the first 100 ns (two periods) settle, then a
+* window of 250 ns = 5 periods. The tone starts at t = 0 from its zero crossing, and windows
+* from 50, 100 and 200 ns read the same thd_db to 1e-4 dB on the extracted layout at tt 27 C; a
+* window of 10 periods read it within 0.0013 dB at tt 27 C, ss 125 C and ff -40 C.
+* Step 0.25 ns, checked against a tenth of it in benches/lpf4/steps.md.
+tran 0.25n 0.35u 0.1u 0.25n
 * ngspice's own check: harmonics 0..7 over the last period; its THD of 2..7 (vector thd11, in %)
 * in dB; the post fails when it and the FFT's thd_db are more than 1 dB apart
 set nfreqs=8
 fourier 20e6 v(outp,outn)
 let thd_fourier_db = 20*log10(thd11/100)
 print thd_fourier_db
-* a uniform grid of 0.1 ns from 0.2 to 0.7 us (both ends) for the post's FFT
+* a uniform grid of 0.25 ns from 0.1 to 0.6 us (both ends) for the post's FFT
 linearize v(outp) v(outn)
 let vd = v(outp) - v(outn)
 wrdata lpf4_thd.txt vd

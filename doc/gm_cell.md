@@ -47,9 +47,12 @@ The cancellation inverters have gate lengths of their own, chosen on the filter
 nine lock points. Their widths centre g_res/Gm at the filter level, and sizing sets the total width
 for Gm = 2π·fc·c_side at the middle of the window.
 
-The integrator capacitance of the cell bench is the filter's c_side (`c_side_f` of `[filter]`),
-and a test holds the bench's `c_side` parameter equal to it. The bench measures it from a cap_cmim
-of that drawn value, so the corner's MIM factor comes in through the kit's model.
+The integrator capacitance of the cell bench is the replica's c_side (`c_side_f` times `rep_trim`
+of `[filter]`), the integrator whose unity-gain frequency the tuning loop holds at fc, and a test
+holds the bench's `c_side` parameter equal to it. The filter's own nodes carry `c_side_f`, and
+their wiring resistance lowers fc by as much as the trim raises the replica's capacitance
+(doc/lpf4.md, "Sizing on the extraction"). The bench measures it from a cap_cmim of that drawn
+value, so the corner's MIM factor comes in through the kit's model.
 
 ## Layout
 

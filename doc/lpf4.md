@@ -285,40 +285,88 @@ and layout will add a second harmonic, and thd under mismatch is not simulated.
 
 ## Sizing
 
-`python3 -m euclay.blocks.lpf4.sizing` turns `design/lpf4_design.toml` (the hand-written inputs) and
+`python3 -m euclay.blocks.lpf4.sizing` turns `design/lpf4_design.toml` (the hand-written inputs),
+`design/lpf4_wire.toml` (each node's wiring, named by the design inputs) and
 `design/lpf4_char.toml` into `design/lpf4_sizes.toml`. The characterisation is written by
-`python3 -m euclay.blocks.lpf4.char` from the previous sizes, with the project's own benches at
-tt 27 °C and at the nine points. `make sizing` runs one pass, and after an edit a pass or two converge. The sizes
-table is read by the schematic writer, the SPICE writer and the layout, and a test holds the netlist
-to it.
+`python3 -m euclay.blocks.lpf4.char` from the previous sizes and the RC extraction of their layout,
+with the project's own benches at tt 27 °C and at the nine points. `make sizing` runs one pass on
+the layout as built, and `make schematic` and `make build` must follow it. The sizes table is read
+by the schematic writer, the SPICE writer and the layout, and a test holds the netlist to it.
 
 | step | rule | result |
 |---|---|---|
 | c_side | from the noise row, c_side = c_side_ref·(noise_worst_ref/noise_target)², with the target under the row at the worst of the nine points | `c_side_f`, `noise_predicted_uvrms` |
-| window | Gm/c_side scaled so that fc(ff, 1.0 V) and fc(ss, 1.3 V) at their worst temperatures sit geometrically about fc | `centre_factor` |
+| window | Gm/c_side scaled so that fc(ff, 1.0 V) and fc(ss, 1.3 V) on the extraction, at their worst temperatures, sit geometrically about fc | `centre_factor` |
+| replica | its c_side times the reference's trim over the tracking ratio (fc over 200 MHz where the loop locks at tt 27 °C, on the extraction) | `rep_trim` |
 | Gm | 2π·fc·c_side | `gm_s`, `width_scale` |
 | Gq | Gq1/Gm = 1/Q1 and Gq2/Gm = 1/Q2, each damping cell scaled from its measured conductance in the damping wiring | `gq1_scale`, `gq2_scale`, `damp_scale` |
-| c_par | per node, the pins on it at tt 27 °C and the nominal vtune, the nominal load and the wiring (`wire_ff`) | `[node.*]` c_par_f, pins |
-| MIMs | c_side_drawn = c_side (twice on s1b and s2b) − c_par, c_mim = c_side_drawn/4 | `[node.*]` c_mim_f, mim_um |
+| c_par | per node, the pins on it at tt 27 °C and the nominal vtune, the nominal load and the node's extracted wiring, (p + n)/2 + 2·pn | `[node.*]` c_par_f, wire_p_f, wire_n_f, wire_pn_f, pins |
+| MIMs | c_side_drawn = c_side (twice on s1b and s2b, times the trim on rep) − c_par, c_mim = c_side_drawn/4 | `[node.*]` c_mim_f, mim_units, mim_unit_um |
 | p | c_par/c_side, the reference 1 − p of eq. 4 | `[node.*]` p |
 | CM loop | each section under `cm_loop_max`, at tt 27 °C and at the worst of the nine points | `cm_loop_s1`, `cm_loop_s2`, `cm_loop_worst` |
-| footer | drop at the upper clamp within `footer_drop_pct` of fc | `footer_drop_mv`, `[device.footer]` |
+| footer | drop at the upper clamp within `footer_drop_pct` of fc, with the footer's own resistance (the schematic's) | `footer_drop_mv`, `[device.footer]` |
 
 In the cell style, the cross-coupled NMOS finger is chosen and the self-loaded finger centres
 g_res/Gm over the nine lock points at the filter level. Sizing then scales every width by
 `width_scale`. Less cancellation conductance lowers the noise, since the cancellation inverters'
 channel noise adds to that of the signal inverters, and raises the lone cell's CM gain.
 
-The wiring estimate `wire_ff` is zero on the schematic. Once the layout exists, the wiring of each
-node is taken from the extracted nets and one sizing pass is run on the extraction (design review
-R21).
+### Sizing on the extraction
+
+Each integrator node's wiring is read from the RC extraction by
+`python3 -m euclay.measure.node_wire` (p and n to every other net, and p to n), which also solves
+each node's wiring alone with ngspice at 1 MHz as a second figure (they agree to 0.01 %). The
+characterisation runs the cells and the noise on the schematic with those three capacitances
+lumped on each node, and the clamps' fc and the tracking on the extraction itself.
+
+The wiring adds 128 to 187 fF per side to the nodes (10 to 14 % of c_side). It is not the only
+effect of the layout. The signal nodes' wiring resistance, 60 to 130 Ω from the MIMs to the cells'
+drains and gates (the single-cut Via2 to Via4 stacks of the cells and of the taps), shifts the
+filter's fc 4.7 % below the replica's lock point, which the replica, a lossy integrator, does not
+see. With every resistor of the signal nets shorted in the extracted netlist, fc at tt 27 °C and a
+held vtune rose from 189.2 to 198.7 MHz, and the lumped capacitances alone gave 200.4 MHz. The
+sizing takes the shift up in the replica's capacitance (`rep_trim`, 1.048), so that the loop sets a
+Gm higher by the same ratio, and it centres the window on the clamps' fc of the extraction.
+
+The noise target is 580 µVrms, 3.3 % under the row. The noise is mostly the signal inverters'
+flicker noise, integrated from 1 kHz, so it follows their widths more than c_side. A c_side 6.5 %
+smaller at widths 1 % narrower raised it by 0.3 %. The smallest capacitance that the row allows keeps
+the supply current under the idd row at the crossing of fast transistors with slow capacitors
+(ff, wcs, 125 °C, study/results/crossings.md).
+
+Six passes were run on 2026-12-24, each from the extraction of the previous pass's layout
+(`signoff extract`). Passes 1 to 3 took the clamps' fc from the schematic with lumped wiring,
+passes 4 to 6 from the extraction, with the replica trim and the noise target of 580 µVrms.
+
+| pass | wiring s1a / s1b / s2a / s2b / rep (fF) | clamps' fc ff 1.0 V / ss 1.3 V (MHz) | tracking | c_side (fF) | width scale | rep_trim |
+|---|---|---|---|---|---|---|
+| 1 | 138.3 / 201.2 / 136.1 / 153.9 / 159.7 | 203.5 / 196.2 (schematic, no wiring) | | 1213.1 | 1.1429 | |
+| 2 | 134.6 / 197.0 / 132.6 / 151.7 / 154.8 | 201.1 / 197.7 (lumped) | | 1209.2 | 1.1430 | |
+| 3 | 134.6 / 197.1 / 132.6 / 151.6 / 154.9 | 202.3 / 199.0 (lumped) | | 1207.1 | 1.1372 | |
+| 4 | 134.5 / 196.9 / 132.4 / 151.3 / 154.7 | 191.3 / 186.6 (extracted) | 0.9535 | 1128.9 | 1.1260 | 1.0488 |
+| 5 | 132.2 / 193.7 / 130.2 / 149.1 / 153.6 | 201.7 / 196.9 (extracted) | 0.9977 | 1061.9 | 1.0629 | 1.0512 |
+| 6 | 128.1 / 186.8 / 127.7 / 142.2 / 151.1 | 202.7 / 198.0 (extracted) | 1.0032 | 1057.2 | 1.0565 | 1.0478 |
+
+Each row's wiring is that of the layout of the pass before, and its clamps' fc and tracking are
+the characterisation of that layout. Pass 6 moved c_side by 0.45 %, the widths by 0.6 % and the
+trim by 0.3 %. The footer of pass 6 was then drawn with 13.75 µm fingers (172 of them, the same
+width) to fit between the C2 pairs, and the self-loaded inverters' width of the cell style went
+from 0.88 to 0.87 µm with the characterisation of pass 6 (the committed sizes). On the extraction
+the wiring lowers the DC gain by about 0.1 dB at every point, and at ff 125 °C, where the loop
+rests at 1.0 V, it reached −0.31 dB, so butter_dev_mc_clamped read 1.024 dB in one sample. The
+narrower self-loaded inverters cancel more of the output conductance and raise the DC gain by
+0.16 dB there (0.11 dB at ss −40 °C), and fc by about 1.7 %. The extraction of the committed layout
+holds every node's wiring within 0.2 % of `design/lpf4_wire.toml`, and `make check` fails when
+a node is more than 1 % off (`make wiring`).
 
 The hand checks are in `tests/test_sizing.py`.
 
-The fc cross-check of eq. 4 (`euclay/blocks/lpf4/fc_check.py`, run by `make check`) measures fc at
-the loop's vtune on the schematic at tt 27 °C with `benches/lpf4/fc_check.sp`, and gm_op of the two
-cells of section 1's Gm2, which integrate onto s1b. The ratio
-fc / (gm_op/(2π·c_side_drawn)) / (1 − p) must lie within 1/1.4 and 1.4.
+The fc cross-check of eq. 4 (`euclay/blocks/lpf4/fc_check.py`, run by `make check`) measures fc
+with the ac bench on the RC extraction at tt 27 °C, and gm_op of the two cells of section 1's Gm2,
+which integrate onto s1b, on the schematic at the vtune that the extracted loop found
+(`benches/lpf4/fc_check.sp`; the extraction's devices have no schematic names to probe). p is that
+of the sizes table, with the extracted wiring. The ratio fc / (gm_op/(2π·c_side_drawn)) / (1 − p)
+must lie within 1/1.4 and 1.4.
 
 ## Benches
 
@@ -340,13 +388,17 @@ outp/outn and rep_outp/rep_outn with the nominal of their ranges. The load rows 
 | fc_check | fc_mhz, gm_op_ms | `make check` only |
 | char | pin capacitances and conductances of every cell kind | the characterisation only |
 
-The step of each transient bench is compared once with a run at a tenth of it
-(`benches/lpf4/steps.md`, `make steps`). The start-up and burst benches step at most 0.5 ns over
-200 ns after each release, by the breakpoints of a source on a node of its own
-(`burst_guide.inc`, `startup_guide.inc`, written by `make_guides.py`), and at most 5 ns elsewhere,
-where the filter is static. In runs of the burst deck as signoff composes it, on the schematic at
-tt 27 °C, the guided deck took 38 s against 72 s with 0.5 ns everywhere and read the worst settling
-10.84 ns, as a run at 0.1 ns everywhere did (0.5 ns everywhere read 11.82 ns). Every bench solves with KLU (set in `tune.inc`), which ran an
+The step of each transient bench is compared once with a run at a tenth of it, on the RC
+extraction at tt 27 °C (`benches/lpf4/steps.md`, `make steps`). The start-up and burst benches
+step by the breakpoints of a source on a node of its own (`burst_guide.inc`, `startup_guide.inc`,
+written by `make_guides.py`): every 0.5 ns to 24 ns after each release, where the output settles,
+and every 2 ns to 96 ns, where the replica settles (38 ns at tt 27 °C, 51 ns at ss 125 °C), with
+tmax 20 ns elsewhere. ngspice cuts its step to a tenth after each breakpoint, so the step inside a
+guide is about a fifth of the breakpoints' spacing. The thd and im3 benches step 0.25 ns from an
+FFT window that starts at 100 ns, and the noise bench integrates 20 points a decade. The tuning
+loop finds the bisection's last cell by secant steps on ln(gain) at the bisection's own edges and
+then replays the bisection, so vtune_v and vtune_lock_v are exactly the bisection's at 6 to 9 op
+and ac runs instead of 12 to 24 (`tests/test_tune_loop.py`). Every bench solves with KLU (set in `tune.inc`), which ran an
 op and a 31-point ac sweep of the extracted block in 3.9 s against 14.1 s for the default solver
 with the same figures. ngspice runs no .noise under KLU, so the noise bench sets the default solver
 back before its analysis.
@@ -360,31 +412,28 @@ samples) are printed in the run's values.csv.
 
 | row | kind | status on the extracted layout |
 |---|---|---|
-| vtune, butter_dev, noise, thd, startup, burst | binding | met at the nine points |
-| fc | binding | missed at ss 125 °C, the loop at its 1.3 V clamp |
-| idd | binding | missed at tt 125 °C |
-| att_2fc, att_4fc, butter_dev_load, fc_mc, butter_dev_mc, butter_dev_mc_clamped | own | met |
-| fc_load, fc_mc_clamped | own | missed where fc is, at 125 °C with the loop clamped |
+| fc, vtune, butter_dev, noise, thd, idd, startup, burst | binding | met at the nine points |
+| att_2fc, att_4fc, fc_load, butter_dev_load, fc_mc, butter_dev_mc, fc_mc_clamped, butter_dev_mc_clamped | own | met |
 | ipd | stretch | missed at ff 125 °C and tt 125 °C |
 | im3, area | stretch | met |
 | va_fc, va_gain | binding | open, no Verilog-A model yet |
 | offset | stretch | not measured yet |
 
-The extraction adds wiring capacitance to every node that the sizing does not yet hold, so the
-replica locks at a higher vtune than on the schematic (1.201 V against 1.149 V at tt 27 °C, doc/lpf4_table.md
-against the last run on the schematic), idd rises with it, and at ss 125 °C the loop reaches its
-clamp. One sizing
-pass on the extracted nodes is the next step (design review R21). The ipd row misses its stretch
-bound where the footer stack leaks most.
+The ipd row misses its stretch bound where the footer stack leaks most. The tuning window's budget
+(Table 5 of the architecture) is measured from the same run in doc/lpf4_table5.md
+(`python3 -m euclay.blocks.lpf4.table5`). The replica-to-filter tracking is the fc error where the
+loop locks, the residual that where it rests at a clamp, the footer drop that of the footer's
+vsl at a clamp, and the rail entry the larger of the cells' vt − vsl spread and the replica's
+offset from the filter's cells, each times the slope of fc with vtune at the upper clamp.
 
 The planted faults, each patch generated by `tests/faults/make_fault_patches.py` (mim_spacing_cut by
 hand) with its hand calculation beside it where a row must catch it:
 
 | fault | site | must fail | status |
 |---|---|---|---|
-| halved_integrator_cap | both MIMs of node s1b, in the sizes table that the layout and the schematic read | fc | cannot be judged while fc misses without it (`tests/faults/halved_integrator_cap.md`) |
+| halved_integrator_cap | both MIMs of node s1b, in the sizes table that the layout and the schematic read | fc | caught on the extraction (`tests/faults/halved_integrator_cap.md`) |
 | halved_signal_pmos | XMP1 of Xs1g1 at half width, as gm_cell_hp in the schematic and the layout generator | butter_dev | caught on the extraction at ff 125 °C (`tests/faults/halved_signal_pmos.md`) |
 | shorted_cell_outputs | outp and outn of Xs1g1 joined in the layout generator | lvs | caught |
 | mim_spacing_cut | MIM.b spacing in every cap_cmim array, the filter's ten included | drc | caught |
 
-The LEF and the Verilog-A model are open items (`signoff/pending`).
+The Verilog-A model is an open item (`signoff/pending`). The LEF (`views/lpf4.lef`) is written by Magic from the layout with every metal under a pin or an obstruction (`make lef`), and sign-off holds it equal to the one built.

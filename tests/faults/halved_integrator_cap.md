@@ -6,16 +6,20 @@ tests/faults/make_fault_patches.py from design/lpf4_sizes.toml as committed).
 
 The tuning replica has its own integrator, so the loop settles to the same vtune and every Gm is
 unchanged; only C2 of section 1 falls. Per section (eq. 3, with C1 = C2 = C):
-w0 = Gm / sqrt(C1 C2), Q = (Gm / Gq) sqrt(C1 / C2). The node keeps its device capacitance c_par,
-p = c_par / c_side = 0.0492 (design/lpf4_sizes.toml, [node.s1b]), so
+w0 = Gm / sqrt(C1 C2), Q = (Gm / Gq) sqrt(C1 / C2). The node keeps its device and wiring capacitance c_par,
+p = c_par / c_side = 0.1405 (design/lpf4_sizes.toml, [node.s1b]), so
 
-    C2' / C2 = p + (1 - p)/2 = 0.0492 + 0.4754 = 0.5246
-    section 1:  w0 x 1/sqrt(0.5246) = x 1.381,   Q1 0.5412 -> 0.5412 x 1.381 = 0.747
+    C2' / C2 = p + (1 - p)/2 = 0.1405 + 0.4298 = 0.5702
+    section 1:  w0 x 1/sqrt(0.5702) = x 1.324,   Q1 0.5412 -> 0.5412 x 1.324 = 0.717
 
 The fourth-order response with section 1 so changed and section 2 as designed (the ideal
 transfer functions of eq. 3, numpy/scipy, fc as Table 2 defines it) has its -3 dB point at
-253.2 MHz against 199.9 MHz: **fc +26.7 %** (+28.5 % with C2 halved outright, p = 0). The design
-review's R4 gives +22 to +31 % for this site. The healthy fc lies at 196-205 MHz at the nine points;
-+26.7 % puts it at 249-260 MHz, over the row's 220 MHz at every point, so the row fc must fail.
+246.9 MHz against 199.9 MHz: **fc +23.5 %** (+28.5 % with C2 halved outright, p = 0). The design
+review's R4 gives +22 to +31 % for this site. The healthy fc lies at 199.6-207.5 MHz at the nine
+points on the extracted layout (`signoff sim signoff/lpf4.toml ac`, 2026-12-24); +23.5 % puts it at
+246-256 MHz, over the row's 220 MHz at every point, so the row fc must fail. The ac bench's sweep
+ends at 2.51 GHz, past 4 fc of the faulty filter, so the fault is measured and not left as a run
+that gives no value.
 
-Made with: the formulas above and `scipy.signal.freqs` on the two biquads, on 2026-12-23.
+Made with: the formulas above and `scipy.signal.freqs` on the two biquads, on 2026-12-23, and
+again with p of the sizes on the extraction on 2026-12-24.
