@@ -108,9 +108,9 @@ def markdown(found, run, extraction_ratio=None):
         shown = "no point" if value is None else f"{value:+.2f}" if key in ("residual", "tracking") else f"{value:.2f}"
         lines.append(f"| {names[key]} | {BUDGET_PCT[key]:g} | {shown} | {where or '-'} | {note} |")
     if extraction_ratio is not None:
-        lines.append(f"| extraction (wiring not seen by the replica) | 2 | {(extraction_ratio - 1) * 100:+.2f} before the "
-                     "replica's trim | tt temp=27 | the characterisation's tracking ratio on the RC extraction, which the "
-                     "sizing takes up in the replica's capacitance |")
+        lines.append(f"| extraction (wiring not seen by the replica) | 2 | {(extraction_ratio - 1) * 100:+.2f} | tt temp=27 | "
+                     "the characterisation's tracking ratio on the RC extraction with the reference sizes' replica trim "
+                     "in place, which the next sizing pass takes up |")
     return "\n".join(lines) + "\n"
 
 
