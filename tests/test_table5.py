@@ -51,6 +51,15 @@ def test_worst_in_both_orders():
     assert table5.worst([("y", -3.0), ("x", 1.0)]) == ("y", -3.0)
 
 
+def test_read_values_by_hand(tmp_path):
+    """fc and vtune of the extracted layout at a point, and each fc_mc sample, under the keys measure() takes."""
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nfc,tt temp=27,202.5,MHz,layout\nvtune,tt temp=27,1.147,V,layout\n"
+                    "fc_mc,tt temp=27 sample 3,199.0,MHz,layout\nidd,tt temp=27,4.4,mA,layout\n")
+    assert table5.read_values(path) == {("fc", "tt temp=27"): 202.5, ("vtune", "tt temp=27"): 1.147,
+                                        ("fc_mc", "tt temp=27 sample 3"): 199.0}
+
+
 def test_missing_inputs_fail(tmp_path):
     with pytest.raises(FigureError, match="no op figures at tt temp=27"):
         table5.measure(values(tt_27=(203.0, 1.15)), {}, 2.0, CLAMPS)
@@ -62,11 +71,18 @@ def test_missing_inputs_fail(tmp_path):
     with pytest.raises(FigureError, match="no point carries both fc and vtune"):
         table5.measure({("fc", "tt temp=27"): 200.0}, {}, 2.0, CLAMPS)
     path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit\nfc,tt temp=27,abc,MHz\n")
-    with pytest.raises(FigureError, match="is not a number"):
+    head = "row,where,value,unit,netlist\n"
+    path.write_text(head + "fc,tt temp=27,abc,MHz,layout\nvtune,tt temp=27,1.1,V,layout\n")
+    with pytest.raises(FigureError, match="abc"):
+        table5.read_values(path)
+    path.write_text(head + "fc,tt temp=27,200,MHz,layout\nvtune,tt temp=27,1.1,V,layout\nfc_mc,tt temp=27 sample 1,2x,MHz,layout\n")
+    with pytest.raises(FigureError, match="2x"):
+        table5.read_values(path)
+    path.write_text(head + "fc,tt temp=27,200,MHz,schematic\nvtune,tt temp=27,1.1,V,schematic\n")
+    with pytest.raises(FigureError, match="layout"):
         table5.read_values(path)
     path.write_text("a,b\n1,2\n")
-    with pytest.raises(FigureError, match="no row, where and value columns"):
+    with pytest.raises(FigureError, match="header"):
         table5.read_values(path)
     with pytest.raises(FigureError):
         table5.read_values(tmp_path / "none.csv")

@@ -4,12 +4,10 @@ import argparse
 import datetime
 import math
 import pathlib
-import re
-import subprocess
 import sys
 import tempfile
 
-from .pincap import cap_value, net_of, subckt_body
+from .pincap import capacitors, net_of, solve_c, subckt_body
 from .values import FigureError, read_text
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -31,14 +29,10 @@ def node_wiring(text, nodes, top="lpf4"):
     pair_of = {frozenset(pair): name for name, pair in nodes.items()}
     seen, count = set(), 0
     for raw, words in lines:
-        if words[0][0] in "CcRr":
+        if words[0][0] in "Rr":
             seen.update(net_of(word) for word in words[1:3])
-        if words[0][0] not in "Cc":
-            continue
-        if len(words) < 4:
-            raise FigureError(f"capacitor line cut short: {raw.strip()!r}")
-        a, b = net_of(words[1]), net_of(words[2])
-        value = cap_value(words[3], words[0])
+    for a, b, value in capacitors(lines):
+        seen.update((a, b))
         count += 1
         if a == b:
             continue
@@ -89,38 +83,18 @@ def ac_side(text, nodes, folder, top="lpf4", freq=FREQ):
                 f"Vp {subnodes[p]} 0 dc 0 ac 0.5", f"Vn {subnodes[n]} 0 dc 0 ac 0.5 180",
                 ".option rshunt=1e12", ".control", f"ac lin 1 {freq:g} {freq:g}",
                 f"let c = (imag(-i(vp)) - imag(-i(vn)))/2/(2*pi*{freq:g}*0.5)", 'echo "c = $&c"', ".endc", ".end", ""]
-        path = folder / f"wire_{name}.sp"
-        path.write_text("\n".join(deck))
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
-        except FileNotFoundError:
-            raise FigureError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise FigureError(f"{path}: ngspice ran past 300 s") from None
-        m = re.search(r"^c = (\S+)\s*$", done.stdout, re.M)
-        if done.returncode or not m or re.search(r"^\s*(Error|error:)", done.stdout + done.stderr, re.M):
-            raise FigureError(f"{path}: ngspice printed no c (exit {done.returncode})")
-        out[name] = cap_value(m[1], f"{path} c")
+        out[name] = solve_c(folder, f"wire_{name}.sp", "\n".join(deck), timeout=300)
     return out
 
 
 def read_table(path, nodes):
-    """{node: side_f} of a wiring table as write() makes it; FigureError on a missing or garbled table."""
-    from .. import tables
-    doc = tables.read(path, "a wiring table", FigureError)
-    table = doc.get("node")
-    if not isinstance(table, dict):
-        raise FigureError(f"{path}: no [node.*] tables")
-    out = {}
-    for name in nodes:
-        entry = table.get(name)
-        if not isinstance(entry, dict) or "side_ff" not in entry:
-            raise FigureError(f"{path}: no side_ff of node {name}")
-        value = tables.finite(entry["side_ff"], f"{path} [node.{name}] side_ff", FigureError)
-        if value <= 0:
-            raise FigureError(f"{path} [node.{name}] side_ff = {value} is not positive")
-        out[name] = value * 1e-15
-    return out
+    """{node: side_f} of a wiring table, read by the sizing's own reader (every node, each figure
+    whole, side consistent with p, n and pn); FigureError on a missing or garbled table."""
+    from ..blocks.lpf4.sizing import SizingError, read_wire
+    try:
+        return {name: entry["side_ff"] * 1e-15 for name, entry in read_wire(path, nodes).items()}
+    except SizingError as error:
+        raise FigureError(str(error)) from None
 
 
 def compare(measured, table, tolerance=AGAINST):
@@ -182,8 +156,8 @@ def main(argv=None):
         print("node_wire: FAIL " + "; ".join(bad))
         return 1
     if args.out:
-        write(wiring, pathlib.Path(args.netlist).resolve().relative_to(ROOT) if pathlib.Path(args.netlist).resolve()
-              .is_relative_to(ROOT) else args.netlist, args.out)
+        source = pathlib.Path(args.netlist).resolve()
+        write(wiring, source.relative_to(ROOT) if source.is_relative_to(ROOT) else source, args.out)
     print("node_wire: pass")
     return 0
 

@@ -50,6 +50,34 @@ def subckt_body(text, top):
     raise FigureError(f".subckt {top} has no .ends: the extracted netlist is cut short")
 
 
+def capacitors(lines):
+    """(net, net, F) of each capacitor line of a subcircuit body (subckt_body's lines); FigureError on
+    a line cut short or a value it cannot read."""
+    for raw, words in lines:
+        if words[0][0] not in "Cc":
+            continue
+        if len(words) < 4:
+            raise FigureError(f"capacitor line cut short: {raw.strip()!r}")
+        yield net_of(words[1]), net_of(words[2]), cap_value(words[3], words[0])
+
+
+def solve_c(folder, name, deck, timeout=120):
+    """The capacitance an ngspice deck prints as 'c = VALUE', run as folder/name; FigureError on a
+    missing ngspice, a time-out, an error line, a non-zero exit or no such line."""
+    path = pathlib.Path(folder) / name
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise FigureError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise FigureError(f"{path}: ngspice ran past {timeout} s") from None
+    m = re.search(r"^c = (\S+)\s*$", done.stdout, re.M)
+    if done.returncode or not m or re.search(r"^\s*(Error|error:)", done.stdout + done.stderr, re.M):
+        raise FigureError(f"{path}: ngspice printed no c (exit {done.returncode})")
+    return cap_value(m[1], f"{path} c")
+
+
 def pin_caps(text, top, nets):
     """{net: wiring capacitance in F} for each of nets. Fails on a missing net, a net with no
     capacitance, or a capacitor line it cannot read."""
@@ -59,13 +87,7 @@ def pin_caps(text, top, nets):
         raise FigureError(f".subckt {top} has no port {', '.join(missing)}")
     caps = {n: 0.0 for n in nets}
     count = 0
-    for raw, words in lines:
-        if words[0][0] not in "Cc":
-            continue
-        if len(words) < 4:
-            raise FigureError(f"capacitor line cut short: {raw.strip()!r}")
-        a, b = net_of(words[1]), net_of(words[2])
-        value = cap_value(words[3], words[0])
+    for a, b, value in capacitors(lines):
         count += 1
         if a == b:
             continue
@@ -115,18 +137,7 @@ def ac_caps(text, top, nets, folder, freq=1e6):
                           f"Xdut {' '.join(conn)} {top}_wiring", "V1 drv 0 dc 0 ac 1", ".control",
                           f"ac lin 1 {freq:g} {freq:g}", f"let c = imag(-i(v1))/(2*pi*{freq:g})",
                           "echo \"c = $&c\"", ".endc", ".end", ""])
-        path = folder / f"pincap_{net}.sp"
-        path.write_text(deck)
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=120)
-        except FileNotFoundError:
-            raise FigureError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise FigureError(f"{path}: ngspice ran past 120 s") from None
-        m = re.search(r"^c = (\S+)\s*$", done.stdout, re.M)
-        if done.returncode or not m or re.search(r"^\s*(Error|error:)", done.stdout + done.stderr, re.M):
-            raise FigureError(f"{path}: ngspice printed no c (exit {done.returncode})")
-        out[net] = cap_value(m[1], f"{path} c")
+        out[net] = solve_c(folder, f"pincap_{net}.sp", deck)
     return out
 
 

@@ -6,6 +6,7 @@ import sys
 
 from ... import tables
 from ...measure.values import ErrorParser, FigureError, bench_figures, read_text
+from ...ngspice import need
 from .bench import ROOT, hold_vtune, runner
 from .sizes import NODE_KEYS, SIZES
 
@@ -74,6 +75,7 @@ def main(argv=None):
     parser.add_argument("--extracted", help="with --run: fc from the ac bench on this RC extraction, and gm_op from "
                                             "the schematic at the vtune its loop found")
     args = parser.parse_args(argv)
+    fc = gm = None
     try:
         if args.run:
             netlist = pathlib.Path(args.netlist)
@@ -85,24 +87,25 @@ def main(argv=None):
                 extracted = pathlib.Path(args.extracted)
                 if not extracted.is_file():
                     raise FigureError(f"{extracted}: no extraction (signoff extract signoff/lpf4.toml lpf4 writes it)")
-                found = runner().run(ROOT / "build" / "check" / "fc_extracted", "ac", "tt", 27, extracted.read_text())
-                for name in ("fc_mhz", "vtune_v"):
-                    if name not in found:
-                        raise FigureError(f"the ac bench on {extracted} printed no {name}")
+                found = need(runner().run(ROOT / "build" / "check" / "fc_extracted", "ac", "tt", 27, extracted.read_text()),
+                             ("fc_mhz", "vtune_v"), f"the ac bench on {extracted}")
                 replace = hold_vtune(found["vtune_v"])
             schematic = runner().run(folder, "fc_check", "tt", 27, netlist.read_text(), replace=replace)
             if args.extracted:
+                gm_ms = need(schematic, ("gm_op_ms",), "fc_check on the schematic")["gm_op_ms"]
+                fc, gm = found["fc_mhz"] * 1e6, gm_ms * 1e-3
                 print(f"fc_extracted_mhz = {found['fc_mhz']:.6g}")
                 print(f"vtune_v = {found['vtune_v']:.6g}")
-                print(f"gm_op_ms = {schematic['gm_op_ms']:.6g}")
-                args.bench_out = args.bench_out or str(folder / "extracted.log")
-                pathlib.Path(args.bench_out).write_text(f"fc_mhz = {found['fc_mhz']!r}\ngm_op_ms = {schematic['gm_op_ms']!r}\n")
+                print(f"gm_op_ms = {gm_ms:.6g}")
+                if args.bench_out:
+                    pathlib.Path(args.bench_out).write_text(f"fc_mhz = {found['fc_mhz']!r}\ngm_op_ms = {gm_ms!r}\n")
             args.bench_out = args.bench_out or str(folder / "run.log")
             args.sizes = args.sizes or str(SIZES)
             args.node = args.node or "s1b"
-        if not (args.bench_out and args.sizes and args.node):
+        elif not (args.bench_out and args.sizes and args.node):
             raise FigureError("give --bench-out, --sizes and --node, or --run")
-        fc, gm = read_bench(args.bench_out)
+        if fc is None:
+            fc, gm = read_bench(args.bench_out)
         c_side, p = read_node(args.sizes, args.node)
         r = check(fc, gm, c_side, p)
     except FigureError as err:

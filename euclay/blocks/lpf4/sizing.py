@@ -102,18 +102,19 @@ def read_design(path=DESIGN):
     return out
 
 
-def read_wire(path):
+def read_wire(path, nodes=None):
     """{node: {p_ff, n_ff, pn_ff, side_ff}} of a wiring table (python3 -m euclay.measure.node_wire):
-    every integrator node once, each figure finite and not negative, and side = (p + n)/2 + 2 pn
-    to the table's rounding."""
+    every integrator node (netlist.NODES, or the names of nodes) once, each figure finite and not
+    negative, and side = (p + n)/2 + 2 pn to the table's rounding."""
     where = str(path)
+    names = list(nodes or netlist.NODES)
     doc = tables.keys(_read(path, "the wiring table (python3 -m euclay.measure.node_wire)"), ("node",), where,
                       SizingError, noun="table")
-    nodes = tables.keys(doc["node"], netlist.NODES, f"{where}: [node]", SizingError, noun="table")
+    found = tables.keys(doc["node"], names, f"{where}: [node]", SizingError, noun="table")
     out = {}
-    for node in netlist.NODES:
+    for node in names:
         at = f"{where}: [node.{node}]"
-        table = tables.keys(nodes[node], WIRE_KEYS, at, SizingError)
+        table = tables.keys(found[node], WIRE_KEYS, at, SizingError)
         entry = {key: _number(table, key, at, positive=False) for key in WIRE_KEYS}
         if min(entry.values()) < 0:
             raise SizingError(f"{at}: a negative capacitance")

@@ -3,13 +3,13 @@
 import argparse
 import csv
 import datetime
-import math
 import pathlib
 import statistics
 import sys
 
 from ... import tables
-from ...measure.values import FigureError, bench_figures, read_text
+from ...measure.values import FigureError, bench_figures, printed, read_text
+from ...measure.values import read_values as values_reader
 from .bench import loop
 
 CLAMP_TOL_V = 1e-3       # a vtune this close to a clamp rests on it
@@ -18,21 +18,19 @@ BUDGET_PCT = {"residual": 4.0, "tracking": 2.0, "footer": 1.0, "rail": 0.5, "mis
 
 
 def read_values(path):
-    """{(row, where): value} of a signoff values.csv; FigureError on a missing file, a missing
-    column or a value that is no number."""
+    """{(row, 'corner temp=T'): value} of fc and vtune at the points, and of fc_mc at each sample
+    ('tt temp=27 sample N'), from a signoff values.csv of the extracted layout. fc and vtune go
+    through the project's reader (header, netlist, whole numbers, no figure twice); the sample rows,
+    which it passes over, are read here with the same rules for their values."""
     text = read_text(path)
-    rows = list(csv.DictReader(text.splitlines()))
-    if not rows or not {"row", "where", "value"} <= set(rows[0]):
-        raise FigureError(f"{path}: no row, where and value columns")
     out = {}
-    for n, row in enumerate(rows, start=2):
-        try:
-            value = float(row["value"])
-        except (TypeError, ValueError):
-            raise FigureError(f"{path} line {n}: value {row['value']!r} is not a number") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{path} line {n}: value {row['value']!r} is not finite")
-        out[row["row"], row["where"]] = value
+    for (row, corner, params), value in values_reader(text, netlist="layout", rows=("fc", "vtune")).items():
+        if [name for name, _ in params] != ["temp"]:
+            raise FigureError(f"{path}: {row} at {corner} {params} is not a point of corner and temperature")
+        out[row, f"{corner} temp={params[0][1]:g}"] = value
+    for n, record in enumerate(csv.DictReader(text.splitlines()), start=2):
+        if record["row"] == "fc_mc" and record["netlist"] == "layout":
+            out["fc_mc", record["where"]] = printed(record["value"], f"{path} line {n} (fc_mc)")
     return out
 
 
