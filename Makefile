@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml signoff/gm_cell.toml signoff/lpf4.toml
 
-.PHONY: all deps build gds lef lef-commit geometry kit-rules netlists test check pincap signoff sizing study study-cancel study-keeper steps datasheet picture rails clean
+.PHONY: all deps build gds lef lef-commit geometry kit-rules netlists test check pincap wiring schematic-fc signoff sizing study study-cancel study-keeper steps datasheet picture rails clean
 
 all: build
 
@@ -45,14 +45,19 @@ kit-rules: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# the project's own checks: geometry, the fc cross-check of eq. 4, pin capacitances
-check: deps netlists geometry kit-rules pincap wiring
+# the project's own checks: geometry, the fc cross-check of eq. 4, pin capacitances, lpf4's fc on its schematic
+check: deps netlists geometry kit-rules pincap wiring schematic-fc
 	$(PYTHON) -m euclay.blocks.lpf4.fc_check --run --netlist build/netlist/lpf4.spice --extracted build/extracted/lpf4.spice
 
 # each integrator node's wiring on the RC extraction, against the table the sizing read
 wiring: deps
 	signoff extract signoff/lpf4.toml lpf4
 	$(PYTHON) -m euclay.measure.node_wire build/extracted/lpf4.spice --ac --against design/lpf4_wire.toml
+
+# row euclay:schematic:fc: lpf4's fc on its schematic netlist, with the tuning loop, at the nine points and the
+# ends of the load ranges
+schematic-fc: deps netlists
+	$(PYTHON) -m euclay.blocks.lpf4.schematic_fc --netlist build/netlist/lpf4.spice
 
 # the extraction signoff simulates (signoff help drawn: `signoff extract`), of the GDS `make gds` drew
 pincap: deps netlists

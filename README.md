@@ -12,7 +12,8 @@ delivered as a hard block (see the shared *euclay — architecture of the IF cha
 
 `bash .ci/run` does what CI does: installs what the project uses (apt and pip), runs `make test`,
 `make check` (the geometry check of the built cells, the project's own LU.b and wide-spacing
-script on every layout, the gm_cell pin capacitances and the fc cross-check of the filter), then
+script on every layout, the gm_cell pin capacitances, the fc cross-check of the filter and the
+filter's fc on its schematic netlist, the row `euclay:schematic:fc`), then
 `signoff run` on each configuration, prints each stage's wall time and the open items.
 
 ## Tools the project needs
@@ -33,7 +34,7 @@ script on every layout, the gm_cell pin capacitances and the fc cross-check of t
 | `euclay/magic.py`, `euclay/spice.py` | Magic Tcl writer (cells, subcell uses), SPICE subcircuit writer and flattener |
 | `euclay/prims/` | primitives: `inverter_array` (shared diffusion, a dummy gate at each end of each row), `mos_row` (one device type on shared diffusion, a net per column, dummies at the ends), `guard_ring` (ptap or ntap, closed, contacted), `cmim_array` (cap_cmim units on one Metal5 plate, tops joined on TopMetal1, an optional ring of shorted dummies; `cmim_c`, the one capacitance function from geometry) |
 | `euclay/blocks/gm_cell.py` | the Nauta Gm cell drawn from the primitives as instances, two levels deep (the ring; the core with two mirrored inverter arrays and buses that swap tracks at the centre line); its one sizes loader and device list |
-| `euclay/blocks/lpf4/` | the filter's package: `netlist.py` (its one device list, INSTANCES, and the SPICE writer), `layout.py` (the filter's layout and the cells it places), `parts.py` (the footer, pd buffer, vcm switch, hold switches and keeper as MOS rows in guard rings), `rail_table.py` (the rail entry, `make rails`), `keeper.py` (the vcm keeper), `sizes.py` (the sizes loader), `bench.py` (the runner at the corners of `signoff/lpf4.limits.toml` and the tuning loop's settings), `sizing.py` and `char.py` (sizing of architecture §2.3 from the design inputs and a measured characterisation, `python3 -m euclay.blocks.lpf4.sizing`, `python3 -m euclay.blocks.lpf4.char`), `fc_check.py` (the fc cross-check) |
+| `euclay/blocks/lpf4/` | the filter's package: `netlist.py` (its one device list, INSTANCES, and the SPICE writer), `layout.py` (the filter's layout and the cells it places), `parts.py` (the footer, pd buffer, vcm switch, hold switches and keeper as MOS rows in guard rings), `rail_table.py` (the rail entry, `make rails`), `keeper.py` (the vcm keeper), `sizes.py` (the sizes loader), `bench.py` (the runner at the corners of `signoff/lpf4.limits.toml` and the tuning loop's settings), `sizing.py` and `char.py` (sizing of architecture §2.3 from the design inputs and a measured characterisation, `python3 -m euclay.blocks.lpf4.sizing`, `python3 -m euclay.blocks.lpf4.char`), `fc_check.py` (the fc cross-check), `schematic_fc.py` (row `euclay:schematic:fc`: fc on the schematic netlist with the tuning loop at the nine points and the ends of the load ranges, `make schematic-fc`) |
 | `euclay/ngspice.py` | runs a bench as signoff composes it, given a limits file and a bench folder, for the characterisation, the cross-check and the studies |
 | `euclay/tables.py` | the one reader of the project's TOML files (cut lines, unknown keys) and the finite-number check |
 | `euclay/cells.py`, `euclay/build.py` | the cells `make gds` builds (each primitive at three parameter sets and one more, gm_cell) |
@@ -58,7 +59,7 @@ script on every layout, the gm_cell pin capacitances and the fc cross-check of t
 | `study/results/` | the studies' generated results, and the histories of the cell and the filter (`gm_cell_history.md`, `lpf4_history.md`) |
 | `doc/` | the reference of the filter (`lpf4.md`) and of the cell (`gm_cell.md`), the datasheet's draft (`lpf4_datasheet.md`), the generated tables of the last sign-off runs (`gm_cell_table.md`, `lpf4_table.md`), the review table (`design_review.rst`) |
 
-`make deps`, `make gds`, `make lef`, `make geometry`, `make kit-rules`, `make netlists`, `make build`, `make check`, `make pincap`, `make wiring`, `make sizing`, `make schematic`,
+`make deps`, `make gds`, `make lef`, `make geometry`, `make kit-rules`, `make netlists`, `make build`, `make check`, `make pincap`, `make wiring`, `make schematic-fc`, `make sizing`, `make schematic`,
 `make study`, `make study-cancel`, `make study-keeper`, `make steps`, `make datasheet`, `make picture` and `make rails` name each step;
 nothing under `build/` is committed. `make lef` writes lpf4's LEF abstract (build/lef/lpf4.lef) from its GDS with Magic, and
 `make lef-commit` copies it to `views/lpf4.lef`, the committed view that sign-off holds equal to the built one.

@@ -4,8 +4,11 @@ lpf4 is a fully differential fourth-order Butterworth Gm-C low-pass with fc = 20
 SG13G2 1.2 V CMOS from Nauta's six-inverter transconductor (`gm_cell`, doc/gm_cell.md) and delivered
 as a hard block. It follows the shared *euclay — architecture of the IF channel filter*, §2.2–2.5.
 Its specification is the locked `signoff/lpf4.limits.toml`, and the project's own rows are in
-`signoff/lpf4.toml`. The block exists as a schematic (`xschem/lpf4.sch`, generated from the sizes),
-and every row is judged on it until the layout is drawn.
+`signoff/lpf4.toml`. The block is drawn as a schematic (`xschem/lpf4.sch`, generated from the
+sizes) and as a layout, and every binding row must hold on both (architecture §1). signoff judges
+the rows on the RC extraction of the layout. The project's own row `euclay:schematic:fc` holds fc
+on the schematic netlist, with the tuning loop, at the nine points and at the ends of the load
+ranges (`make schematic-fc`, part of `make check`; doc/lpf4_schematic_fc.md).
 
 ## Signal path
 
