@@ -3,11 +3,11 @@ Design review findings
 
 Each row is a finding of the shared *Design review of the filter plan* (rows R1–R12 of its first
 round, R13–R20 of its second round "The landed Gm cell, and the filter built from it at schematic
-level", R21–R29 of its third round "The filter at schematic level, before its layout") or a case
-of the second review of the plan (issue 4, cases 1–6). The last column names the test, the
-configuration row or the run that covers the finding. A finding is marked covered only where that
-test or run is in the repository now, and "open" is written where it is not. The steps of the
-order of work are those of the shared *euclay — architecture of the IF channel filter*, §5.
+level", R21–R29 of its third round "The filter at schematic level, before its layout"), a case
+of the second review of the plan (issue 4, cases 1–6) or issue 22. The last column names the
+test, the configuration row or the run that covers the finding. A finding is marked covered only
+where that test or run is in the repository now, and "open" is written where it is not. The steps
+of the order of work are those of the shared *euclay — architecture of the IF channel filter*, §5.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ order of work are those of the shared *euclay — architecture of the IF channel
        centres the window on the filter's fc at the clamps.
      - Covered at schematic level by rows ``vtune`` and ``fc`` (``doc/lpf4_table.md``), every lpf4
        bench running the tuning loop, and
-       ``tests/test_sizing.py::test_c_side_from_noise_and_centring_by_hand``.
+       ``tests/test_sizing.py::test_widths_from_noise_and_c_side_from_centring_by_hand``.
    * - R8
      - The start-up rule passes an inverted pd, a railed output or a dead filter, and the burst
        reference falls on the next edge.
@@ -127,7 +127,7 @@ order of work are those of the shared *euclay — architecture of the IF channel
      - A window centred on the cell's fu leaves the filter's fc low at both clamp ends.
      - medium
      - Sizing centres c_side on the filter's fc at the two clamp ends.
-     - Covered by ``tests/test_sizing.py::test_c_side_from_noise_and_centring_by_hand`` and row
+     - Covered by ``tests/test_sizing.py::test_widths_from_noise_and_c_side_from_centring_by_hand`` and row
        ``fc`` at ss and ff 125 °C (``doc/lpf4_table.md``).
    * - R15
      - An exact replica lock still lets fc fall with temperature, because the lossy replica does not
@@ -301,3 +301,8 @@ order of work are those of the shared *euclay — architecture of the IF channel
        discharged, at a fast and a slow ramp.
      - Open. The cell is not drawn, and the rule is written into ``primitives:spec:cgm_gm_rb`` of
        ``signoff/pending``.
+   * - issue 22
+     - The schematic lacks the extracted wiring that sizing subtracts from the MIMs: fc 239 MHz at ff.
+     - high
+     - Less wiring resistance, the window centred over both views.
+     - Covered by row ``euclay:schematic:fc`` (``make check``).

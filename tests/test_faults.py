@@ -50,14 +50,16 @@ def test_patch_is_the_generators(name):
 
 
 def test_halved_cap_halves_the_node_capacitance():
-    """The patched MIM units give half the drawn capacitance of node s1b, within 0.5 %."""
+    """The patched MIM units give half the drawn capacitance of node s1b, within 0.5 %, drawn as
+    the sizing draws a MIM of that value (4 x 4 units in place of 6 x 6)."""
     from euclay.blocks.lpf4.netlist import mim_c
     from euclay.blocks.lpf4.sizes import load_sizes
     import re
     text = (FAULTS / "halved_integrator_cap.patch").read_text()
     node = load_sizes()["node"]["s1b"]
     old = node["mim_unit_um"], node["mim_units"]
-    new = float(re.search(r"(?m)^\+mim_unit_um = (\S+)$", text)[1])
+    new = float(re.search(r"(?m)^\+mim_unit_um = (\S+)$", text)[1]), int(re.search(r"(?m)^\+mim_units = (\d+)$", text)[1])
     assert float(re.search(r"(?m)^-mim_unit_um = (\S+)$", text)[1]) == old[0]
-    assert "mim_units" not in "".join(re.findall(r"(?m)^[-+]\w+", text))     # the unit count stays
-    assert mim_c(new, old[1]) / mim_c(*old) == pytest.approx(0.5, rel=5e-3)
+    assert int(re.search(r"(?m)^-mim_units = (\d+)$", text)[1]) == old[1]
+    assert (old[1], new[1]) == (6, 4)
+    assert mim_c(*new) / mim_c(*old) == pytest.approx(0.5, rel=5e-3)

@@ -378,9 +378,10 @@ def test_ring_with_two_holes(tmp_path):
 # dummy gates
 
 def row_gates(r):
-    """Rows (bottom first) and their gates (left first), found here without the check's code."""
+    """Rows (bottom first, then left first where two share a bottom) and their gates (left first),
+    found here without the check's code."""
     act, gates = r["activ"].merged(), (r["activ"] & r["gatpoly"]).merged()
-    rows = sorted(act.interacting(gates).each(), key=lambda p: p.bbox().bottom)
+    rows = sorted(act.interacting(gates).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
     return [(row, sorted((g.bbox() for g in (gates & kdb.Region(row)).each()), key=lambda b: b.left)) for row in rows]
 
 

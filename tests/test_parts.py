@@ -30,8 +30,8 @@ CELLS = {
 PAD_NM = 600
 STRAP_NM = 2000
 FOOTER_AREA_UM2 = 2900
-FOOTER_SIDE_UM = 95        # the slot between the C2 pairs in the layout is 95.6 um wide
-FOOTER_HEIGHT_UM = 31.5    # and the C2 pairs beside it are 31.0 um tall (5 x 5 units)
+FOOTER_SIDE_UM = 95        # the slot between the C2 pairs in the layout is 95.2 um wide
+FOOTER_HEIGHT_UM = 31.5    # and the C2 pairs beside it are 31.1 um tall (6 x 6 units)
 DIFF = {tech.NDIFF, tech.PDIFF}
 
 
@@ -135,7 +135,7 @@ def test_size_change_moves_the_drawn_device():
 
 @pytest.mark.parametrize("name, key, change, fingers, width", [
     ("lpf4_footer", "footer", {"w_um": 1980.0, "ng": 198}, 396, 10000),
-    ("lpf4_footer", "footer", {"w_um": 1892.0}, 344, 11000),
+    ("lpf4_footer", "footer", {"w_um": 1848.0}, 336, 11000),      # the committed 168 fingers at 11 um
     ("lpf4_pdbuf", "buf_n", {"w_um": 3.0, "ng": 3}, 7, 1000),
     ("lpf4_pdbuf", "buf_p", {"w_um": 6.0, "ng": 2}, 4, 3000),
     ("lpf4_vcm_switch", "vsw_p", {"w_um": 3.0, "ng": 3}, 4, 1000),

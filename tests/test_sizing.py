@@ -20,7 +20,8 @@ CHAR = {
     "cell": {"vtune_nom_v": 1.15, "cin_ff": 20.0, "cout_ff": 30.0, "cq1_ff": 70.0, "cq2_ff": 30.0, "cqd_ff": 40.0,
              "gm_ms": 1.0, "gres_ms": 0.0, "gq1_ms": 1.848, "gq2_ms": 0.765, "gqd_ms": 0.1, "gcm_ms": 1.2,
              "gmcm_ms": -1.0, "gq1cm_ms": 4.0, "gq2cm_ms": 1.6},
-    "filter": {"noise_worst_uvrms": 560.0, "fc_ff_1v0_mhz": 200.0, "fc_ss_1v3_mhz": 200.0,
+    "filter": {"noise_worst_uvrms": 560.0, "fc_ff_1v0_mhz": 200.0, "fc_ss_1v3_mhz": 200.0, "fc_ff_1v0_mc_mhz": 200.0,
+               "fc_ss_1v3_mc_mhz": 200.0,
                "fc_slope_ss_1v3_per_v": 2.0, "idd_ss_1v3_ma": 5.0, "footer_r_ohm": 2.0, "track_ratio": 1.0,
                "cm_loop_worst": 0.3},
 }
@@ -46,19 +47,30 @@ def wire_text(**nodes):
     return "\n".join(lines)
 
 
-def run(tmp_path, char=CHAR, design_edit=None, wire=None):
+def run(tmp_path, char=CHAR, design_edit=None, wire=None, mismatch=0.0, row=(160.0, 250.0)):
     char_path = tmp_path / "char.toml"
     char_path.write_text(char_text(char))
     (tmp_path / "lpf4_wire.toml").write_text(wire_text() if wire is None else wire)
     design_path = tmp_path / "design.toml"
     text = DESIGN.read_text()
-    # the hand cases take the characterisation's noise (560 uVrms) as the target
-    assert "noise_target_uvrms = 580.0" in text
-    text = text.replace("noise_target_uvrms = 580.0", "noise_target_uvrms = 560.0")
+    # the hand cases take the characterisation's noise (560 uVrms) as the target, and no mismatch
+    # spread unless they give one
+    text = hand_inputs(text, mismatch, row)
     if design_edit:
         text = design_edit(text)
     design_path.write_text(text)
     return sizing.size(sizing.read_design(design_path), sizing.read_char(char_path))
+
+
+def hand_inputs(text, mismatch=0.0, row=(160.0, 250.0)):
+    """The committed design inputs with the hand cases' noise target, mismatch spread and fc row
+    (160 and 250 MHz lie geometrically about 200 MHz)."""
+    for old, new in (("noise_target_uvrms = 590.0", "noise_target_uvrms = 560.0"),
+                     ("fc_mismatch_pct = 5.5", f"fc_mismatch_pct = {mismatch!r}"),
+                     ("fc_row_mhz = [180.0, 220.0]", f"fc_row_mhz = [{row[0]!r}, {row[1]!r}]")):
+        assert old in text
+        text = text.replace(old, new)
+    return text
 
 
 def edit(char, table, **values):
@@ -89,16 +101,46 @@ def test_gq_scales_follow_the_measured_conductance(tmp_path):
     assert high["filter"]["gq2_scale"] == pytest.approx(base["filter"]["gq2_scale"], rel=1e-9)
 
 
-def test_c_side_from_noise_and_centring_by_hand(tmp_path):
-    """noise 560 -> target 560: c_side = c_side_ref; the clamp fcs 200/200: s = 1; Gm = 2 pi fc c_side."""
+def test_widths_from_noise_and_c_side_from_centring_by_hand(tmp_path):
+    """noise 560 -> target 560: widths at the reference's; the clamp fcs 200/200: s = 1, so c_side =
+    c_side_ref; Gm = 2 pi fc c_side."""
     out = run(tmp_path)
     assert out["filter"]["c_side_f"] == pytest.approx(1.0e-12)
     assert out["filter"]["width_scale"] == pytest.approx(1.0)
     assert out["filter"]["gm_s"] == pytest.approx(2 * math.pi * 200e6 * 1e-12)
-    # noise 10 % over the target needs 1.21 times the capacitance; clamp fcs 220/180 centre at sqrt
-    out = run(tmp_path, edit(CHAR, "filter", noise_worst_uvrms=616.0, fc_ff_1v0_mhz=220.0, fc_ss_1v3_mhz=180.0))
-    assert out["filter"]["c_side_f"] == pytest.approx(1.21e-12)
-    assert out["filter"]["width_scale"] == pytest.approx(1.21 * 200 / math.sqrt(220 * 180))
+    # noise 10 % over the target needs 1.21 times the widths; the clamp fcs 220/180 centre at
+    # s = 200/sqrt(220 x 180) = 1.005038, and c_side follows the widths over s: 1.203935 pF
+    out = run(tmp_path, edit(CHAR, "filter", noise_worst_uvrms=616.0, fc_ff_1v0_mhz=220.0, fc_ss_1v3_mhz=180.0,
+                             fc_ff_1v0_mc_mhz=220.0, fc_ss_1v3_mc_mhz=180.0))
+    assert out["filter"]["width_scale"] == pytest.approx(1.21)
+    assert out["filter"]["c_side_f"] == pytest.approx(1.203935e-12, rel=1e-6)
+    assert out["filter"]["centre_factor"] == pytest.approx(1.005038, rel=1e-6)
+
+
+@pytest.mark.parametrize("ff, ff_mc, ss, ss_mc, top, bottom", [
+    (214.0, 210.0, 186.0, 190.0, 217.35, 183.35),     # the judged view's with the 3.5 % spread beyond either view's
+    (214.0, 200.0, 186.0, 200.0, 214.0, 186.0),       # either view's beyond the judged view's with the spread
+    (214.0, 210.0, 186.0, 200.0, 217.35, 186.0),      # one of each
+    (214.0, 200.0, 186.0, 190.0, 214.0, 183.35),
+])
+def test_window_ends_with_mismatch_by_hand(tmp_path, ff, ff_mc, ss, ss_mc, top, bottom):
+    """At fc_mismatch_pct 3.5 each end of the window is the further out of fc on either view at any
+    load and fc where the mismatch rows are judged times 1.035 (ff) or 0.965 (ss): 210 x 1.035 =
+    217.35, 190 x 0.965 = 183.35. c_side = c_side_ref / s, s = 200/sqrt(top x bottom)."""
+    char = edit(CHAR, "filter", fc_ff_1v0_mhz=ff, fc_ff_1v0_mc_mhz=ff_mc, fc_ss_1v3_mhz=ss, fc_ss_1v3_mc_mhz=ss_mc)
+    out = run(tmp_path, char, mismatch=3.5)
+    s = 200 / math.sqrt(top * bottom)
+    assert out["filter"]["centre_factor"] == pytest.approx(s, rel=1e-9)
+    assert out["filter"]["c_side_f"] == pytest.approx(1e-12 / s, rel=1e-9)
+    assert out["filter"]["width_scale"] == pytest.approx(1.0)
+
+
+def test_window_about_the_rows_middle_by_hand(tmp_path):
+    """Row fc of 180 to 220 MHz: the ends sit geometrically about sqrt(180 x 220) = 198.997 MHz, so
+    clamp fcs of 200/200 give s = 0.994987 and c_side = 1.005038 pF."""
+    out = run(tmp_path, row=(180.0, 220.0))
+    assert out["filter"]["centre_factor"] == pytest.approx(0.994987, rel=1e-6)
+    assert out["filter"]["c_side_f"] == pytest.approx(1.005038e-12, rel=1e-6)
 
 
 def test_one_node_c_par_by_hand(tmp_path):
@@ -247,12 +289,13 @@ def test_noise_budget_just_past_fails(tmp_path):
 
 
 def test_width_under_the_rule_fails(tmp_path):
-    """The vcm cell's self-loaded finger is 0.35 x 0.87 = 0.3045 um at width scale 1; a scale 1.4 % lower
-    puts it at 0.30 (passes), 5 % lower at 0.2893, on the grid 0.29 (under Cnt.a + 2 Cnt.c = 0.30 um, fails)."""
-    ok = edit(CHAR, "filter", fc_ff_1v0_mhz=200 / 0.986, fc_ss_1v3_mhz=200 / 0.986)
+    """The vcm cell's self-loaded finger is 0.35 x 0.875 = 0.30625 um at width scale 1; a noise that
+    puts the scale 2 % lower puts it at 0.3001, on the grid 0.30 (passes), 3.5 % lower at 0.2955, on
+    the grid 0.295 (under Cnt.a + 2 Cnt.c = 0.30 um, fails)."""
+    ok = edit(CHAR, "filter", noise_worst_uvrms=560 * math.sqrt(0.98))
     assert run(tmp_path, ok)["cells"]["vcm"]["wn_self_um"] == pytest.approx(0.30)
-    low = edit(CHAR, "filter", fc_ff_1v0_mhz=200 / 0.95, fc_ss_1v3_mhz=200 / 0.95)
-    with pytest.raises(sizing.SizingError, match="cell vcm .* wn_self_um = 0.29: below 0.3 um"):
+    low = edit(CHAR, "filter", noise_worst_uvrms=560 * math.sqrt(0.965))
+    with pytest.raises(sizing.SizingError, match="cell vcm .* wn_self_um = 0.295: below 0.3 um"):
         run(tmp_path, low)
 
 
@@ -341,7 +384,13 @@ def test_wrong_sign_of_cm_transconductance_fails(tmp_path):
 @pytest.mark.parametrize("old, new, says", [
     ("fc_hz = 200e6", "fc_hz = -200e6", "fc_hz"),
     ("order = 4 ", "order = 2 ", "fourth order"),
-    ("wn_self_um = 0.87", "wn_self_um = 0.873", "grid"),
+    ("wn_self_um = 0.875", "wn_self_um = 0.877", "grid"),
+    ("fc_mismatch_pct = 5.5", "fc_mismatch_pct = -0.1", "fc_mismatch_pct = -0.1 is not a share"),
+    ("fc_mismatch_pct = 5.5", "fc_mismatch_pct = 100.0", "fc_mismatch_pct = 100.0 is not a share"),
+    ("fc_mismatch_pct = 5.5", "fc_mismatch_pct = \"5.5\"", "is not a finite number"),
+    ("fc_row_mhz = [180.0, 220.0]", "fc_row_mhz = [220.0, 180.0]", "not 0 <= least <= greatest"),
+    ("fc_row_mhz = [180.0, 220.0]", "fc_row_mhz = [0.0, 220.0]", "not 0 <= least <= greatest"),
+    ("fc_row_mhz = [180.0, 220.0]", "fc_row_mhz = [180.0]", "is not \\[least, greatest\\]"),
     ("l_cross_um = 0.13", "l_cross_um = 0.125", "below 0.13"),
     ("[spec]", "[spec]\nfc = 1", "unknown key fc"),
     ("noise_max_uvrms = 600.0 ", "", "lacks noise_max_uvrms"),
@@ -349,14 +398,14 @@ def test_wrong_sign_of_cm_transconductance_fails(tmp_path):
 def test_bad_design_inputs_fail(tmp_path, old, new, says):
     assert old in DESIGN.read_text()
     with pytest.raises((sizing.SizingError, ValueError), match=says):
-        run(tmp_path, design_edit=lambda text: text.replace(old, new, 1))
+        run(tmp_path, design_edit=lambda text: text.replace(old, new, 1), mismatch=5.5, row=(180.0, 220.0))
 
 
 def design_copy(tmp_path, **wire):
     """The committed design inputs at the hand cases' noise target, beside a wiring table."""
     (tmp_path / "lpf4_wire.toml").write_text(wire_text(**wire))
     path = tmp_path / "design.toml"
-    path.write_text(DESIGN.read_text().replace("noise_target_uvrms = 580.0", "noise_target_uvrms = 560.0"))
+    path.write_text(hand_inputs(DESIGN.read_text()))
     return path
 
 

@@ -17,13 +17,13 @@ gm_cell bench: trip point, Gm, g_res/Gm, CM gain, damping-wiring conductance, un
 *   xq    damping wiring (2.2): inp->n, inn->p, outp->p, outn->n, p/n driven +-0.5 V -> Gq
 *   xcs   cap_cmim of drawn value c_side, 1 V AC           -> c_side as the models give it
 
-.param c_side=1.10779p
+.param c_side=1.12780p
 * c_side: the replica's integrator capacitance per side, c_side_f times rep_trim of [filter] in
 * design/lpf4_sizes.toml (a test holds the two equal). The loop holds the replica's unity-gain
 * frequency at fc, and the sizing centres the window on the filter's fc at the clamp ends, so
 * fu = Gm/(2 pi c_side) with the replica's capacitance is the cell's proxy for the window
-* (doc/gm_cell.md, "Targets"). The filter's own nodes carry c_side_f alone: their wiring
-* resistance lowers fc by as much as the trim raises the replica's capacitance.
+* (doc/gm_cell.md, "Targets"). The filter's own nodes carry c_side_f alone: the trim makes up
+* what the replica and they differ by on the extraction.
 .param cs_side={sqrt(c_side/1.5e-3)}
 
 Vvt  vt  0 {vtune}

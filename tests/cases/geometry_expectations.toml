@@ -131,7 +131,7 @@ dummy_ring = true
 ring = "none"
 rows = 0
 dummies_per_row = []
-mim_grid = [3, 3]
+mim_grid = [4, 4]
 dummy_ring = true
 
 [cmim_array.lpf4_c_rep_mim]
@@ -152,22 +152,22 @@ dummy_ring = true
 ring = "none"
 rows = 0
 dummies_per_row = []
-mim_grid = [5, 5]
+mim_grid = [6, 6]
 dummy_ring = true
 
 [cmim_array.lpf4_c_s2b_mim]
 ring = "none"
 rows = 0
 dummies_per_row = []
-mim_grid = [5, 5]
+mim_grid = [6, 6]
 dummy_ring = true
 
 # The filter: 16 Gm cells of 4 rows each, the footer (4), the pd buffer (2), the vcm switch (2),
 # the hold switches (1) and the keeper (3), each cell in its own ptap ring; two MIM arrays a node,
-# s1a of 3 x 3 units, rep and s2a of 4 x 4, s1b and s2b of 5 x 5.
+# s1a, rep and s2a of 4 x 4 units, s1b and s2b of 6 x 6.
 [lpf4.lpf4]
 ring = "ptap"
 rows = 74
 dummies_per_row = [2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2,
                    2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2]
-mim_grids = [[3, 3], [3, 3], [4, 4], [4, 4], [4, 4], [4, 4], [5, 5], [5, 5], [5, 5], [5, 5]]
+mim_grids = [[4, 4], [4, 4], [4, 4], [4, 4], [4, 4], [4, 4], [6, 6], [6, 6], [6, 6], [6, 6]]

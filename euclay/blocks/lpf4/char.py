@@ -11,7 +11,7 @@ from ...ngspice import need
 from .bench import ROOT, hold_vtune, loop, runner
 from .netlist import lpf4_spice
 from .sizes import SIZES, load_sizes
-from .sizing import cm_loop
+from .sizing import cm_loop, read_design
 
 CELL_FIGURES = ("cin_ff", "cout_ff", "cq1_ff", "cq2_ff", "cqd_ff", "gm_ms", "gres_ms", "gq1_ms", "gq2_ms", "gqd_ms",
                 "gcm_ms", "gmcm_ms", "gq1cm_ms", "gq2cm_ms")
@@ -20,14 +20,17 @@ SLOPE_STEP = 0.01   # V: d ln fc / d vtune from the upper clamp and this far bel
 
 def characterise(sizes, work, extracted=None):
     """The reference sizes, the cells' pin capacitances and conductances at tt 27 C and the nominal
-    vtune, and the filter's figures: the worst noise of the points, fc at the clamps (the greatest
-    over temperature at ff on the lower clamp, the least at ss on the upper, with its slope there),
-    the supply current and the footer's resistance at that point, the worst common-mode loop gain
-    of the sections at the vtune each point locks to, and the tracking ratio: fc at tt 27 C where
-    the loop locks, over the loop's reference frequency. The cells and the noise run on the
-    schematic with each node's extracted wiring as lumped capacitors; with an RC extraction
-    (extracted, its text), fc at the clamps, its slope and the tracking ratio run on it, because
-    the signal nodes' wiring resistance lowers fc where the replica does not see it; the footer's
+    vtune, and the filter's figures: the worst noise of the points; fc at the clamps, the greatest
+    over temperature at ff on the lower clamp and the least at ss on the upper, on either view of
+    the block at the nominal loads or the load range's end, and apart from those on the view that
+    the mismatch rows are judged on at the nominal loads, with its slope at the upper clamp; the
+    supply current and the footer's resistance there; the worst common-mode loop gain of the
+    sections at the vtune each point locks to; and the tracking ratio, fc at tt 27 C where the loop
+    locks over the loop's reference frequency. The cells and the noise run on the schematic with
+    each node's extracted wiring as lumped capacitors. With an RC extraction (extracted, its text)
+    the two views are the extraction and the schematic, and the tracking runs on the extraction,
+    because the signal nodes' wiring resistance lowers fc where the replica does not see it;
+    without one they are the schematic with its wiring lumped and the schematic. The footer's
     resistance stays the schematic's, without the rails' wiring, which a wider footer would not
     lower. Every run must give every figure, each a whole number printed once, or FigureError
     names the run."""
@@ -41,8 +44,21 @@ def characterise(sizes, work, extracted=None):
     cell = need(bench.run(work / "cell", "char", "tt", 27, text, params={"vtune": vnom}), CELL_FIGURES, "char at tt 27 C")
     jobs = [(("noise", c, t), dict(folder=work / f"noise_{c}_{t}", bench="noise", corner=c, temp=t, cells_text=text))
             for c, t in bench.points]
-    jobs += [(("clamp", c, t), dict(folder=work / f"clamp_{c}_{t}", bench="ac", corner=c, temp=t, cells_text=filt,
-                                    replace=hold_vtune(lo if c == "ff" else hi))) for c in ("ff", "ss") for t in bench.temps]
+    # the window's ends on both views of the block, at the nominal loads and at the end of the output
+    # load range that moves fc outwards: the least load at ff on the lower clamp, the greatest at ss
+    # on the upper. The mismatch rows are judged on the first view.
+    if extracted is not None:
+        views = {"extraction": extracted, "schematic": lpf4_spice(sizes)}
+    else:
+        views = {"schematic with the wiring lumped": text, "schematic": lpf4_spice(sizes)}
+    judged = next(iter(views))
+    least, most = read_design()["spec"]["load_out_ff"]
+    ends = {"ff": (lo, {"cout": f"{least:g}f"}), "ss": (hi, {"cout": f"{most:g}f"})}
+    clamps = [(c, t, view, load) for c in ends for t in bench.temps for view in views for load in ("nominal", "end")]
+    jobs += [(("clamp",) + key, dict(folder=work / "clamp_{}_{}_{}_{}".format(*key).replace(" ", "_"), bench="ac",
+                                     corner=key[0], temp=key[1], cells_text=views[key[2]],
+                                     params=ends[key[0]][1] if key[3] == "end" else None,
+                                     replace=hold_vtune(ends[key[0]][0]))) for key in clamps]
     jobs += [(("op", "ss", t), dict(folder=work / f"op_ss_{t}", bench="op", corner="ss", temp=t, cells_text=text,
                                     replace=hold_vtune(hi))) for t in bench.temps]
     jobs += [("track", dict(folder=work / "track", bench="ac", corner="tt", temp=27, cells_text=filt))]
@@ -58,31 +74,37 @@ def characterise(sizes, work, extracted=None):
         for sec in (1, 2):
             loops[sec, c, t] = cm_loop(-v["gmcm_ms"], v["gcm_ms"], v[f"gq{sec}cm_ms"])
     worst_loop = max(loops, key=loops.get)
-    ff = {t: need(res["clamp", "ff", t], ("fc_mhz",), f"ac at ff {t} C, {lo} V")["fc_mhz"] for t in bench.temps}
-    ss = {t: need(res["clamp", "ss", t], ("fc_mhz",), f"ac at ss {t} C, {hi} V")["fc_mhz"] for t in bench.temps}
-    t_ss = min(ss, key=ss.get)
+    fc = {key: need(res[("clamp",) + key], ("fc_mhz",), "ac at {} {} C, {} V, on the {} ({} loads)".format(
+          key[0], key[1], ends[key[0]][0], key[2], key[3]))["fc_mhz"] for key in clamps}
+    ff = {"all": max((k for k in fc if k[0] == "ff"), key=fc.get),
+          "mc": max((k for k in fc if k[0] == "ff" and k[2] == judged and k[3] == "nominal"), key=fc.get)}
+    ss = {"all": min((k for k in fc if k[0] == "ss"), key=fc.get),
+          "mc": min((k for k in fc if k[0] == "ss" and k[2] == judged and k[3] == "nominal"), key=fc.get)}
+    _, t_ss, v_ss, _ = ss["mc"]
     below = round(hi - SLOPE_STEP, 6)
-    lower = need(bench.run(work / "slope", "ac", "ss", t_ss, filt, replace=hold_vtune(below)), ("fc_mhz",),
-                  f"ac at ss {t_ss} C, {below} V")["fc_mhz"]
+    lower = need(bench.run(work / "slope", "ac", "ss", t_ss, views[v_ss], replace=hold_vtune(below)), ("fc_mhz",),
+                  f"ac at ss {t_ss} C, {below} V, on the {v_ss}")["fc_mhz"]
     op = need(res["op", "ss", t_ss], ("idd_ma", "vsl_mv"), f"op at ss {t_ss} C, {hi} V")
     track = need(res["track"], ("fc_mhz", "vtune_v"), "ac at tt 27 C")
     if not lo < track["vtune_v"] < hi:
         raise FigureError(f"ac at tt 27 C: the loop rests at its clamp ({track['vtune_v']} V), so fc there is no tracking figure")
     worst = max(noise, key=noise.get)
-    t_ff = max(ff, key=ff.get)
+    at = lambda key: f"{key[1]} C on the {key[2]}" + (f" at the load's end" if key[3] == "end" else "")
     f = sizes["filter"]
     return {
         "reference": {"width_scale": f["width_scale"], "gq1_scale": f["gq1_scale"], "gq2_scale": f["gq2_scale"],
                       "damp_scale": f["damp_scale"], "c_side_f": f["c_side_f"], "rep_trim": f["rep_trim"],
                       "footer_w_um": sizes["device"]["footer"]["w_um"]},
         "cell": {"vtune_nom_v": vnom, **{name: cell[name] for name in CELL_FIGURES}},
-        "filter": {"noise_worst_uvrms": noise[worst], "fc_ff_1v0_mhz": ff[t_ff], "fc_ss_1v3_mhz": ss[t_ss],
-                   "fc_slope_ss_1v3_per_v": math.log(ss[t_ss] / lower) / SLOPE_STEP, "idd_ss_1v3_ma": op["idd_ma"],
+        "filter": {"noise_worst_uvrms": noise[worst], "fc_ff_1v0_mhz": fc[ff["all"]], "fc_ss_1v3_mhz": fc[ss["all"]],
+                   "fc_ff_1v0_mc_mhz": fc[ff["mc"]], "fc_ss_1v3_mc_mhz": fc[ss["mc"]],
+                   "fc_slope_ss_1v3_per_v": math.log(fc[ss["mc"]] / lower) / SLOPE_STEP, "idd_ss_1v3_ma": op["idd_ma"],
                    "footer_r_ohm": op["vsl_mv"] / op["idd_ma"], "cm_loop_worst": loops[worst_loop],
                    "track_ratio": track["fc_mhz"] * 1e6 / tune.fref,
-                   "where": f"noise worst at {worst[0]} {worst[1]} C; ff {lo} V greatest at {t_ff} C; ss {hi} V least at {t_ss} C; "
-                            f"CM loop gain worst in section {worst_loop[0]} at {worst_loop[1]} {worst_loop[2]} C; "
-                            f"clamps and tracking on {'the RC extraction' if extracted is not None else 'the schematic'}"},
+                   "where": f"noise worst at {worst[0]} {worst[1]} C; ff {lo} V greatest at {at(ff['all'])}, at the nominal "
+                            f"loads on the {judged} at {ff['mc'][1]} C; ss {hi} V least at {at(ss['all'])}, at the nominal "
+                            f"loads on the {judged} at {ss['mc'][1]} C; CM loop gain worst in section {worst_loop[0]} at "
+                            f"{worst_loop[1]} {worst_loop[2]} C; tracking on the {judged}"},
     }
 
 

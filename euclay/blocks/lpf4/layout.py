@@ -28,6 +28,9 @@ VIA = 200           # Magic's via region, Via1-Via4
 TAP_PITCH = 600     # columns of verticals in a gap between two cells
 STACK_INSET = 300   # rail via stacks stop this far inside the bus ends
 TM1_ENC = 320       # TopMetal1 beyond Magic's via5 (TV1.d less TV1.c)
+VIA2 = 610          # Magic's via region of two Via4 cuts side by side (2 V4.a + V4.b, 5 nm each side)
+DROP_W = 720        # a wide Metal5 drop: two Via4 cuts across it, 55 nm of endcap each side (M5.c1)
+WIDE = 390          # Metal2-5 wider than this keeps M2.e-M5.e from other metal
 
 
 def grow(b, dx, dy=None):
@@ -223,7 +226,7 @@ class Router:
 
     def __init__(self, block, placed):
         self.block, self.placed = block, placed
-        self.verticals = []     # (x, y0, y1, net)
+        self.verticals = []     # (x, y0, y1, net, width)
         self.stubs = []         # (track, x0, x1, net)
 
     def gap(self, i):
@@ -238,32 +241,36 @@ class Router:
             raise RuleError(f"lpf4: column {j} does not fit the gap right of {self.placed[i].inst.name}")
         return x
 
-    def vertical(self, x, y0, y1, net):
+    def vertical(self, x, y0, y1, net, width=M5_W):
         y0, y1 = min(y0, y1), max(y0, y1)
-        for vx, v0, v1, vnet in self.verticals:
-            if abs(vx - x) < M5_W + R("mx_s") and v0 < y1 + R("mx_s") and y0 < v1 + R("mx_s") and vnet != net:
+        for vx, v0, v1, vnet, vw in self.verticals:
+            space = R("mx_s_wide") if max(width, vw) > WIDE else R("mx_s")
+            if abs(vx - x) < (width + vw) // 2 + space and v0 < y1 + space and y0 < v1 + space and vnet != net:
                 raise RuleError(f"lpf4: Metal5 of {net} at x = {x} meets that of {vnet} at x = {vx}")
-        self.verticals.append((x, y0, y1, net))
-        self.block.paint(tech.M5, (x - M5_W // 2, y0 - VIA // 2, x + M5_W // 2, y1 + VIA // 2))
+        self.verticals.append((x, y0, y1, net, width))
+        self.block.paint(tech.M5, (x - width // 2, y0 - VIA // 2, x + width // 2, y1 + VIA // 2))
 
-    def via4(self, x, y):
-        self.block.paint(tech.VIA4, (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+    def via4(self, x, y, cuts=1):
+        half = VIA // 2 if cuts == 1 else VIA2 // 2
+        self.block.paint(tech.VIA4, (x - half, y - VIA // 2, x + half, y + VIA // 2))
 
-    def stub(self, i, side, t, x):
-        """Metal4 from cell i's bus end on track t to x, with a via4 at x. Returns the net."""
+    def stub(self, i, side, t, x, cuts=1):
+        """Metal4 from cell i's bus end on track t to x, with a via4 of one or two cuts at x. Returns
+        the net."""
         cell = self.placed[i]
         net = cell.end_nets(side)[t]
         end = cell.bus_end(side)
-        lo, hi = (min(end, x - VIA // 2), max(end, x + VIA // 2))
+        half = VIA // 2 if cuts == 1 else VIA2 // 2
+        lo, hi = (min(end, x - half), max(end, x + half))
         for st, s0, s1, snet in self.stubs:
             if st == t and s0 < hi + R("mx_s") and lo < s1 + R("mx_s") and snet != net:
                 raise RuleError(f"lpf4: the stub of {net} on track {t} meets that of {snet}")
         self.stubs.append((t, lo, hi, net))
         self.block.paint(tech.M4, track_box(t, lo, hi))
-        self.via4(x, t * BUS_PITCH + BUS_H // 2)
+        self.via4(x, t * BUS_PITCH + BUS_H // 2, cuts)
         return net
 
-    def tap(self, i, side, t, j, to_y=None, bridged=False):
+    def tap(self, i, side, t, j, to_y=None, bridged=False, cuts=1):
         """A tap of the net on track t at the gap right of cell i (side: the cell whose end it is,
         "left" for cell i, "right" for cell i + 1), column j: a via4 on the track there, and a
         Metal5 vertical to to_y with a via4 there where to_y is given. A bridged track is tapped
@@ -272,9 +279,9 @@ class Router:
         y = t * BUS_PITCH + BUS_H // 2
         if bridged:
             net = self.placed[i].end_nets("right")[t]
-            self.via4(x, y)
+            self.via4(x, y, cuts)
         else:
-            net = self.stub(i if side == "left" else i + 1, "right" if side == "left" else "left", t, x)
+            net = self.stub(i if side == "left" else i + 1, "right" if side == "left" else "left", t, x, cuts)
         if to_y is not None:
             self.vertical(x, y, to_y, net)
             self.via4(x, to_y)
@@ -296,12 +303,13 @@ class Router:
 def channel_pair(block, router, tracks_y, drops, swap_x, net_p, net_n):
     """Two Metal4 tracks at tracks_y (lower, upper) for a differential pair, p on the lower track
     left of swap_x and on the upper one right of it, n the other way, as in the Gm cell: p crosses
-    on Metal5, n steps on Metal4. drops: [(x, net, y_from)], each a Metal5 vertical from y_from to
-    its net's track at its x, with a via4 there."""
+    on Metal5, n steps on Metal4. drops: [(x, net, y_from)] or [(x, net, y_from, width)], each a
+    Metal5 vertical from y_from to its net's track at its x, with a via4 there, of two cuts under a
+    wide drop."""
     lo, hi = tracks_y
-    xs = [x for x, _, _ in drops] + [swap_x - 1500, swap_x + 1500]
-    x0, x1 = min(xs) - VIA, max(xs) + VIA
-    for x, _, _ in drops:
+    xs = [x for x, *_ in drops] + [swap_x - 1500, swap_x + 1500]
+    x0, x1 = min(xs) - DROP_W // 2, max(xs) + DROP_W // 2
+    for x, *_ in drops:
         if abs(x - swap_x) < 1200:
             raise RuleError(f"lpf4: a drop at x = {x} is too close to the swap of {net_p}/{net_n} at {swap_x}")
     jog = 510
@@ -315,15 +323,68 @@ def channel_pair(block, router, tracks_y, drops, swap_x, net_p, net_n):
     block.paint(tech.M4, (x0, hi, swap_x + 100, hi + BUS_H))                              # n, left
     block.paint(tech.M4, (swap_x - 100, lo, swap_x + 100, hi + BUS_H))                    # n, the step
     block.paint(tech.M4, (swap_x - 100, lo, x1, lo + BUS_H))                              # n, right
-    router.verticals.append((swap_x, lo, hi + BUS_H, net_p))
-    for x, net, y_from in drops:
+    router.verticals.append((swap_x, lo, hi + BUS_H, net_p, M5_W))
+    for x, net, y_from, *width in drops:
         left = x < swap_x
         on_lo = (net == net_p) == left
         y = (lo if on_lo else hi) + BUS_H // 2
         if net not in (net_p, net_n):
             raise RuleError(f"lpf4: a drop of {net} onto the pair {net_p}/{net_n}")
-        router.vertical(x, y_from, y, net)
-        router.via4(x, y)
+        wide = bool(width) and width[0] > M5_W
+        router.vertical(x, y_from, y, net, width[0] if wide else M5_W)
+        router.via4(x, y, 2 if wide else 1)
+
+
+def drop_zone(router, i):
+    """(least, greatest) x of a wide drop's middle in the gap right of cell i, M5.e from the rail
+    stacks' plates, which reach 200 nm past each bus end into the cell."""
+    x0, x1 = router.gap(i)
+    return x0 + DROP_W // 2 + 400, x1 - DROP_W // 2 - 400
+
+
+def c1_shift(stubs, zone, least, most):
+    """The shift of a C1 pair (its manifest's stubs {key: [x, net]}) that puts one stub of each net
+    into the drop zone, nearest to the zone's middle, within least..most; a RuleError if none does."""
+    lo, hi = zone
+    xs = {net: [x + M5_W // 2 for x, n in stubs.values() if n == net] for net in ("p", "n")}
+    best = None
+    for xp in xs["p"]:
+        for xn in xs["n"]:
+            a = max(lo - min(xp, xn), least)
+            b = min(hi - max(xp, xn), most)
+            want = (lo + hi - xp - xn) // 2
+            dx = min(max(want - want % tech.GRID, a), b)
+            if a <= dx <= b and (best is None or abs(dx - want) < best[0]):
+                best = (abs(dx - want), dx)
+    if best is None:
+        raise RuleError(f"lpf4: no shift within {least}..{most} puts a stub of each net into the gap {lo}..{hi}")
+    return best[1]
+
+
+def c1_drops(block, router, i, stubs, bar_y):
+    """A C1 pair's stubs [(x, net, y_from)] joined to its node's tracks in the gap right of cell i.
+    For each net the stub nearest the gap's middle drops on wide Metal5 to its track there, and the
+    net's other stub drops to the bar of its net (bar_y: net -> the bar's lower edge), which joins
+    it to the first. Every junction takes two Via4 cuts."""
+    x0, x1 = router.gap(i)
+    ends = zip(router.placed[i].end_nets("right"), router.placed[i + 1].end_nets("left"))
+    track = {a: t for t, (a, b) in enumerate(ends) if a == b}
+    lo, hi = drop_zone(router, i)
+    for net in sorted({net for _, net, _ in stubs}):
+        if net not in track:
+            raise RuleError(f"lpf4: no track of {net} is bridged across the gap {x0}..{x1}")
+        (_, _, x, y_from), (_, _, other, other_from) = sorted(
+            (not lo <= x <= hi, abs(2 * x - lo - hi), x, y_from) for x, n, y_from in stubs if n == net)
+        if not lo <= x <= hi:
+            raise RuleError(f"lpf4: no stub of {net} fits the gap {x0}..{x1} (nearest at x = {x})")
+        y = track[net] * BUS_PITCH + BUS_H // 2
+        router.vertical(x, y_from, y, net, DROP_W)
+        router.via4(x, y, cuts=2)
+        bar = bar_y[net] + BUS_H // 2
+        router.vertical(other, other_from, bar, net, DROP_W)
+        for bx in (x, other):
+            router.via4(bx, bar, cuts=2)
+        block.paint(tech.M4, (min(x, other) - DROP_W // 2, bar_y[net], max(x, other) + DROP_W // 2, bar_y[net] + BUS_H))
 
 
 # the block
@@ -337,11 +398,12 @@ STACK_CLEAR = 300
 VT_STACK_LOW = (TRACKS - 1) * BUS_PITCH + BUS_H + STACK_CLEAR
 VSL_STACK_HIGH = -1250
 VSL_TM1_HIGH, VSL_TM2_HIGH = -1200, -800
-# the channels' tracks, from the row outwards: a node pair's two, then single nets
-TOP_TRACKS = ("pair", "pair", "vcm", "pdb", "vdd")
-BOTTOM_TRACKS = ("pair", "pair", "pdb")
-C1_INSET = 2500       # a C1 pair starts this far inside the outer end of its node's first cell
-TOP_NODES = {"s1a": ("s1g1", "left"), "rep": ("rg", "right"), "s2a": ("s2g1", "left")}
+# the channels' tracks, from the row outwards: above, the two bars of a C1 pair and single nets;
+# below, a C2 node's pair one track apart (less coupling between p and n) and a single net
+TOP_TRACKS = ("bar", "bar", "vcm", "pdb", "vdd")
+BOTTOM_TRACKS = ("pair", "", "pair", "pdb")
+TOP_NODES = {"s1a": "s1g3", "rep": "rd", "s2a": "s2g3"}      # each C1 pair over the gap right of this cell
+PARTS_CLEAR = 2000    # a C1 pair right of the vcm cell starts this far past it, clear of the pd buffer
 BOTTOM_NODES = {"s1b": ("s1g1", "left"), "s2b": ("s2g2b", "right")}
 
 
@@ -376,14 +438,24 @@ def lpf4_layout(name="lpf4", sizes=None):
     router = Router(block, placed)
     pairs = {}
 
-    # the C1 pairs above, the C2 pairs below
-    for node, (first, side) in list(TOP_NODES.items()) + list(BOTTOM_NODES.items()):
+    # the C1 pairs above, each as near the middle of the gap where its node's outputs meet as the
+    # replica's pins on the left of the vcm cell and the pd buffer on its right allow; the C2 pairs
+    # below
+    rep_pins_x = router.column(index["rg"], 0) - M5_W // 2 - R("m5_s_wide")
+    for node, (first, side) in [(n, (c, None)) for n, c in TOP_NODES.items()] + list(BOTTOM_NODES.items()):
         top = node in TOP_NODES
         pair = cap_pair(f"lpf4_c_{node}", node, sizes, "bottom" if top else "top")
         cell = placed[index[first]].bbox
         x0, _, x1, _ = pair.bbox
-        inset = C1_INSET if top else 0
-        dx = cell[0] + inset - x0 if side == "left" else cell[2] - inset - x1
+        if top:
+            least, most = -10 ** 9, 10 ** 9
+            if index[first] < index["rg"]:
+                most = rep_pins_x - x1
+            else:
+                least = placed[index["vc"]].bbox[2] + PARTS_CLEAR - x0
+            dx = c1_shift(pair.manifest["stubs"], drop_zone(router, index[first]), least, most)
+        else:
+            dx = cell[0] - x0 if side == "left" else cell[2] - x1
         dy = (frame.top_strip if top else frame.bottom_strip) - pair.manifest["end_y"]
         p, n = netlist.NODES[node]
         use = block.place(pair, f"c{node}", dx, dy, {"p": p, "n": n})
@@ -391,37 +463,32 @@ def lpf4_layout(name="lpf4", sizes=None):
                  for x, net in pair.manifest["stubs"].values()]
         pairs[node] = (use, stubs)
 
-    # top channel: each C1 node from its first cells' shared tracks to its pair
+    # each C1 pair straight down into its gap, one stub of each net to the node's track there, the
+    # other on a Metal4 bar to it
     t_lo, t_hi = frame.top_tracks[:2]
-    taps = {
-        "s1a": [router.tap(index["s1g1"], "left", 0, 0, bridged=True), router.tap(index["s1g1"], "left", 1, 1, bridged=True)],
-        "rep": [router.tap(index["ro"], "left", 0, -1, bridged=True), router.tap(index["ro"], "left", 1, -2, bridged=True)],
-        "s2a": [router.tap(index["s2g1"], "left", 0, 0, bridged=True), router.tap(index["s2g1"], "left", 1, 1, bridged=True)],
-    }
-    for node in TOP_NODES:
-        p, n = netlist.NODES[node]
-        drops = [(x, net, y) for x, net, y in taps[node]] + pairs[node][1]
-        xs = [x for x, _, _ in drops]
-        cells_x = [x for x, _, _ in taps[node]]
-        caps_x = [x for x, _, _ in pairs[node][1]]
-        swap = (max(cells_x) + min(caps_x)) // 2 if min(caps_x) > max(cells_x) else (min(cells_x) + max(caps_x)) // 2
-        swap -= swap % tech.GRID
-        channel_pair(block, router, (t_lo, t_hi), drops, swap, p, n)
+    for node, first in TOP_NODES.items():
+        c1_drops(block, router, index[first], pairs[node][1], {netlist.NODES[node][0]: t_lo, netlist.NODES[node][1]: t_hi})
 
     # bottom channel: s1b from Gm2 of section 1 to Gm3's inputs, to section 2's Gm1 and to its
     # pair; out from Gm2 of section 2 to Gm3's inputs and to its pair
-    b_hi, b_lo = frame.bottom_tracks[:2]
+    b_hi, b_lo = [y for name, y in zip(BOTTOM_TRACKS, frame.bottom_tracks) if name == "pair"]
+    # Gm2's outputs at both ends of its first cell, on wide Metal5 with two cuts a junction, as the
+    # pair's stubs
+    outputs = {}
+    for node, (g2a, first) in (("s1b", ("s1g2a", "s1q")), ("s2b", ("s2g2a", "s2q"))):
+        outputs[node] = [router.tap(index[g2a], "left", 0, 0, bridged=True, cuts=2),
+                         router.tap(index[g2a], "left", 1, 2, bridged=True, cuts=2),
+                         router.tap(index[first], "right", 0, -1, cuts=2),
+                         router.tap(index[first], "right", 1, -3, cuts=2)]
     down = {
         "s1b": [router.tap(index["s1g1"], "right", 2, -1), router.tap(index["s1g1"], "right", 3, -2),
-                router.tap(index["s1g2a"], "left", 0, 0, bridged=True), router.tap(index["s1g2a"], "left", 1, 1, bridged=True),
                 router.tap(index["vc"], "right", 2, -1), router.tap(index["vc"], "right", 3, -2)],
-        "s2b": [router.tap(index["s2g1"], "right", 2, -1), router.tap(index["s2g1"], "right", 3, -2),
-                router.tap(index["s2g2a"], "left", 0, 0, bridged=True), router.tap(index["s2g2a"], "left", 1, 1, bridged=True)],
+        "s2b": [router.tap(index["s2g1"], "right", 2, -1), router.tap(index["s2g1"], "right", 3, -2)],
     }
     for node in BOTTOM_NODES:
         p, n = netlist.NODES[node]
-        drops = down[node] + pairs[node][1]
-        xs = sorted(x for x, _, _ in drops)
+        drops = down[node] + [(*d, DROP_W) for d in outputs[node] + pairs[node][1]]
+        xs = sorted(x for x, *_ in drops)
         gaps = [(b - a, (a + b) // 2) for a, b in zip(xs, xs[1:])]
         _, swap = max(gaps)
         swap -= swap % tech.GRID

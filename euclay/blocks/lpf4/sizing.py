@@ -44,13 +44,13 @@ def _number(table, key, where, positive=True):
     return value
 
 
-SPEC_KEYS = ("fc_hz", "order", "noise_max_uvrms", "noise_target_uvrms", "cm_loop_max", "damping_ratio", "vcm_scale",
-             "load_out_ff", "load_rep_ff", "wire", "footer_drop_pct", "mim_unit_um")
+SPEC_KEYS = ("fc_hz", "fc_row_mhz", "order", "noise_max_uvrms", "noise_target_uvrms", "cm_loop_max", "damping_ratio", "vcm_scale",
+             "load_out_ff", "load_rep_ff", "wire", "footer_drop_pct", "mim_unit_um", "fc_mismatch_pct")
 WIRE_KEYS = ("p_ff", "n_ff", "pn_ff", "side_ff")
 CHAR_CELL = ("vtune_nom_v", "cin_ff", "cout_ff", "cq1_ff", "cq2_ff", "cqd_ff", "gm_ms", "gres_ms", "gq1_ms", "gq2_ms",
              "gqd_ms", "gcm_ms", "gmcm_ms", "gq1cm_ms", "gq2cm_ms")
-CHAR_FILTER = ("noise_worst_uvrms", "fc_ff_1v0_mhz", "fc_ss_1v3_mhz", "fc_slope_ss_1v3_per_v", "idd_ss_1v3_ma",
-               "footer_r_ohm", "cm_loop_worst", "track_ratio")
+CHAR_FILTER = ("noise_worst_uvrms", "fc_ff_1v0_mhz", "fc_ss_1v3_mhz", "fc_ff_1v0_mc_mhz", "fc_ss_1v3_mc_mhz",
+               "fc_slope_ss_1v3_per_v", "idd_ss_1v3_ma", "footer_r_ohm", "cm_loop_worst", "track_ratio")
 CHAR_REF = ("width_scale", "gq1_scale", "gq2_scale", "damp_scale", "c_side_f", "rep_trim", "footer_w_um")
 TRACK_WINDOW = 0.1      # a tracking ratio further than this from 1 is no wiring effect but a broken run
 
@@ -61,13 +61,13 @@ def read_design(path=DESIGN):
     spec = tables.keys(doc["spec"], SPEC_KEYS, f"{where}: [spec]", SizingError)
     out = {"spec": {}}
     for key in SPEC_KEYS:
-        if key in ("load_out_ff", "load_rep_ff"):
+        if key in ("load_out_ff", "load_rep_ff", "fc_row_mhz"):
             pair = spec[key]
             if not (isinstance(pair, list) and len(pair) == 2):
                 raise SizingError(f"{where}: [spec] {key} = {pair!r} is not [least, greatest]")
             lo = _number({"v": pair[0]}, "v", f"{where}: [spec] {key}", positive=False)
             hi = _number({"v": pair[1]}, "v", f"{where}: [spec] {key}", positive=False)
-            if lo < 0 or hi < lo:
+            if lo < 0 or hi < lo or (key == "fc_row_mhz" and not 0 < lo < hi):
                 raise SizingError(f"{where}: [spec] {key} = {pair}: not 0 <= least <= greatest")
             out["spec"][key] = (lo, hi)
         elif key == "wire":
@@ -78,6 +78,11 @@ def read_design(path=DESIGN):
             value = spec[key]
             if isinstance(value, bool) or not isinstance(value, int):
                 raise SizingError(f"{where}: [spec] order = {value!r} is not an integer")
+            out["spec"][key] = value
+        elif key == "fc_mismatch_pct":
+            value = _number(spec, key, f"{where}: [spec]", positive=False)
+            if not 0 <= value < 100:
+                raise SizingError(f"{where}: [spec] fc_mismatch_pct = {value} is not a share of fc in 0..100 %")
             out["spec"][key] = value
         else:
             out["spec"][key] = _number(spec, key, f"{where}: [spec]")
@@ -195,12 +200,18 @@ def size(design, char):
     fc = spec["fc_hz"]
     q1, q2 = q_values(spec["order"])
     out = {"filter": {}, "cells": {}, "node": {}, "device": {}}
-    # 1. c_side from the noise row
-    c_side = ref["c_side_f"] * (cf["noise_worst_uvrms"] / spec["noise_target_uvrms"]) ** 2
-    # 2. the window centred on the filter's fc at the clamp ends
-    s = fc / math.sqrt(cf["fc_ff_1v0_mhz"] * 1e6 * cf["fc_ss_1v3_mhz"] * 1e6)
+    # 1. the widths from the noise row: the noise is mostly the signal inverters' flicker noise, whose
+    # power follows 1/W whatever c_side is
+    k = ref["width_scale"] * (cf["noise_worst_uvrms"] / spec["noise_target_uvrms"]) ** 2
+    # 2. c_side that puts the window's ends at those widths geometrically about the middle of row fc,
+    # each end the further out of fc on either view at any load and fc where the mismatch rows are
+    # judged widened by the spread of their samples
+    m = spec["fc_mismatch_pct"] / 100
+    top = max(cf["fc_ff_1v0_mhz"], cf["fc_ff_1v0_mc_mhz"] * (1 + m))
+    bottom = min(cf["fc_ss_1v3_mhz"], cf["fc_ss_1v3_mc_mhz"] * (1 - m))
+    s = math.sqrt(spec["fc_row_mhz"][0] * spec["fc_row_mhz"][1] / (top * bottom))
+    c_side = ref["c_side_f"] * (k / ref["width_scale"]) / s
     grow = c_side / ref["c_side_f"]
-    k = ref["width_scale"] * grow * s
     gm = 2 * math.pi * fc * c_side
     # 2b. the replica's capacitance trimmed so that the filter's fc lands on fc where the loop locks
     if abs(cf["track_ratio"] - 1) > TRACK_WINDOW:

@@ -57,7 +57,7 @@ filter's fc on its schematic netlist, the row `euclay:schematic:fc`), then
 | `tests/cases/`, `tests/fixtures/` | the tests' hand-written inputs, and files copied from real runs (signoff's values.csv) |
 | `study/` | the cell study, the tuning-window study, the cancellation-length study of the filter, the mismatch and P/N scans, the review cases, the vcm keeper study, the step check (`study/README.md`) |
 | `study/results/` | the studies' generated results, and the histories of the cell and the filter (`gm_cell_history.md`, `lpf4_history.md`) |
-| `doc/` | the reference of the filter (`lpf4.md`) and of the cell (`gm_cell.md`), the datasheet's draft (`lpf4_datasheet.md`), the generated tables of the last sign-off runs (`gm_cell_table.md`, `lpf4_table.md`), the review table (`design_review.rst`) |
+| `doc/` | the reference of the filter (`lpf4.md`) and of the cell (`gm_cell.md`), the datasheet's draft (`lpf4_datasheet.md`), the generated tables of the last sign-off runs (`gm_cell_table.md`, `lpf4_table.md`, `lpf4_table5.md`) and of fc on the schematic (`lpf4_schematic_fc.md`), the review table (`design_review.rst`) |
 
 `make deps`, `make gds`, `make lef`, `make geometry`, `make kit-rules`, `make netlists`, `make build`, `make check`, `make pincap`, `make wiring`, `make schematic-fc`, `make sizing`, `make schematic`,
 `make study`, `make study-cancel`, `make study-keeper`, `make steps`, `make datasheet`, `make picture` and `make rails` name each step;
@@ -76,14 +76,16 @@ nothing under `build/` is committed. `make lef` writes lpf4's LEF abstract (buil
   `signoff run signoff/primitives.toml`.
 - `gm_cell`, redesigned for the filter (cancellation inverters at 0.135/0.13 µm) and laid out as
   instances two levels deep, mirror-symmetric with its buses swapped at the centre line: drc, lvs,
-  pex and its planted fault pass, and its p and n pin capacitances agree within 2 % (`make pincap`); g_res/Gm misses ±0.03 at 1 of 27 points and the lone cell's CM gain
-  misses 0.7 at 24 of 27 (open items with their figures; the filter rows they stand for are met).
+  pex and its planted fault pass, and its p and n pin capacitances agree within 2 % (`make pincap`);
+  fu at 1.3 V misses 192 MHz at 1 of 9 points and the lone cell's CM gain misses 0.7 at 24 of 27
+  (open items with their figures; the filter rows they stand for are met).
 - `lpf4` is laid out whole (doc/lpf4.md, "Layout"; doc/lpf4_layout.png): every cell it places
   and the filter pass drc, lvs and pex, the geometry check covers the filter, and its LEF
-  (`views/lpf4.lef`, written by Magic) passes the lef and rebuilt checks. Every row is judged on the
-  RC extraction, and the sizing runs on it: each node's wiring from the extracted nets, the clamps'
-  fc and the replica's tracking from the extraction, the replica's capacitance trimmed for the
-  signal wiring's resistance (doc/lpf4.md, "Sizing on the extraction"). The figures of the last
+  (`views/lpf4.lef`, written by Magic) passes the lef and rebuilt checks. signoff judges every row
+  on the RC extraction, and `make check` holds fc on the schematic (row `euclay:schematic:fc`,
+  doc/lpf4_schematic_fc.md). The sizing runs on the extraction: each node's wiring from the
+  extracted nets, the replica's tracking from the extraction, and the tuning window's ends on the
+  schematic and the extraction (doc/lpf4.md, "Sizing on the extraction"). The figures of the last
   sign-off run are in doc/lpf4_table.md and the tuning window's budget in doc/lpf4_table5.md.
   The crossings of the specification's ranges are in study/results/crossings.md. The Verilog-A
   model and the datasheet are open items (`signoff/pending`).

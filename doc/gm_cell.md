@@ -44,15 +44,16 @@ The signal gate length and the two wide fingers come from the window study on ex
 (`study/window_results.md`, row L 0.20 with wp/wn 2), because the window falls with finger width.
 The cancellation inverters have gate lengths of their own, chosen on the filter
 (`study/results/cancel_study.md`, row L135_130), which keep g_res close to zero over the filter's
-nine lock points. Their widths centre g_res/Gm at the filter level, and sizing sets the total width
-for Gm = 2π·fc·c_side at the middle of the window.
+nine lock points. Their widths centre g_res/Gm at the filter level. Sizing sets the total width
+from the filter's noise row, and c_side so that the window's ends lie about the middle of the
+filter's fc row.
 
 The integrator capacitance of the cell bench is the replica's c_side (`c_side_f` times `rep_trim`
 of `[filter]`), the integrator whose unity-gain frequency the tuning loop holds at fc, and a test
 holds the bench's `c_side` parameter equal to it. The filter's own nodes carry `c_side_f`, and
-their wiring resistance lowers fc by as much as the trim raises the replica's capacitance
-(doc/lpf4.md, "Sizing on the extraction"). The bench measures it from a cap_cmim of that drawn
-value, so the corner's MIM factor comes in through the kit's model.
+the trim makes up what the replica and the filter's nodes differ by on the extraction, in wiring
+and its resistance (doc/lpf4.md, "Sizing on the extraction"). The bench measures it from a
+cap_cmim of that drawn value, so the corner's MIM factor comes in through the kit's model.
 
 ## Layout
 
@@ -100,12 +101,14 @@ in schematic and layout alike, so that lvs still matches) is caught by row gm.
 
 | row | verdict |
 |---|---|
-| fu_at_1v0, fu_at_1v3, gq, gm, trip | met at every point |
-| gres | missed at one point (ss −40 °C, 1.0 V), a vtune the loop never settles to at ss, open in `signoff/pending` |
+| fu_at_1v0, gres, gq, gm, trip | met at every point |
+| fu_at_1v3 | missed at ss 125 °C, open in `signoff/pending` |
 | acm | missed at most points, open in `signoff/pending` |
-| idd (stretch) | over at five points, none of them a point where the loop settles |
+| idd (stretch) | over at four points, none of them a point where the loop settles |
 
-The filter rows that gres and acm stand for are met. The filter's butter_dev holds at the nine
+The filter rows that fu_at_1v3 and acm stand for are met. The filter's window is centred over its
+schematic and its extraction (doc/lpf4.md, "The window on the two views"), so with the replica's
+capacitance the cell's fu sits low at ss and 1.3 V, as the filter's fc does on the extraction. The filter's butter_dev holds at the nine
 points (doc/lpf4_table.md), and the CM loop gain of each section stays under its bound because the
 damping cell on each V1 node adds CM conductance (`cm_loop_*` of `[filter]` in the sizes table). A
 lone cell with acm above 1 would latch in common mode.
@@ -128,8 +131,8 @@ Gm(ff, 1.0 V), must reach 1.0 for fc within ±10 % at both clamps (architecture 
 above 1.0 is the margin that Table 5 spends. Centred, each clamp sits (1.222/r)^½ − 1 away from fc.
 `euclay/measure/window.py` computes both, and its tests hold them to hand calculations.
 
-The filter centres the window on its own fc at the clamps (design review R14, doc/lpf4.md,
-"Sizing"), so the cell's fu rows are a proxy for the bare window.
+The filter centres the window on its own fc at the clamps, on its schematic and its extraction
+(design review R14, doc/lpf4.md, "Sizing"), so the cell's fu rows are a proxy for the bare window.
 
 ## Limits of the checks
 

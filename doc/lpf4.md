@@ -78,7 +78,7 @@ node's pin, load and wiring capacitance, and c_mim = c_side_drawn/4. Each MIM is
 n × n square units in parallel inside a ring of shorted dummy units of the same size. n is chosen
 so that the unit side comes nearest `mim_unit_um` of the design inputs, and the side is solved from
 c_mim/n² with the one capacitance function `cmim_c` of the cap_cmim array. The C1 nodes and the
-replica take 4 × 4 units and the C2 nodes 6 × 6, all about 3.2 µm, so that every node is built of
+replica take 4 × 4 units and the C2 nodes 6 × 6, all about 2.9 µm, so that every node is built of
 units of nearly one size. The C2 nodes s1b and s2b are sized to 2·c_side. The per-node values are
 the `[node.*]` tables of the sizes file (c_par_f, c_side_drawn_f, c_mim_f, mim_units, mim_unit_um,
 p), and the schematic gives each MIM as one cap_cmim of the unit size with m = n².
@@ -103,8 +103,9 @@ so that pin and wiring capacitance scale alike on both (design review R21). Besi
 dummy unit cell ro puts a second output on the node, its inputs on vcm, and two dummy unit cells
 ria and rib put two inputs on it, the outputs of each joined on a net of its own (rep_da, rep_db)
 so that it cannot latch. On the layout the replica is the mirror image of section 1's first five
-cells with its MIM pair in the place of s1a's, so that its node is routed like s1a. How well the
-replica tracks the filter shows in row fc at the points where the loop locks inside its range.
+cells, and its MIM pair drops into the gap between rd and ro as the pair of s1a drops into the gap
+between s1g3 and s1q, so that its node is routed like that of s1a. How well the replica tracks the
+filter shows in row fc at the points where the loop locks inside its range.
 
 ## Common mode and the vcm pin
 
@@ -203,15 +204,22 @@ temperature (the spread column of the first table).
 with every cell it places (doc/lpf4_layout.png, `make picture`). The 16 Gm cells stand in one row
 in signal-flow order: section 1, the replica, the vcm cell, section 2. Neighbours alternate in
 orientation, so that each bus a pair of cells shares meets on the same track and is joined by
-Metal4 across the junction. The rest of each node is routed in two channels, one above and one
-below the row, on Metal4 tracks with Metal5 verticals in the gaps between cells. Each differential
-pair of tracks swaps at the middle of its run, as the buses of the Gm cell do.
+Metal4 across the junction.
 
-Each C1 pair (s1a, s2a, rep) stands above its node's first cells and each C2 pair (s1b, s2b) below
-its section. A pair is two arrays side by side, the right one mirrored. Each top plate leaves its
+A pair of MIMs is two arrays side by side, the right one mirrored. Each top plate leaves its
 TopMetal1 sheet on TopMetal2 into the gap between the arrays and drops to Metal5 there, each bottom
 plate leaves its Metal5 plate directly. The four stubs of a pair, n p n p, lie mirror-symmetric
-about its middle.
+about its middle. Each C1 pair (s1a, rep, s2a) stands above the gap where its node's output buses
+meet, between Gm3 and the damping cell of its section (between rd and ro for the replica), as near
+the gap's middle as the replica's pins and the pd buffer allow. For each net the stub nearest the
+gap's middle drops straight to the node's track there, and the net's other stub joins it on a
+Metal4 bar under the pair. Each C2 pair (s1b, s2b) stands below its section and is joined in a
+channel under the row, on two Metal4 tracks with a free track between them, to the outputs of Gm2
+at both ends of its first cell, to the inputs of Gm3 and, for s1b, to the inputs of section 2's
+Gm1. The channel's tracks swap at the middle of their longest run, as the buses of the Gm cell do.
+The drops, the output taps and the stubs' verticals are Metal5 0.72 µm wide with two Via4 cuts at
+each junction, because the resistance between a node's MIMs and its cells lowers fc where the
+replica does not see it (below, "The window on the two views").
 
 The vcm switch and the pd buffer sit above the replica's end, beside its four pins, the keeper
 between the first two C1 pairs and the hold switches beside the last one. The footer sits between
@@ -250,11 +258,11 @@ gate at each end of each of its 74 diffusion rows, and each of its ten MIM array
 its dummy ring. `make kit-rules` measures LU.b and the wide-line spacing of the kit's deck on
 every layout with the project's own script (`euclay/kit_rules.py`).
 
-The layout measures 229.8 µm × 83.4 µm, 19174 µm² (the area figure of signoff's lvs), within the
-stretch bound of 20000 µm². The footer's 160 fingers of 13.75 µm per device fold into two rows,
-84.3 µm × 31.4 µm, so that it fits between the C2 pairs at their height (33 µm); with 10 µm
-fingers in four rows it stood 46.7 µm tall and the block measured 22258 µm². The MIM arrays and
-their dummy rings take about 8500 µm² of the total.
+The layout measures 229.8 µm × 79.0 µm, 18171 µm² (the area figure of signoff's lvs), within the
+stretch bound of 20000 µm². The footer's 168 fingers of 13.75 µm per device fold into two rows,
+88.4 µm × 31.4 µm, so that it fits between the C2 pairs at about their height; with 10 µm
+fingers in four rows it would stand 46.7 µm tall. The MIM arrays and their dummy rings take about
+7100 µm² of the total.
 
 ## Tuning interface
 
@@ -275,13 +283,14 @@ The DC gain is Gm1/Gm3 / (1 + (Gq/Gm)·g_res(V2)/Gm). It carries the mismatch of
 of the cancellation inverters on V2, weighted by Gq1/Gm in section 1.
 `study/results/mismatch_groups.md` gives the share of each group of instances (row "all" for the
 block). The own rows fc_mc and butter_dev_mc at tt 27 °C, and fc_mc_clamped and
-butter_dev_mc_clamped at ss and ff 125 °C where the loop rests at its clamps, hold every one of 30
+butter_dev_mc_clamped at ss and ff 125 °C, the points nearest the loop's clamps, hold every one of 30
 fixed-seed samples to Table 2's limits. Note that the spread of fc under mismatch (row "all", sigma
 of fc) is larger than the g_res and mismatch entry of Table 5, while the fc rows still hold at every
 sample.
 
-At ss 125 °C and ff 125 °C the loop rests at a clamp, and fc carries the residual that Table 5's
-first entry allows (rows vtune and fc of doc/lpf4_table.md).
+At ss the loop rests at its upper clamp at every temperature, and fc carries the residual of
+Table 5's first entry (rows vtune and fc of doc/lpf4_table.md). At ff 125 °C it locks just over
+its lower clamp.
 
 On the schematic the two halves are exactly equal, so the thd bench sees no even harmonics. Mismatch
 and layout will add a second harmonic, and thd under mismatch is not simulated.
@@ -298,10 +307,10 @@ by the schematic writer, the SPICE writer and the layout, and a test holds the n
 
 | step | rule | result |
 |---|---|---|
-| c_side | from the noise row, c_side = c_side_ref·(noise_worst_ref/noise_target)², with the target under the row at the worst of the nine points | `c_side_f`, `noise_predicted_uvrms` |
-| window | Gm/c_side scaled so that fc(ff, 1.0 V) and fc(ss, 1.3 V) on the extraction, at their worst temperatures, sit geometrically about fc | `centre_factor` |
+| widths | from the noise row, width_scale = width_scale_ref·(noise_worst_ref/noise_target)², with the target under the row at the worst of the nine points | `width_scale`, `noise_predicted_uvrms` |
+| window | c_side = c_side_ref·(width_scale/width_scale_ref)/s, where s puts the window's two ends geometrically about the middle of row fc, √(180·220) MHz. The upper end is the greater of fc at ff and 1.0 V on either view at any output load and fc on the extraction at the nominal loads times 1 + `fc_mismatch_pct`, the lower end the smaller of fc at ss and 1.3 V on either view at any load and fc on the extraction at the nominal loads times 1 − `fc_mismatch_pct`, each at its worst temperature | `c_side_f`, `centre_factor` |
 | replica | its c_side times the reference's trim over the tracking ratio (fc over 200 MHz where the loop locks at tt 27 °C, on the extraction) | `rep_trim` |
-| Gm | 2π·fc·c_side | `gm_s`, `width_scale` |
+| Gm | 2π·fc·c_side | `gm_s` |
 | Gq | Gq1/Gm = 1/Q1 and Gq2/Gm = 1/Q2, each damping cell scaled from its measured conductance in the damping wiring | `gq1_scale`, `gq2_scale`, `damp_scale` |
 | c_par | per node, the pins on it at tt 27 °C and the nominal vtune, the nominal load and the node's extracted wiring, (p + n)/2 + 2·pn | `[node.*]` c_par_f, wire_p_f, wire_n_f, wire_pn_f, pins |
 | MIMs | c_side_drawn = c_side (twice on s1b and s2b, times the trim on rep) − c_par, c_mim = c_side_drawn/4 | `[node.*]` c_mim_f, mim_units, mim_unit_um |
@@ -309,10 +318,13 @@ by the schematic writer, the SPICE writer and the layout, and a test holds the n
 | CM loop | each section under `cm_loop_max`, at tt 27 °C and at the worst of the nine points | `cm_loop_s1`, `cm_loop_s2`, `cm_loop_worst` |
 | footer | drop at the upper clamp within `footer_drop_pct` of fc, with the footer's own resistance (the schematic's) | `footer_drop_mv`, `[device.footer]` |
 
-In the cell style, the cross-coupled NMOS finger is chosen and the self-loaded finger centres
-g_res/Gm over the nine lock points at the filter level. Sizing then scales every width by
-`width_scale`. Less cancellation conductance lowers the noise, since the cancellation inverters'
-channel noise adds to that of the signal inverters, and raises the lone cell's CM gain.
+In the cell style, the cross-coupled NMOS finger is chosen and the self-loaded finger sets the
+filter's DC gain. At 0.875 µm the gain on the extraction is +0.05, +0.11 and −0.19 dB at the points
+of the mismatch rows (tt 27 °C, ss and ff 125 °C), and the lone cell's g_res/Gm stays within its
+±0.03 at all 27 points of doc/gm_cell_table.md, which 0.88 µm misses at ss −40 °C and 1.0 V. Sizing
+then scales every width by `width_scale`. Less cancellation conductance lowers the noise, since the
+cancellation inverters' channel noise adds to that of the signal inverters, and raises the lone
+cell's CM gain.
 
 ### Sizing on the extraction
 
@@ -320,47 +332,43 @@ Each integrator node's wiring is read from the RC extraction by
 `python3 -m euclay.measure.node_wire` (p and n to every other net, and p to n), which also solves
 each node's wiring alone with ngspice at 1 MHz as a second figure (they agree to 0.01 %). The
 characterisation runs the cells and the noise on the schematic with those three capacitances
-lumped on each node, and the clamps' fc and the tracking on the extraction itself.
+lumped on each node, the tracking on the extraction, and the ends of the window on the schematic
+and on the extraction.
 
-The wiring adds 128 to 187 fF per side to the nodes (10 to 14 % of c_side). It is not the only
-effect of the layout. The signal nodes' wiring resistance, 60 to 130 Ω from the MIMs to the cells'
-drains and gates (the single-cut Via2 to Via4 stacks of the cells and of the taps), shifts the
-filter's fc 4.7 % below the replica's lock point, which the replica, a lossy integrator, does not
-see. With every resistor of the signal nets shorted in the extracted netlist, fc at tt 27 °C and a
-held vtune rose from 189.2 to 198.7 MHz, and the lumped capacitances alone gave 200.4 MHz. The
-sizing takes the shift up in the replica's capacitance (`rep_trim`, 1.048), so that the loop sets a
-Gm higher by the same ratio, and it centres the window on the clamps' fc of the extraction.
+The noise target is 590 µVrms, 1.7 % under the row. The noise is mostly the signal inverters'
+flicker noise, integrated from 1 kHz, so it follows their widths and hardly c_side, and the sizing
+sets the widths from it and c_side from the window. A lower target widens every cell, and with
+them the supply current at the upper clamp, the footer that carries it and the leakage in
+power-down (row ipd).
 
-The noise target is 580 µVrms, 3.3 % under the row. The noise is mostly the signal inverters'
-flicker noise, integrated from 1 kHz, so it follows their widths more than c_side. A c_side 6.5 %
-smaller at widths 1 % narrower raised it by 0.3 %. The smallest capacitance that the row allows keeps
-the supply current under the idd row at the crossing of fast transistors with slow capacitors
-(ff, wcs, 125 °C, study/results/crossings.md).
+The sizes converge in passes, each characterising the layout of the previous pass's sizes
+(`make sizing`, then `make schematic` and `make build`). The committed characterisation puts the
+window's ends at 220.9 MHz (the schematic, ff 125 °C, 20 fF on each output) and 182.5 MHz (the
+extraction, ss 125 °C, its 193.1 MHz less the 5.5 % of mismatch), and its pass moved c_side by 2.0 %
+and the widths by 1.1 %. A characterisation of the committed layout itself, not committed, puts
+them at 217.9 and 180.2 MHz, within 0.5 % of the middle. The extraction of the committed layout
+holds every node's wiring within 0.7 % of `design/lpf4_wire.toml`, and `make check` fails when a
+node is more than 1 % off (`make wiring`).
 
-Six passes were run on 2026-12-24, each from the extraction of the previous pass's layout
-(`signoff extract`). Passes 1 to 3 took the clamps' fc from the schematic with lumped wiring,
-passes 4 to 6 from the extraction, with the replica trim and the noise target of 580 µVrms.
+### The window on the two views
 
-| pass | wiring s1a / s1b / s2a / s2b / rep (fF) | clamps' fc ff 1.0 V / ss 1.3 V (MHz) | tracking | c_side (fF) | width scale | rep_trim |
-|---|---|---|---|---|---|---|
-| 1 | 138.3 / 201.2 / 136.1 / 153.9 / 159.7 | 203.5 / 196.2 (schematic, no wiring) | | 1213.1 | 1.1429 | |
-| 2 | 134.6 / 197.0 / 132.6 / 151.7 / 154.8 | 201.1 / 197.7 (lumped) | | 1209.2 | 1.1430 | |
-| 3 | 134.6 / 197.1 / 132.6 / 151.6 / 154.9 | 202.3 / 199.0 (lumped) | | 1207.1 | 1.1372 | |
-| 4 | 134.5 / 196.9 / 132.4 / 151.3 / 154.7 | 191.3 / 186.6 (extracted) | 0.9535 | 1128.9 | 1.1260 | 1.0488 |
-| 5 | 132.2 / 193.7 / 130.2 / 149.1 / 153.6 | 201.7 / 196.9 (extracted) | 0.9977 | 1061.9 | 1.0629 | 1.0512 |
-| 6 | 128.1 / 186.8 / 127.7 / 142.2 / 151.1 | 202.7 / 198.0 (extracted) | 1.0032 | 1057.2 | 1.0565 | 1.0478 |
-
-Each row's wiring is that of the layout of the pass before, and its clamps' fc and tracking are
-the characterisation of that layout. Pass 6 moved c_side by 0.45 %, the widths by 0.6 % and the
-trim by 0.3 %. The footer of pass 6 was then drawn with 13.75 µm fingers (172 of them, the same
-width) to fit between the C2 pairs, and the self-loaded inverters' width of the cell style went
-from 0.88 to 0.87 µm with the characterisation of pass 6 (the committed sizes). On the extraction
-the wiring lowers the DC gain by about 0.1 dB at every point, and at ff 125 °C, where the loop
-rests at 1.0 V, it reached −0.31 dB, so butter_dev_mc_clamped read 1.024 dB in one sample. The
-narrower self-loaded inverters cancel more of the output conductance and raise the DC gain by
-0.16 dB there (0.11 dB at ss −40 °C), and fc by about 1.7 %. The extraction of the committed layout
-holds every node's wiring within 0.2 % of `design/lpf4_wire.toml`, and `make check` fails when
-a node is more than 1 % off (`make wiring`).
+The schematic holds the drawn MIMs and the cells, but neither the wiring nor its resistance. The
+wiring adds 120 to 163 fF per side to the nodes (`design/lpf4_wire.toml`), most of it between p and
+n: in the cells' buses, in the MIM arrays beside the MIMs themselves and in the routing. The
+resistance between a node's MIMs and its cells lowers fc further where the replica, a lossy
+integrator, does not see it, which is why the layout joins each C1 pair straight to its node's
+tracks and every junction on the way takes two cuts. At a held vtune the schematic's fc lies about
+11 % above the extraction's (ff 125 °C, 1.0 V: 220.9 MHz with 20 fF on each output against
+197.2 MHz at the nominal loads in the committed characterisation). Where the loop locks, the
+replica's trim keeps the extraction's fc at the reference, and the schematic's lies 4 to 5 %
+under it (doc/lpf4_schematic_fc.md). At the clamps nothing makes up the difference. The highest fc
+of the window is the schematic's at ff 125 °C on the lower clamp with the least output load, the
+lowest the extraction's at ss 125 °C on the upper clamp, where the 30 mismatch samples of row
+fc_mc_clamped spread fc by 3.4 to 5.9 % below the nominal (three layouts, `fc_mismatch_pct`). The
+window's ends are put geometrically about the middle of row fc, which leaves about 1 % to 220 MHz
+on the schematic and the least mismatch sample just over 180 MHz on the extraction
+(doc/lpf4_table.md and its values.csv). On the extraction the window therefore sits low, and at ss
+the loop rests at 1.3 V at every temperature.
 
 The hand checks are in `tests/test_sizing.py`.
 
@@ -422,20 +430,29 @@ samples) are printed in the run's values.csv.
 | va_fc, va_gain | binding | open, no Verilog-A model yet |
 | offset | stretch | not measured yet |
 
-The figures below are those of the sign-off run of `taskset -c 0,1 bash .ci/run` on a clean
-clone of 63c9fe4 (doc/lpf4_table.md and its values.csv).
+The figures below are those of the sign-off run `signoff run signoff/lpf4.toml` of 2026-12-25 on
+the committed layout, 8 cores, with its values.csv.
 
 | row | worst | at |
 |---|---|---|
-| fc | 199.7 ... 207.6 MHz | ss −40 °C, ff −40 °C |
-| idd | 7.01 mA | ss 125 °C, the loop at 1.3 V |
-| noise | 587.1 µVrms | ss 125 °C |
-| butter_dev_mc | 0.678 dB | tt 27 °C, sample 27 |
-| butter_dev_mc_clamped | 0.948 dB | ff 125 °C, sample 17 |
-| fc_mc, fc_mc_clamped | 192.0 ... 213.8 MHz | tt 27 °C sample 25, ff 125 °C sample 10 |
-| fc_load | 196.4 ... 211.5 MHz | ss −40 °C (100 fF, 0), ff −40 °C (20 fF, 20 fF) |
+| fc | 190.6 ... 203.8 MHz | ss 125 °C (the loop at 1.3 V), ff −40 °C |
+| idd | 6.86 mA | ss 125 °C, the loop at 1.3 V |
+| noise | 592.3 µVrms | ss 125 °C |
+| butter_dev_mc | 0.758 dB | tt 27 °C, sample 30 |
+| butter_dev_mc_clamped | 0.870 dB | ff 125 °C, sample 25 |
+| fc_mc | 186.0 ... 210.5 MHz | tt 27 °C, samples 21 and 24 |
+| fc_mc_clamped | 180.3 ... 209.9 MHz | ss 125 °C sample 21, ff 125 °C sample 24 |
+| fc_load | 189.0 ... 207.9 MHz | ss 125 °C (100 fF, 0), ff −40 °C (20 fF, 20 fF) |
 
-The ipd row misses its stretch bound where the footer stack leaks most (7.62 µA at ff 125 °C).
+The least sample of fc_mc_clamped, 180.3 MHz at ss 125 °C, lies 5.4 % under its nominal and 0.1 %
+over the row's limit: the window's lower end carries the mismatch spread of `fc_mismatch_pct`, and
+this draw of the 30 samples falls near its edge. On the schematic (doc/lpf4_schematic_fc.md) fc
+reads 186.1 to 217.9 MHz over the nine points and the load ends, the highest at ff 125 °C with
+20 fF on each output; the schematic's other binding rows, `signoff sim signoff/lpf4.toml BENCH
+--schematic` for noise, op, thd, startup and burst, read at most 581.9 µVrms, 5.91 mA, −60.7 dB,
+11.5 ns and 12.1 ns.
+
+The ipd row misses its stretch bound where the footer stack leaks most (7.48 µA at ff 125 °C).
 
 ### Tuning window
 
@@ -444,32 +461,27 @@ doc/lpf4_table5.md (`python3 -m euclay.blocks.lpf4.table5`). The replica-to-filt
 fc error where the loop locks, the residual the fc error where it rests at a clamp, the footer drop
 the footer's vsl at a clamp, and the rail entry the larger of the cells' vt − vsl spread and the
 replica's offset from the filter's cells, each drop times the slope of fc with vtune at the upper
-clamp. The residual is within its budget. Four entries are over theirs, while the fc rows hold at
-every point, sample and load.
+clamp. The tracking and the rail entry are within their budgets. Three entries are over theirs,
+while the fc rows hold at every point, sample and load.
 
-- The tracking reads +3.8 % at ff −40 °C and −0.2 % at ss −40 °C. The replica's trim is set at
-  tt 27 °C, and the signal wiring's resistance, which the trim stands for, follows the resistance
-  corner and temperature (bcs and cold at ff lower it).
-- The footer drop reads 1.41 % at ss 125 °C. The footer is sized on its own resistance, and the
+- The residual reads −4.7 % at ss 125 °C. The window is centred over the schematic and the
+  extraction (above, "The window on the two views"), and on the extraction it sits low.
+- The footer drop reads 1.40 % at ss 125 °C. The footer is sized on its own resistance, and the
   vsl rail's wiring between the footer and the cells adds about half as much again.
-- The rail entry reads 0.51 % at ss 125 °C against 0.5 %.
-- σ(fc) over the 30 mismatch samples is 2.4 %, as on the schematic.
+- σ(fc) over the 30 mismatch samples is 2.5 %.
 
 ### Crossings
 
 The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the
 low supply with either capacitor corner, each MOS corner against the opposite passive corner at
 three temperatures, and typical at both supplies) are run outside CI on the RC extraction by
-`study/crossings.py` (study/results/crossings.md). Every lpf4 row is met at all eleven: fc 198.6 to
-205.8 MHz, the largest idd 7.31 mA (ff, wcs, 125 °C). Before the noise target went from 560 to
-580 µVrms and the sizing ran on the extraction, that crossing read 10.42 mA. The gm_cell proxies
-acm and fu_at_1v0 miss there as at the nine points (signoff/pending).
+`study/crossings.py` (study/results/crossings.md). Every lpf4 row is met at all eleven: fc 195.7 to
+202.4 MHz, the largest idd 7.65 mA (ff, wcs, 125 °C). Of the gm_cell proxies, acm misses there as
+at the nine points (signoff/pending), and fu_at_1v3 is met, since no crossing is slow and hot.
 
 ### CI time
 
-`taskset -c 0,1 bash .ci/run` on a clean clone of 63c9fe4 with an empty HOME took 57 min 24 s of
-wall time (install 5 s, build 18 s, tests 124 s, check 82 s, primitives 126 s, gm_cell 51 s,
-lpf4 3037 s), within the 60 minutes of the architecture's budget with 2.6 minutes to spare.
+The two-core time of `.ci/run` is not measured on this layout yet.
 
 The planted faults, each patch generated by `tests/faults/make_fault_patches.py` (mim_spacing_cut by
 hand) with its hand calculation beside it where a row must catch it:

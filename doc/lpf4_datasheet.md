@@ -7,10 +7,10 @@ receiver's tuning loop through an on-chip replica. The figures at each point are
 extraction of the layout, in doc/lpf4_table.md, which names the sign-off run that made them. The
 LEF and the Verilog-A model are open items (`signoff/pending`).
 
-![lpf4 layout, 229.8 um x 83.4 um](lpf4_layout.png)
+![lpf4 layout, 229.8 um x 79.0 um](lpf4_layout.png)
 
 The layout (doc/lpf4_layout.png, written by `make picture` with euclay/picture.py) measures
-229.8 µm × 83.4 µm. The 16 Gm cells stand in one row, the integrator capacitors above and below it,
+229.8 µm × 79.0 µm. The 16 Gm cells stand in one row, the integrator capacitors above and below it,
 the footer between the lower capacitors.
 
 ## Pins
