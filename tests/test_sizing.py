@@ -66,7 +66,7 @@ def hand_inputs(text, mismatch=0.0, row=(160.0, 250.0)):
     """The committed design inputs with the hand cases' noise target, mismatch spread and fc row
     (160 and 250 MHz lie geometrically about 200 MHz)."""
     for old, new in (("noise_target_uvrms = 590.0", "noise_target_uvrms = 560.0"),
-                     ("fc_mismatch_pct = 5.5", f"fc_mismatch_pct = {mismatch!r}"),
+                     ("fc_mismatch_pct = 6.5", f"fc_mismatch_pct = {mismatch!r}"),
                      ("fc_row_mhz = [180.0, 220.0]", f"fc_row_mhz = [{row[0]!r}, {row[1]!r}]")):
         assert old in text
         text = text.replace(old, new)
@@ -385,9 +385,9 @@ def test_wrong_sign_of_cm_transconductance_fails(tmp_path):
     ("fc_hz = 200e6", "fc_hz = -200e6", "fc_hz"),
     ("order = 4 ", "order = 2 ", "fourth order"),
     ("wn_self_um = 0.875", "wn_self_um = 0.877", "grid"),
-    ("fc_mismatch_pct = 5.5", "fc_mismatch_pct = -0.1", "fc_mismatch_pct = -0.1 is not a share"),
-    ("fc_mismatch_pct = 5.5", "fc_mismatch_pct = 100.0", "fc_mismatch_pct = 100.0 is not a share"),
-    ("fc_mismatch_pct = 5.5", "fc_mismatch_pct = \"5.5\"", "is not a finite number"),
+    ("fc_mismatch_pct = 6.5", "fc_mismatch_pct = -0.1", "fc_mismatch_pct = -0.1 is not a share"),
+    ("fc_mismatch_pct = 6.5", "fc_mismatch_pct = 100.0", "fc_mismatch_pct = 100.0 is not a share"),
+    ("fc_mismatch_pct = 6.5", "fc_mismatch_pct = \"6.5\"", "is not a finite number"),
     ("fc_row_mhz = [180.0, 220.0]", "fc_row_mhz = [220.0, 180.0]", "not 0 <= least <= greatest"),
     ("fc_row_mhz = [180.0, 220.0]", "fc_row_mhz = [0.0, 220.0]", "not 0 <= least <= greatest"),
     ("fc_row_mhz = [180.0, 220.0]", "fc_row_mhz = [180.0]", "is not \\[least, greatest\\]"),
@@ -398,7 +398,7 @@ def test_wrong_sign_of_cm_transconductance_fails(tmp_path):
 def test_bad_design_inputs_fail(tmp_path, old, new, says):
     assert old in DESIGN.read_text()
     with pytest.raises((sizing.SizingError, ValueError), match=says):
-        run(tmp_path, design_edit=lambda text: text.replace(old, new, 1), mismatch=5.5, row=(180.0, 220.0))
+        run(tmp_path, design_edit=lambda text: text.replace(old, new, 1), mismatch=6.5, row=(180.0, 220.0))
 
 
 def design_copy(tmp_path, **wire):

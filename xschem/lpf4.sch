@@ -97,8 +97,8 @@ N 2100 80 2100 120 {lab=vss}
 C {lab_pin.sym} 2100 120 3 0 {name=l35 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 470 0 0 {name=Xcs1aa
 model=cap_cmim
-w=2.845u
-l=2.845u
+w=2.835u
+l=2.835u
 m=16
 spiceprefix=""
 }
@@ -108,8 +108,8 @@ N 0 500 0 540 {lab=s1a_n}
 C {lab_pin.sym} 0 540 3 0 {name=l37 sig_type=std_logic lab=s1a_n}
 C {sg13g2_pr/cap_cmim.sym} 220 470 0 0 {name=Xcs1ab
 model=cap_cmim
-w=2.845u
-l=2.845u
+w=2.835u
+l=2.835u
 m=16
 spiceprefix=""
 }
@@ -119,8 +119,8 @@ N 220 500 220 540 {lab=s1a_p}
 C {lab_pin.sym} 220 540 3 0 {name=l39 sig_type=std_logic lab=s1a_p}
 C {sg13g2_pr/cap_cmim.sym} 440 470 0 0 {name=Xcs1ba
 model=cap_cmim
-w=2.945u
-l=2.945u
+w=2.935u
+l=2.935u
 m=36
 spiceprefix=""
 }
@@ -130,8 +130,8 @@ N 440 500 440 540 {lab=s1b_n}
 C {lab_pin.sym} 440 540 3 0 {name=l41 sig_type=std_logic lab=s1b_n}
 C {sg13g2_pr/cap_cmim.sym} 660 470 0 0 {name=Xcs1bb
 model=cap_cmim
-w=2.945u
-l=2.945u
+w=2.935u
+l=2.935u
 m=36
 spiceprefix=""
 }
@@ -216,8 +216,8 @@ N 5000 80 5000 120 {lab=vss}
 C {lab_pin.sym} 5000 120 3 0 {name=l78 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2900 470 0 0 {name=Xcs2aa
 model=cap_cmim
-w=2.92u
-l=2.92u
+w=2.91u
+l=2.91u
 m=16
 spiceprefix=""
 }
@@ -227,8 +227,8 @@ N 2900 500 2900 540 {lab=s2a_n}
 C {lab_pin.sym} 2900 540 3 0 {name=l80 sig_type=std_logic lab=s2a_n}
 C {sg13g2_pr/cap_cmim.sym} 3120 470 0 0 {name=Xcs2ab
 model=cap_cmim
-w=2.92u
-l=2.92u
+w=2.91u
+l=2.91u
 m=16
 spiceprefix=""
 }
@@ -238,8 +238,8 @@ N 3120 500 3120 540 {lab=s2a_p}
 C {lab_pin.sym} 3120 540 3 0 {name=l82 sig_type=std_logic lab=s2a_p}
 C {sg13g2_pr/cap_cmim.sym} 3340 470 0 0 {name=Xcs2ba
 model=cap_cmim
-w=2.935u
-l=2.935u
+w=2.925u
+l=2.925u
 m=36
 spiceprefix=""
 }
@@ -249,8 +249,8 @@ N 3340 500 3340 540 {lab=outn}
 C {lab_pin.sym} 3340 540 3 0 {name=l84 sig_type=std_logic lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 3560 470 0 0 {name=Xcs2bb
 model=cap_cmim
-w=2.935u
-l=2.935u
+w=2.925u
+l=2.925u
 m=36
 spiceprefix=""
 }
@@ -335,8 +335,8 @@ N 2100 1230 2100 1270 {lab=vss}
 C {lab_pin.sym} 2100 1270 3 0 {name=l121 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2600 1150 0 0 {name=Xcrepa
 model=cap_cmim
-w=2.865u
-l=2.865u
+w=2.855u
+l=2.855u
 m=16
 spiceprefix=""
 }
@@ -346,8 +346,8 @@ N 2600 1180 2600 1220 {lab=rep_outn}
 C {lab_pin.sym} 2600 1220 3 0 {name=l123 sig_type=std_logic lab=rep_outn}
 C {sg13g2_pr/cap_cmim.sym} 2820 1150 0 0 {name=Xcrepb
 model=cap_cmim
-w=2.865u
-l=2.865u
+w=2.855u
+l=2.855u
 m=16
 spiceprefix=""
 }
@@ -519,7 +519,7 @@ footer stack, pd buffer on vdd, output hold switches} 5180 910 0 0 0.35 0.35 {}
 T {lpf4: fully differential fourth-order Butterworth Gm-C low-pass, fc = 200 MHz (euclay — architecture of the IF channel filter, §2.2-2.5)
 GENERATED from design/lpf4_sizes.toml by xschem/gen_lpf4.py (euclay.blocks.lpf4 INSTANCES): do not edit by hand;
 the sizes are written by python3 -m euclay.blocks.lpf4.sizing; after a change run: make -f mk/xschem.mk schematic
-Gm cells: gm_cell (unit, Gm = 1.391 mS), gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm; c_side = 1.107 pF a node side, each MIM mim_units x mim_units square cap_cmim of side mim_unit_um; vcm_keeper: the keeper of the pin vcm while off, on a scaled copy of the footer
+Gm cells: gm_cell (unit, Gm = 1.384 mS), gm_cell_gq1, gm_cell_gq2, gm_cell_damp, gm_cell_vcm; c_side = 1.101 pF a node side, each MIM mim_units x mim_units square cap_cmim of side mim_unit_um; vcm_keeper: the keeper of the pin vcm while off, on a scaled copy of the footer
 every cell's NMOS sources on vsl (the footer's drain), its PMOS sources and bulks on vtune
 
 Xs1g1: gm_cell, Gm1, input to V1: in inp/inn, out s1a_p/s1a_n
@@ -527,28 +527,28 @@ Xs1g3: gm_cell, Gm3, -V2 to V1 (inputs swapped: the minus sign): in s1b_n/s1b_p,
 Xs1q: gm_cell_gq1, Gq, wired as a resistor on V1: in s1a_n/s1a_p, out s1a_p/s1a_n
 Xs1g2a: gm_cell, Gm2, V1 to V2: in s1a_p/s1a_n, out s1b_p/s1b_n
 Xs1g2b: gm_cell, Gm2, V1 to V2: in s1a_p/s1a_n, out s1b_p/s1b_n
-Xcs1aa: cap_cmim 4 x 4 units of 2.845 x 2.845 um of node s1a, top plate (c0, PLUS) on s1a_p, bottom on s1a_n
-Xcs1ab: cap_cmim 4 x 4 units of 2.845 x 2.845 um of node s1a, top plate (c0, PLUS) on s1a_n, bottom on s1a_p
-Xcs1ba: cap_cmim 6 x 6 units of 2.945 x 2.945 um of node s1b, top plate (c0, PLUS) on s1b_p, bottom on s1b_n
-Xcs1bb: cap_cmim 6 x 6 units of 2.945 x 2.945 um of node s1b, top plate (c0, PLUS) on s1b_n, bottom on s1b_p
+Xcs1aa: cap_cmim 4 x 4 units of 2.835 x 2.835 um of node s1a, top plate (c0, PLUS) on s1a_p, bottom on s1a_n
+Xcs1ab: cap_cmim 4 x 4 units of 2.835 x 2.835 um of node s1a, top plate (c0, PLUS) on s1a_n, bottom on s1a_p
+Xcs1ba: cap_cmim 6 x 6 units of 2.935 x 2.935 um of node s1b, top plate (c0, PLUS) on s1b_p, bottom on s1b_n
+Xcs1bb: cap_cmim 6 x 6 units of 2.935 x 2.935 um of node s1b, top plate (c0, PLUS) on s1b_n, bottom on s1b_p
 
 Xs2g1: gm_cell, Gm1, input to V1: in s1b_p/s1b_n, out s2a_p/s2a_n
 Xs2g3: gm_cell, Gm3, -V2 to V1 (inputs swapped: the minus sign): in outn/outp, out s2a_p/s2a_n
 Xs2q: gm_cell_gq2, Gq, wired as a resistor on V1: in s2a_n/s2a_p, out s2a_p/s2a_n
 Xs2g2a: gm_cell, Gm2, V1 to V2: in s2a_p/s2a_n, out outp/outn
 Xs2g2b: gm_cell, Gm2, V1 to V2: in s2a_p/s2a_n, out outp/outn
-Xcs2aa: cap_cmim 4 x 4 units of 2.92 x 2.92 um of node s2a, top plate (c0, PLUS) on s2a_p, bottom on s2a_n
-Xcs2ab: cap_cmim 4 x 4 units of 2.92 x 2.92 um of node s2a, top plate (c0, PLUS) on s2a_n, bottom on s2a_p
-Xcs2ba: cap_cmim 6 x 6 units of 2.935 x 2.935 um of node s2b, top plate (c0, PLUS) on outp, bottom on outn
-Xcs2bb: cap_cmim 6 x 6 units of 2.935 x 2.935 um of node s2b, top plate (c0, PLUS) on outn, bottom on outp
+Xcs2aa: cap_cmim 4 x 4 units of 2.91 x 2.91 um of node s2a, top plate (c0, PLUS) on s2a_p, bottom on s2a_n
+Xcs2ab: cap_cmim 4 x 4 units of 2.91 x 2.91 um of node s2a, top plate (c0, PLUS) on s2a_n, bottom on s2a_p
+Xcs2ba: cap_cmim 6 x 6 units of 2.925 x 2.925 um of node s2b, top plate (c0, PLUS) on outp, bottom on outn
+Xcs2bb: cap_cmim 6 x 6 units of 2.925 x 2.925 um of node s2b, top plate (c0, PLUS) on outn, bottom on outp
 
 Xrg: gm_cell, the replica's unit cell: in rep_inp/rep_inn, out rep_outp/rep_outn
 Xro: gm_cell, a dummy output on the replica's node, its inputs on vcm: in vcm/vcm, out rep_outp/rep_outn
 Xrd: gm_cell_damp, the replica's damping cell (about 0.1 Gm), wired as a resistor: in rep_outn/rep_outp, out rep_outp/rep_outn
 Xria: gm_cell, a dummy input on the replica's node, its outputs joined: in rep_outp/rep_outn, out rep_da/rep_da
 Xrib: gm_cell, a dummy input on the replica's node, its outputs joined: in rep_outp/rep_outn, out rep_db/rep_db
-Xcrepa: cap_cmim 4 x 4 units of 2.865 x 2.865 um of node rep, top plate (c0, PLUS) on rep_outp, bottom on rep_outn
-Xcrepb: cap_cmim 4 x 4 units of 2.865 x 2.865 um of node rep, top plate (c0, PLUS) on rep_outn, bottom on rep_outp
+Xcrepa: cap_cmim 4 x 4 units of 2.855 x 2.855 um of node rep, top plate (c0, PLUS) on rep_outp, bottom on rep_outn
+Xcrepb: cap_cmim 4 x 4 units of 2.855 x 2.855 um of node rep, top plate (c0, PLUS) on rep_outn, bottom on rep_outp
 
 Xvc: gm_cell_vcm, the vcm cell: every signal pin on one net, at the cell's trip point: in vcmi/vcmi, out vcmi/vcmi
 Xmsn: sg13_lv_nmos w 1 um l 0.13 um ng 1, vcm switch NMOS, the vcm cell's output vcmi to the pin vcm, on while pd = 0 (d vcmi, g pdb, s vcm, b vss)

@@ -17,7 +17,7 @@ gm_cell bench: trip point, Gm, g_res/Gm, CM gain, damping-wiring conductance, un
 *   xq    damping wiring (2.2): inp->n, inn->p, outp->p, outn->n, p/n driven +-0.5 V -> Gq
 *   xcs   cap_cmim of drawn value c_side, 1 V AC           -> c_side as the models give it
 
-.param c_side=1.12780p
+.param c_side=1.12182p
 * c_side: the replica's integrator capacitance per side, c_side_f times rep_trim of [filter] in
 * design/lpf4_sizes.toml (a test holds the two equal). The loop holds the replica's unity-gain
 * frequency at fc, and the sizing centres the window on the filter's fc at the clamp ends, so

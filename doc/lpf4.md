@@ -343,10 +343,10 @@ power-down (row ipd).
 
 The sizes converge in passes, each characterising the layout of the previous pass's sizes
 (`make sizing`, then `make schematic` and `make build`). The committed characterisation puts the
-window's ends at 220.9 MHz (the schematic, ff 125 °C, 20 fF on each output) and 182.5 MHz (the
-extraction, ss 125 °C, its 193.1 MHz less the 5.5 % of mismatch), and its pass moved c_side by 2.0 %
+window's ends at 220.9 MHz (the schematic, ff 125 °C, 20 fF on each output) and 180.6 MHz (the
+extraction, ss 125 °C, its 193.1 MHz less the 6.5 % of mismatch), and its pass moved c_side by 1.5 %
 and the widths by 1.1 %. A characterisation of the committed layout itself, not committed, puts
-them at 217.9 and 180.2 MHz, within 0.5 % of the middle. The extraction of the committed layout
+them at 219.3 and 179.3 MHz, within 0.4 % of the middle. The extraction of the committed layout
 holds every node's wiring within 0.7 % of `design/lpf4_wire.toml`, and `make check` fails when a
 node is more than 1 % off (`make wiring`).
 
@@ -364,7 +364,7 @@ replica's trim keeps the extraction's fc at the reference, and the schematic's l
 under it (doc/lpf4_schematic_fc.md). At the clamps nothing makes up the difference. The highest fc
 of the window is the schematic's at ff 125 °C on the lower clamp with the least output load, the
 lowest the extraction's at ss 125 °C on the upper clamp, where the 30 mismatch samples of row
-fc_mc_clamped spread fc by 3.4 to 5.9 % below the nominal (three layouts, `fc_mismatch_pct`). The
+fc_mc_clamped spread fc by 2.7 to 5.9 % below the nominal (seven layouts, `fc_mismatch_pct`). The
 window's ends are put geometrically about the middle of row fc, which leaves about 1 % to 220 MHz
 on the schematic and the least mismatch sample just over 180 MHz on the extraction
 (doc/lpf4_table.md and its values.csv). On the extraction the window therefore sits low, and at ss
