@@ -244,7 +244,8 @@ resistances (`euclay.measure.rail_r`), and the drop with the worst supply curren
 run drawn by all cells, shared by PMOS width. Its table is doc/lpf4_rails.md, which names the run.
 Most of each cell's resistance is in its own stack, because a Via2-Via4 cut is 9 Ω and the plate
 of a unit cell holds about a hundred cuts a level. Cells of one kind therefore see nearly the same
-drop, and the drops of Gm1 and Gm3 of each section differ by 5 to 9 µV. The op bench prints each cell's vt − vsl
+drop, and the drops on vtune and vsl together of Gm1 and Gm3 differ by 9 µV in section 1 and
+28 µV in section 2. The op bench prints each cell's vt − vsl
 at the source of its signal inverter (`vtvsl_*_mv`, euclay/measure/rails.py) and their spread, so
 that the drop between cells that the extraction adds shows in every sign-off run.
 
@@ -288,9 +289,9 @@ fixed-seed samples to Table 2's limits. Note that the spread of fc under mismatc
 of fc) is larger than the g_res and mismatch entry of Table 5, while the fc rows still hold at every
 sample.
 
-At ss the loop rests at its upper clamp at every temperature, and fc carries the residual of
-Table 5's first entry (rows vtune and fc of doc/lpf4_table.md). At ff 125 °C it locks just over
-its lower clamp.
+At ss 125 °C the loop rests at its upper clamp, and fc carries the residual of Table 5's first
+entry (rows vtune and fc of doc/lpf4_table.md). At ss −40 and 27 °C and at ff 125 °C it locks just
+inside its clamps.
 
 On the schematic the two halves are exactly equal, so the thd bench sees no even harmonics. Mismatch
 and layout will add a second harmonic, and thd under mismatch is not simulated.
@@ -347,7 +348,7 @@ window's ends at 220.9 MHz (the schematic, ff 125 °C, 20 fF on each output) and
 extraction, ss 125 °C, its 193.1 MHz less the 6.5 % of mismatch), and its pass moved c_side by 1.5 %
 and the widths by 1.1 %. A characterisation of the committed layout itself, not committed, puts
 them at 219.3 and 179.3 MHz, within 0.4 % of the middle. The extraction of the committed layout
-holds every node's wiring within 0.7 % of `design/lpf4_wire.toml`, and `make check` fails when a
+holds every node's wiring within 0.6 % of `design/lpf4_wire.toml`, and `make check` fails when a
 node is more than 1 % off (`make wiring`).
 
 ### The window on the two views
@@ -365,10 +366,10 @@ under it (doc/lpf4_schematic_fc.md). At the clamps nothing makes up the differen
 of the window is the schematic's at ff 125 °C on the lower clamp with the least output load, the
 lowest the extraction's at ss 125 °C on the upper clamp, where the 30 mismatch samples of row
 fc_mc_clamped spread fc by 2.7 to 5.9 % below the nominal (seven layouts, `fc_mismatch_pct`). The
-window's ends are put geometrically about the middle of row fc, which leaves about 1 % to 220 MHz
-on the schematic and the least mismatch sample just over 180 MHz on the extraction
-(doc/lpf4_table.md and its values.csv). On the extraction the window therefore sits low, and at ss
-the loop rests at 1.3 V at every temperature.
+window's ends are put geometrically about the middle of row fc, which leaves 0.3 % to 220 MHz on
+the schematic and 6.5 % between 180 MHz and the extraction's nominal fc at ss 125 °C (191.7 MHz,
+doc/lpf4_table.md). On the extraction the window therefore sits low: at ss the loop works at
+1.29 to 1.30 V at every temperature.
 
 The hand checks are in `tests/test_sizing.py`.
 
@@ -430,27 +431,24 @@ samples) are printed in the run's values.csv.
 | va_fc, va_gain | binding | open, no Verilog-A model yet |
 | offset | stretch | not measured yet |
 
-The figures below are those of the sign-off run `signoff run signoff/lpf4.toml` of 2026-12-25 on
-the committed layout, 8 cores, with its values.csv.
+The figures below are those of the sign-off run of `taskset -c 0,1 bash .ci/run` on a clean
+clone of 6dfae51 (doc/lpf4_table.md and its values.csv).
 
 | row | worst | at |
 |---|---|---|
-| fc | 190.6 ... 203.8 MHz | ss 125 °C (the loop at 1.3 V), ff −40 °C |
+| fc | 191.7 ... 204.0 MHz | ss 125 °C (the loop at 1.3 V), ff −40 °C |
 | idd | 6.86 mA | ss 125 °C, the loop at 1.3 V |
-| noise | 592.3 µVrms | ss 125 °C |
-| butter_dev_mc | 0.758 dB | tt 27 °C, sample 30 |
-| butter_dev_mc_clamped | 0.870 dB | ff 125 °C, sample 25 |
-| fc_mc | 186.0 ... 210.5 MHz | tt 27 °C, samples 21 and 24 |
-| fc_mc_clamped | 180.3 ... 209.9 MHz | ss 125 °C sample 21, ff 125 °C sample 24 |
-| fc_load | 189.0 ... 207.9 MHz | ss 125 °C (100 fF, 0), ff −40 °C (20 fF, 20 fF) |
+| noise | 592.6 µVrms | ss 125 °C |
+| butter_dev_mc | 0.912 dB | tt 27 °C, sample 30 |
+| butter_dev_mc_clamped | 0.829 dB | ss 125 °C, sample 30 |
+| fc_mc | 193.4 ... 212.5 MHz | tt 27 °C, samples 24 and 16 |
+| fc_mc_clamped | 186.6 ... 213.1 MHz | ss 125 °C sample 8, ff 125 °C sample 16 |
+| fc_load | 190.3 ... 208.1 MHz | ss 125 °C (100 fF, 0), ff −40 °C (20 fF, 20 fF) |
 
-The least sample of fc_mc_clamped, 180.3 MHz at ss 125 °C, lies 5.4 % under its nominal and 0.1 %
-over the row's limit: the window's lower end carries the mismatch spread of `fc_mismatch_pct`, and
-this draw of the 30 samples falls near its edge. On the schematic (doc/lpf4_schematic_fc.md) fc
-reads 186.1 to 217.9 MHz over the nine points and the load ends, the highest at ff 125 °C with
-20 fF on each output; the schematic's other binding rows, `signoff sim signoff/lpf4.toml BENCH
---schematic` for noise, op, thd, startup and burst, read at most 581.9 µVrms, 5.91 mA, −60.7 dB,
-11.5 ns and 12.1 ns.
+On the schematic (doc/lpf4_schematic_fc.md) fc reads 186.1 to 219.3 MHz over the nine points and
+the load ends, the highest at ff 125 °C with 20 fF on each output. The schematic's other binding
+rows, `signoff sim signoff/lpf4.toml BENCH --schematic` for noise, op, thd, startup and burst at
+6dfae51, read at most 581.6 µVrms, 5.85 mA, −60.6 dB, 11.4 ns and 12.1 ns.
 
 The ipd row misses its stretch bound where the footer stack leaks most (7.48 µA at ff 125 °C).
 
@@ -461,27 +459,30 @@ doc/lpf4_table5.md (`python3 -m euclay.blocks.lpf4.table5`). The replica-to-filt
 fc error where the loop locks, the residual the fc error where it rests at a clamp, the footer drop
 the footer's vsl at a clamp, and the rail entry the larger of the cells' vt − vsl spread and the
 replica's offset from the filter's cells, each drop times the slope of fc with vtune at the upper
-clamp. The tracking and the rail entry are within their budgets. Three entries are over theirs,
+clamp. The tracking (+2.0 % at ff −40 °C) and the rail entry (0.50 % at ss 125 °C) are within their
+budgets. Three entries are over theirs,
 while the fc rows hold at every point, sample and load.
 
-- The residual reads −4.7 % at ss 125 °C. The window is centred over the schematic and the
+- The residual reads −4.1 % at ss 125 °C. The window is centred over the schematic and the
   extraction (above, "The window on the two views"), and on the extraction it sits low.
-- The footer drop reads 1.40 % at ss 125 °C. The footer is sized on its own resistance, and the
+- The footer drop reads 1.41 % at ss 125 °C. The footer is sized on its own resistance, and the
   vsl rail's wiring between the footer and the cells adds about half as much again.
-- σ(fc) over the 30 mismatch samples is 2.5 %.
+- σ(fc) over the 30 mismatch samples is 2.8 %.
 
 ### Crossings
 
 The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the
 low supply with either capacitor corner, each MOS corner against the opposite passive corner at
 three temperatures, and typical at both supplies) are run outside CI on the RC extraction by
-`study/crossings.py` (study/results/crossings.md). Every lpf4 row is met at all eleven: fc 195.7 to
-202.4 MHz, the largest idd 7.65 mA (ff, wcs, 125 °C). Of the gm_cell proxies, acm misses there as
+`study/crossings.py` (study/results/crossings.md). Every lpf4 row is met at all eleven: fc 195.9 to
+202.5 MHz, the largest idd 7.57 mA (ff, wcs, 125 °C). Of the gm_cell proxies, acm misses there as
 at the nine points (signoff/pending), and fu_at_1v3 is met, since no crossing is slow and hot.
 
 ### CI time
 
-The two-core time of `.ci/run` is not measured on this layout yet.
+`taskset -c 0,1 bash .ci/run` on a clean clone of 6dfae51 with an empty HOME and nothing else on
+the machine took 48 min 9 s of wall time (install 4 s, build 12 s, tests 100 s, check 84 s,
+primitives 104 s, gm_cell 41 s, lpf4 2544 s), within the 60 minutes of the architecture's budget.
 
 The planted faults, each patch generated by `tests/faults/make_fault_patches.py` (mim_spacing_cut by
 hand) with its hand calculation beside it where a row must catch it:
