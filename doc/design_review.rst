@@ -306,3 +306,9 @@ of the order of work are those of the shared *euclay — architecture of the IF 
      - high
      - Less wiring resistance, the window centred over both views.
      - Covered by row ``euclay:schematic:fc`` (``make check``).
+   * - issue 23
+     - The documents claimed the keeper's hold at every corner. At sf and fs start-up after a long
+       power-down fails.
+     - low
+     - The documents name tt, ss and ff.
+     - Closed. Table 1 names only these corners.

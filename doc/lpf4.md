@@ -172,12 +172,14 @@ The keeper is two diode-connected PMOS of one size (`[device.keep_div]`) in seri
 vtune down to `vcm` and the lower from `vcm` down to the keeper's own ground `vsl_k`, each bulk on
 its source, the lower one in its own n-well. Two equal devices carrying one current share the
 voltage across them equally, so `vcm` sits halfway between vtune and `vsl_k` whatever their size,
-corner or temperature. The vcm cell's inverters are symmetric by design and put its output at the
-same midpoint (the line "vtune / 2 minus the vcm cell output" under the first table of
-study/results/vcm_keeper.md). The own ground is a copy of the footer scaled to the keeper's current
-(two NMOS of `[device.keep_foot]` in series, gates on `vdd`, always on). The keeper therefore sinks
-into a node that rises with its current as `vsl` does under the cells, and the pin is held at the
-level of the cells that the keeper stands for.
+corner or temperature. At tt, ss and ff the vcm cell's output lies near the same midpoint (the
+line "vtune / 2 minus the vcm cell output" under the first table of study/results/vcm_keeper.md).
+At sf and fs it does not, since its trip level follows the NMOS/PMOS strength ratio, and the
+start-up after a long power-down fails the startup limit there. The own ground is a copy of the
+footer scaled to the keeper's current (two NMOS of `[device.keep_foot]` in series, gates on `vdd`,
+always on). The keeper therefore sinks into a node that rises with its current as `vsl` does under
+the cells, and at tt, ss and ff the pin is held at the level of the cells that the keeper stands
+for.
 
 The devices are long and narrow because the keeper's current is part of ipd. The study's table
 "Candidates beside the vcm cell" gives their current and their mismatch over 30 samples, the table

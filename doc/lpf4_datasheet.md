@@ -55,9 +55,10 @@ No other load may go on `vcm`, and the pin draws no DC current from the network 
 leakage.
 
 In power-down a transmission gate cuts the vcm cell from the pin, and a keeper holds the pin at
-the trip level. The coupling capacitors therefore stay charged near the trip level, and the filter
-settles within the startup limit after a power-down of any length (rows startup and burst of
-doc/lpf4_table.md).
+the trip level. The coupling capacitors therefore stay charged near the trip level, and at tt, ss
+and ff the filter settles within the startup limit after a power-down of any length (rows startup
+and burst of doc/lpf4_table.md). At the skewed corners sf and fs the keeper's level differs from
+the cells' trip level, and the start-up after a long power-down fails the startup limit.
 
 ## Power-down
 
