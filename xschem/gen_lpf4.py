@@ -329,10 +329,8 @@ def keeper_schematic(sizes, source="design/lpf4_sizes.toml"):
     s.text(-420, -420, 0.35,
            f"{KEEPER}: the keeper of the lpf4 pin vcm (instance Xkp, out = vcm, vt = vtune), always on: two equal\n"
            "diode-connected PMOS in series, which put out halfway between vt and their ground, sinking into\n"
-           f"{KEEPER_GROUND}, a copy of the footer scaled to the keeper's current. At tt, ss and ff the vcm cell's output lies\n"
-           "near that point, and vcm is held at the trip level while the filter is powered down, so that the input network\n"
-           "biased from vcm starts there on release. At sf and fs the cells' trip level follows the NMOS/PMOS strength\n"
-           "ratio, and the start-up after a long power-down fails the startup limit.\n"
+           f"{KEEPER_GROUND}, a copy of the footer scaled to the keeper's current. It holds vcm near the trip level while the\n"
+           "filter is powered down, at tt, ss and ff only, because the trip level follows the NMOS/PMOS strength ratio.\n"
            f"GENERATED from {source} [device.keep_*] by {GENERATOR} (euclay.blocks.lpf4.keeper.keeper_devices): do not edit by hand")
     head = ["v {" + XSCHEM_HEAD,
             f"* GENERATED from {source} [device.keep_*] by {GENERATOR}: do not edit by hand.",

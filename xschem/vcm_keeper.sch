@@ -82,8 +82,6 @@ T {footer copy: 2 x sg13_lv_nmos w 0.3 um l 0.26 um ng 1 ([device.keep_foot])
 from vsl_k down to vss, gates on vdd, always on} 580 -200 0 0 0.3 0.3 {}
 T {vcm_keeper: the keeper of the lpf4 pin vcm (instance Xkp, out = vcm, vt = vtune), always on: two equal
 diode-connected PMOS in series, which put out halfway between vt and their ground, sinking into
-vsl_k, a copy of the footer scaled to the keeper's current. At tt, ss and ff the vcm cell's output lies
-near that point, and vcm is held at the trip level while the filter is powered down, so that the input network
-biased from vcm starts there on release. At sf and fs the cells' trip level follows the NMOS/PMOS strength
-ratio, and the start-up after a long power-down fails the startup limit.
+vsl_k, a copy of the footer scaled to the keeper's current. It holds vcm near the trip level while the
+filter is powered down, at tt, ss and ff only, because the trip level follows the NMOS/PMOS strength ratio.
 GENERATED from design/lpf4_sizes.toml [device.keep_*] by xschem/gen_lpf4.py (euclay.blocks.lpf4.keeper.keeper_devices): do not edit by hand} -420 -420 0 0 0.35 0.35 {}

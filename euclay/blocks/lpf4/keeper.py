@@ -10,11 +10,11 @@ from ...spice import fet, subckt
 # the keeper holds the pin near the trip level. It is always on: two diode-connected PMOS of one
 # size in series, MPT from vt down to out and MPB from out down to the keeper's own ground, each
 # bulk on its source. Two equal devices carrying one current split the voltage across them
-# equally, so out sits halfway between vt and the ground whatever their size and corner. At tt, ss
-# and ff the vcm cell's output lies near that point. At sf and fs its trip level follows the
-# NMOS/PMOS strength ratio and does not, and the start-up after a long power-down fails there. The
-# own ground is a copy of the footer scaled to the keeper's current and always on (gates on vdd),
-# so the keeper sinks into a node that rises with its current as vsl does under the cells.
+# equally, so out sits halfway between vt and the ground whatever their size and corner. The vcm
+# cell's output lies near that point at tt, ss and ff only, because its trip level follows the
+# NMOS/PMOS strength ratio. The own ground is a copy of the footer scaled to the keeper's current
+# and always on (gates on vdd), so the keeper sinks into a node that rises with its current as vsl
+# does under the cells.
 KEEPER = "vcm_keeper"
 KEEPER_PORTS = ["out", "vt", "vdd", "vss"]
 KEEPER_GROUND = "vsl_k"     # the divider's ground, the footer copy's drain
